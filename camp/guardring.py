@@ -1,0 +1,49 @@
+# ============================================================================
+# guardring.py    Closed rings of substrate or well taps
+# ============================================================================
+
+import klayout.db as db
+
+from . import kit
+
+KINDS = {
+    "ptap": ("ptap1", 0.78, 0.14),
+    "ntap": ("ntap1", 1.00, 0.08),    # NBL.a: the ntap1 PCell draws nBuLay, 1 um at least
+}
+NWELL_ENCLOSURE = 0.24
+
+
+def ring(component, kind, inner, width=None, net=None):
+    """Four tap PCells abutted around the inner box (um), with a Metal1 ring over them.
+
+    An ntap ring also gets one NWell over the ring and all it encloses.
+    Returns the outer box; the ring's Metal1 becomes port 'rail'.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"kind = {kind!r}: legal kinds are {', '.join(KINDS)}")
+    name, least, inset = KINDS[kind]
+    width = kit.on_grid("width", least if width is None else width, least, 10.0)
+    for value in (inner.left, inner.bottom, inner.right, inner.top):
+        kit.on_grid("inner box", value, -1e4, 1e4)
+    if inner.width() <= 0 or inner.height() <= 0:
+        raise ValueError(f"inner box = {inner}: must have a positive width and height")
+
+    outer = inner.enlarged(width, width)
+    layout = component.layout
+    across = round(outer.width(), 4)
+    along = round(inner.height(), 4)
+    horizontal = kit.pcell(layout, name, w=across, l=width)
+    vertical = kit.pcell(layout, name, w=width, l=along)
+    component.place(horizontal, outer.left, outer.bottom)
+    component.place(horizontal, outer.left, inner.top)
+    component.place(vertical, outer.left, inner.bottom)
+    component.place(vertical, inner.right, inner.bottom)
+
+    # Metal1 over the whole ring joins the pieces, whose own Metal1 stops short of their ends.
+    band = db.Region(outer.enlarged(-inset, -inset).to_itype(layout.dbu)) - db.Region(inner.enlarged(inset, inset).to_itype(layout.dbu))
+    component.cell.shapes(kit.layer(layout, "metal1")).insert(band)
+    if kind == "ntap":
+        well = outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
+        component.box("nwell", well.left, well.bottom, well.right, well.top)
+    component.info["ring"] = {"kind": kind, "inner": inner, "outer": outer, "width": width}
+    return outer

@@ -1,0 +1,147 @@
+# ============================================================================
+# kit.py    SG13G2 kit loading, layers and checked sizes
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+GRID = 0.005
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "activ":       (1, 0),
+    "gatpoly":     (5, 0),
+    "cont":        (6, 0),
+    "metal1":      (8, 0),
+    "metal1_pin":  (8, 2),
+    "psd":         (14, 0),
+    "via1":        (19, 0),
+    "metal2":      (10, 0),
+    "metal2_pin":  (10, 2),
+    "via2":        (29, 0),
+    "metal3":      (30, 0),
+    "metal3_pin":  (30, 2),
+    "nwell":       (31, 0),
+    "text":        (63, 0),
+}
+
+DEVICES = {
+    "nmos": ("nmos", "sg13_lv_nmos"),
+    "pmos": ("pmos", "sg13_lv_pmos"),
+}
+
+_loaded = None
+
+
+# ----------------------------------------------------------------------------
+# PCell library
+# ----------------------------------------------------------------------------
+
+def load(kit=KIT):
+    """Register SG13_dev once and return it."""
+    global _loaded
+    if kit != KIT:
+        raise ValueError(f"kit = {kit!r}: legal kits are {KIT!r}")
+    if _loaded is not None:
+        return _loaded
+
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError(f"PDK_ROOT is not set: CAMP looks for $PDK_ROOT/{KIT}/libs.tech/klayout/python")
+    python = Path(root) / KIT / "libs.tech" / "klayout" / "python"
+    api = python / "pycell4klayout-api" / "source" / "python"
+    for folder in (python / "sg13g2_pycell_lib", api):
+        if not folder.is_dir():
+            raise RuntimeError(f"the {KIT} kit is incomplete: {folder} is missing")
+
+    # SG13_dev registers itself only when both folders are on the path first.
+    for folder in (str(api), str(python)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    import sg13g2_pycell_lib  # noqa: F401
+
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise RuntimeError(f"{python}: sg13g2_pycell_lib was imported but registered no library {LIBRARY}")
+    _loaded = library
+    return library
+
+
+def new_layout(kit=KIT):
+    load(kit)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = TECHNOLOGY
+    return layout
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def pcell(layout, name, **params):
+    """A variant of a kit PCell; parameters in um are passed as strings."""
+    load()
+    text = {key: (f"{value:.4f}".rstrip("0").rstrip(".") + "u" if isinstance(value, float) else value)
+            for key, value in params.items()}
+    cell = layout.create_cell(name, LIBRARY, text)
+    if cell is None:
+        raise ValueError(f"device = {name!r}: {LIBRARY} has no such PCell")
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Checked sizes
+# ----------------------------------------------------------------------------
+
+def on_grid(name, value, low=None, high=None):
+    """A size in um on the 5 nm grid, or ValueError naming it."""
+    legal = f"{low} um to {high} um on the {GRID * 1000:.0f} nm grid" if low is not None else f"the {GRID * 1000:.0f} nm grid"
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ValueError(f"{name} = {value!r}: must be a number in um, legal range {legal}")
+    steps = round(value / GRID)
+    if abs(steps * GRID - value) > 1e-9:
+        raise ValueError(f"{name} = {value} um: off the grid, legal range {legal}")
+    if low is not None and value < low - 1e-9 or high is not None and value > high + 1e-9:
+        raise ValueError(f"{name} = {value} um: out of range, legal range {legal}")
+    return round(steps * GRID, 4)
+
+
+def finger_width(name, value):
+    """Widths under 0.3 um must be a multiple of 10 nm, or the PCell draws no contacts."""
+    value = on_grid(name, value, 0.15, 100.0)
+    if value < 0.3 and round(value * 1000) % 10:
+        raise ValueError(f"{name} = {value} um: below 0.3 um a finger must be a multiple of 10 nm (0.15 um to 0.3 um)")
+    return value
+
+
+def count(name, value, low=1, high=64, even=False):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ValueError(f"{name} = {value!r}: must be a whole number from {low} to {high}")
+    if value < low or value > high:
+        raise ValueError(f"{name} = {value}: legal range is {low} to {high}")
+    if even and value % 2:
+        raise ValueError(f"{name} = {value}: the pattern needs an even number from {low} to {high}")
+    return value
+
+
+def device(name, value):
+    if value not in DEVICES:
+        raise ValueError(f"{name} = {value!r}: legal devices are {', '.join(DEVICES)}")
+    return value
+
+
+def um(value):
+    """um to database units."""
+    return int(round(value * 1000))

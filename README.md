@@ -1,0 +1,58 @@
+# CAMP
+
+CAMP is a Python library of analog layout primitives for the IHP SG13G2 process. It draws with klayout.db and places the kit's own SG13_dev PCells (nmos, pmos, ptap1, ntap1 and via_stack so far), so every device in a layout is the kit's device and LVS sees the kit's parameters. A block is a short layout script that calls the primitives, and every layout is rebuilt from source on each run.
+
+## 1. Primitives
+
+The primitives built so far are listed below. Each draws its own dummies and guard ring.
+
+| Primitive | Module | Contents |
+|---|---|---|
+| transistor row | camp.devices | kit PCell units in a pattern, gate contact straps, dummies with every terminal on the rail |
+| guard ring | camp.guardring | closed ring of ptap1 on vss, or of ntap1 in NWell on vdd (1 um wide at least) |
+| interdigitated pair | camp.diffpair | one row D ABBA ... ABBA D, gates above, source and drains on Metal2 tracks below |
+| common-centroid pair | camp.diffpair | ABBA over BAAB, one shared source and drain block, gate blocks joined on Metal3 |
+
+Sizes are in um on the 5 nm grid. A size off the grid, a finger under 0.3 um that is no multiple of 10 nm, a unit count that the pattern cannot take and an unknown device or kit raise ValueError naming the parameter, its value and the legal range, and no file is written.
+
+## 2. Test cells
+
+The test cells below are built by the scripts in cells/, each beside a hand-written SPICE schematic.
+
+| Cell | Device | Finger w / l (um) | Fingers per unit | Units per device | Ring |
+|---|---|---|---|---|---|
+| dp_interdigitated_n | sg13_lv_nmos | 1.0 / 0.5 | 2 | 4 | ptap, vss |
+| dp_interdigitated_p | sg13_lv_pmos | 0.25 / 0.13 | 2 | 2 | ntap, vdd |
+| dp_centroid_n | sg13_lv_nmos | 3.875 / 3.0 | 1 | 4 | ptap, vss |
+| dp_centroid_p | sg13_lv_pmos | 1.5 / 1.0 | 2 | 4 | ntap, vdd |
+
+dp_centroid_n is sized like the OTA input pair (15.5/3.0 um per device).
+
+## 3. Use
+
+Two commands serve a fresh machine, run from the top of a clone.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python packages into .venv, builds every layout from source and runs `signoff run` on every configuration |
+| `make test` | builds from source, runs the pytest suite and the own checks, and runs `signoff run` whole on every configuration; it fails on SIGNOFF FAIL or SIGNOFF ERROR |
+
+CI runs `.ci/run`, which calls `make test` and then prints signoff/pending.
+
+## 4. Tools
+
+The project needs the tools below on the machine. `make` installs only the Python packages.
+
+| Tool | Used for |
+|---|---|
+| Python 3.10 or newer with venv | the library, its tests and the own checks |
+| klayout (from PyPI) | drawing and reading GDS |
+| IHP SG13G2 kit under $PDK_ROOT | PCells, DRC and LVS decks, ngspice models |
+| signoff | DRC, LVS, extraction and the specification table |
+| Magic, Netgen, KLayout, ngspice | run by signoff |
+
+The own check in this release is `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row.
+
+## 5. Sign-off
+
+signoff/camp.toml signs off the primitive test cells and includes the locked table signoff/camp.limits.toml. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
