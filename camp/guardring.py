@@ -7,21 +7,31 @@ import klayout.db as db
 from . import kit
 
 KINDS = {
-    "ptap": ("ptap1", 0.78, 0.14),
-    "ntap": ("ntap1", 1.00, 0.08),    # NBL.a: the ntap1 PCell draws nBuLay, 1 um at least
+    "ptap": ("ptap1", 0.78, 0.14, 2),
+    "ntap": ("ntap1", 1.00, 0.08, 3),    # NBL.a: the ntap1 PCell draws nBuLay, 1 um at least
 }
 NWELL_ENCLOSURE = 0.24
 
+# The tap PCells fit one more contact row across for every 0.34 um.
+CONTACT_PITCH = 0.34
+CONTACT_MARGIN = 0.10
 
-def ring(component, kind, inner, width=None, net=None):
+
+def ring(component, kind, inner, width=None, rows=None):
     """Four tap PCells abutted around the inner box (um), with a Metal1 ring over them.
 
-    An ntap ring also gets one NWell over the ring and all it encloses.
-    Returns the outer box; the ring's Metal1 becomes port 'rail'.
+    The width is given directly or as rows of contacts across the ring. An
+    ntap ring also gets one NWell over the ring and all it encloses.
+    Returns the outer box.
     """
     if kind not in KINDS:
         raise ValueError(f"kind = {kind!r}: legal kinds are {', '.join(KINDS)}")
-    name, least, inset = KINDS[kind]
+    name, least, inset, fewest = KINDS[kind]
+    if rows is not None:
+        if width is not None:
+            raise ValueError(f"rows = {rows!r}: give either width or rows, not both")
+        rows = kit.count("rows", rows, fewest, 20)
+        width = max(least, round(CONTACT_PITCH * rows + CONTACT_MARGIN, 4))
     width = kit.on_grid("width", least if width is None else width, least, 10.0)
     for value in (inner.left, inner.bottom, inner.right, inner.top):
         kit.on_grid("inner box", value, -1e4, 1e4)
@@ -45,5 +55,5 @@ def ring(component, kind, inner, width=None, net=None):
     if kind == "ntap":
         well = outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
         component.box("nwell", well.left, well.bottom, well.right, well.top)
-    component.info["ring"] = {"kind": kind, "inner": inner, "outer": outer, "width": width}
+    component.info["ring"] = {"kind": kind, "inner": inner, "outer": outer, "width": width, "rows": rows}
     return outer

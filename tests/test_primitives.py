@@ -98,6 +98,35 @@ def test_guard_ring_parameters(kind, width, inner, match):
         guardring.ring(component, kind, db.DBox(*inner), width)
 
 
+@pytest.mark.parametrize("kind, rows", [("ptap", 2), ("ptap", 3), ("ptap", 4), ("ptap", 5),
+                                        ("ntap", 3), ("ntap", 4), ("ntap", 5)])
+def test_guard_ring_contact_rows(kind, rows):
+    component = Component(kit.new_layout(), "ring")
+    inner = db.DBox(0, 0, 6, 6)
+    guardring.ring(component, kind, inner, rows=rows)
+    layout = component.layout
+    levels = set()
+    shapes = component.cell.begin_shapes_rec(kit.layer(layout, "cont"))
+    while not shapes.at_end():
+        box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        if box.top > inner.top:
+            levels.add(round(box.bottom, 3))
+        shapes.next()
+    assert len(levels) == rows
+
+
+@pytest.mark.parametrize("kind, rows, width, match", [
+    ("ptap", 1, None, "rows = 1: legal range is 2 to 20"),
+    ("ntap", 2, None, "rows = 2: legal range is 3 to 20"),
+    ("ptap", 21, None, "rows = 21: legal range is 2 to 20"),
+    ("ptap", 3, 1.0, "rows = 3: give either width or rows"),
+])
+def test_guard_ring_rows_refused(kind, rows, width, match):
+    component = Component(kit.new_layout(), "ring")
+    with pytest.raises(ValueError, match=match):
+        guardring.ring(component, kind, db.DBox(0, 0, 6, 6), width=width, rows=rows)
+
+
 # ----------------------------------------------------------------------------
 # Kit
 # ----------------------------------------------------------------------------

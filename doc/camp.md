@@ -46,8 +46,9 @@ camp.guardring.ring draws four abutted tap PCells around an inner box with Metal
 | kind | | ptap, ntap |
 | inner | um | box on the 5 nm grid, positive width and height |
 | width | um | 0.78 to 10 for ptap, 1.0 to 10 for ntap (NBL.a) |
+| rows | | contact rows across the ring, 2 to 20 for ptap, 3 to 20 for ntap, in place of width |
 
-The number of contact rows follows from the width, as the PCell fills it.
+The PCell fills the width with contacts, one more row for every 0.34 um, so rows sets the width to 0.34 rows + 0.10 um (at least the kit's minimum).
 
 ## 5. Differential pair
 
