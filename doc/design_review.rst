@@ -261,7 +261,7 @@ table given only by corner does not tell a user which code to set. The CI
 budget of DR-5 must also count the crossings that each pick now runs.
 
 DR-13 is not built yet. It stays open on the pending list under the
-calibration row (unbuilt:method:calibration) until a held pair is shown to
+calibration row, as unbuilt:method:calibration:fixed_trim, until a held pair is shown to
 pass every binding row over the full supply and temperature range. The fix
 suggested in issue 8 is one way to close the case, and another rule that
 shows one fixed pair passing over that range would serve as well.
@@ -278,12 +278,12 @@ The runs recorded for this table so far are listed below.
    * - Run
      - Cells
      - Checks
-     - Result recorded in
-   * - ``signoff run signoff/camp.toml``
+     - Result
+   * - ``signoff run signoff/camp.toml`` in ``make test`` (signoff 1.6c)
      - dp_interdigitated_n, dp_interdigitated_p, dp_centroid_n,
        dp_centroid_p
      - drc, lvs, pex
-     - the closing note of issue 2
+     - 4 of 4 cells pass each check, every dummy dropped as shorted
 
 This run covers DR-6 through its lvs check. In this repository nothing has
 been simulated yet for DR-1 to DR-5 and DR-7 to DR-13. Their figures are the
