@@ -9,22 +9,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONDUCTORS = [
-    ("gatpoly",  GATPOLY),
-    ("cont",     (6, 0)),
-    ("metal1",   (8, 0)),
-    ("via1",     (19, 0)),
-    ("metal2",   (10, 0)),
-    ("via2",     (29, 0)),
-    ("metal3",   (30, 0)),
-]
-PINS = {
-    "metal1":    (8, 2),
-    "metal2":    (10, 2),
-    "metal3":    (30, 2),
-}
+from .kit import LAYERS
+
+ACTIV = LAYERS["activ"]
+GATPOLY = LAYERS["gatpoly"]
+CONDUCTORS = [(name, LAYERS[name]) for name in ("gatpoly", "cont", "metal1", "via1", "metal2", "via2", "metal3")]
+PINS = {metal: LAYERS[metal + "_pin"] for metal in ("metal1", "metal2", "metal3")}
 TOLERANCE = 0.01     # um, two steps of the 5 nm grid
 SLACK = 1e-9         # um, absorbs float error at the tolerance edge
 

@@ -15,7 +15,7 @@ DR-1 to DR-10 were found by reading and hand calculation. DR-11 and DR-12
 were found after the first stage was cascoded, with about 110 small ngspice
 decks at schematic level, ideal biases and no extraction. Every finding was
 answered by a change of the architecture, and no limit of the locked tables
-was eased. Issue 8 adds one case from a second review of the plan, which is
+was eased. Issue 8 adds one case from a second review of the architecture, which is
 entered here as DR-13.
 
 This document is the project's own record of those findings and of the state
@@ -215,7 +215,7 @@ catch margin of the cc_cut fault per corner (DR-4, the OTA layout issue).
 ========================================================
 
 Issue 8 names a case in which no fixed trim code is ever shown to work. It
-holds for the plan in the architecture, section 6.3, and is entered below as
+holds for the calibration of the architecture, section 6.3, and is entered below as
 DR-13.
 
 .. list-table::

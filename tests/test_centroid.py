@@ -8,18 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from camp import centroid, diffpair, kit
+from camp import centroid
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import centroid_layouts as cases  # noqa: E402
 
 TOLERANCE = centroid.TOLERANCE
-CELLS = {
-    "dp_interdigitated_n": (diffpair.interdigitated, "nmos", dict(w=1.0,   l=0.5, fingers=2, units=4)),
-    "dp_interdigitated_p": (diffpair.interdigitated, "pmos", dict(w=0.25,  l=0.13, fingers=2, units=2)),
-    "dp_centroid_n":       (diffpair.centroid,       "nmos", dict(w=3.875, l=3.0, fingers=1, units=4)),
-    "dp_centroid_p":       (diffpair.centroid,       "pmos", dict(w=1.5,   l=1.0, fingers=2, units=4)),
-}
+CELLS = Path(__file__).parents[1] / "cells"
 
 
 def run(capsys, *argv):
@@ -182,13 +177,13 @@ def test_two_top_cells_need_a_name(tmp_path, capsys):
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
+    """The pair cells, built by their own scripts in cells/."""
     folder = tmp_path_factory.mktemp("cells")
     paths = {}
-    for name, (draw, device, sizes) in CELLS.items():
-        pair = draw(kit.new_layout(), name, device, **sizes)
-        pair.label_ports()
+    for name in ("dp_interdigitated_n", "dp_interdigitated_p", "dp_centroid_n", "dp_centroid_p"):
         paths[name] = folder / f"{name}.gds"
-        pair.write(paths[name])
+        done = subprocess.run([sys.executable, str(CELLS / f"{name}.py"), str(paths[name])], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
     return paths
 
 

@@ -7,18 +7,7 @@ import random
 
 import klayout.db as db
 
-LAYERS = {
-    "activ":       (1, 0),
-    "gatpoly":     (5, 0),
-    "cont":        (6, 0),
-    "metal1":      (8, 0),
-    "metal1_pin":  (8, 2),
-    "via1":        (19, 0),
-    "metal2":      (10, 0),
-    "metal2_pin":  (10, 2),
-    "via2":        (29, 0),
-    "metal3":      (30, 0),
-}
+from camp.kit import LAYERS
 
 LENGTH = 0.5         # channel length along x
 HEIGHT = 1.0         # Activ height, the channel width
