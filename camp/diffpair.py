@@ -28,7 +28,7 @@ def _pattern(count):
     return "ABBA" * (count // 2)
 
 
-def _nets(prefix=""):
+def _nets():
     return {"A": ("ga", "da", "s"), "B": ("gb", "db", "s")}
 
 
@@ -53,8 +53,8 @@ def interdigitated(layout, name, device, w, l, fingers=1, units=2):
     nets = _nets()
     row = devices.row(component, device, "D" + _pattern(units) + "D", w, l, fingers)
 
-    below, bottom = route.track_block(component, devices.stubs(row, nets), ["s", "da", "db"], 0.0, -1)
-    above, top = route.track_block(component, devices.gate_stubs(row, nets), ["ga", "gb"], row[0].gate_metal.top, +1)
+    below, _ = route.track_block(component, devices.stubs(row, nets), ["s", "da", "db"], 0.0, -1)
+    above, _ = route.track_block(component, devices.gate_stubs(row, nets), ["ga", "gb"], row[0].gate_metal.top, +1)
     for net, box in {**below, **above}.items():
         component.add_port(net, net, "metal2", box)
 
@@ -100,8 +100,8 @@ def centroid(layout, name, device, w, l, fingers=1, units=4):
     left = lower[0].x - 0.6
     right = lower[-1].x + lower[-1].width + 0.6
     extend = {"ga": (left - M3_WIDTH, max(gate_xs) + route.TRACK_WIDTH), "gb": (min(gate_xs) - route.TRACK_WIDTH, right + M3_WIDTH)}
-    top_tracks, top = route.track_block(component, devices.gate_stubs(upper, nets), ["ga", "gb"], upper[0].gate_metal.top, +1, extend=extend)
-    bottom_tracks, bottom = route.track_block(component, devices.gate_stubs(lower, nets), ["ga", "gb"], lower[0].gate_metal.bottom, -1, extend=extend)
+    top_tracks, _ = route.track_block(component, devices.gate_stubs(upper, nets), ["ga", "gb"], upper[0].gate_metal.top, +1, extend=extend)
+    bottom_tracks, _ = route.track_block(component, devices.gate_stubs(lower, nets), ["ga", "gb"], lower[0].gate_metal.bottom, -1, extend=extend)
     for net, x in (("ga", left), ("gb", right)):
         y0, y1 = bottom_tracks[net].center().y, top_tracks[net].center().y
         route.vwire(component, "metal3", x, y0 - 0.15, y1 + 0.15, M3_WIDTH)

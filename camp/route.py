@@ -2,8 +2,6 @@
 # route.py    Wires, kit vias and metal tracks
 # ============================================================================
 
-import klayout.db as db
-
 from . import kit
 
 METALS = ["metal1", "metal2", "metal3"]
@@ -13,7 +11,7 @@ TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.60
 STUB_WIDTH = 0.16
 
-_vias = {}
+_vias = {}    # (id of layout, bottom, top) to (layout, via cell)
 
 
 def hwire(component, layer_name, x0, x1, y, width):
@@ -28,11 +26,13 @@ def via(component, x, y, bottom="metal1", top="metal2"):
     """One kit via_stack, 1 x 1 cuts, centred on (x, y)."""
     if METALS.index(top) <= METALS.index(bottom):
         raise ValueError(f"top = {top!r}: must lie above bottom = {bottom!r}")
+    # The entry holds its layout, so that layout's id can never be reused by another.
     key = (id(component.layout), bottom, top)
     if key not in _vias:
-        _vias[key] = kit.pcell(component.layout, "via_stack", b_layer=KIT_NAMES[bottom], t_layer=KIT_NAMES[top],
-                               vn_columns=1, vn_rows=1)
-    component.place(_vias[key], x, y)
+        cell = kit.pcell(component.layout, "via_stack", b_layer=KIT_NAMES[bottom], t_layer=KIT_NAMES[top],
+                         vn_columns=1, vn_rows=1)
+        _vias[key] = (component.layout, cell)
+    component.place(_vias[key][1], x, y)
 
 
 # ----------------------------------------------------------------------------
