@@ -7,9 +7,15 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-CELLS   := dp_interdigitated_n dp_interdigitated_p dp_centroid_n dp_centroid_p
+PAIRS   := dp_interdigitated_n dp_interdigitated_p dp_centroid_n dp_centroid_p
+MIRRORS := mirror_trim mirror_cascode mirror_load_p
+CELLS   := $(PAIRS) $(MIRRORS)
 GDS     := $(CELLS:%=build/gds/%.gds)
 CONFIGS := camp
+
+BENCHES  := tb_trim tb_mirror
+NETLISTS := $(BENCHES:%=build/netlist/%.spice)
+XSCHEMRC := cells/xschem/xschemrc
 
 # Interdigitation pattern of each pair, bottom row first
 PATTERN_dp_interdigitated_n := DABBAABBAD
@@ -17,7 +23,7 @@ PATTERN_dp_interdigitated_p := DABBAD
 PATTERN_dp_centroid_n       := DBAABD DABBAD
 PATTERN_dp_centroid_p       := DBAABD DABBAD
 
-.PHONY: all setup layouts centroid pytest signoff test clean
+.PHONY: all setup layouts netlists centroid pytest signoff test clean
 
 all: layouts signoff
 
@@ -44,14 +50,32 @@ build/gds/%.gds: cells/%.py camp/*.py $(VENV)/.done
 	$(PYTHON) cells/$*.py $@
 
 # ----------------------------------------------------------------------------
+# Testbench netlists
+# ----------------------------------------------------------------------------
+
+# Benches are netlisted one at a time, because xschem runs started together
+# can exit with no netlist. A missing symbol leaves xschem's exit code at 0 and
+# only a comment in the netlist, which is checked with the title line.
+.NOTPARALLEL: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHEMRC)
+	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	@if [ ! -s $@ ]; then echo "$@: xschem wrote no netlist" >&2; exit 1; fi
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@ >&2; rm -f $@; exit 1; fi
+	@if ! head -n 1 $@ | grep -q '^\*'; then echo "$@: first line is no title line" >&2; rm -f $@; exit 1; fi
+
+# ----------------------------------------------------------------------------
 # Own checks and tests
 # ----------------------------------------------------------------------------
 
-centroid: $(GDS)
-	$(foreach cell,$(CELLS),$(PYTHON) -m camp.centroid build/gds/$(cell).gds --pattern $(PATTERN_$(cell)) &&) true
+centroid: $(PAIRS:%=build/gds/%.gds)
+	$(foreach cell,$(PAIRS),$(PYTHON) -m camp.centroid build/gds/$(cell).gds --pattern $(PATTERN_$(cell)) &&) true
 
 # pytest's own exit code stands: 5 (no test ran) fails too
-pytest: $(VENV)/.done
+pytest: $(VENV)/.done netlists
 	$(PYTHON) -m pytest -q
 
 # ----------------------------------------------------------------------------
@@ -59,7 +83,7 @@ pytest: $(VENV)/.done
 # ----------------------------------------------------------------------------
 
 # signoff exits 1 on FAIL and 2 on ERROR; the last line is checked as well.
-signoff: $(GDS)
+signoff: $(GDS) netlists
 	@set -eo pipefail; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run signoff/$$config.toml | tee build/signoff-$$config.txt; \
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '; \

@@ -32,11 +32,13 @@ def _nets():
     return {"A": ("ga", "da", "s"), "B": ("gb", "db", "s")}
 
 
-def _finish(component, device, units_all, inner, rail_edges):
+def _finish(component, device, units_all, inner, rail_sides):
+    """Ring, dummies tied into its top (+1) or bottom (-1) side, rail port."""
     kind, rail = RAILS[device]
-    for units, edge in rail_edges:
-        devices.tie_dummies(component, units, edge)
     outer = guardring.ring(component, kind, inner)
+    inner = component.info["ring"]["inner"]
+    for units, side in rail_sides:
+        devices.tie_dummies(component, units, inner.top + 0.3 if side > 0 else inner.bottom - 0.3)
     side = db.DBox(outer.left, outer.bottom, outer.right, inner.bottom)
     component.add_port(rail, rail, "metal1", side.enlarged(-guardring.KINDS[kind][2], -guardring.KINDS[kind][2]))
     component.info.update(device=device, units=units_all)
@@ -60,8 +62,8 @@ def interdigitated(layout, name, device, w, l, fingers=1, units=2):
 
     content = component.bbox()
     inner = db.DBox(content.left - RING_MARGIN, content.bottom - RING_MARGIN, content.right + RING_MARGIN, content.top + RING_MARGIN)
-    inner = _snap(inner)
-    return _finish(component, device, row, inner, [(row, inner.top + 0.3)])
+    inner = kit.snap_out(inner)
+    return _finish(component, device, row, inner, [(row, +1)])
 
 
 def centroid(layout, name, device, w, l, fingers=1, units=4):
@@ -114,17 +116,6 @@ def centroid(layout, name, device, w, l, fingers=1, units=4):
         component.add_port(net, net, "metal2", box)
 
     content = component.bbox()
-    inner = _snap(db.DBox(content.left - RING_MARGIN, content.bottom - RING_MARGIN, content.right + RING_MARGIN, content.top + RING_MARGIN))
-    return _finish(component, device, lower + upper, inner, [(upper, inner.top + 0.3), (lower, inner.bottom - 0.3)])
+    inner = kit.snap_out(db.DBox(content.left - RING_MARGIN, content.bottom - RING_MARGIN, content.right + RING_MARGIN, content.top + RING_MARGIN))
+    return _finish(component, device, lower + upper, inner, [(upper, +1), (lower, -1)])
 
-
-def _snap(box):
-    grid = kit.GRID
-
-    def down(value):
-        return round((value // grid) * grid, 4)
-
-    def up(value):
-        return round(-((-value) // grid) * grid, 4)
-
-    return db.DBox(down(box.left), down(box.bottom), up(box.right), up(box.top))

@@ -15,14 +15,38 @@ NWELL_ENCLOSURE = 0.24
 # The tap PCells fit one more contact row across for every 0.34 um.
 CONTACT_PITCH = 0.34
 CONTACT_MARGIN = 0.10
+CONTACT_SPACE = 0.18    # Cnt.b
+CONTACT_TRIES = 80
+
+
+def _end_margin(layout, cell, end):
+    """Space from the piece's end to its last contact row."""
+    contacts = db.Region(cell.begin_shapes_rec(kit.layer(layout, "cont"))).bbox().to_dtype(layout.dbu)
+    frame = db.Region(cell.begin_shapes_rec(kit.layer(layout, "activ"))).bbox().to_dtype(layout.dbu)
+    return round(frame.top - contacts.top if end == "top" else contacts.bottom - frame.bottom, 4)
+
+
+def _side(layout, name, width, inner, across_margin):
+    """The side piece, with the inner box raised until its end contacts clear the corner pieces' (Cnt.b).
+
+    The PCell centres its contact column, so some lengths leave end margins
+    too small to sit beside the corner piece's last row.
+    """
+    for step in range(CONTACT_TRIES):
+        box = db.DBox(inner.left, inner.bottom, inner.right, round(inner.top + kit.GRID * step, 4))
+        vertical = kit.pcell(layout, name, w=width, l=round(box.height(), 4))
+        if across_margin + _end_margin(layout, vertical, "bottom") >= CONTACT_SPACE:
+            return vertical, box
+    raise RuntimeError(f"{name}: no side length within {CONTACT_TRIES} grid steps of {inner.height()} um clears Cnt.b")
 
 
 def ring(component, kind, inner, width=None, rows=None):
     """Four tap PCells abutted around the inner box (um), with a Metal1 ring over them.
 
     The width is given directly or as rows of contacts across the ring. An
-    ntap ring also gets one NWell over the ring and all it encloses.
-    Returns the outer box.
+    ntap ring also gets one NWell over the ring and all it encloses. The
+    inner box may grow upwards by a few grid steps to clear Cnt.b at the
+    corners. Returns the outer box.
     """
     if kind not in KINDS:
         raise ValueError(f"kind = {kind!r}: legal kinds are {', '.join(KINDS)}")
@@ -38,12 +62,11 @@ def ring(component, kind, inner, width=None, rows=None):
     if inner.width() <= 0 or inner.height() <= 0:
         raise ValueError(f"inner box = {inner}: must have a positive width and height")
 
-    outer = inner.enlarged(width, width)
     layout = component.layout
-    across = round(outer.width(), 4)
-    along = round(inner.height(), 4)
+    across = round(inner.width() + 2 * width, 4)
     horizontal = kit.pcell(layout, name, w=across, l=width)
-    vertical = kit.pcell(layout, name, w=width, l=along)
+    vertical, inner = _side(layout, name, width, inner, _end_margin(layout, horizontal, "top"))
+    outer = inner.enlarged(width, width)
     component.place(horizontal, outer.left, outer.bottom)
     component.place(horizontal, outer.left, inner.top)
     component.place(vertical, outer.left, inner.bottom)

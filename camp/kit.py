@@ -142,6 +142,17 @@ def device(name, value):
     return value
 
 
+def snap_out(box):
+    """The smallest box on the grid that holds box."""
+    def down(value):
+        return round(math.floor(value / GRID + 1e-9) * GRID, 4)
+
+    def up(value):
+        return round(math.ceil(value / GRID - 1e-9) * GRID, 4)
+
+    return db.DBox(down(box.left), down(box.bottom), up(box.right), up(box.top))
+
+
 def um(value):
     """um to database units."""
     return int(round(value * 1000))

@@ -20,8 +20,8 @@ entered here as DR-13.
 
 This document is the project's own record of those findings and of the state
 of each in this repository. The figures in the failing cases are estimates
-until the test or run in the last column confirms them. In this first release
-only the differential pair cells are built, so most findings name the issue
+until the test or run in the last column confirms them. So far the
+differential pair and mirror cells are built, so most findings name the issue
 that will bring their test.
 
 2. Findings DR-1 to DR-12
@@ -122,8 +122,9 @@ design and the test or run that covers it.
        vss for NMOS and vdd for PMOS in its NWell (the architecture,
        section 5.2).
      - ``signoff run signoff/camp.toml``, check lvs, on dp_interdigitated_n,
-       dp_interdigitated_p, dp_centroid_n and dp_centroid_p. The run named
-       in section 4 records the result.
+       dp_interdigitated_p, dp_centroid_n, dp_centroid_p, mirror_trim,
+       mirror_cascode and mirror_load_p. The runs named in section 4 record
+       the result.
    * - DR-7
      - serious
      - The cascode of each trim leg was also its switch, with the gate at the
@@ -134,9 +135,11 @@ design and the test or run that covers it.
        gated directly by its bit (active high on NMOS, active low on PMOS).
        The reference and base legs carry an always-on switch of the same
        size, and all cascodes share one bias.
-     - Not written yet. Issue 3 brings the mirror and trim array, the trim
-       bench stepping the code from 7 down to 0 and back at tt, ss_cold and
-       ff_hot, and signoff lvs and pex of the mirror cells.
+     - The trim bench of mirror_trim steps the code from 7 down to 0 and
+       back with alter on the bit sources at tt, ss_cold and ff_hot, on the
+       extracted netlist. Every clear bit drives its switch gate to vss, the
+       run has no ngspice error, and both sweeps give the same current at
+       every code. signoff lvs and pex pass on the mirror cells (section 4).
    * - DR-8
      - medium
      - A 0.4 V step centred on vdd/2 has its low plateau at 0.34 V at
@@ -284,8 +287,15 @@ The runs recorded for this table so far are listed below.
        dp_centroid_p
      - drc, lvs, pex
      - 4 of 4 cells pass each check, every dummy dropped as shorted
+   * - ``signoff run signoff/camp.toml`` in ``make test`` (signoff 1.6c),
+       with the trim and mirror benches
+     - the four pairs, mirror_trim, mirror_cascode, mirror_load_p
+     - drc, lvs, pex, spec
+     - 7 of 7 cells pass drc, lvs and pex; trim_dnl worst 0.021 LSB at
+       ss_cold, mirror_ratio worst 0.26 % at ff_hot; SIGNOFF PASS
 
-This run covers DR-6 through its lvs check. In this repository nothing has
-been simulated yet for DR-1 to DR-5 and DR-7 to DR-13. Their figures are the
+These runs cover DR-6 through the lvs check and DR-7 through the trim bench.
+In this repository nothing has been simulated yet for DR-1 to DR-5 and DR-8
+to DR-13. Their figures are the
 estimates of the design review of the architecture and of the feasibility run
 in the architecture, section 6.1.

@@ -1,0 +1,237 @@
+# ============================================================================
+# mirror.py    Current mirrors, cascodes and the 3-bit trim array
+# ============================================================================
+
+import dataclasses
+import math
+
+import klayout.db as db
+
+from . import devices, guardring, kit, route
+from .component import Component
+
+# ring kind, rail, gate level of an always-on switch
+RAILS = {"nmos": ("ptap", "vss", "vdd"), "pmos": ("ntap", "vdd", "vss")}
+
+TRIM_BITS = 3
+TRIM_UNITS = (1, 2, 4)
+TRIM_LABELS = ("1", "2", "4")
+OUTPUT_LABELS = "ABCEFGHJ"
+
+RING_MARGIN = 1.0
+BLOCK_GAP = 0.5
+RISER_MARGIN = 1.0
+RISER_PITCH = 0.6
+RISER_WIDTH = 0.3
+MOST_UNITS = 64
+
+
+@dataclasses.dataclass
+class Leg:
+    label: str
+    units: int
+    top: str       # net at the top of the leg
+    gate: str      # gate of its switch
+
+
+@dataclasses.dataclass
+class Row:
+    kind: str
+    units: list
+    nets: dict           # label to (gate, drain, source)
+    channel: list        # source and drain nets, track order
+    gates: list
+    edge: float          # bottom of the Activ
+    gate_edge: float     # top of the gate straps
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} = {value!r}: must be a positive number")
+    return value
+
+
+def _legs(device, reference, ratios, trim_bits):
+    reference = kit.count("reference", reference, 1, 16)
+    if isinstance(ratios, (int, float)):
+        ratios = (ratios,)
+    ratios = tuple(ratios)
+    if not 1 <= len(ratios) <= len(OUTPUT_LABELS):
+        raise ValueError(f"ratios = {ratios!r}: give 1 to {len(OUTPUT_LABELS)} output legs")
+    on = RAILS[device][2]
+
+    legs = [Leg("R", reference, "iref", on)]
+    for index, ratio in enumerate(ratios):
+        ratio = _number("ratios", ratio)
+        units = ratio * reference
+        if ratio <= 0 or abs(units - round(units)) > 1e-9:
+            raise ValueError(f"ratios = {ratio!r}: with reference = {reference} units this leg has {units:g} units, "
+                             f"and a leg must be a whole number of units from 1 to {MOST_UNITS}")
+        net = "out" if len(ratios) == 1 else f"out{index + 1}"
+        legs.append(Leg(OUTPUT_LABELS[index], round(units), net, on))
+
+    if trim_bits is not None:
+        if isinstance(trim_bits, bool) or trim_bits != TRIM_BITS:
+            raise ValueError(f"trim_bits = {trim_bits!r}: the binary-weighted array has legs of 1, 2 and 4 units, "
+                             f"so it takes exactly {TRIM_BITS} bits (or None for no trim)")
+        if len(ratios) != 1:
+            raise ValueError(f"ratios = {ratios!r}: a trimmed mirror has one base leg, so give one ratio")
+        for bit, (label, units) in enumerate(zip(TRIM_LABELS, TRIM_UNITS)):
+            legs.append(Leg(label, units, legs[1].top, f"b{bit}"))
+
+    total = sum(leg.units for leg in legs)
+    if total > MOST_UNITS:
+        raise ValueError(f"ratios = {ratios!r}: the legs hold {total} units, legal range is 2 to {MOST_UNITS}")
+    return legs
+
+
+def _pattern(legs, pattern):
+    """Given or mirror-symmetric: half of each leg left, the same half reversed right, odd units between."""
+    counts = {leg.label: leg.units for leg in legs}
+    if pattern is not None:
+        if not isinstance(pattern, str) or sorted(pattern) != sorted("".join(k * n for k, n in counts.items())):
+            wanted = ", ".join(f"{k} x{n}" for k, n in counts.items())
+            raise ValueError(f"pattern = {pattern!r}: must hold exactly {wanted}")
+        return pattern
+
+    places = []
+    for order, leg in enumerate(legs):
+        share = leg.units // 2
+        places += [((index + 0.5) / share, order, leg.label) for index in range(share)]
+    half = "".join(label for _, _, label in sorted(places))
+    odd = [leg.label for leg in legs if leg.units % 2]
+    # reference in the middle of the odd units
+    if "R" in odd:
+        odd.remove("R")
+        odd.insert(len(odd) // 2, "R")
+    return half + "".join(odd) + half[::-1]
+
+
+def _checked_size(prefix, w, l):
+    return kit.finger_width(prefix + "w", w), kit.on_grid(prefix + "l", l, 0.13, 10.0)
+
+
+def _unique(items):
+    return list(dict.fromkeys(items))
+
+
+# ----------------------------------------------------------------------------
+# Mirror
+# ----------------------------------------------------------------------------
+
+def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), cascode=False,
+           cascode_w=None, cascode_l=None, trim_bits=None, switch_w=None, switch_l=0.13, pattern=None):
+    """A mirror of one unit size: reference leg R (diode at iref) and output legs A, B, ...
+
+    Rows from the bottom: series switches (trim only), mirror devices,
+    cascodes. Each row has its source and drain tracks below it and its gate
+    tracks above; Metal3 risers on the right join a net's tracks. With
+    trim_bits = 3 the base leg A gets trim legs 1, 2 and 4 switched by b0 to
+    b2, and R and A get always-on switches of the same unit size.
+    """
+    kit.device("device", device)
+    w, l = _checked_size("", w, l)
+    fingers = kit.count("fingers", fingers, 1, 2)
+    legs = _legs(device, reference, ratios, trim_bits)
+    trim = trim_bits is not None
+    if cascode:
+        for key, value in (("cascode_w", cascode_w), ("cascode_l", cascode_l)):
+            if value is None:
+                raise ValueError(f"{key} = None: a cascoded mirror needs the cascode unit's width and length, "
+                                 f"which set its overdrive and so the headroom of every leg")
+        cascode_w, cascode_l = _checked_size("cascode_", cascode_w, cascode_l)
+    if trim:
+        switch_w, switch_l = _checked_size("switch_", w if switch_w is None else switch_w, switch_l)
+    pattern = _pattern(legs, pattern)
+    kind, rail, _ = RAILS[device]
+
+    # rows from the bottom
+    by_label = {leg.label: leg for leg in legs}
+    specs = []
+    if trim:
+        specs.append(("switch", switch_w, switch_l, {k: (g.gate, f"s{k}", rail) for k, g in by_label.items()}))
+    specs.append(("mirror", w, l, {k: ("iref", f"m{k}" if cascode else g.top, f"s{k}" if trim else rail)
+                                   for k, g in by_label.items()}))
+    if cascode:
+        specs.append(("cascode", cascode_w, cascode_l, {k: ("vcas", g.top, f"m{k}") for k, g in by_label.items()}))
+
+    component = Component(layout, name)
+    rows = []
+    y = 0.0
+    for row_kind, unit_w, unit_l, nets in specs:
+        channel = _unique([nets[leg.label][2] for leg in legs] + [nets[leg.label][1] for leg in legs])
+        gates = _unique([nets[leg.label][0] for leg in legs])
+        edge = round(y + route.TRACK_PITCH * len(channel), 4)
+        units = devices.row(component, device, "D" + pattern + "D", unit_w, unit_l, fingers, y=edge)
+        gate_edge = units[0].gate_metal.top
+        rows.append(Row(row_kind, units, nets, channel, gates, edge, gate_edge))
+        y = gate_edge + route.TRACK_PITCH * len(gates) + BLOCK_GAP
+
+    # risers for nets that reach more than one block
+    blocks = [(row, "channel") for row in rows] + [(row, "gates") for row in rows]
+    seen = {}
+    for row, side in blocks:
+        for net in getattr(row, side):
+            seen.setdefault(net, []).append((row, side))
+    risers = [net for net, places in seen.items() if len(places) > 1 and net != rail]
+    right = max(row.units[-1].x + row.units[-1].width for row in rows)
+    riser_x = {net: round(right + RISER_MARGIN + RISER_PITCH * index, 4) for index, net in enumerate(risers)}
+
+    # tracks
+    tracks = {}
+    for row in rows:
+        for side, stubs, edge, direction in (("channel", devices.stubs(row.units, row.nets), row.edge, -1),
+                                             ("gates", devices.gate_stubs(row.units, row.nets), row.gate_edge, +1)):
+            nets = getattr(row, side)
+            xs = [x for x, _, _ in stubs]
+            low, high = min(xs) - route.TRACK_WIDTH, max(xs) + route.TRACK_WIDTH
+            extend = {net: (low, riser_x[net] + RISER_WIDTH) for net in nets if net in riser_x}
+            drawn, _ = route.track_block(component, stubs, nets, edge, direction, span=(low, high), extend=extend)
+            for net, box in drawn.items():
+                tracks.setdefault(net, []).append((row.kind, side, box))
+
+    for net, x in riser_x.items():
+        ys = sorted(box.center().y for _, _, box in tracks[net])
+        route.vwire(component, "metal3", x, ys[0] - route.TRACK_WIDTH / 2, ys[-1] + route.TRACK_WIDTH / 2, RISER_WIDTH)
+        for y_track in ys:
+            route.via(component, x, y_track, "metal2", "metal3")
+
+    # ports on the top channel block and the gate blocks
+    for leg in legs:
+        if leg.top not in component.ports:
+            component.add_port(leg.top, leg.top, "metal2", tracks[leg.top][-1][2])
+    for row in rows:
+        for net in row.gates:
+            if net not in component.ports:
+                component.add_port(net, net, "metal2", tracks[net][0][2])
+
+    # ring, rail and dummies
+    content = component.bbox()
+    inner = kit.snap_out(content.enlarged(RING_MARGIN, RING_MARGIN))
+    outer = guardring.ring(component, kind, inner)
+    width = component.info["ring"]["width"]
+    ring_x = (inner.left - width / 2, inner.right + width / 2)
+    for _, side, box in tracks[rail]:
+        y_rail = box.center().y
+        route.hwire(component, "metal2", ring_x[0], box.left + route.TRACK_WIDTH, y_rail, route.TRACK_WIDTH)
+        route.via(component, ring_x[0], y_rail)
+    for row in rows:
+        for unit, x in ((row.units[0], ring_x[0]), (row.units[-1], ring_x[1])):
+            strap = unit.gate_metal
+            component.box("metal1", x, strap.bottom, strap.left if x < strap.left else strap.right, strap.top)
+
+    inset = guardring.KINDS[kind][2]
+    band = db.DBox(outer.left, outer.bottom, outer.right, inner.bottom)
+    component.add_port(rail, rail, "metal1", band.enlarged(-inset, -inset))
+
+    centres = {}
+    for unit in next(row for row in rows if row.kind == "mirror").units:
+        if unit.label != "D":
+            centres.setdefault(unit.label, []).append(unit.center)
+    component.info.update(device=device, legs=legs, pattern=pattern, rows=[row.kind for row in rows],
+                          risers=risers, centroids={k: sum(v) / len(v) for k, v in centres.items()})
+    return component

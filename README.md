@@ -12,21 +12,27 @@ The primitives built so far are listed below. Each draws its own dummies and gua
 | guard ring | camp.guardring | closed ring of ptap1 on vss, or of ntap1 in NWell on vdd (1 um wide at least) |
 | interdigitated pair | camp.diffpair | one row D ABBA ... ABBA D, gates above, source and drains on Metal2 tracks below |
 | common-centroid pair | camp.diffpair | ABBA over BAAB, one shared source and drain block, gate blocks joined on Metal3 |
+| mirror | camp.mirror | reference and output legs of one unit size, optional cascode on every leg, optional 3-bit binary-weighted trim with a series switch per leg |
 
-Sizes are in um on the 5 nm grid. A size off the grid, a finger under 0.3 um that is no multiple of 10 nm, a unit count that the pattern cannot take and an unknown device or kit raise ValueError naming the parameter, its value and the legal range, and no file is written.
+Sizes are in um on the 5 nm grid. A size off the grid, a finger under 0.3 um that is no multiple of 10 nm, a unit count that the pattern cannot take, a trim other than 3 bits, a mirror ratio that is no whole number of units, a cascode without its size and an unknown device or kit raise ValueError naming the parameter, its value and the legal range, and no file is written.
 
 ## 2. Test cells
 
 The test cells below are built by the scripts in cells/, each beside a hand-written SPICE schematic.
 
-| Cell | Device | Finger w / l (um) | Fingers per unit | Units per device | Ring |
+| Cell | Device | Finger w / l (um) | Fingers per unit | Units per device or leg | Ring |
 |---|---|---|---|---|---|
 | dp_interdigitated_n | sg13_lv_nmos | 1.0 / 0.5 | 2 | 4 | ptap, vss |
 | dp_interdigitated_p | sg13_lv_pmos | 0.25 / 0.13 | 2 | 2 | ntap, vdd |
 | dp_centroid_n | sg13_lv_nmos | 3.875 / 3.0 | 1 | 4 | ptap, vss |
 | dp_centroid_p | sg13_lv_pmos | 1.5 / 1.0 | 2 | 4 | ntap, vdd |
+| mirror_trim | sg13_lv_nmos | 1.0 / 2.0, cascode 2.0 / 0.5, switch 1.0 / 0.13 | 1 | R 1, base 3, trim 1, 2, 4 | ptap, vss |
+| mirror_cascode | sg13_lv_nmos | 1.0 / 2.0, cascode 2.0 / 0.5 | 1 | R 1, out 4 | ptap, vss |
+| mirror_load_p | sg13_lv_pmos | 2.0 / 0.7 | 2 | R 2, out 2 | ntap, vdd |
 
-dp_centroid_n is sized like the OTA input pair (15.5/3.0 um per device).
+dp_centroid_n is sized like the OTA input pair (15.5/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink and mirror_load_p like its first-stage load.
+
+Two testbenches in cells/xschem are netlisted by xschem into build/netlist. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
 
 ## 3. Use
 
@@ -45,11 +51,12 @@ The project needs the tools below on the machine. `make` installs only the Pytho
 
 | Tool | Used for |
 |---|---|
-| Python 3.10 or newer with venv | the library, its tests and the own checks |
+| Python 3.11 or newer with venv | the library, its tests and the own checks |
+| xschem | netlisting the testbenches, with the kit's xschemrc |
 | klayout (from PyPI) | drawing and reading GDS |
 | IHP SG13G2 kit under $PDK_ROOT | PCells, DRC and LVS decks, ngspice models |
 | signoff | DRC, LVS, extraction and the specification table |
-| Magic, Netgen, KLayout, ngspice | run by signoff |
+| Magic, Netgen, KLayout, ngspice | run by signoff; ngspice also by the tests of the bench scripts |
 
 The own check in this release is `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row.
 

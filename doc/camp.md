@@ -70,6 +70,66 @@ The ports are given below.
 
 In the interdigitated pair the gate tracks lie above the row and the source and drain tracks below it. In the common-centroid pair the two rows face one shared source and drain block. The lower row reaches it on Metal1 stubs and the upper row on Metal3 stubs from a via band, because the columns of the two rows stand at the same x. The gate blocks lie above and below, and Metal3 joins ga on the left and gb on the right, so the A and B gate paths are mirror images.
 
-## 6. Own check
+## 6. Mirror and trim array
+
+camp.mirror.mirror draws a current mirror of one unit size with a reference leg R, whose drain is tied to the mirror gates at iref, and one or more output legs A, B and so on. Each leg is a number of units, and every unit is one PCell instance. The rows are stacked from the bottom in the order series switches (trim only), mirror devices and cascodes, and every row holds every leg in one pattern with a dummy at each end. Each row has its source and drain tracks below it and its gate tracks above it, on Metal2. A net that reaches more than one track block is joined by a Metal3 riser on the right of the rows. One guard ring of the device's type surrounds all rows, and the rail tracks and dummies are tied into it.
+
+The parameters are listed below.
+
+| Parameter | Unit | Legal range |
+|---|---|---|
+| device | | nmos, pmos |
+| w, l | um | unit finger width and length, as for a transistor row |
+| fingers | | 1 or 2 per unit |
+| reference | | units of the reference leg, 1 to 16 |
+| ratios | | output current over reference current for each output leg, 1 to 8 legs; ratio times reference must be a whole number of units |
+| cascode | | True stacks a cascode unit on every leg, all gates on vcas |
+| cascode_w, cascode_l | um | size of the cascode unit, required with cascode because it sets the overdrive and so the headroom of every leg |
+| trim_bits | | None, or 3 for the binary-weighted trim array |
+| switch_w, switch_l | um | size of the switch unit, by default w and 0.13 um |
+| pattern | | the row's letters without dummies, by default mirror-symmetric |
+
+All legs together hold at most 64 units. A trim width other than 3 bits, a ratio that gives a fraction of a unit and a cascode without its size raise ValueError naming the parameter.
+
+With trim_bits = 3 the mirror has one base leg A and three trim legs 1, 2 and 4 of that many units, all on the output out. Each trim leg has a series switch between its mirror source and the rail, gated directly by its bit, so a clear bit turns the leg off and no gate is left floating. The reference and base legs carry an always-on switch of the same unit size, so every leg sees the same source drop. An NMOS mirror's bits are active high and its always-on switches are gated by vdd. A PMOS mirror's bits are active low and its always-on switches are gated by vss. The output current at code c is (A + c) / R times the reference current.
+
+The default pattern puts half of each leg's units on the left in an evenly spread order, the odd units in the middle with the reference at the centre, and the mirror image of the left half on the right. Every leg with an even number of units then has its centroid at the row's centre. The pattern of mirror_trim is 4A24AR142A4, in which the centroid of the base leg A lies 1.03 um and that of the 1-unit leg 3.10 um (one unit pitch) from the centre, because three legs have an odd number of units.
+
+The ports are given below.
+
+| Port | Layer | Net |
+|---|---|---|
+| iref | metal2 | reference input, drain of the reference leg and mirror gates |
+| out, or out1, out2, ... | metal2 | outputs, one per output leg |
+| vcas | metal2 | cascode gates (cascode only) |
+| b0, b1, b2 | metal2 | trim bits of the 1, 2 and 4 unit legs (trim only) |
+| vdd (NMOS) or vss (PMOS) | metal2 | gates of the always-on switches (trim only) |
+| vss (NMOS) or vdd (PMOS) | metal1 | rail, ring, dummies and body |
+
+## 7. Own check
 
 `python3 -m camp.centroid GDS` reads a built pair, finds the gate net of each channel by connectivity from the labelled ga and gb tracks, and prints the channel centroid of A and of B, their offset and the pattern of each row. It fails when the offset exceeds its tolerance (0.01 um by default), when a given pattern differs, and when the GDS is missing or unreadable. `make centroid` runs it on every pair cell with the pattern that the cell must show.
+
+## 8. Mirror test cells
+
+The mirror test cells are measured by the trim and mirror benches on the netlists that signoff extracts with parasitics = "rc". Both benches feed 10 uA into iref, hold out at vdd/2 and bias vcas at 0.8 V from an ideal bench source. A probe deck of the same device sizes with two fingers per unit, run in ngspice on the schematic, gave a 1:4 ratio error under 0.3 % at tt, ss_cold and ff_hot with vcas at 0.8 V. The error passed 0.5 % with vcas at 0.7 V at ss_cold, where the mirror devices leave saturation, and at 0.9 V at ff_hot, where the reference cascode does.
+
+The output current of mirror_trim at each code is given below, from the down sweep of `signoff run signoff/camp.toml` (signoff 1.6c, in `make test`). The up sweep gave the same currents at every code.
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | dnl_abs_lsb | Worst step |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 29.87 | 39.87 | 49.82 | 59.82 | 69.59 | 79.59 | 89.55 | 99.55 | 0.018 | 3 to 4 |
+| ss_cold | 29.80 | 39.78 | 49.72 | 59.70 | 69.42 | 79.40 | 89.34 | 99.32 | 0.021 | 3 to 4 |
+| ff_hot | 29.99 | 40.01 | 50.00 | 60.01 | 69.85 | 79.87 | 89.86 | 99.87 | 0.014 | 3 to 4 |
+
+Currents are in uA and the limit of dnl_abs_lsb is 0.5 LSB. The same bench on the schematic gave at most 4e-5 LSB, so the extracted step error at the 4-unit leg comes from the wiring. As a hand check, the tt currents give an LSB of (99.549 - 29.868) / 7 = 9.954 uA and a step from code 3 to 4 of 9.773 uA, which is a DNL of -0.0183 LSB, as the post script printed.
+
+The ratio of mirror_cascode is given below from the same run. The limit of ratio_error_pct is 2 %.
+
+| Corner | Iout (uA) | Ratio | ratio_error_pct |
+|---|---|---|---|
+| tt | 40.001 | 4.0001 | 0.002 |
+| ss_cold | 39.942 | 3.9942 | 0.145 |
+| ff_hot | 40.105 | 4.0105 | 0.261 |
+
+Mismatch is not part of the locked rows. It was run once at tt with 100 samples by `signoff sim signoff/camp.toml trim --corner tt --samples 100` and the same for the mirror bench, which is not a sign-off. The trim DNL stayed between 0.004 and 0.120 LSB (sigma 0.024 LSB). The 1:4 ratio had a sigma of 1.6 % and its error reached 4.1 % in the worst sample, because the reference is one unit of 1/2 um. A mirror that must hold its ratio under mismatch needs a larger reference leg.
