@@ -9,11 +9,12 @@ SIGNOFF ?= signoff
 
 PAIRS   := dp_interdigitated_n dp_interdigitated_p dp_centroid_n dp_centroid_p
 MIRRORS := mirror_trim mirror_cascode mirror_load_p
-CELLS   := $(PAIRS) $(MIRRORS)
+PASSIVES := cmim_array_cc cmim_array_small rppd_segment_rz rppd_segment_small
+CELLS   := $(PAIRS) $(MIRRORS) $(PASSIVES)
 GDS     := $(CELLS:%=build/gds/%.gds)
 CONFIGS := camp
 
-BENCHES  := tb_trim tb_mirror
+BENCHES  := tb_trim tb_mirror tb_cap tb_res
 NETLISTS := $(BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
 
@@ -23,7 +24,7 @@ PATTERN_dp_interdigitated_p := DABBAD
 PATTERN_dp_centroid_n       := DBAABD DABBAD
 PATTERN_dp_centroid_p       := DBAABD DABBAD
 
-.PHONY: all setup layouts netlists centroid pytest signoff test clean
+.PHONY: all setup layouts netlists centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -74,6 +75,9 @@ build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHE
 centroid: $(PAIRS:%=build/gds/%.gds)
 	$(foreach cell,$(PAIRS),$(PYTHON) -m camp.centroid build/gds/$(cell).gds --pattern $(PATTERN_$(cell)) &&) true
 
+rules: $(GDS)
+	$(PYTHON) -m camp.rules $(GDS)
+
 # pytest's own exit code stands: 5 (no test ran) fails too
 pytest: $(VENV)/.done netlists
 	$(PYTHON) -m pytest -q
@@ -89,7 +93,7 @@ signoff: $(GDS) netlists
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 
-test: pytest centroid signoff
+test: pytest centroid rules signoff
 
 clean:
 	rm -rf build

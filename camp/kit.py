@@ -32,6 +32,17 @@ LAYERS = {
     "metal3":      (30, 0),
     "metal3_pin":  (30, 2),
     "nwell":       (31, 0),
+    "mim":         (36, 0),
+    "metal4":      (50, 0),
+    "metal4_pin":  (50, 2),
+    "metal5":      (67, 0),
+    "metal5_pin":  (67, 2),
+    "topvia1":     (125, 0),
+    "topmetal1":   (126, 0),
+    "topmetal1_pin": (126, 2),
+    "topvia2":     (133, 0),
+    "topmetal2":   (134, 0),
+    "topmetal2_pin": (134, 2),
     "text":        (63, 0),
 }
 

@@ -4,8 +4,9 @@
 
 from . import kit
 
-METALS = ["metal1", "metal2", "metal3"]
-KIT_NAMES = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3"}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+KIT_NAMES = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4", "metal5": "Metal5",
+             "topmetal1": "TopMetal1", "topmetal2": "TopMetal2"}
 
 TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.60
@@ -22,15 +23,15 @@ def vwire(component, layer_name, x, y0, y1, width):
     return component.box(layer_name, x - width / 2, y0, x + width / 2, y1)
 
 
-def via(component, x, y, bottom="metal1", top="metal2"):
-    """One kit via_stack, 1 x 1 cuts, centred on (x, y)."""
+def via(component, x, y, bottom="metal1", top="metal2", cuts=1):
+    """One kit via_stack of cuts x cuts lower vias, centred on (x, y)."""
     if METALS.index(top) <= METALS.index(bottom):
         raise ValueError(f"top = {top!r}: must lie above bottom = {bottom!r}")
     # The entry holds its layout, so that layout's id can never be reused by another.
-    key = (id(component.layout), bottom, top)
+    key = (id(component.layout), bottom, top, cuts)
     if key not in _vias:
         cell = kit.pcell(component.layout, "via_stack", b_layer=KIT_NAMES[bottom], t_layer=KIT_NAMES[top],
-                         vn_columns=1, vn_rows=1)
+                         vn_columns=cuts, vn_rows=cuts)
         _vias[key] = (component.layout, cell)
     component.place(_vias[key][1], x, y)
 

@@ -1,0 +1,190 @@
+# ============================================================================
+# rules_layouts.py    Tap ring and transistor layouts for camp.rules
+# ============================================================================
+
+# Most cases are plain boxes on the kit's layers, so every gate centre can be
+# read off the drawn coordinates. The cases named real_* use the kit's own
+# PCells through camp.devices.row and camp.guardring.ring.
+
+import random
+
+import klayout.db as db
+
+from camp import devices, guardring, kit
+from camp.component import Component
+from camp.kit import LAYERS
+
+INNER = (0.0, 0.0, 10.0, 8.0)    # ring hole, left bottom right top
+CENTRE = (5.0, 4.0)
+WIDTH = 1.0          # ring width
+PSD_OVER = 0.1       # pSD beyond the ring's Activ
+WELL_OVER = 0.24     # NWell beyond the ring's Activ
+W = 2.0              # channel width, along y
+L = 0.5              # channel length, along x
+DIFFUSION = 0.4      # Activ beyond the gate on each side
+ENDCAP = 0.2         # GatPoly beyond the Activ
+
+
+# ----------------------------------------------------------------------------
+# Plain boxes
+# ----------------------------------------------------------------------------
+
+def _sides(inner, width, kiss):
+    """Bottom, top, left and right bars; with kiss the bottom bar touches the left one at a point only."""
+    left, bottom, right, top = inner
+    return {
+        "bottom": (left if kiss else left - width, bottom - width, right + width, bottom),
+        "top":    (left - width, top, right + width, top + width),
+        "left":   (left - width, bottom, left, top),
+        "right":  (right, bottom, right + width, top),
+    }
+
+
+def _split(bar, gap):
+    """A vertical bar in two pieces with gap um between them at its middle."""
+    left, bottom, right, top = bar
+    middle = round((bottom + top) / 2, 4)
+    return [(left, bottom, right, middle), (left, round(middle + gap, 4), right, top)]
+
+
+def ring(kind, inner=INNER, width=WIDTH, missing=None, gap=None, gap_layer="activ", well="filled", kiss=False):
+    """A tap ring as (layer, box) pairs.
+
+    missing leaves out one side. gap splits the right side's Activ (or its
+    pSD) at the middle, and a gap of 0 leaves the two pieces abutting. An
+    ntap ring's NWell either fills the ring and its hole or only covers the
+    band of the ring.
+    """
+    bars = _sides(inner, width, kiss)
+    if missing is not None:
+        del bars[missing]
+    activ = list(bars.values())
+    implant = [_grown(box, PSD_OVER, PSD_OVER) for box in bars.values()]
+    if gap is not None:
+        right = bars["right"]
+        if gap_layer == "activ":
+            activ.remove(right)
+            activ += _split(right, gap)
+        else:
+            # Split pSD grows sideways only, so the gap stays as drawn.
+            implant.remove(_grown(right, PSD_OVER, PSD_OVER))
+            implant += [_grown(piece, PSD_OVER, 0.0) for piece in _split(right, gap)]
+
+    shapes = [("activ", box) for box in activ]
+    if kind == "ptap":
+        shapes += [("psd", box) for box in implant]
+    elif well == "filled":
+        left, bottom, right, top = inner
+        over = width + WELL_OVER
+        shapes.append(("nwell", (left - over, bottom - over, right + over, top + over)))
+    else:
+        shapes += [("nwell", _grown(box, WELL_OVER, WELL_OVER)) for box in bars.values()]
+    return shapes
+
+
+def _grown(box, sideways, lengthways):
+    left, bottom, right, top = box
+    return (left - sideways, bottom - lengthways, right + sideways, top + lengthways)
+
+
+def transistor(kind, x, y, w=W, l=L, well=False):
+    """One gate centred at (x, y), channel length along x.
+
+    A PMOS gets pSD over its Activ, and with well its own NWell.
+    """
+    activ = (x - l / 2 - DIFFUSION, y - w / 2, x + l / 2 + DIFFUSION, y + w / 2)
+    shapes = [("activ", activ), ("gatpoly", (x - l / 2, y - w / 2 - ENDCAP, x + l / 2, y + w / 2 + ENDCAP))]
+    if kind == "pmos":
+        shapes.append(("psd", _grown(activ, PSD_OVER, PSD_OVER)))
+        if well:
+            shapes.append(("nwell", _grown(activ, 0.5, 0.5)))
+    return shapes
+
+
+def straddling_gate(inner=INNER, width=WIDTH):
+    """An NMOS laid across the ring's bottom side, its gate through the ring."""
+    x = (inner[0] + inner[2]) / 2
+    return transistor("nmos", x, inner[1] - width / 2, w=width + 2.0)
+
+
+def straddling_fingers(inner=INNER, width=WIDTH, y=CENTRE[1]):
+    """A two-finger NMOS whose Activ runs through the ring's right side, one finger each side."""
+    inside, outside = inner[2] - 1.0, inner[2] + width + 1.0
+    activ = (inside - L / 2 - DIFFUSION, y - W / 2, outside + L / 2 + DIFFUSION, y + W / 2)
+    shapes = [("activ", activ)]
+    for x in (inside, outside):
+        shapes.append(("gatpoly", (x - L / 2, y - W / 2 - ENDCAP, x + L / 2, y + W / 2 + ENDCAP)))
+    return shapes, (inside, y), (outside, y)
+
+
+def write(path, *parts, name="rules", cells=None):
+    """Write the (layer, box) parts to one top cell, in the order given.
+
+    cells adds further top cells, each a list of parts.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for cell_name, cell_parts in [(name, parts)] + list((cells or {}).items()):
+        cell = layout.create_cell(cell_name)
+        for part in cell_parts:
+            for layer, box in part:
+                cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
+    layout.write(str(path))
+    return path
+
+
+def with_ghost(path, *parts):
+    """A top cell that places a cell the file never defines."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("rules")
+    for part in parts:
+        for layer, box in part:
+            top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
+    ghost = layout.create_cell("library_device")
+    ghost.ghost_cell = True
+    top.insert(db.DCellInstArray(ghost.cell_index(), db.DTrans(20.0, 0.0)))
+    layout.write(str(path))
+    return path
+
+
+def empty(path, cell=True):
+    """A GDS with one empty top cell, or with no cell at all."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    if cell:
+        layout.create_cell("rules")
+    layout.write(str(path))
+    return path
+
+
+def garbled(path, size=4096, seed=17):
+    """Random bytes under a .gds name."""
+    path.write_bytes(random.Random(seed).randbytes(size))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Kit PCells
+# ----------------------------------------------------------------------------
+
+def real_row(path, device, tap=None, pattern="AB"):
+    """A row of two-finger kit transistors, in a guardring.ring of tap if given."""
+    layout = kit.new_layout()
+    component = Component(layout, "real")
+    devices.row(component, device, pattern, w=1.0, l=0.5, fingers=2)
+    if tap is not None:
+        inner = kit.snap_out(component.bbox().enlarged(1.0, 1.0))
+        guardring.ring(component, tap, inner)
+    component.write(path)
+    return path
+
+
+def real_passives(path):
+    """The kit's poly resistors and a MIM capacitor side by side, with no transistor."""
+    layout = kit.new_layout()
+    component = Component(layout, "passives")
+    for number, name in enumerate(("rsil", "rppd", "rhigh", "cmim")):
+        component.place(kit.pcell(layout, name), 10.0 * number, 0.0)
+    component.write(path)
+    return path

@@ -1,0 +1,123 @@
+# ============================================================================
+# test_passives.py    cap_cmim array and rppd segment parameters
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from camp import capacitor, kit, resistor
+
+ROOT = Path(__file__).parents[1]
+
+
+def texts(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    found = {}
+    for top in layout.top_cells():
+        for index in layout.layer_indexes():
+            for shape in top.each_shape(index):
+                if shape.is_text():
+                    found[shape.text.string] = layout.get_info(index).layer
+    return found
+
+
+def count_cells(path, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return sum(1 for inst in top.each_inst() if layout.cell(inst.cell_index).basic_name() == name)
+
+
+# ----------------------------------------------------------------------------
+# Bad parameters
+# ----------------------------------------------------------------------------
+
+CAP_GOOD = {"unit": 6.0, "rows": 4, "columns": 4}
+
+CAP_BAD = [
+    ({"unit": 6.002}, "unit = 6.002 um: ", "grid"),
+    ({"unit": 4.995}, "unit = 4.995 um: ", "5.0 um to 75.0 um"),
+    ({"unit": 75.005}, "unit = 75.005 um: ", "5.0 um to 75.0 um"),
+    ({"rows": 0}, "rows = 0: ", "1 to 16"),
+    ({"columns": 17}, "columns = 17: ", "1 to 16"),
+    ({"active": 1}, "active = 1: ", "2 to 16"),
+    ({"active": 17}, "active = 17: ", "2 to 16"),
+    ({"rows": 3, "columns": 3, "active": 5}, "active = 5: ", "two neighbouring units"),
+]
+
+
+@pytest.mark.parametrize("changes, starts, legal", CAP_BAD)
+def test_cap_bad_parameter(changes, starts, legal):
+    with pytest.raises(ValueError) as error:
+        capacitor.cmim_array(kit.new_layout(), "cap", **{**CAP_GOOD, **changes})
+    assert str(error.value).startswith(starts), str(error.value)
+    assert legal in str(error.value), str(error.value)
+
+
+RES_GOOD = {"w": 1.0, "l": 6.5, "segments": 4}
+
+RES_BAD = [
+    ({"w": 0.495}, "w = 0.495 um: ", "0.5 um to 20.0 um"),
+    ({"w": 1.002}, "w = 1.002 um: ", "grid"),
+    ({"l": 0.495}, "l = 0.495 um: ", "0.5 um to 200.0 um"),
+    ({"segments": 0}, "segments = 0: ", "1 to 32"),
+    ({"segments": 2.0}, "segments = 2.0: ", "whole number"),
+]
+
+
+@pytest.mark.parametrize("changes, starts, legal", RES_BAD)
+def test_res_bad_parameter(changes, starts, legal):
+    with pytest.raises(ValueError) as error:
+        resistor.rppd_segment(kit.new_layout(), "res", **{**RES_GOOD, **changes})
+    assert str(error.value).startswith(starts), str(error.value)
+    assert legal in str(error.value), str(error.value)
+
+
+# ----------------------------------------------------------------------------
+# Active units and ends
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rows, columns, active, places", [
+    (2, 2, None, [(1, 1), (1, 2), (2, 1), (2, 2)]),
+    (3, 4, 2, [(2, 2), (3, 2)]),
+    (4, 4, 4, [(2, 2), (2, 3), (3, 2), (3, 3)]),
+])
+def test_active_units_nearest_the_centre(rows, columns, active, places):
+    cell = capacitor.cmim_array(kit.new_layout(), "cap", unit=5.0, rows=rows, columns=columns, active=active)
+    assert cell.info["active"] == places
+
+
+@pytest.mark.parametrize("segments, end", [(1, "top"), (2, "bottom"), (3, "top"), (4, "bottom")])
+def test_chain_ends_on_the_right_pad(segments, end):
+    cell = resistor.rppd_segment(kit.new_layout(), "res", w=1.0, l=6.5, segments=segments)
+    a, b = cell.ports["a"].box, cell.ports["b"].box
+    assert a.bottom < 0
+    assert (b.bottom > 6.5) is (end == "top")
+    assert b.left == pytest.approx(a.left + (segments - 1) * cell.info["pitch"])
+
+
+# ----------------------------------------------------------------------------
+# Test cells, built by their own scripts
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, labels, device, devices", [
+    ("cmim_array_cc", {"top": 134, "bottom": 50, "vss": 134}, "cmim", 36),
+    ("cmim_array_small", {"top": 134, "bottom": 50, "vss": 134}, "cmim", 16),
+    ("rppd_segment_rz", {"a": 8, "b": 8, "vss": 8}, "rppd", 6),
+    ("rppd_segment_small", {"a": 8, "b": 8, "vss": 8}, "rppd", 5),
+])
+def test_cell_script_labels_its_pins(tmp_path, cell, labels, device, devices):
+    path = tmp_path / f"{cell}.gds"
+    result = subprocess.run([sys.executable, str(ROOT / "cells" / f"{cell}.py"), str(path)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert texts(path) == labels
+    assert count_cells(path, device) == devices
+    schematic = (ROOT / "cells" / f"{cell}.spice").read_text()
+    pins = next(line.split()[2:] for line in schematic.splitlines() if line.startswith(".subckt"))
+    assert set(pins) == set(labels)

@@ -1,6 +1,6 @@
 # CAMP
 
-CAMP is a Python library of analog layout primitives for the IHP SG13G2 process. It draws with klayout.db and places the kit's own SG13_dev PCells (nmos, pmos, ptap1, ntap1 and via_stack so far), so every device in a layout is the kit's device and LVS sees the kit's parameters. A block is a short layout script that calls the primitives, and every layout is rebuilt from source on each run.
+CAMP is a Python library of analog layout primitives for the IHP SG13G2 process. It draws with klayout.db and places the kit's own SG13_dev PCells (nmos, pmos, cmim, rppd, ptap1, ntap1 and via_stack), so every device in a layout is the kit's device and LVS sees the kit's parameters. A block is a short layout script that calls the primitives, and every layout is rebuilt from source on each run.
 
 ## 1. Primitives
 
@@ -13,6 +13,8 @@ The primitives built so far are listed below. Each draws its own dummies and gua
 | interdigitated pair | camp.diffpair | one row D ABBA ... ABBA D, gates above, source and drains on Metal2 tracks below |
 | common-centroid pair | camp.diffpair | ABBA over BAAB, one shared source and drain block, gate blocks joined on Metal3 |
 | mirror | camp.mirror | reference and output legs of one unit size, optional cascode on every leg, optional 3-bit binary-weighted trim with a series switch per leg |
+| cap_cmim array | camp.capacitor | cmim units in a grid inside a ring of dummies on vss, active units in parallel, top plate out on TopMetal2 and bottom plate on Metal4 |
+| rppd segment | camp.resistor | rppd strips in series with a dummy strip at each side on vss, in a ptap ring |
 
 Sizes are in um on the 5 nm grid. A size off the grid, a finger under 0.3 um that is no multiple of 10 nm, a unit count that the pattern cannot take, a trim other than 3 bits, a mirror ratio that is no whole number of units, a cascode without its size and an unknown device or kit raise ValueError naming the parameter, its value and the legal range, and no file is written.
 
@@ -30,9 +32,18 @@ The test cells below are built by the scripts in cells/, each beside a hand-writ
 | mirror_cascode | sg13_lv_nmos | 1.0 / 2.0, cascode 2.0 / 0.5 | 1 | R 1, out 4 | ptap, vss |
 | mirror_load_p | sg13_lv_pmos | 2.0 / 0.7 | 2 | R 2, out 2 | ntap, vdd |
 
-dp_centroid_n is sized like the OTA input pair (15.5/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink and mirror_load_p like its first-stage load.
+The passive test cells are listed below, each beside its schematic.
 
-Two testbenches in cells/xschem are netlisted by xschem into build/netlist. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
+| Cell | Device | Size | Ring |
+|---|---|---|---|
+| cmim_array_cc | cap_cmim | 4 x 4 active units of 6 x 6 um, about 0.88 pF | dummy units on vss |
+| cmim_array_small | cap_cmim | 2 x 2 active units of 5 x 5 um, about 155 fF | dummy units on vss |
+| rppd_segment_rz | rppd | 4 strips of 1 x 6.5 um in series, about 7 kohm | dummy strips and ptap on vss |
+| rppd_segment_small | rppd | 3 strips of 0.5 x 2 um in series, about 3.5 kohm | dummy strips and ptap on vss |
+
+dp_centroid_n is sized like the OTA input pair (15.5/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink and mirror_load_p like its first-stage load. cmim_array_cc and rppd_segment_rz lie inside the OTA's budget for Cc (0.6 to 1 pF) and Rz (6 to 10 kohm), which own rows of signoff/camp.toml hold at every corner.
+
+Four testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
 
 ## 3. Use
 
@@ -58,8 +69,8 @@ The project needs the tools below on the machine. `make` installs only the Pytho
 | signoff | DRC, LVS, extraction and the specification table |
 | Magic, Netgen, KLayout, ngspice | run by signoff; ngspice also by the tests of the bench scripts |
 
-The own check in this release is `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row.
+The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row, and `python3 -m camp.rules GDS ...`, which fails any transistor that lies in no closed tap ring of its own well type. `make test` runs both on every built cell. The kit's latch-up and wide-metal rules are left to the kit's deck, which signoff runs.
 
 ## 5. Sign-off
 
-signoff/camp.toml signs off the primitive test cells and includes the locked table signoff/camp.limits.toml. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
+signoff/camp.toml signs off the primitive test cells, includes the locked table signoff/camp.limits.toml and adds two own rows on the Cc and Rz test cells. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-CAMP draws analog layouts for IHP SG13G2 with klayout.db. Every device is an instance of the kit's SG13_dev PCell (nmos, pmos, ptap1, ntap1, via_stack), placed with its parameters as strings, so LVS sees the kit's own device and parameters. A primitive is a function that draws into a Component, a klayout.db cell with named ports. A port holds a net name, a metal layer and a box in um. A block places primitives, joins their ports with route calls and labels its top-level ports on the metal's pin purpose.
+CAMP draws analog layouts for IHP SG13G2 with klayout.db. Every device is an instance of the kit's SG13_dev PCell (nmos, pmos, cmim, rppd, ptap1, ntap1, via_stack), placed with its parameters as strings, so LVS sees the kit's own device and parameters. A primitive is a function that draws into a Component, a klayout.db cell with named ports. A port holds a net name, a metal layer and a box in um. A block places primitives, joins their ports with route calls and labels its top-level ports on the metal's pin purpose.
 
 Sizes are in um and must lie on the 5 nm grid. A finger under 0.3 um must also be a multiple of 10 nm, because the PCell otherwise draws a device without contacts. Every parameter is checked before anything is drawn, and a bad one raises ValueError with the parameter, its value and the legal range.
 
@@ -17,8 +17,11 @@ camp.kit registers SG13_dev from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python, 
 | cont | 6/0 | gate contacts |
 | metal1, metal1_pin | 8/0, 8/2 | stubs, straps, ring, rail ports |
 | metal2, metal2_pin | 10/0, 10/2 | horizontal tracks and their ports |
-| metal3, metal3_pin | 30/0, 30/2 | vertical joins |
-| via1, via2 | 19/0, 29/0 | drawn by via_stack |
+| metal3, metal3_pin | 30/0, 30/2 | vertical joins, mirror risers |
+| metal4, metal4_pin | 50/0, 50/2 | bottom plate exit of a cap_cmim array |
+| metal5 | 67/0 | bottom plate straps |
+| topmetal2, topmetal2_pin | 134/0, 134/2 | top plate straps and exit, dummy plates |
+| via1, via2 and up | 19/0, 29/0, ... | drawn by via_stack |
 | psd | 14/0 | one pSD over each PMOS row |
 | nwell | 31/0 | one NWell over each ntap ring and its contents |
 
@@ -49,6 +52,8 @@ camp.guardring.ring draws four abutted tap PCells around an inner box with Metal
 | rows | | contact rows across the ring, 2 to 20 for ptap, 3 to 20 for ntap, in place of width |
 
 The PCell fills the width with contacts, one more row for every 0.34 um, so rows sets the width to 0.34 rows + 0.10 um (at least the kit's minimum).
+
+The PCell also centres its contacts along a side, so some side lengths leave the end contacts of a side piece closer than 0.18 um (Cnt.b) to the last row of the corner piece beside it. ring raises the top of the inner box by whole grid steps until they clear, and records the box it used in the component's info.
 
 ## 5. Differential pair
 
@@ -106,11 +111,49 @@ The ports are given below.
 | vdd (NMOS) or vss (PMOS) | metal2 | gates of the always-on switches (trim only) |
 | vss (NMOS) or vdd (PMOS) | metal1 | rail, ring, dummies and body |
 
-## 7. Own check
+## 7. Capacitor array
+
+camp.capacitor.cmim_array places square cap_cmim units in a grid of rows by columns with one ring of dummy units around it. The active units are those nearest the centre of the grid, and they must form one block whose lowest row holds two neighbours. Units stand 1.8 um apart, so the Metal5 bottom plates, which reach 0.6 um beyond each MIM, keep 0.6 um between them.
+
+The kit's TopMetal1 plate must stay inside its MIM, because TopMetal1 beside a MIM must keep 0.6 um from it (MIM.e). The top plates are therefore joined one level up. Every unit carries a TopVia2 stack on its plate, and TopMetal2 straps join the active units and, apart, the dummies. The bottom plates are joined by Metal5 straps across the gaps. The top plate leaves on TopMetal2 and the bottom plate on Metal4, both from the gap between the two middle units of the lowest active row, straight down through the gap between two dummies. The TopVia2 stacks of those two dummies are moved away from the exit to keep TM2.b, and their TopMetal2 link is left out. The dummy top and bottom plates meet in a Metal5 to TopMetal2 stack 3 um left of the ring.
+
+The parameters are listed below.
+
+| Parameter | Unit | Legal range |
+|---|---|---|
+| unit | um | side of a unit, 5 to 75 on the 5 nm grid |
+| rows, columns | | inner grid, 1 to 16 each |
+| active | | active units, 2 to rows x columns, by default all |
+
+The ports are given below, in the order of the schematic.
+
+| Port | Layer | Net |
+|---|---|---|
+| top | topmetal2 | top plates of the active units |
+| bottom | metal4 | bottom plates of the active units |
+| vss | topmetal2 | both plates of every dummy |
+
+## 8. Resistor segment
+
+camp.resistor.rppd_segment places rppd strips side by side, 1 um apart, and joins them in series with Metal1 straps across their end pads, alternately at the top and the bottom. A dummy strip stands at each side with both ends on vss. A ptap ring on vss surrounds the segment, so the resistors' substrate terminal is vss. The chain starts at a, on the bottom pad of the first strip, and ends at b, on the top pad of the last strip for an odd count and the bottom pad for an even one.
+
+The parameters are listed below.
+
+| Parameter | Unit | Legal range |
+|---|---|---|
+| w | um | strip width, 0.5 to 20 (Rppd.a) |
+| l | um | strip length, 0.5 to 200 |
+| segments | | strips in series, 1 to 32 |
+
+The ports are a and b on metal1 and vss on the ring's Metal1.
+
+## 9. Own checks
 
 `python3 -m camp.centroid GDS` reads a built pair, finds the gate net of each channel by connectivity from the labelled ga and gb tracks, and prints the channel centroid of A and of B, their offset and the pattern of each row. It fails when the offset exceeds its tolerance (0.01 um by default), when a given pattern differs, and when the GDS is missing or unreadable. `make centroid` runs it on every pair cell with the pattern that the cell must show.
 
-## 8. Mirror test cells
+`python3 -m camp.rules GDS ...` checks that every transistor lies inside a closed tap ring of its own well type. An NMOS gate (GatPoly over Activ outside NWell) must lie in a hole of the merged ptap region, and a PMOS gate (inside NWell) in a hole of the merged ntap region. A gap of one grid step opens a ring. Each violation is printed with the gate's centre in um. The exit code is 0 when clean, 1 on a violation, and 2 when a GDS is missing or unreadable, has no single top cell, or when the kit's layer map cannot be read. `make rules` runs it on every built layout. The kit's deck, which signoff runs in its drc check, already holds LU.b and the wide-metal spacing rules, so camp.rules has no check of its own for them.
+
+## 10. Mirror test cells
 
 The mirror test cells are measured by the trim and mirror benches on the netlists that signoff extracts with parasitics = "rc". Both benches feed 10 uA into iref, hold out at vdd/2 and bias vcas at 0.8 V from an ideal bench source. A probe deck of the same device sizes with two fingers per unit, run in ngspice on the schematic, gave a 1:4 ratio error under 0.3 % at tt, ss_cold and ff_hot with vcas at 0.8 V. The error passed 0.5 % with vcas at 0.7 V at ss_cold, where the mirror devices leave saturation, and at 0.9 V at ff_hot, where the reference cascode does.
 
@@ -133,3 +176,18 @@ The ratio of mirror_cascode is given below from the same run. The limit of ratio
 | ff_hot | 40.105 | 4.0105 | 0.261 |
 
 Mismatch is not part of the locked rows. It was run once at tt with 100 samples by `signoff sim signoff/camp.toml trim --corner tt --samples 100` and the same for the mirror bench, which is not a sign-off. The trim DNL stayed between 0.004 and 0.120 LSB (sigma 0.024 LSB). The 1:4 ratio had a sigma of 1.6 % and its error reached 4.1 % in the worst sample, because the reference is one unit of 1/2 um. A mirror that must hold its ratio under mismatch needs a larger reference leg.
+
+## 11. Passive test cells
+
+The passive test cells are measured on their extracted netlists (parasitics = "rc") by two benches. The cap bench drives both top plates with 1 V AC at 1 MHz and reads each bottom plate current through a sense source, so the capacitance is the imaginary part of that current over 2 pi f. The res bench holds 0.1 V across each segment and reads the current at b. The hand values below use the kit's figures. A cap_cmim unit gives 1.5 fF/um2 of area plus about 0.047 fF/um of perimeter (from the PCell's own 74.6 fF for 6.99 by 6.99 um). An rppd strip gives 260 ohm/sq plus 35 ohm um / w at each contact end.
+
+The figures at tt are given below, from `signoff run signoff/camp.toml` (signoff 1.6c, in `make test`) and from `signoff sim signoff/camp.toml cap --schematic` and `res --schematic` for the schematics.
+
+| Cell | Drawn | Hand value | Schematic, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot |
+|---|---|---|---|---|---|---|
+| cmim_array_cc | 16 units of 6 x 6 um | 0.882 pF | 0.879 pF | 0.888 pF | 0.974 pF | 0.802 pF |
+| cmim_array_small | 4 units of 5 x 5 um | 153.7 fF | 153.2 fF | 155.6 fF | 170.6 fF | 140.7 fF |
+| rppd_segment_rz | 4 strips of 1 x 6.5 um | 7.04 kohm | 6.96 kohm | 6.97 kohm | 7.58 kohm | 6.40 kohm |
+| rppd_segment_small | 3 strips of 0.5 x 2 um | 3.54 kohm | 3.47 kohm | 3.50 kohm | 3.80 kohm | 3.22 kohm |
+
+Each cmim hand value is the area term 16 x 36 um2 x 1.5 fF/um2 = 0.864 pF (or 4 x 25 um2 x 1.5 fF/um2 = 150 fF) plus the perimeter term. Each rppd hand value is segments x (260 ohm x l / w + 2 x 35 ohm um / w). The extracted arrays read 1 to 2 % above the schematic, from the wiring and straps over the plates. The ss_cold and ff_hot columns hold the wcs and bcs passive corners with temperature. The own rows of signoff/camp.toml hold cmim_array_cc at 0.6 to 1 pF and rppd_segment_rz at 6 to 10 kohm at every corner, the budget of the OTA's Cc and Rz. All four cells pass drc, lvs and pex with parasitics = "rc", so none needed "c".
