@@ -12,7 +12,7 @@ MIRRORS := mirror_trim mirror_cascode mirror_load_p
 PASSIVES := cmim_array_cc cmim_array_small rppd_segment_rz rppd_segment_small
 CELLS   := $(PAIRS) $(MIRRORS) $(PASSIVES)
 GDS     := $(CELLS:%=build/gds/%.gds)
-CONFIGS := camp
+CONFIGS := camp ota
 
 BENCHES  := tb_trim tb_mirror tb_cap tb_res
 NETLISTS := $(BENCHES:%=build/netlist/%.spice)
@@ -24,7 +24,7 @@ PATTERN_dp_interdigitated_p := DABBAD
 PATTERN_dp_centroid_n       := DBAABD DABBAD
 PATTERN_dp_centroid_p       := DBAABD DABBAD
 
-.PHONY: all setup layouts netlists centroid rules pytest signoff test clean
+.PHONY: all setup layouts netlists netlist-ota schematic sizing-check centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -59,7 +59,7 @@ build/gds/%.gds: cells/%.py camp/*.py $(VENV)/.done
 # only a comment in the netlist, which is checked with the title line.
 .NOTPARALLEL: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/ota.spice
 
 build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
@@ -69,8 +69,28 @@ build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHE
 	@if ! head -n 1 $@ | grep -q '^\*'; then echo "$@: first line is no title line" >&2; rm -f $@; exit 1; fi
 
 # ----------------------------------------------------------------------------
+# OTA schematic and netlist
+# ----------------------------------------------------------------------------
+
+# ota.sch and ota.sym are committed; make schematic types them out again from
+# camp.sizing, and a test compares them.
+schematic: $(VENV)/.done
+	$(PYTHON) ota/xschem/make_ota.py
+
+netlist-ota: build/netlist/ota.spice
+
+build/netlist/ota.spice: ota/xschem/ota.sch ota/xschem/ota.sym $(XSCHEMRC)
+	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N ota.spice $<
+	@if [ ! -s $@ ] || ! grep -q '^\.subckt ota ' $@; then echo "$@: xschem wrote no subcircuit ota" >&2; rm -f $@; exit 1; fi
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@ >&2; rm -f $@; exit 1; fi
+
+# ----------------------------------------------------------------------------
 # Own checks and tests
 # ----------------------------------------------------------------------------
+
+sizing-check: build/netlist/ota.spice $(VENV)/.done
+	$(PYTHON) -m camp.sizing check build/netlist/ota.spice
 
 centroid: $(PAIRS:%=build/gds/%.gds)
 	$(foreach cell,$(PAIRS),$(PYTHON) -m camp.centroid build/gds/$(cell).gds --pattern $(PATTERN_$(cell)) &&) true
@@ -93,7 +113,7 @@ signoff: $(GDS) netlists
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 
-test: pytest centroid rules signoff
+test: pytest centroid rules sizing-check signoff
 
 clean:
 	rm -rf build

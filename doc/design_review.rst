@@ -53,9 +53,16 @@ design and the test or run that covers it.
        and I2 near 85 uA. Rz is placed over the rppd corners with the mirror
        pole and 1/(Rz C1) counted. The sizing check fails an estimated PM
        under 63 deg (the architecture, section 6.2).
-     - Not written yet. Issue 5 brings the sizing check and the comparison
-       of its p2 and PM with one ngspice AC run of the schematic at tt.
-       Issue 6 brings the ac bench at tt, code 4/4.
+     - camp.sizing sizes M6 at L = 0.5 um, gm6 near 1 mS, I2 87.5 uA and
+       C1 near 0.19 pF (0.26 Cc on the schematic). ``make sizing-check``
+       fails the phase_margin rule under 63 deg over Rz +/- 10 %. In
+       tests/test_sizing.py, test_phase_margin_estimate_against_ac compares
+       the check's PM (77.7 deg) with one ngspice AC run of the schematic at
+       tt, code 4/4 (73.3 deg), and passes within 8 deg.
+       test_second_pole_estimate_against_ac compares p2 with the -135 deg
+       point of an AC run with Rz near zero and is a listed miss: the run
+       reaches -135 deg at 30 MHz against an estimated p2 of 60 MHz. The ac
+       bench of the benches issue is not written yet.
    * - DR-2
      - serious
      - The offset row had no budget. At gm/Id 18 and L = 1 um the input
@@ -67,9 +74,12 @@ design and the test or run that covers it.
        PMOS). The input pair is near 46 um2 per device (about 15.5/3.0 um),
        and the estimated 3-sigma offset of 4.3 mV or less is printed and
        checked.
-     - Not written yet. Issue 5 brings the sizing check and its comparison
-       with a 100-sample Monte Carlo at tt. Issue 6 brings the offset bench
-       with 100 samples at tt.
+     - camp.sizing widens the input pair to 26.5/3 um (79.5 um2) for an
+       estimated 3 sigma of 4.27 mV with the load of 5.1/0.5 um, and
+       ``make sizing-check`` fails the offset rule over 4.3 mV, taking the
+       smaller device of each pair (test_offset_takes_the_smaller_pair_device
+       in both orders). The comparison with a 100-sample Monte Carlo waits
+       for the offset bench, which is not written yet.
    * - DR-3
      - serious
      - The calibration picked the tail and sink codes apart, GBW driving one

@@ -1,0 +1,601 @@
+# ============================================================================
+# sizing.py    Hand sizing of the two-stage Miller OTA
+# ============================================================================
+
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+from . import gmid
+
+ROOT = Path(__file__).parents[1]
+REPORT = ROOT / "doc" / "ota_sizing.md"
+
+# kit figures
+CMIM_AREA = 1.5e-15       # F/um2, cap_cmim CJ
+CMIM_PERIMETER = 40e-18   # F/um, cap_cmim CJSW
+RPPD_SHEET = 260.0        # ohm/sq
+RPPD_END = 35.0           # ohm um per contact end
+AVT = {"nmos": 3.9e-3, "pmos": 2.2e-3}    # V um, per device
+
+TRIM_UNITS = (1, 2, 4)
+BASE_UNITS = 3
+NOMINAL_CODE = 4
+
+
+@dataclasses.dataclass
+class Spec:
+    gbw_hz: float = 20e6
+    gbw_margin: float = 1.3
+    cl_f: float = 2e-12
+    vdd: float = 1.2
+    ibias_a: float = 10e-6
+    offset_3sigma_v: float = 4.3e-3
+    pm_deg: float = 63.0
+    p2_factor: float = 2.2
+
+
+@dataclasses.dataclass
+class Choices:
+    """Design decisions the steps start from, sizes in um."""
+    cc_units: int = 16
+    cc_unit: float = 5.5
+    l_pair: float = 3.0
+    gm_id_pair: float = 17.0
+    l_cascode: float = 0.5
+    w_cascode: float = 8.0
+    l_load: float = 0.5          # M3, M4 and M6
+    gm_id_second_least: float = 6.0
+    gm_id_second_most: float = 12.0
+    l_unit: float = 2.0          # M5, M7 and M8
+    w_unit: float = 1.0
+    l_switch: float = 0.13
+    l_sink_cascode: float = 0.5
+    reference_units: int = 4
+    bias_units: int = 1          # leg into the PMOS bias diode
+    cascode_bias_share: float = 0.5
+    l_bias: float = 4.0
+    w_bias_p: float = 4.0        # Mp1 and Mp3, Mp2 takes its share
+    cascode_headroom: float = 0.15
+    rz_strips: int = 4
+    rz_width: float = 1.0
+    c1_drain_share: float = 0.15
+
+
+# ----------------------------------------------------------------------------
+# Kit figures and table lookups
+# ----------------------------------------------------------------------------
+
+def cmim(w, l):
+    return CMIM_AREA * w * l + CMIM_PERIMETER * 2 * (w + l)
+
+
+def rppd(w, l):
+    return RPPD_SHEET * l / w + 2 * RPPD_END / w
+
+
+def _curve(device, corner, l_um):
+    rows = [row for row in gmid.load(device, corner) if math.isclose(row["l_um"], l_um, abs_tol=1e-6)]
+    if not rows:
+        raise ValueError(f"L = {l_um:g} um is not in the gm/Id tables of {device}")
+    return rows
+
+
+def at(device, corner, l_um, column, value):
+    """Every column where column equals value, linear between the two table points that bracket it."""
+    rows = _curve(device, corner, l_um)
+    for lower, upper in zip(rows, rows[1:]):
+        low, high = sorted((lower[column], upper[column]))
+        if low <= value <= high and high > low:
+            fraction = (value - lower[column]) / (upper[column] - lower[column])
+            return {name: lower[name] + fraction * (upper[name] - lower[name]) for name in lower}
+    span = (min(r[column] for r in rows), max(r[column] for r in rows))
+    raise ValueError(f"{column} = {value:g} is outside {span[0]:.4g} to {span[1]:.4g} for {device} at {corner}, L = {l_um:g} um")
+
+
+def point(device, corner, l_um, w_um, current):
+    """Operating point of a device of w/l carrying current, from its current per square.
+
+    The table's own gm, gds and Cgg belong to its 10 um device, so they are
+    taken again from the ratios at this current.
+    """
+    found = at(device, corner, l_um, "id_sq_a", current * l_um / w_um)
+    found["gm_s"] = found["gm_id"] * current
+    found["gds_s"] = found["gm_s"] / found["gm_gds"]
+    found["cgg_f"] = found["cgg_gm_s"] * found["gm_s"]
+    return found
+
+
+def input_transconductance(gbw_hz, cc):
+    """Step 2: gm1 = 2 pi GBW Cc."""
+    return 2 * math.pi * gbw_hz * cc
+
+
+def second_transconductance(cl, cc, gm1, factor=2.2):
+    """Step 4, the chapter's rule: gm6 >= 2.2 (CL/Cc) gm1."""
+    return factor * cl / cc * gm1
+
+
+def load_ratio(wl4, wl7, wl5):
+    """Step 6: (W/L)6 = 2 (W/L)4 (W/L)7 / (W/L)5, so that Vy = Vx."""
+    return 2 * wl4 * wl7 / wl5
+
+
+def snap(value, step=0.05):
+    return round(math.ceil(value / step - 1e-9) * step, 4)
+
+
+# ----------------------------------------------------------------------------
+# Estimates shared with the sizing check
+# ----------------------------------------------------------------------------
+
+def second_pole(gm6, cc, c1, c2):
+    return gm6 * cc / (c1 * c2 + cc * (c1 + c2))
+
+
+def loop_gain(omega, gm1, gm6, cc, c1, c2, rz, mirror_pole, cascode_pole=math.inf):
+    """Loop gain above the dominant pole: gm1/(s Cc) with p2, the Rz zero, 1/(Rz C1), the mirror doublet and the cascode pole."""
+    s = 1j * omega
+    zero = (1 / gm6 - rz) * cc          # a right-half-plane zero while Rz < 1/gm6
+    gain = gm1 / (s * cc) * (1 - s * zero) / (1 + s / second_pole(gm6, cc, c1, c2)) / (1 + s * rz * c1)
+    return gain * (1 + s / (2 * mirror_pole)) / (1 + s / mirror_pole) / (1 + s / cascode_pole)
+
+
+def crossing(*values):
+    """Unity-gain angular frequency of loop_gain, by bisection on a log scale."""
+    low, high = 1e3, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(middle, *values)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def phase_margin(*values):
+    """PM in deg at the unity-gain crossing, same arguments as loop_gain without omega."""
+    gain = loop_gain(crossing(*values), *values)
+    phase = math.degrees(math.atan2(gain.imag, gain.real))
+    return 180 + (phase if phase <= 0 else phase - 360)
+
+
+def offset_3sigma(w1, l1, w3, l3, gm1, gm3):
+    pair = AVT["nmos"] * math.sqrt(2 / (w1 * l1))
+    load = AVT["pmos"] * math.sqrt(2 / (w3 * l3)) * gm3 / gm1
+    return 3 * math.hypot(pair, load)
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Design:
+    spec: Spec
+    choices: Choices
+    steps: list = dataclasses.field(default_factory=list)
+    sizes: dict = dataclasses.field(default_factory=dict)      # device to (w, l, ng) per leg or unit
+    figures: dict = dataclasses.field(default_factory=dict)
+
+    def step(self, title, rule, **numbers):
+        self.steps.append((title, rule, numbers))
+
+
+def size(spec=None, choices=None, corner="tt"):
+    spec = spec or Spec()
+    c = choices or Choices()
+    design = Design(spec, c)
+
+    # 1. Miller capacitor
+    cc = c.cc_units * cmim(c.cc_unit, c.cc_unit)
+    design.step("Miller capacitor", "Cc >= 0.22 CL", cc_pf=cc * 1e12, limit_pf=0.22 * spec.cl_f * 1e12,
+                units=c.cc_units, unit_um=c.cc_unit, holds=cc >= 0.22 * spec.cl_f)
+
+    # 2. input pair transconductance
+    gbw = spec.gbw_hz * spec.gbw_margin
+    gm1_target = input_transconductance(gbw, cc)
+    design.step("Input transconductance", "gm1 = 2 pi GBW Cc", gbw_mhz=gbw / 1e6, gm1_us=gm1_target * 1e6)
+
+    # 3. tail current, set by the reference's unit
+    unit = spec.ibias_a / c.reference_units
+    tail = (BASE_UNITS + NOMINAL_CODE) * unit
+    cascode_bias = c.bias_units * unit * c.cascode_bias_share
+    drain1 = (tail - cascode_bias) / 2
+    wanted = 2 * gm1_target / c.gm_id_pair + cascode_bias
+    w_gmid = c.l_pair * drain1 / at("nmos", corner, c.l_pair, "gm_id", gm1_target / drain1)["id_sq_a"]
+    design.step("Tail current", "Itail = 2 gm1 / (gm/Id)1, rounded to whole units of ibias / M8 units",
+                wanted_ua=wanted * 1e6, unit_ua=unit * 1e6, tail_ua=tail * 1e6, cascode_bias_ua=cascode_bias * 1e6,
+                drain1_ua=drain1 * 1e6, gm_id1_needed=gm1_target / drain1, w1_for_gm1_um=w_gmid)
+
+    # 4. second stage transconductance, with C1 from the gm/Id table
+    gm1 = gm1_target
+    stretch = 1 + c.c1_drain_share
+    c2 = spec.cl_f
+    omega = spec.p2_factor * 2 * math.pi * gbw
+    rule_ratio = second_transconductance(spec.cl_f, cc, gm1, spec.p2_factor)
+
+    def rule_pole(gm_id):
+        ratio = at("pmos", corner, c.l_load, "gm_id", gm_id)["cgg_gm_s"] * stretch
+        denominator = cc - omega * ratio * (c2 + cc)
+        return omega * cc * c2 / denominator if denominator > 0 else math.inf
+
+    # 5. least second-stage current in whole sink units that meets both rules
+    found = None
+    for sink_scale in range(1, 40):
+        second = (BASE_UNITS + NOMINAL_CODE) * sink_scale * unit
+        for step in range(int(c.gm_id_second_most * 4), int(c.gm_id_second_least * 4) - 1, -1):
+            gm_id6 = step / 4
+            if second * gm_id6 >= max(rule_ratio, rule_pole(gm_id6)):
+                found = (sink_scale, second, gm_id6)
+                break
+        if found:
+            break
+    if found is None:
+        raise ValueError("no second-stage current of up to 39 sink units meets gm6 >= 2.2 (CL/Cc) gm1 and p2 >= 2.2 GBW")
+    sink_scale, second, gm_id6 = found
+    design.step("Second-stage transconductance", "gm6 >= 2.2 (CL/Cc) gm1 and p2 >= 2.2 GBW with C1 counted",
+                gm6_ratio_rule_us=rule_ratio * 1e6, gm6_pole_rule_us=rule_pole(gm_id6) * 1e6,
+                gm_id6=gm_id6, gm6_us=second * gm_id6 * 1e6)
+    design.step("Second-stage current", "I2 = gm6 / (gm/Id)6, in whole sink units of (BASE + 4) M5 units",
+                sink_unit_scale=sink_scale, i2_ua=second * 1e6)
+
+    # 6. systematic offset: (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5, L6 = L4 and L7 = L5
+    w6_gmid = c.l_load * second / at("pmos", corner, c.l_load, "gm_id", gm_id6)["id_sq_a"]
+    w4 = snap(w6_gmid / (2 * sink_scale), 0.05)
+    w6 = round(2 * sink_scale * w4, 4)
+    design.step("Systematic offset", "(W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5", w4_um=w4, w6_um=w6,
+                ratio_64=w6 / w4, ratio_75=2 * sink_scale)
+
+    # 7. pair area for offset, with the load as drawn
+    w1 = snap(max(w_gmid, 1.0), 0.5)
+    while True:
+        p1 = point("nmos", corner, c.l_pair, w1, drain1)
+        p3 = point("pmos", corner, c.l_load, w4, drain1)
+        sigma3 = offset_3sigma(w1, c.l_pair, w4, c.l_load, p1["gm_s"], p3["gm_s"])
+        if sigma3 <= spec.offset_3sigma_v or w1 >= 200:
+            break
+        w1 = snap(w1 + 0.5, 0.5)
+    gm1 = p1["gm_s"]
+
+    p3 = point("pmos", corner, c.l_load, w4, drain1)
+    p6 = point("pmos", corner, c.l_load, w6, second)
+    sigma3 = offset_3sigma(w1, c.l_pair, w4, c.l_load, gm1, p3["gm_s"])
+    design.step("Offset from area", "3 sigma of pair and load <= 4.3 mV",
+                w1_um=w1, area1_um2=w1 * c.l_pair, area4_um2=w4 * c.l_load, gm3_gm1=p3["gm_s"] / gm1,
+                offset_3sigma_mv=sigma3 * 1e3, holds=sigma3 <= spec.offset_3sigma_v)
+
+    # 8. Rz over the rppd corners
+    c1 = p6["cgg_gm_s"] * p6["gm_s"] * stretch
+    mirror_pole = p3["gm_s"] / (2 * p3["cgg_f"] * stretch)
+    p2c = point("nmos", corner, c.l_cascode, c.w_cascode, drain1)
+    cascode_pole = p2c["gm_s"] / (p2c["cgg_f"] * stretch)
+    values = (gm1, p6["gm_s"], cc, c1, c2)
+    cancel = (1 + c2 / cc) / p6["gm_s"]
+
+    def worst(rz):
+        return min(phase_margin(*values, rz * scale, mirror_pole, cascode_pole) for scale in (0.9, 1.0, 1.1))
+
+    # Rz near the value that puts its zero on p2; far above it the zero falls under the crossing
+    candidates = [cancel * (0.5 + step / 100) for step in range(101)]
+    rz = max(candidates, key=worst)
+    strip = snap((rz / c.rz_strips - 2 * RPPD_END / c.rz_width) * c.rz_width / RPPD_SHEET, 0.05)
+    rz_drawn = c.rz_strips * rppd(c.rz_width, strip)
+    pm = worst(rz_drawn)
+    unity = crossing(*values, rz_drawn, mirror_pole, cascode_pole) / (2 * math.pi)
+    p2 = second_pole(p6["gm_s"], cc, c1, c2)
+    design.step("Zero-nulling resistor", "Rz with the worst PM over rppd +/- 10 %",
+                rz_kohm=rz_drawn / 1e3, cancel_kohm=cancel / 1e3, strips=c.rz_strips, strip_um=strip, c1_ff=c1 * 1e15,
+                c1_over_cc=c1 / cc, p2_mhz=p2 / (2 * math.pi) / 1e6, mirror_pole_mhz=mirror_pole / (2 * math.pi) / 1e6,
+                cascode_pole_mhz=cascode_pole / (2 * math.pi) / 1e6, unity_mhz=unity / 1e6,
+                pm_deg=pm, holds=pm >= spec.pm_deg)
+
+    # cascodes and their biases
+    p1c = point("nmos", corner, c.l_cascode, c.w_cascode, drain1)
+    target = p1c["vgs_v"] + c.cascode_headroom
+    bias_point = at("nmos", corner, c.l_bias, "vgs_v", target)
+    w_bias1 = snap(c.l_bias * cascode_bias / bias_point["id_sq_a"], 0.05)
+    sink_unit = sink_scale * unit
+    w_sink_cascode = snap(c.w_cascode * sink_scale * unit / drain1 / 2, 0.05)
+    p7c = point("nmos", corner, c.l_sink_cascode, w_sink_cascode, sink_unit)
+    p7 = point("nmos", corner, c.l_unit, c.w_unit * sink_scale, sink_unit)
+    target7 = p7c["vgs_v"] + 2 / p7["gm_id"] + c.cascode_headroom
+    bias7 = at("nmos", corner, c.l_bias, "vgs_v", target7)
+    w_bias7 = snap(c.l_bias * c.bias_units * unit / bias7["id_sq_a"], 0.05)
+    design.step("Cascodes and their gates", "gate of M1c, M2c one diode above the tail, Vgs1c + 0.15 V",
+                vgs1c_v=p1c["vgs_v"], diode_vgs_v=target, w_diode_um=w_bias1, vcas7_v=target7, w_diode7_um=w_bias7)
+
+    design.sizes = {
+        "M1": (w1, c.l_pair), "M2": (w1, c.l_pair),
+        "M1c": (c.w_cascode, c.l_cascode), "M2c": (c.w_cascode, c.l_cascode),
+        "M3": (w4, c.l_load), "M4": (w4, c.l_load), "M6": (w6, c.l_load),
+        "M5 unit": (c.w_unit, c.l_unit), "M8 unit": (c.w_unit, c.l_unit),
+        "M7 unit": (c.w_unit * sink_scale, c.l_unit), "M7c unit": (w_sink_cascode, c.l_sink_cascode),
+        "switch unit": (c.w_unit, c.l_switch), "sink switch unit": (c.w_unit * sink_scale, c.l_switch),
+        "Mb1": (w_bias1, c.l_bias), "Mb7": (w_bias7, c.l_bias),
+        "Mp1": (c.w_bias_p, c.l_unit), "Mp2": (c.w_bias_p * c.cascode_bias_share, c.l_unit), "Mp3": (c.w_bias_p, c.l_unit),
+        "Mnb": (c.w_unit, c.l_unit),
+        "Cc unit": (c.cc_unit, c.cc_unit), "Rz strip": (c.rz_width, strip),
+    }
+    design.figures = {"cc_f": cc, "gm1_s": gm1, "gm6_s": p6["gm_s"], "c1_f": c1, "rz_ohm": rz_drawn,
+                      "p2_hz": p2 / (2 * math.pi), "pm_deg": pm, "gbw_hz": gm1 / (2 * math.pi * cc), "unity_hz": unity,
+                      "mirror_pole_hz": mirror_pole / (2 * math.pi), "cascode_pole_hz": cascode_pole / (2 * math.pi),
+                      "offset_3sigma_v": sigma3, "tail_a": tail, "second_a": second, "unit_a": unit,
+                      "sink_scale": sink_scale, "reference_units": c.reference_units}
+    design.figures.update(_corner_estimates(design, corner))
+    return design
+
+
+def _corner_estimates(design, corner):
+    """Gain at ss_hot with the tail at code 7, input range at ss_hot and ss_cold, supply current."""
+    c, spec, f = design.choices, design.spec, design.figures
+    unit, scale = f["unit_a"], f["sink_scale"]
+    w1, l1 = design.sizes["M1"]
+    w4, l4 = design.sizes["M4"]
+    w6, _ = design.sizes["M6"]
+    cascode_bias = c.bias_units * unit * c.cascode_bias_share
+    out = {}
+
+    # gain, tail at the top of its trim range
+    tail = (BASE_UNITS + 7) * unit
+    drain1 = (tail - cascode_bias) / 2
+    second = f["second_a"]
+    p1 = point("nmos", "ss_hot", l1, w1, drain1)
+    p1c = point("nmos", "ss_hot", c.l_cascode, c.w_cascode, drain1)
+    p4 = point("pmos", "ss_hot", l4, w4, drain1)
+    p6 = point("pmos", "ss_hot", c.l_load, w6, second)
+    p7 = point("nmos", "ss_hot", c.l_unit, c.w_unit * scale * 7, second)
+    p7c = point("nmos", "ss_hot", c.l_sink_cascode, design.sizes["M7c unit"][0] * 7, second)
+    stack1 = p1c["gm_gds"] / p1["gds_s"]
+    first = p1["gm_s"] / (p4["gds_s"] + 1 / stack1)
+    stack7 = p7c["gm_gds"] / p7["gds_s"]
+    second_gain = p6["gm_s"] / (p6["gds_s"] + 1 / stack7)
+    out["gain_ss_hot_db"] = 20 * math.log10(first * second_gain)
+
+    # input common-mode range
+    for name, vdd in (("ss_hot", 1.08), ("ss_cold", 1.08)):
+        drain1 = (7 * unit - cascode_bias) / 2
+        q1 = point("nmos", name, l1, w1, drain1)
+        q1c = point("nmos", name, c.l_cascode, c.w_cascode, drain1)
+        q3 = point("pmos", name, l4, w4, drain1)
+        q5 = point("nmos", name, c.l_unit, c.w_unit * 7, 7 * unit)
+        qb = point("nmos", name, c.l_bias, design.sizes["Mb1"][0], cascode_bias)
+        qp = point("pmos", name, c.l_unit, design.sizes["Mp2"][0], cascode_bias)
+        low = q1["vgs_v"] + 2 / q5["gm_id"] + 0.005
+        high = min(vdd - q3["vgs_v"] - 2 / q1c["gm_id"] + q1["vgs_v"] - qb["vgs_v"] + q1c["vgs_v"],
+                   vdd - 2 / qp["gm_id"] - qb["vgs_v"] + q1["vgs_v"])
+        out[f"input_low_{name}_v"] = low
+        out[f"input_high_{name}_v"] = high
+
+    out["supply_ua"] = (7 * unit + 2 * c.bias_units * unit + f["second_a"] + spec.ibias_a) * 1e6
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def report(design):
+    lines = ["# OTA sizing report", "",
+             "Generated by `python3 -m camp.sizing` from camp/sizing.py and the gm/Id tables in camp/gmid at tt. "
+             "Do not edit. The steps follow Chapter 9, Operational Amplifier Design, section Hand Design: From "
+             "Specification to Sizes, with C1 in the second pole and device area for offset added. The tables hold "
+             "|Vds| = 0.6 V and no body effect, so the Vgs of the cascodes and of their bias diode, and with them the "
+             "input range, are estimates only. The input range is measured by the DC sweep of the benches.", ""]
+    for number, (title, rule, numbers) in enumerate(design.steps, start=1):
+        lines += [f"## {number}. {title}", "", f"Rule: {rule}.", "", "| Quantity | Value |", "|---|---|"]
+        for key, value in numbers.items():
+            text = ("yes" if value else "no") if isinstance(value, bool) else f"{value:.4g}"
+            lines.append(f"| {key} | {text} |")
+        lines.append("")
+    lines += [f"## {len(design.steps) + 1}. Sizes", "", "The sizes below go into ota/xschem/ota.sch, in um.", "",
+              "| Device | W | L |", "|---|---|---|"]
+    lines += [f"| {name} | {w:g} | {l:g} |" for name, (w, l) in design.sizes.items()]
+    lines += ["", f"## {len(design.steps) + 2}. Estimates", "", "The estimates below are hand figures, not simulations.", "",
+              "| Figure | Value |", "|---|---|"]
+    lines += [f"| {key} | {value:.4g} |" for key, value in design.figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Sizing check on the netlist
+# ----------------------------------------------------------------------------
+
+class CheckError(Exception):
+    """The check cannot run (exit 2)."""
+
+
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+LEGS = ["A"] + [f"T{bit}" for bit in range(len(TRIM_UNITS))]
+NOMINAL_LEGS = ["A", "T2"]      # code 4
+NEEDED = (["XM1", "XM2", "XM1c", "XM2c", "XM3", "XM4", "XM6", "XM8"]
+          + [f"XM5{leg}" for leg in LEGS] + [f"XM7{leg}" for leg in LEGS] + [f"XM7c{leg}" for leg in LEGS])
+OP_VALUES = [("xm1", "nmos", "gm"), ("xm6", "pmos", "gm"), ("xm6", "pmos", "cgg"), ("xm3", "pmos", "gm"),
+             ("xm3", "pmos", "cgg"), ("xm2c", "nmos", "gm"), ("xm2c", "nmos", "cgg")]
+
+
+def value(text, where):
+    number = text.lower()
+    for suffix, scale in SUFFIXES.items():
+        if number.endswith(suffix):
+            number, factor = number[:-len(suffix)], scale
+            break
+    else:
+        factor = 1.0
+    try:
+        return float(number) * factor
+    except ValueError:
+        raise CheckError(f"{where}: size {text!r} cannot be read") from None
+
+
+def read_netlist(path, cell="ota"):
+    """Instances of the cell's subcircuit: name to (nodes, model, parameters in SI)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no netlist, run make netlist-ota")
+    devices, inside = {}, False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word]
+            parameters = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, text = word.split("=", 1)
+                    parameters[key.lower()] = value(text, f"{path}:{number} {words[0]} {key}")
+            devices[words[0]] = (nodes[:-1], nodes[-1], parameters)
+    if not devices:
+        raise CheckError(f"{path}: no subcircuit {cell} with devices")
+    missing = [name for name in NEEDED if name not in devices]
+    if missing:
+        raise CheckError(f"{path}: devices missing from {cell}: {', '.join(missing)}")
+    for name in NEEDED:
+        for key in ("w", "l"):
+            if key not in devices[name][2]:
+                raise CheckError(f"{path}: {name} has no {key}")
+    return devices
+
+
+def operating_point(netlist, folder, spec=None):
+    """gm and Cgg of the devices in OP_VALUES at tt, code 4/4, in the closed unity-gain buffer."""
+    import os
+    import shutil
+    import subprocess
+
+    spec = spec or Spec()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise CheckError(f"{kit}: the kit's .spiceinit is missing, so ngspice cannot load its models")
+    shutil.copy(kit, folder / ".spiceinit")
+    probes = " ".join(f"@n.x1.{name}.nsg13_lv_{kind}[{key}]" for name, kind, key in OP_VALUES)
+    deck = f"""* sizing check operating point
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {Path(netlist).resolve()}
+.param vdd={spec.vdd}
+Vdd vdd 0 {{vdd}}
+Ib vdd ibias {spec.ibias_a}
+Vin inp 0 {{vdd/2}}
+Vlow low 0 0
+CL out 0 {spec.cl_f}
+X1 vdd 0 inp out out ibias low low vdd low low vdd ota
+.control
+set num_threads=1
+op
+print {probes}
+.endc
+.end
+"""
+    (folder / "op.sp").write_text(deck)
+    environment = {**os.environ, "PDK": "ihp-sg13g2"}
+    try:
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CheckError(f"ngspice did not run: {error}") from None
+    found = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("@n.x1.") and "=" in line:
+            name, text = line.split("=", 1)
+            found[name.strip()] = float(text)
+    wanted = {f"@n.x1.{name}.nsg13_lv_{kind}[{key}]": (name, key) for name, kind, key in OP_VALUES}
+    if result.returncode != 0 or "error" in result.stdout.lower() or set(found) != set(wanted):
+        raise CheckError(f"ngspice op in {folder} failed or printed no values:\n{result.stdout[-2000:]}")
+    return {wanted[name]: number for name, number in found.items()}
+
+
+def wl(devices, name):
+    parameters = devices[name][2]
+    return parameters["w"] / parameters["l"]
+
+
+def check(netlist, folder="build/sizing", spec=None):
+    """Failed rules and the figures they were judged on."""
+    spec = spec or Spec()
+    devices = read_netlist(netlist)
+    figures, failures = {}, []
+
+    cc = sum(cmim(p["w"] * 1e6, p["l"] * 1e6) for n, m, p in devices.values() if m == "cap_cmim")
+    rz = sum(rppd(p["w"] * 1e6, p["l"] * 1e6) for n, m, p in devices.values() if m == "rppd")
+    figures.update(cc_pf=cc * 1e12, rz_kohm=rz / 1e3)
+    if not cc >= 0.22 * spec.cl_f:
+        failures.append(f"cc_load: Cc = {cc * 1e12:.3f} pF is under 0.22 CL = {0.22 * spec.cl_f * 1e12:.3f} pF")
+
+    left = wl(devices, "XM6") / wl(devices, "XM4")
+    right = 2 * sum(wl(devices, f"XM7{leg}") for leg in NOMINAL_LEGS) / sum(wl(devices, f"XM5{leg}") for leg in NOMINAL_LEGS)
+    figures.update(ratio_64=left, ratio_75_doubled=right, ratio_error_pct=(left / right - 1) * 100)
+    if abs(left / right - 1) > 0.01:
+        failures.append(f"ratio: (W/L)6/(W/L)4 = {left:.4g} against 2 (W/L)7/(W/L)5 = {right:.4g}, "
+                        f"{(left / right - 1) * 100:+.2f} % (limit 1 %)")
+
+    def length(name):
+        return devices[name][2]["l"]
+
+    for group, names in (("L6 = L4 = L3", ["XM6", "XM4", "XM3"]),
+                         ("L7 = L5 = L8", ["XM8"] + [f"XM5{leg}" for leg in LEGS] + [f"XM7{leg}" for leg in LEGS])):
+        lengths = {name: length(name) for name in names}
+        if max(lengths.values()) - min(lengths.values()) > 1e-12:
+            failures.append(f"lengths: {group} does not hold: " + ", ".join(f"{k} {v * 1e6:g} um" for k, v in lengths.items()))
+
+    op = operating_point(netlist, folder, spec)
+    gm1, gm6, gm3 = op[("xm1", "gm")], op[("xm6", "gm")], op[("xm3", "gm")]
+    rule = second_transconductance(spec.cl_f, cc, gm1, spec.p2_factor)
+    figures.update(gm1_us=gm1 * 1e6, gm6_us=gm6 * 1e6, gm6_rule_us=rule * 1e6)
+    if not gm6 >= rule:
+        failures.append(f"gm6: {gm6 * 1e6:.1f} uS is under 2.2 (CL/Cc) gm1 = {rule * 1e6:.1f} uS")
+
+    area1 = min(devices[n][2]["w"] * devices[n][2]["l"] for n in ("XM1", "XM2")) * 1e12
+    area3 = min(devices[n][2]["w"] * devices[n][2]["l"] for n in ("XM3", "XM4")) * 1e12
+    sigma3 = offset_3sigma(area1, 1.0, area3, 1.0, gm1, gm3)
+    figures.update(offset_3sigma_mv=sigma3 * 1e3)
+    if not sigma3 <= spec.offset_3sigma_v:
+        failures.append(f"offset: estimated 3 sigma {sigma3 * 1e3:.2f} mV is over {spec.offset_3sigma_v * 1e3:.1f} mV")
+
+    stretch = 1 + Choices().c1_drain_share
+    c1 = op[("xm6", "cgg")] * stretch
+    mirror_pole = gm3 / (2 * op[("xm3", "cgg")] * stretch)
+    cascode_pole = op[("xm2c", "gm")] / (op[("xm2c", "cgg")] * stretch)
+    pm = min(phase_margin(gm1, gm6, cc, c1, spec.cl_f, rz * scale, mirror_pole, cascode_pole) for scale in (0.9, 1.0, 1.1))
+    figures.update(c1_ff=c1 * 1e15, p2_mhz=second_pole(gm6, cc, c1, spec.cl_f) / (2 * math.pi) / 1e6, pm_deg=pm)
+    if not pm >= spec.pm_deg:
+        failures.append(f"phase_margin: estimated {pm:.1f} deg over Rz +/- 10 % is under {spec.pm_deg:g} deg")
+    return failures, figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["check"]:
+        if len(argv) != 2:
+            print("usage: python3 -m camp.sizing check NETLIST", file=sys.stderr)
+            return 2
+        try:
+            failures, figures = check(argv[1])
+        except CheckError as error:
+            print(f"sizing check ERROR: {error}", file=sys.stderr)
+            return 2
+        for key, number in figures.items():
+            print(f"{key} = {number:.5g}")
+        for failure in failures:
+            print(f"FAIL {failure}")
+        print("sizing check " + ("PASS" if not failures else f"FAIL: {', '.join(f.split(':')[0] for f in failures)}"))
+        return 1 if failures else 0
+
+    design = size()
+    REPORT.write_text(report(design))
+    for title, rule, numbers in design.steps:
+        print(f"{title}: " + ", ".join(f"{k}={v:.4g}" if not isinstance(v, bool) else f"{k}={v}" for k, v in numbers.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -45,18 +45,22 @@ dp_centroid_n is sized like the OTA input pair (15.5/3.0 um per device), mirror_
 
 Four testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
 
-## 3. Use
+## 3. OTA
+
+The two-stage Miller OTA is sized by camp.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`), and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt. signoff/ota.toml signs the OTA off on its schematic until the layout exists. Its benches are not written yet, so every binding row stands in signoff/pending.
+
+## 4. Use
 
 Two commands serve a fresh machine, run from the top of a clone.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages into .venv, builds every layout from source and runs `signoff run` on every configuration |
-| `make test` | builds from source, runs the pytest suite and the own checks, and runs `signoff run` whole on every configuration; it fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make test` | builds from source, runs the pytest suite, the own checks and the sizing check, and runs `signoff run` whole on every configuration (camp and ota); it fails on SIGNOFF FAIL or SIGNOFF ERROR |
 
 CI runs `.ci/run`, which calls `make test` and then prints signoff/pending.
 
-## 4. Tools
+## 5. Tools
 
 The project needs the tools below on the machine. `make` installs only the Python packages.
 
@@ -71,6 +75,6 @@ The project needs the tools below on the machine. `make` installs only the Pytho
 
 The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row, and `python3 -m camp.rules GDS ...`, which fails any transistor that lies in no closed tap ring of its own well type. `make test` runs both on every built cell. The kit's latch-up and wide-metal rules are left to the kit's deck, which signoff runs.
 
-## 5. Sign-off
+## 6. Sign-off
 
-signoff/camp.toml signs off the primitive test cells, includes the locked table signoff/camp.limits.toml and adds two own rows on the Cc and Rz test cells. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
+signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OTA. camp.toml includes the locked table signoff/camp.limits.toml and adds two own rows on the Cc and Rz test cells. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
