@@ -15,7 +15,8 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 CONFIGS := camp ota
 
 BENCHES  := tb_trim tb_mirror tb_cap tb_res
-NETLISTS := $(BENCHES:%=build/netlist/%.spice)
+OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
+NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
 
 # Interdigitation pattern of each pair, bottom row first
@@ -62,6 +63,13 @@ build/gds/%.gds: cells/%.py camp/*.py $(VENV)/.done
 netlists: $(NETLISTS) build/netlist/ota.spice
 
 build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHEMRC)
+	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	@if [ ! -s $@ ]; then echo "$@: xschem wrote no netlist" >&2; exit 1; fi
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@ >&2; rm -f $@; exit 1; fi
+	@if ! head -n 1 $@ | grep -q '^\*'; then echo "$@: first line is no title line" >&2; rm -f $@; exit 1; fi
+
+build/netlist/%.spice: ota/xschem/%.sch ota/xschem/ota.sym ota/xschem/ota.sch $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
 	@if [ ! -s $@ ]; then echo "$@: xschem wrote no netlist" >&2; exit 1; fi

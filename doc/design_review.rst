@@ -159,8 +159,10 @@ design and the test or run that covers it.
        to 0.55 vdd, see DR-12). slew_vus is the lesser of the maximum rising
        and falling slopes, and the datasheet gives the input range per
        corner.
-     - Not written yet. Issue 6 brings the step bench at ss_cold, printing
-       the tail node at both plateaus, and the input range sweep.
+     - The step bench of ota/xschem runs from 0.45 vdd to 0.55 vdd and prints
+       the tail node and Vds of M1 at both plateaus. On the schematic at
+       ss_cold the tail sits at 0.146 V and 0.241 V and Vds of M1 at 0.112 V
+       and 0.105 V (doc/ota_datasheet.md, section 3).
    * - DR-9
      - medium
      - With the loop broken at the output, the gate capacitance of the input
@@ -168,8 +170,11 @@ design and the test or run that covers it.
      - The loop is broken at inn with its DC path kept and the load of inn
        left on out, or the loop gain is taken with Tian's two-injection
        method in the closed loop.
-     - Not written yet. Issue 6 brings the ac bench at tt and its comparison
-       with a transient ring-down of the closed buffer.
+     - The ac bench takes the loop gain by Tian's two injections in the
+       closed loop. At tt its PM of 70.7 deg lies 2.6 deg under a run with
+       the loop broken at inn and the load of inn left off out. A 5 mV step
+       shows no overshoot, because the loop with its Rz zero is not second
+       order, so the ring-down gives no PM to compare.
    * - DR-10
      - serious
      - The first fix for DR-3 added a 0.8 mV offset margin to the acceptance
@@ -208,11 +213,11 @@ design and the test or run that covers it.
        is the range of a DC sweep of inp in the closed buffer where the loop
        gain stays at 63 dB or more, and the datasheet gives it. The step runs
        from 0.45 vdd to 0.55 vdd.
-     - Not written yet. Issue 5 brings the tracking cascode bias in the
-       schematic and the estimated input range at ss_hot and ss_cold.
-       Issue 6 brings the input range sweep per corner and the step bench at
-       ss_cold, ss_hot and ff_hot, printing the tail and the Vds of M1 at
-       both plateaus.
+     - The cascode gate is a diode above the tail node in ota/xschem/ota.sch.
+       The cmrange bench finds the range with a loop gain of 63 dB or more at
+       every corner, and own rows hold it beyond 0.45 vdd and 0.55 vdd. On
+       the schematic the tightest corner is ss_hot, 0.230 vdd to 0.597 vdd
+       (doc/ota_datasheet.md, section 3).
 
 DR-11 replaces the first pair rule of DR-3, which allowed codes at most one
 apart. The design review of the architecture notes that its remark under DR-4,

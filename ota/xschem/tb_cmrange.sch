@@ -1,0 +1,152 @@
+v {xschem version=3.4.5 file_version=1.2
+* ============================================================================
+* tb_cmrange.sch    Input common-mode range of the OTA buffer
+* ============================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Unity-gain buffer with the loop broken at inn for AC only.
+Lbreak keeps the DC path from out to inn, Cinj injects the AC test signal.
+Loop gain is |v(out)/v(inn)| at 10 Hz, 10 uA into ibias, 2 pF on out.
+Each trim bit is v(vdd) times one bit of its code source.} -600 -960 0 0 0.3 0.3 {}
+N -180 -140 -140 -140 {lab=inp}
+N -180 -110 -140 -110 {lab=inn}
+N -180 -80 -140 -80 {lab=ibias}
+N -180 -50 -140 -50 {lab=trim_tail0}
+N -180 -20 -140 -20 {lab=trim_tail1}
+N -180 10 -140 10 {lab=trim_tail2}
+N -180 40 -140 40 {lab=trim_sink0}
+N -180 70 -140 70 {lab=trim_sink1}
+N -180 100 -140 100 {lab=trim_sink2}
+N 140 0 180 0 {lab=out}
+N 0 -220 0 -180 {lab=vdd}
+N 0 180 0 220 {lab=0}
+N -600 -450 -600 -430 {lab=vdd}
+N -600 -370 -600 -350 {lab=0}
+N -480 -450 -480 -430 {lab=vdd}
+N -480 -370 -480 -350 {lab=ibias}
+N -360 -450 -360 -430 {lab=inp}
+N -360 -370 -360 -350 {lab=0}
+N -240 -450 -240 -430 {lab=out}
+N -240 -370 -240 -350 {lab=0}
+N -120 -450 -120 -430 {lab=out}
+N -120 -370 -120 -350 {lab=inn}
+N 0 -450 0 -430 {lab=inn}
+N 0 -370 0 -350 {lab=inj}
+N 120 -450 120 -430 {lab=inj}
+N 120 -370 120 -350 {lab=0}
+N -600 -700 -600 -680 {lab=code_tail}
+N -600 -620 -600 -600 {lab=0}
+N -480 -700 -480 -680 {lab=code_sink}
+N -480 -620 -480 -600 {lab=0}
+N -360 -700 -360 -680 {lab=trim_tail0}
+N -360 -620 -360 -600 {lab=0}
+N -240 -700 -240 -680 {lab=trim_tail1}
+N -240 -620 -240 -600 {lab=0}
+N -120 -700 -120 -680 {lab=trim_tail2}
+N -120 -620 -120 -600 {lab=0}
+N 0 -700 0 -680 {lab=trim_sink0}
+N 0 -620 0 -600 {lab=0}
+N 120 -700 120 -680 {lab=trim_sink1}
+N 120 -620 120 -600 {lab=0}
+N 240 -700 240 -680 {lab=trim_sink2}
+N 240 -620 240 -600 {lab=0}
+C {ota.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} -180 -140 0 0 {name=p1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -180 -110 0 0 {name=p2 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -180 -80 0 0 {name=p3 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -180 -50 0 0 {name=p4 sig_type=std_logic lab=trim_tail0}
+C {lab_pin.sym} -180 -20 0 0 {name=p5 sig_type=std_logic lab=trim_tail1}
+C {lab_pin.sym} -180 10 0 0 {name=p6 sig_type=std_logic lab=trim_tail2}
+C {lab_pin.sym} -180 40 0 0 {name=p7 sig_type=std_logic lab=trim_sink0}
+C {lab_pin.sym} -180 70 0 0 {name=p8 sig_type=std_logic lab=trim_sink1}
+C {lab_pin.sym} -180 100 0 0 {name=p9 sig_type=std_logic lab=trim_sink2}
+C {lab_pin.sym} 180 0 0 1 {name=p10 sig_type=std_logic lab=out}
+C {lab_pin.sym} 0 -220 3 1 {name=p11 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 220 0 0 {name=l1 lab=0}
+C {vsource.sym} -600 -400 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -600 -450 3 1 {name=p12 sig_type=std_logic lab=vdd}
+C {gnd.sym} -600 -350 0 0 {name=l2 lab=0}
+C {isource.sym} -480 -400 0 0 {name=Ib value=10u}
+C {lab_pin.sym} -480 -450 3 1 {name=p13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -350 1 0 {name=p14 sig_type=std_logic lab=ibias}
+C {vsource.sym} -360 -400 0 0 {name=Vin value=\{vdd/2\} savecurrent=false}
+C {lab_pin.sym} -360 -450 3 1 {name=p15 sig_type=std_logic lab=inp}
+C {gnd.sym} -360 -350 0 0 {name=l3 lab=0}
+C {capa.sym} -240 -400 0 0 {name=CL value=2p m=1 device="ceramic capacitor"}
+C {lab_pin.sym} -240 -450 3 1 {name=p16 sig_type=std_logic lab=out}
+C {gnd.sym} -240 -350 0 0 {name=l4 lab=0}
+C {ind.sym} -120 -400 0 0 {name=Lbreak value=1G m=1}
+C {lab_pin.sym} -120 -450 3 1 {name=p17 sig_type=std_logic lab=out}
+C {lab_pin.sym} -120 -350 1 0 {name=p18 sig_type=std_logic lab=inn}
+C {capa.sym} 0 -400 0 0 {name=Cinj value=1 m=1 device="ceramic capacitor"}
+C {lab_pin.sym} 0 -450 3 1 {name=p19 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 0 -350 1 0 {name=p20 sig_type=std_logic lab=inj}
+C {vsource.sym} 120 -400 0 0 {name=Vinj value="dc 0 ac 1" savecurrent=false}
+C {lab_pin.sym} 120 -450 3 1 {name=p21 sig_type=std_logic lab=inj}
+C {gnd.sym} 120 -350 0 0 {name=l5 lab=0}
+C {vsource.sym} -600 -650 0 0 {name=Vcode_tail value=\{code_tail\} savecurrent=false}
+C {lab_pin.sym} -600 -700 3 1 {name=p22 sig_type=std_logic lab=code_tail}
+C {gnd.sym} -600 -600 0 0 {name=l6 lab=0}
+C {vsource.sym} -480 -650 0 0 {name=Vcode_sink value=\{code_sink\} savecurrent=false}
+C {lab_pin.sym} -480 -700 3 1 {name=p23 sig_type=std_logic lab=code_sink}
+C {gnd.sym} -480 -600 0 0 {name=l7 lab=0}
+C {bsource.sym} -360 -650 0 0 {name=Btrim_tail0 VAR=V FUNC="v(vdd)*(floor(v(code_tail)+0.5)-2*floor(floor(v(code_tail)+0.5)/2))" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} -360 -700 3 1 {name=p24 sig_type=std_logic lab=trim_tail0}
+C {gnd.sym} -360 -600 0 0 {name=l8 lab=0}
+C {bsource.sym} -240 -650 0 0 {name=Btrim_tail1 VAR=V FUNC="v(vdd)*(floor((v(code_tail)+0.5)/2)-2*floor(floor((v(code_tail)+0.5)/2)/2))" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} -240 -700 3 1 {name=p25 sig_type=std_logic lab=trim_tail1}
+C {gnd.sym} -240 -600 0 0 {name=l9 lab=0}
+C {bsource.sym} -120 -650 0 0 {name=Btrim_tail2 VAR=V FUNC="v(vdd)*floor((v(code_tail)+0.5)/4)" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} -120 -700 3 1 {name=p26 sig_type=std_logic lab=trim_tail2}
+C {gnd.sym} -120 -600 0 0 {name=l10 lab=0}
+C {bsource.sym} 0 -650 0 0 {name=Btrim_sink0 VAR=V FUNC="v(vdd)*(floor(v(code_sink)+0.5)-2*floor(floor(v(code_sink)+0.5)/2))" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 0 -700 3 1 {name=p27 sig_type=std_logic lab=trim_sink0}
+C {gnd.sym} 0 -600 0 0 {name=l11 lab=0}
+C {bsource.sym} 120 -650 0 0 {name=Btrim_sink1 VAR=V FUNC="v(vdd)*(floor((v(code_sink)+0.5)/2)-2*floor(floor((v(code_sink)+0.5)/2)/2))" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 120 -700 3 1 {name=p28 sig_type=std_logic lab=trim_sink1}
+C {gnd.sym} 120 -600 0 0 {name=l12 lab=0}
+C {bsource.sym} 240 -650 0 0 {name=Btrim_sink2 VAR=V FUNC="v(vdd)*floor((v(code_sink)+0.5)/4)" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 240 -700 3 1 {name=p29 sig_type=std_logic lab=trim_sink2}
+C {gnd.sym} 240 -600 0 0 {name=l13 lab=0}
+C {code_shown.sym} 400 -700 0 0 {name=CONTROL only_toplevel=true value="
+.param code_tail=4 code_sink=4
+
+.control
+set num_threads=1
+
+* supply and codes of the run
+op
+let vdd_node = v(vdd)
+set vdd_v = $&vdd_node
+echo vdd_v = $vdd_v
+let code_tail_n = floor(v(code_tail) + 0.5)
+let code_sink_n = floor(v(code_sink) + 0.5)
+echo code_tail = $&code_tail_n
+echo code_sink = $&code_sink_n
+
+* inp from 0.02 vdd to 0.85 vdd in 5 mV steps
+* The sweep starts near 0 V because the loop gain stays above 63 dB down to
+* about 0.08 vdd at ff_cold, where the tail source is already in triode.
+* The ac analysis solves its own operating point, so no separate op is run.
+let start = 0.02 * vdd_node
+let stop = 0.85 * vdd_node
+set vin_v = $&start
+set stop_v = $&stop
+set points = 0
+while $vin_v le $stop_v
+  alter vin dc = $vin_v
+  ac lin 1 10 10
+  let loop_db = db(v(out) / v(inn))
+  echo cm_point = $vin_v $&loop_db
+  let next = $vin_v + 0.005
+  set vin_v = $&next
+  let counted = $points + 1
+  set points = $&counted
+end
+echo cm_points = $points
+.endc
+"}

@@ -1,0 +1,127 @@
+v {xschem version=3.4.5 file_version=1.2
+* ============================================================================
+* tb_psrr.sch    Supply rejection of the OTA in unity gain
+* ============================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Unity-gain buffer into 2 pF, AC 1 on vdd.
+Rcm and Ccm hold inp at the DC level of v(vdd)/2 and keep the ripple off it. Rcm is only
+1 Mohm because the input pair's gate leakage (about 12 pA) would shift inp by 12 mV through 1 Gohm.} -600 -900 0 0 0.3 0.3 {}
+N -600 -450 -600 -430 {lab=vdd}
+N -600 -370 -600 -350 {lab=0}
+N -480 -450 -480 -430 {lab=vdd}
+N -480 -370 -480 -350 {lab=ibias}
+N -600 -700 -600 -680 {lab=code_tail}
+N -600 -620 -600 -600 {lab=0}
+N -480 -700 -480 -680 {lab=code_sink}
+N -480 -620 -480 -600 {lab=0}
+N -360 -700 -360 -680 {lab=trim_tail0}
+N -360 -620 -360 -600 {lab=0}
+N -240 -700 -240 -680 {lab=trim_tail1}
+N -240 -620 -240 -600 {lab=0}
+N -120 -700 -120 -680 {lab=trim_tail2}
+N -120 -620 -120 -600 {lab=0}
+N 0 -700 0 -680 {lab=trim_sink0}
+N 0 -620 0 -600 {lab=0}
+N 120 -700 120 -680 {lab=trim_sink1}
+N 120 -620 120 -600 {lab=0}
+N 240 -700 240 -680 {lab=trim_sink2}
+N 240 -620 240 -600 {lab=0}
+N -360 -450 -360 -430 {lab=cm}
+N -360 -370 -360 -350 {lab=0}
+N -240 -450 -240 -430 {lab=cm}
+N -240 -370 -240 -350 {lab=inp}
+N -120 -450 -120 -430 {lab=inp}
+N -120 -370 -120 -350 {lab=0}
+N -180 -140 -140 -140 {lab=inp}
+N -180 -110 -140 -110 {lab=out}
+N -180 -80 -140 -80 {lab=ibias}
+N -180 -50 -140 -50 {lab=trim_tail0}
+N -180 -20 -140 -20 {lab=trim_tail1}
+N -180 10 -140 10 {lab=trim_tail2}
+N -180 40 -140 40 {lab=trim_sink0}
+N -180 70 -140 70 {lab=trim_sink1}
+N -180 100 -140 100 {lab=trim_sink2}
+N 0 -220 0 -180 {lab=vdd}
+N 0 180 0 220 {lab=0}
+N 140 0 180 0 {lab=out}
+N 300 10 300 30 {lab=out}
+N 300 90 300 110 {lab=0}
+C {vsource.sym} -600 -400 0 0 {name=Vdd value="\{vdd\} ac 1" savecurrent=false}
+C {lab_pin.sym} -600 -450 3 1 {name=p1 sig_type=std_logic lab=vdd}
+C {gnd.sym} -600 -350 0 0 {name=l1 lab=0}
+C {isource.sym} -480 -400 0 0 {name=Ib value=10u}
+C {lab_pin.sym} -480 -450 3 1 {name=p2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -350 1 0 {name=p3 sig_type=std_logic lab=ibias}
+C {vsource.sym} -600 -650 0 0 {name=Vcode_tail value=\{code_tail\} savecurrent=false}
+C {lab_pin.sym} -600 -700 3 1 {name=p4 sig_type=std_logic lab=code_tail}
+C {gnd.sym} -600 -600 0 0 {name=l2 lab=0}
+C {vsource.sym} -480 -650 0 0 {name=Vcode_sink value=\{code_sink\} savecurrent=false}
+C {lab_pin.sym} -480 -700 3 1 {name=p5 sig_type=std_logic lab=code_sink}
+C {gnd.sym} -480 -600 0 0 {name=l3 lab=0}
+C {bsource.sym} -360 -650 0 0 {name=Btail0 VAR=V FUNC="v(vdd) * (floor(v(code_tail) + 0.5) - 2 * floor((v(code_tail) + 0.5) / 2))" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} -360 -700 3 1 {name=p6 sig_type=std_logic lab=trim_tail0}
+C {gnd.sym} -360 -600 0 0 {name=l4 lab=0}
+C {bsource.sym} -240 -650 0 0 {name=Btail1 VAR=V FUNC="v(vdd) * (floor((v(code_tail) + 0.5) / 2) - 2 * floor((v(code_tail) + 0.5) / 4))" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} -240 -700 3 1 {name=p7 sig_type=std_logic lab=trim_tail1}
+C {gnd.sym} -240 -600 0 0 {name=l5 lab=0}
+C {bsource.sym} -120 -650 0 0 {name=Btail2 VAR=V FUNC="v(vdd) * floor((v(code_tail) + 0.5) / 4)" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} -120 -700 3 1 {name=p8 sig_type=std_logic lab=trim_tail2}
+C {gnd.sym} -120 -600 0 0 {name=l6 lab=0}
+C {bsource.sym} 0 -650 0 0 {name=Bsink0 VAR=V FUNC="v(vdd) * (floor(v(code_sink) + 0.5) - 2 * floor((v(code_sink) + 0.5) / 2))" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 0 -700 3 1 {name=p9 sig_type=std_logic lab=trim_sink0}
+C {gnd.sym} 0 -600 0 0 {name=l7 lab=0}
+C {bsource.sym} 120 -650 0 0 {name=Bsink1 VAR=V FUNC="v(vdd) * (floor((v(code_sink) + 0.5) / 2) - 2 * floor((v(code_sink) + 0.5) / 4))" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 120 -700 3 1 {name=p10 sig_type=std_logic lab=trim_sink1}
+C {gnd.sym} 120 -600 0 0 {name=l8 lab=0}
+C {bsource.sym} 240 -650 0 0 {name=Bsink2 VAR=V FUNC="v(vdd) * floor((v(code_sink) + 0.5) / 4)" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 240 -700 3 1 {name=p11 sig_type=std_logic lab=trim_sink2}
+C {gnd.sym} 240 -600 0 0 {name=l9 lab=0}
+C {bsource.sym} -360 -400 0 0 {name=Bcm VAR=V FUNC="v(vdd) / 2" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} -360 -450 3 1 {name=p12 sig_type=std_logic lab=cm}
+C {gnd.sym} -360 -350 0 0 {name=l10 lab=0}
+C {res.sym} -240 -400 0 0 {name=Rcm value=1Meg footprint=1206 device=resistor m=1}
+C {lab_pin.sym} -240 -450 3 1 {name=p13 sig_type=std_logic lab=cm}
+C {lab_pin.sym} -240 -350 1 0 {name=p14 sig_type=std_logic lab=inp}
+C {capa.sym} -120 -400 0 0 {name=Ccm m=1 value=1}
+C {lab_pin.sym} -120 -450 3 1 {name=p15 sig_type=std_logic lab=inp}
+C {gnd.sym} -120 -350 0 0 {name=l11 lab=0}
+C {ota.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} -180 -140 0 0 {name=p16 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -180 -110 0 0 {name=p17 sig_type=std_logic lab=out}
+C {lab_pin.sym} -180 -80 0 0 {name=p18 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -180 -50 0 0 {name=p19 sig_type=std_logic lab=trim_tail0}
+C {lab_pin.sym} -180 -20 0 0 {name=p20 sig_type=std_logic lab=trim_tail1}
+C {lab_pin.sym} -180 10 0 0 {name=p21 sig_type=std_logic lab=trim_tail2}
+C {lab_pin.sym} -180 40 0 0 {name=p22 sig_type=std_logic lab=trim_sink0}
+C {lab_pin.sym} -180 70 0 0 {name=p23 sig_type=std_logic lab=trim_sink1}
+C {lab_pin.sym} -180 100 0 0 {name=p24 sig_type=std_logic lab=trim_sink2}
+C {lab_pin.sym} 0 -220 3 1 {name=p25 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 220 0 0 {name=l12 lab=0}
+C {lab_pin.sym} 180 0 0 1 {name=p26 sig_type=std_logic lab=out}
+C {capa.sym} 300 60 0 0 {name=CL m=1 value=2p}
+C {lab_pin.sym} 300 10 3 1 {name=p27 sig_type=std_logic lab=out}
+C {gnd.sym} 300 110 0 0 {name=l13 lab=0}
+C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
+.param code_tail=4 code_sink=4
+"}
+C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
+.control
+set num_threads=1
+set numdgt=10
+ac dec 10 10 100Meg
+
+let psrr_db = -db(v(out) / v(vdd))
+meas ac psrr_1khz_db find psrr_db at=1k
+
+* trim code in use
+let code_tail = @vcode_tail[dc]
+let code_sink = @vcode_sink[dc]
+print code_tail
+print code_sink
+.endc
+"}
