@@ -25,7 +25,7 @@ PATTERN_dp_interdigitated_p := DABBAD
 PATTERN_dp_centroid_n       := DBAABD DABBAD
 PATTERN_dp_centroid_p       := DBAABD DABBAD
 
-.PHONY: all setup layouts netlists netlist-ota schematic sizing-check centroid rules pytest signoff test clean
+.PHONY: all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -100,6 +100,14 @@ build/netlist/ota.spice: ota/xschem/ota.sch ota/xschem/ota.sym $(XSCHEMRC)
 sizing-check: build/netlist/ota.spice $(VENV)/.done
 	$(PYTHON) -m camp.sizing check build/netlist/ota.spice
 
+# The trim table is built outside CI (minutes of ngspice on every core) and
+# committed; trim-check fails when the netlist has moved since.
+calibrate: build/netlist/ota.spice $(VENV)/.done
+	$(PYTHON) -m camp.calibrate build
+
+trim-check: build/netlist/ota.spice $(VENV)/.done
+	$(PYTHON) -m camp.calibrate check
+
 centroid: $(PAIRS:%=build/gds/%.gds)
 	$(foreach cell,$(PAIRS),$(PYTHON) -m camp.centroid build/gds/$(cell).gds --pattern $(PATTERN_$(cell)) &&) true
 
@@ -121,7 +129,7 @@ signoff: $(GDS) netlists
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 
-test: pytest centroid rules sizing-check signoff
+test: pytest centroid rules sizing-check trim-check signoff
 
 clean:
 	rm -rf build

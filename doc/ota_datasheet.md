@@ -63,3 +63,24 @@ The benches are xschem testbenches in ota/xschem, netlisted into build/netlist. 
 | cmrange | buffer with the loop broken at inn for AC, inp stepped with alter | cm_low_v, cm_high_v, cm_low_frac, cm_high_frac |
 
 The ac bench's arithmetic was run on an ideal two-pole amplifier, where its gain, crossing, PM and gbw_test agree with the analytic values within 0.02 dB, 1 %, 0.3 deg and 0.5 % (tests/test_ota_ac.py). On the OTA at tt, Tian's PM of 70.7 deg lies 2.6 deg under the 73.3 deg of a run with the loop broken at inn and the load of inn left off out. A 5 mV step of the closed buffer at tt shows no overshoot, because the loop with its Rz zero is not second order, so a ring-down gives no PM figure to compare.
+
+## 5. Trim table
+
+A die is trimmed once, at test, from gbw_test, the closed buffer's phase lag read at ft = 10 MHz as gbw_test = ft / tan(lag). The test condition is code 4/4, 1.2 V, 27 C, 10 uA into ibias and the 2 pF load. Well below the crossing the closed buffer behaves as one pole at gm1/Cc, so the lag follows the quantity that the tail trim corrects. ft = 10 MHz puts the lag between 16.8 and 21.4 deg on all 45 dies of the table (the builder fails outside 10 to 30 deg), where one tenth of a degree of phase reading is 0.6 % of gbw_test.
+
+`make calibrate` (`python3 -m camp.calibrate build`, outside CI) built the table below on the schematic netlist whose fingerprint its header holds. The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and moved at most 0.5 %, 0.7 %, 1.0 % and 0.8 %, under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C, 1485 runs in 2.6 min on 8 cores. A pair passes a die when gain, GBW, PM and supply current clear their limits by 3 dB, 10 %, 3 deg and 5 % at all five points.
+
+The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of load) adds to 1.7 % of gbw_test, so the guard stays at its least value of 5 %. Each band takes the least-current pair that passes every die within the band or within 5 % of it, and a higher gbw_test never takes a higher tail code. The bands are given below from the committed ota/trim/trim_table.csv.
+
+| gbw_test (MHz) | Tail code | Sink code | All covered dies clear the margins | Worst margin |
+|---|---|---|---|---|
+| under 26.28 | 6 | 3 | yes | PM +0.2 % |
+| 26.28 to 26.47 | 6 | 4 | no | PM -0.2 % |
+| 26.47 to 26.88 | 5 | 5 | no | GBW -0.4 % |
+| 26.88 to 28.75 | 5 | 4 | yes | GBW +0.1 % |
+| 28.75 to 29.03 | 5 | 4 | no | PM -1.7 % |
+| 29.03 to 29.19 | 5 | 5 | no | PM -2.0 % |
+| 29.19 to 31.42 | 4 | 5 | yes | GBW +0.1 % |
+| 31.42 and over | 4 | 5 | no | PM -1.0 % |
+
+The margins are fractions of the limit beyond the calibration margin. A failing band misses a calibration margin, not a limit: its worst die still holds PM at 61.8 deg or more at 1.32 V, -40 C, and GBW at 21.9 MHz or more at 1.08 V, 125 C. The squeeze is one fixed pair for a die that is fast at -40 C and slow at 125 C, so the fast-capacitor dies (cmim bcs) lose PM cold while a lower tail code would cost them GBW hot. The gbw_test of the 45 dies spans only 25.5 to 33.1 MHz, because gm1 of the weak-inversion input pair depends little on the MOS corner, so the cmim corner sets most of the spread. The trim procedure that reads this table in every bench is not built yet, so no figure in section 2 is after trim.
