@@ -69,7 +69,7 @@ build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHE
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@ >&2; rm -f $@; exit 1; fi
 	@if ! head -n 1 $@ | grep -q '^\*'; then echo "$@: first line is no title line" >&2; rm -f $@; exit 1; fi
 
-build/netlist/%.spice: ota/xschem/%.sch ota/xschem/ota.sym ota/xschem/ota.sch $(XSCHEMRC)
+build/netlist/%.spice: ota/xschem/%.sch ota/xschem/ota.sym ota/xschem/ota.sch ota/trim/procedure.ctl ota/trim/trim_table.inc $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
 	@if [ ! -s $@ ]; then echo "$@: xschem wrote no netlist" >&2; exit 1; fi

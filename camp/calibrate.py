@@ -414,10 +414,23 @@ def write(table_bands, tests, guard, stamp, folder=TABLE):
     (folder / "trim_table.csv").write_text("\n".join(f"# {line}" for line in head) + "\n" + "\n".join(rows) + "\n")
     edges = " ".join(f"{band['high']:.4f}" for band in table_bands[:-1])
     inc = [f"* {line}" for line in head]
-    inc += [f"compose trim_edges_mhz values {edges}" if edges else "let trim_edges_mhz = 0",
+    low = min(tests.values()) / (1 + guard)
+    high = max(tests.values()) * (1 + guard)
+    inc += [f"let trim_low_mhz = {low:.4f}", f"let trim_high_mhz = {high:.4f}",
+            f"compose trim_edges_mhz values {edges}" if edges else "let trim_edges_mhz = 0",
             "compose trim_tail values " + " ".join(str(band["pair"][0]) for band in table_bands),
             "compose trim_sink values " + " ".join(str(band["pair"][1]) for band in table_bands)]
     (folder / "trim_table.inc").write_text("\n".join(inc) + "\n")
+
+
+def read_table(folder=TABLE):
+    """The committed bands, as bands() returns them (pair, low, high)."""
+    path = Path(folder) / "trim_table.csv"
+    if not path.is_file():
+        raise CalibrationError(f"{path}: no trim table, run make calibrate")
+    rows = [line.split(",") for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    return [{"low": float(row[0]), "high": float(row[1]), "pair": (int(row[2]), int(row[3])), "passed": row[4] == "1"}
+            for row in rows[1:]]
 
 
 def check(netlist=NETLIST, table=TABLE):

@@ -106,9 +106,13 @@ design and the test or run that covers it.
        cannot make up for a cut Cc. With DR-1 fixed the cut is estimated to
        fail PM by 5 to 15 deg at most corners. The trim range is not
        narrowed only to catch the fault.
-     - Not written yet. Issue 6 brings the 64-pair table at ff_hot with Cc
-       at 0.3 pF. A later issue for the OTA layout and extraction brings the
-       cc_cut fault, run with -v to print the codes and PM per corner.
+     - The cc_cut fault of signoff/ota.toml (tests/faults/cc_cut.patch, 16
+       to 6 Cc units, 0.28 pF) is caught by phase_margin on the schematic at
+       every corner. The cut raises gbw_test to 65 to 83 MHz, out of the
+       trim table (test_in_range = 0), so every die takes the end band 4/5,
+       and PM falls to 23.8 deg (tt), 27.3 (ss_cold), 32.1 (ss_hot), 15.7
+       (ff_cold), 19.6 (ff_hot), 24.3 (sf) and 23.3 (fs): 28 to 44 deg under
+       the limit. The 64-pair tables are not made.
    * - DR-5
      - serious
      - A sweep of all 64 pairs with alterparam and reset inside every bench
@@ -278,9 +282,15 @@ Note that the process corner of a die cannot be read at its pins, so a trim
 table given only by corner does not tell a user which code to set. The CI
 budget of DR-5 must also count the crossings that each pick now runs.
 
-DR-13 is not built yet. It stays open on the pending list under the
-calibration row, as unbuilt:method:calibration:fixed_trim, until a held pair is shown to
-pass every binding row over the full supply and temperature range. The fix
+DR-13 is now built as the design review's later findings DR-13 to DR-18
+describe: a die is trimmed once from gbw_test through the committed table
+ota/trim/trim_table.csv (``make calibrate``), and every bench but cmrange
+runs the trim procedure first. On the schematic the ss die keeps 6/3 at
+ss_cold and ss_hot and the ff die 4/5 at ff_cold and ff_hot, and own rows
+hold gain, GBW, PM and current at 1.08 and 1.32 V crossed with -40 and
+125 C at every corner (doc/ota_datasheet.md, section 2). The restore_temp
+fault (a procedure that leaves the analysis at 27 C) fails the temp_restore
+row, and tests/test_calibrate.py holds the cases of DR-13, DR-16 and DR-17. The fix
 suggested in issue 8 is one way to close the case, and another rule that
 shows one fixed pair passing over that range would serve as well.
 

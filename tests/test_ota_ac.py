@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from camp import calibrate
+
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "build" / "netlist" / "tb_ac.spice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
@@ -90,7 +92,11 @@ def test_figures_of_an_ideal_amplifier(tmp_path, gain, unity_hz, pole2_hz):
     assert found["pm_deg"] == pytest.approx(pm, abs=0.3)
     assert found["gbw_test_mhz"] == pytest.approx(gbw_test, rel=0.005)
     assert found["idd_ua"] == pytest.approx(110.0, rel=1e-3)
-    assert found["code_tail"] == 4 and found["code_sink"] == 4
+    # the trim procedure's pair is the table's lookup of its own gbw_test
+    pair, inside = calibrate.lookup(calibrate.read_table(), found["gbw_test_mhz"])
+    assert (found["code_tail"], found["code_sink"]) == pair
+    assert found["test_in_range"] == int(24.2826 <= found["gbw_test_mhz"] <= 34.7601)
+    assert found["temp_restore_c"] == 0 and found["vdd_restore_mv"] == 0
 
 
 def test_hand_value_of_one_case(tmp_path):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from camp import calibrate
+
 ROOT = Path(__file__).parents[1]
 NETLIST = ROOT / "build" / "netlist"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)(?:\s+at=\s*(\S+))?$")
@@ -32,6 +34,7 @@ FIGURES = {
     "tb_noise": {"vn_1mhz_nv"},
     "tb_offset": {"offset_mv", "offset_abs_mv"},
 }
+TRIM = {"gbw_test_mhz", "code_tail", "code_sink", "test_in_range", "temp_c", "vdd_v", "temp_restore_c", "vdd_restore_mv"}
 
 
 def deck(bench):
@@ -83,9 +86,11 @@ def bench(tmp_path_factory):
 @pytest.mark.parametrize("name", sorted(FIGURES))
 def test_figures_are_printed(bench, name):
     values, _ = bench(name)
-    assert set(values) == FIGURES[name] | {"code_tail", "code_sink"}
+    assert set(values) == FIGURES[name] | TRIM
     assert all(math.isfinite(value) for value in values.values())
-    assert values["code_tail"] == 4 and values["code_sink"] == 4
+    pair, _ = calibrate.lookup(calibrate.read_table(), values["gbw_test_mhz"])
+    assert (values["code_tail"], values["code_sink"]) == pair
+    assert values["temp_restore_c"] == 0 and values["vdd_restore_mv"] == 0
 
 
 def test_slew_is_the_lesser_edge(bench):
@@ -143,11 +148,14 @@ def test_offset_sign_against_open_loop(bench, tmp_path):
     # inn held at vdd/2, inp swept until out reaches vdd/2
     text = deck("tb_offset")
     text = re.sub(r"^(x1 vdd 0 inp) out out ", r"\1 inn out ", text, count=1, flags=re.MULTILINE)
-    text = text.replace("Binp inp 0 V = v(vdd) / 2", "Vinp inp 0 0.6\nBinn inn 0 V = v(vdd) / 2", 1)
-    control = """
+    text = text.replace("Binp inp_drive 0 V = v(vdd) / 2", "Vinp inp_drive 0 0.6\nBinn inn 0 V = v(vdd) / 2", 1)
+    closed = bench("tb_offset")[0]
+    control = f"""
 .control
 set num_threads=1
 set numdgt=10
+alter vcode_tail dc={closed['code_tail']:g}
+alter vcode_sink dc={closed['code_sink']:g}
 dc vinp 0.599 0.601 1u
 meas dc inp_cross find v(inp) when v(out)=0.6
 .endc
@@ -159,7 +167,7 @@ meas dc inp_cross find v(inp) when v(out)=0.6
 
 def test_noise_interpolation_off_grid(bench, tmp_path):
     # 7 points a decade from 1.3 kHz put 1 MHz between two points
-    text = deck("tb_noise").replace("noise v(out) vinp dec 20 1k 100Meg", "noise v(out) vinp dec 7 1.3k 100Meg", 1)
+    text = deck("tb_noise").replace("noise v(out) vtest dec 20 1k 100Meg", "noise v(out) vtest dec 7 1.3k 100Meg", 1)
     assert text != deck("tb_noise")
     values, _ = run(tmp_path, text)
     assert values["vn_1mhz_nv"] == pytest.approx(bench("tb_noise")[0]["vn_1mhz_nv"], rel=0.01)
@@ -173,6 +181,7 @@ set numdgt=10
 op
 let shift_mv = 1000 * (v(inp) - v(vdd) / 2)
 print shift_mv
+alter vdd acmag=1
 ac lin 1 1k 1k
 let ripple_db = db(v(inp) / v(vdd))
 print ripple_db

@@ -87,6 +87,11 @@ C {code_shown.sym} 300 -700 0 0 {name=CONTROL only_toplevel=true value="
 set num_threads=1
 set numdgt=10
 
+* A clear bit leaves its leg's inner nodes floating, and a code step that
+* changes two bits can then stall the operating point. 1 Tohm to ground at
+* every node (1 pA at 1 V, 1e-7 of an LSB) holds them.
+option rshunt=1e12
+
 * code 7 down to 0 and back up to 7, code 0 printed in both sweeps
 set figure = iout_down_
 foreach code 7 6 5 4 3 2 1 0 1 2 3 4 5 6 7

@@ -32,9 +32,12 @@ C {lab_pin.sym} -480 -570 0 0 {name=l16 sig_type=std_logic lab=ibias}
 C {bsource.sym} -360 -600 0 0 {name=Bcm VAR=V FUNC="v(vdd) / 2"}
 C {lab_pin.sym} -360 -630 0 0 {name=l17 sig_type=std_logic lab=cm}
 C {gnd.sym} -360 -570 0 0 {name=l18 lab=0}
-C {vsource.sym} -240 -600 0 0 {name=Vinp value="dc 0 ac 0" savecurrent=false}
+C {vsource.sym} -240 -600 0 0 {name=Vtest value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} -240 -630 0 0 {name=l19 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -240 -570 0 0 {name=l20 sig_type=std_logic lab=cm}
+C {bsource.sym} 180 -600 0 0 {name=Btemp VAR=V FUNC="temper"}
+C {lab_pin.sym} 180 -630 0 0 {name=l43 sig_type=std_logic lab=temp_probe}
+C {gnd.sym} 180 -570 0 0 {name=l44 lab=0}
 C {capa.sym} 300 -600 0 0 {name=CL value=2p}
 C {lab_pin.sym} 300 -630 0 0 {name=l21 sig_type=std_logic lab=out}
 C {gnd.sym} 300 -570 0 0 {name=l22 lab=0}
@@ -68,21 +71,23 @@ C {gnd.sym} 120 -370 0 0 {name=l40 lab=0}
 C {bsource.sym} 240 -400 0 0 {name=Bsink2 VAR=V FUNC="v(vdd) * floor((v(code_sink) + 0.5) / 4)"}
 C {lab_pin.sym} 240 -430 0 0 {name=l41 sig_type=std_logic lab=trim_sink2}
 C {gnd.sym} 240 -370 0 0 {name=l42 lab=0}
-C {code_shown.sym} 700 -700 0 0 {name=CONTROL only_toplevel=true value="
+C {code_shown.sym} 700 -900 0 0 {name=CODE only_toplevel=true value="
 .param code_tail=4 code_sink=4
 .control
 set num_threads=1
 set numdgt=8
-op
+"}
+C {code_shown.sym} 700 -800 0 0 {name=TABLE only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim_table.inc]])"}
+C {code_shown.sym} 700 -750 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim procedure.ctl]])"}
+C {code_shown.sym} 700 -700 0 0 {name=CONTROL only_toplevel=true value="
 let idd_ua = -i(vdd) * 1e6
-let code_tail = v(code_tail)
-let code_sink = v(code_sink)
-print idd_ua code_tail code_sink
+print idd_ua
 
 * loop gain by Tian: a voltage run and a current run
 alter vtian acmag = 1
 alter itian acmag = 0
 ac dec 50 1 10G
+set tian = $curplot
 let vx1 = v(out)
 let ix1 = i(vtian)
 alter vtian acmag = 0
@@ -90,7 +95,7 @@ alter itian acmag = 1
 ac dec 50 1 10G
 let vx2 = v(out)
 let ix2 = i(vtian)
-let loop = -1 / (1 - 1 / (2 * (ac1.ix1 * vx2 - ac1.vx1 * ix2) + ac1.vx1 + ix2))
+let loop = -1 / (1 - 1 / (2 * (\{$tian\}.ix1 * vx2 - \{$tian\}.vx1 * ix2) + \{$tian\}.vx1 + ix2))
 let gain = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac gain_db find gain at=10
@@ -99,13 +104,5 @@ meas ac lag_unity find phase when gain=0 fall=1
 let gbw_mhz = unity / 1e6
 let pm_deg = 180 + lag_unity
 print gbw_mhz pm_deg
-
-* closed buffer lag at ft = 10 MHz, the trim's test quantity
-alter itian acmag = 0
-alter vinp acmag = 1
-ac lin 1 10meg 10meg
-let lag = -180 / pi * ph(v(out) / v(inp))
-let gbw_test_mhz = 10 / tan(lag * pi / 180)
-print lag gbw_test_mhz
 .endc
 "}

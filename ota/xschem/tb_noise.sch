@@ -80,7 +80,7 @@ C {gnd.sym} 240 -600 0 0 {name=l9 lab=0}
 C {bsource.sym} -360 -400 0 0 {name=Bcm VAR=V FUNC="v(vdd) / 2" format="@name @pinlist @VAR = @FUNC"}
 C {lab_pin.sym} -360 -450 3 1 {name=p12 sig_type=std_logic lab=cm}
 C {gnd.sym} -360 -350 0 0 {name=l10 lab=0}
-C {vsource.sym} -240 -400 0 0 {name=Vinp value="dc 0 ac 1" savecurrent=false}
+C {vsource.sym} -240 -400 0 0 {name=Vtest value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} -240 -450 3 1 {name=p13 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -240 -350 1 0 {name=p14 sig_type=std_logic lab=cm}
 C {ota.sym} 0 0 0 0 {name=x1}
@@ -102,12 +102,21 @@ C {gnd.sym} 300 110 0 0 {name=l12 lab=0}
 C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
 .param code_tail=4 code_sink=4
 "}
-C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
+C {code_shown.sym} 500 -700 0 0 {name=CONTROLHEAD only_toplevel=true value="
 .control
 set num_threads=1
 set numdgt=10
-noise v(out) vinp dec 20 1k 100Meg
-setplot noise1
+"}
+C {code_shown.sym} 500 -660 0 0 {name=TABLE only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim_table.inc]])"}
+C {code_shown.sym} 500 -620 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim procedure.ctl]])"}
+C {bsource.sym} 700 -400 0 0 {name=Btemp VAR=V FUNC="temper" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 700 -430 0 0 {name=ltemp1 sig_type=std_logic lab=temp_probe}
+C {gnd.sym} 700 -370 0 0 {name=ltemp2 lab=0}
+C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
+alter vtest acmag=1
+noise v(out) vtest dec 20 1k 100Meg
+* the spectrum is the plot before the integrated noise, whatever their numbers
+setplot previous
 
 * input-referred density at 1 MHz
 * meas reads no noise plot, so the two points around 1 MHz are interpolated here.
@@ -120,10 +129,5 @@ let weight = (1e6 - frequency[j]) / (frequency[k] - frequency[j])
 let vn_1mhz_nv = 1e9 * (inoise_spectrum[j] + weight * (inoise_spectrum[k] - inoise_spectrum[j]))
 print vn_1mhz_nv
 
-* trim code in use
-let code_tail = @vcode_tail[dc]
-let code_sink = @vcode_sink[dc]
-print code_tail
-print code_sink
 .endc
 "}

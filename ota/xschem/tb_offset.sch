@@ -29,7 +29,7 @@ N 120 -700 120 -680 {lab=trim_sink1}
 N 120 -620 120 -600 {lab=0}
 N 240 -700 240 -680 {lab=trim_sink2}
 N 240 -620 240 -600 {lab=0}
-N -360 -450 -360 -430 {lab=inp}
+N -360 -450 -360 -430 {lab=inp_drive}
 N -360 -370 -360 -350 {lab=0}
 N -180 -140 -140 -140 {lab=inp}
 N -180 -110 -140 -110 {lab=out}
@@ -76,7 +76,7 @@ C {bsource.sym} 240 -650 0 0 {name=Bsink2 VAR=V FUNC="v(vdd) * floor((v(code_sin
 C {lab_pin.sym} 240 -700 3 1 {name=p11 sig_type=std_logic lab=trim_sink2}
 C {gnd.sym} 240 -600 0 0 {name=l9 lab=0}
 C {bsource.sym} -360 -400 0 0 {name=Binp VAR=V FUNC="v(vdd) / 2" format="@name @pinlist @VAR = @FUNC"}
-C {lab_pin.sym} -360 -450 3 1 {name=p12 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -360 -450 3 1 {name=p12 sig_type=std_logic lab=inp_drive}
 C {gnd.sym} -360 -350 0 0 {name=l10 lab=0}
 C {ota.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -180 -140 0 0 {name=p13 sig_type=std_logic lab=inp}
@@ -99,10 +99,20 @@ C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
 * A start near the settled buffer (any supply) spares the op its gmin and transient fallbacks.
 .nodeset v(out)=0.6
 "}
-C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
+C {code_shown.sym} 500 -700 0 0 {name=CONTROLHEAD only_toplevel=true value="
 .control
 set num_threads=1
 set numdgt=10
+"}
+C {code_shown.sym} 500 -660 0 0 {name=TABLE only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim_table.inc]])"}
+C {code_shown.sym} 500 -620 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim procedure.ctl]])"}
+C {bsource.sym} 700 -400 0 0 {name=Btemp VAR=V FUNC="temper" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 700 -430 0 0 {name=ltemp1 sig_type=std_logic lab=temp_probe}
+C {gnd.sym} 700 -370 0 0 {name=ltemp2 lab=0}
+C {vsource.sym} 820 -250 0 0 {name=Vtest value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 820 -280 0 0 {name=ltest1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 820 -220 0 0 {name=ltest2 sig_type=std_logic lab=inp_drive}
+C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
 op
 
 let offset_mv = 1000 * (v(out) - v(inp))
@@ -110,10 +120,5 @@ let offset_abs_mv = abs(offset_mv)
 print offset_mv
 print offset_abs_mv
 
-* trim code in use
-let code_tail = @vcode_tail[dc]
-let code_sink = @vcode_sink[dc]
-print code_tail
-print code_sink
 .endc
 "}

@@ -34,8 +34,8 @@ N 240 -620 240 -600 {lab=0}
 N -360 -450 -360 -430 {lab=cm}
 N -360 -370 -360 -350 {lab=0}
 N -240 -450 -240 -430 {lab=cm}
-N -240 -370 -240 -350 {lab=inp}
-N -120 -450 -120 -430 {lab=inp}
+N -240 -370 -240 -350 {lab=inp_rc}
+N -120 -450 -120 -430 {lab=inp_rc}
 N -120 -370 -120 -350 {lab=0}
 N -180 -140 -140 -140 {lab=inp}
 N -180 -110 -140 -110 {lab=out}
@@ -51,7 +51,7 @@ N 0 180 0 220 {lab=0}
 N 140 0 180 0 {lab=out}
 N 300 10 300 30 {lab=out}
 N 300 90 300 110 {lab=0}
-C {vsource.sym} -600 -400 0 0 {name=Vdd value="\{vdd\} ac 1" savecurrent=false}
+C {vsource.sym} -600 -400 0 0 {name=Vdd value="\{vdd\} ac 0" savecurrent=false}
 C {lab_pin.sym} -600 -450 3 1 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} -600 -350 0 0 {name=l1 lab=0}
 C {isource.sym} -480 -400 0 0 {name=Ib value=10u}
@@ -86,9 +86,9 @@ C {lab_pin.sym} -360 -450 3 1 {name=p12 sig_type=std_logic lab=cm}
 C {gnd.sym} -360 -350 0 0 {name=l10 lab=0}
 C {res.sym} -240 -400 0 0 {name=Rcm value=1Meg footprint=1206 device=resistor m=1}
 C {lab_pin.sym} -240 -450 3 1 {name=p13 sig_type=std_logic lab=cm}
-C {lab_pin.sym} -240 -350 1 0 {name=p14 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -240 -350 1 0 {name=p14 sig_type=std_logic lab=inp_rc}
 C {capa.sym} -120 -400 0 0 {name=Ccm m=1 value=1}
-C {lab_pin.sym} -120 -450 3 1 {name=p15 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -120 -450 3 1 {name=p15 sig_type=std_logic lab=inp_rc}
 C {gnd.sym} -120 -350 0 0 {name=l11 lab=0}
 C {ota.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -180 -140 0 0 {name=p16 sig_type=std_logic lab=inp}
@@ -109,19 +109,25 @@ C {gnd.sym} 300 110 0 0 {name=l13 lab=0}
 C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
 .param code_tail=4 code_sink=4
 "}
-C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
+C {code_shown.sym} 500 -700 0 0 {name=CONTROLHEAD only_toplevel=true value="
 .control
 set num_threads=1
 set numdgt=10
+"}
+C {code_shown.sym} 500 -660 0 0 {name=TABLE only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim_table.inc]])"}
+C {code_shown.sym} 500 -620 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim procedure.ctl]])"}
+C {bsource.sym} 700 -400 0 0 {name=Btemp VAR=V FUNC="temper" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 700 -430 0 0 {name=ltemp1 sig_type=std_logic lab=temp_probe}
+C {gnd.sym} 700 -370 0 0 {name=ltemp2 lab=0}
+C {vsource.sym} 820 -250 0 0 {name=Vtest value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 820 -280 0 0 {name=ltest1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 820 -220 0 0 {name=ltest2 sig_type=std_logic lab=inp_rc}
+C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
+alter vdd acmag=1
 ac dec 10 10 100Meg
 
 let psrr_db = -db(v(out) / v(vdd))
 meas ac psrr_1khz_db find psrr_db at=1k
 
-* trim code in use
-let code_tail = @vcode_tail[dc]
-let code_sink = @vcode_sink[dc]
-print code_tail
-print code_sink
 .endc
 "}

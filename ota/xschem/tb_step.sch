@@ -32,7 +32,7 @@ N 240 -700 240 -680 {lab=trim_sink2}
 N 240 -620 240 -600 {lab=0}
 N -360 -450 -360 -430 {lab=step}
 N -360 -370 -360 -350 {lab=0}
-N -240 -450 -240 -430 {lab=inp}
+N -240 -450 -240 -430 {lab=inp_drive}
 N -240 -370 -240 -350 {lab=0}
 N -180 -140 -140 -140 {lab=inp}
 N -180 -110 -140 -110 {lab=out}
@@ -82,7 +82,7 @@ C {vsource.sym} -360 -400 0 0 {name=Vstep value="PULSE(0 1 0.5u 1n 1n 1u 10u)" s
 C {lab_pin.sym} -360 -450 3 1 {name=p12 sig_type=std_logic lab=step}
 C {gnd.sym} -360 -350 0 0 {name=l10 lab=0}
 C {bsource.sym} -240 -400 0 0 {name=Binp VAR=V FUNC="v(vdd) * (0.45 + 0.1 * v(step))" format="@name @pinlist @VAR = @FUNC"}
-C {lab_pin.sym} -240 -450 3 1 {name=p13 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -240 -450 3 1 {name=p13 sig_type=std_logic lab=inp_drive}
 C {gnd.sym} -240 -350 0 0 {name=l11 lab=0}
 C {ota.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -180 -140 0 0 {name=p14 sig_type=std_logic lab=inp}
@@ -103,10 +103,20 @@ C {gnd.sym} 300 110 0 0 {name=l13 lab=0}
 C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
 .param code_tail=4 code_sink=4
 "}
-C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
+C {code_shown.sym} 500 -700 0 0 {name=CONTROLHEAD only_toplevel=true value="
 .control
 set num_threads=1
 set numdgt=10
+"}
+C {code_shown.sym} 500 -660 0 0 {name=TABLE only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim_table.inc]])"}
+C {code_shown.sym} 500 -620 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim procedure.ctl]])"}
+C {bsource.sym} 700 -400 0 0 {name=Btemp VAR=V FUNC="temper" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 700 -430 0 0 {name=ltemp1 sig_type=std_logic lab=temp_probe}
+C {gnd.sym} 700 -370 0 0 {name=ltemp2 lab=0}
+C {vsource.sym} 820 -250 0 0 {name=Vtest value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 820 -280 0 0 {name=ltest1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 820 -220 0 0 {name=ltest2 sig_type=std_logic lab=inp_drive}
+C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
 tran 0.1n 2.5u 0 0.2n
 
 * largest slope of each edge, one edge per window
@@ -128,10 +138,5 @@ meas tran tail_high_v find v(x1.tail) at=1.45u
 meas tran vds1_low_v find vds1 at=0.45u
 meas tran vds1_high_v find vds1 at=1.45u
 
-* trim code in use
-let code_tail = @vcode_tail[dc]
-let code_sink = @vcode_sink[dc]
-print code_tail
-print code_sink
 .endc
 "}

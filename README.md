@@ -47,7 +47,7 @@ Four testbenches in cells/xschem are netlisted by xschem into build/netlist. The
 
 ## 3. OTA
 
-The two-stage Miller OTA is sized by camp.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`), and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt. Six testbenches in ota/xschem (ac, step, psrr, noise, offset, cmrange) measure it, and signoff/ota.toml holds every row on the schematic until the layout exists, so the binding rows stand in signoff/pending as met on the schematic. doc/ota_datasheet.md gives the figures at the fixed code 4/4 and the input range per corner. `make calibrate` builds the trim table ota/trim/trim_table.csv (and an ngspice include) over 45 dies outside CI, and `make test` fails when the netlist differs from the one the table was built from.
+The two-stage Miller OTA is sized by camp.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`), and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt. Six testbenches in ota/xschem (ac, step, psrr, noise, offset, cmrange) measure it, and signoff/ota.toml holds every row on the schematic until the layout exists, so the binding rows stand in signoff/pending as met on the schematic. doc/ota_datasheet.md gives the figures at the fixed code 4/4 and the input range per corner. `make calibrate` builds the trim table ota/trim/trim_table.csv (and an ngspice include) over 45 dies outside CI, and `make test` fails when the netlist differs from the one the table was built from. Every bench but cmrange runs the trim procedure ota/trim/procedure.ctl first, which xschem inlines at netlist time, so each die is trimmed once at 1.2 V and 27 C and keeps its pair at the corner.
 
 ## 4. Use
 

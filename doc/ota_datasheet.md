@@ -15,27 +15,30 @@ The pins are listed below in the order of the subcircuit.
 | trim_tail0 to trim_tail2 | tail trim code, bit 0 first, logic levels at vdd and vss |
 | trim_sink0 to trim_sink2 | second-stage trim code, bit 0 first |
 
-## 2. Figures on the schematic at code 4/4
+## 2. Figures on the schematic after trim
 
-Every figure below comes from `signoff run signoff/ota.toml` (signoff 1.6c) on the xschem netlist of the schematic, at the fixed code 4/4, with a 2 pF load, the input at vdd/2 and 10 uA into ibias. No layout exists yet, so no figure is extracted, and the trim procedure that sets each die's code is not built yet. Every binding row is met at every corner before trim, and the stretch row on noise is missed at the two hot corners.
+Every figure below comes from `signoff run signoff/ota.toml` (signoff 1.6c) on the xschem netlist of the schematic, with a 2 pF load, the input at vdd/2 and 10 uA into ibias. No layout exists yet, so no figure is extracted. Every bench first trims its die as a tester would (section 5): it measures gbw_test at 1.2 V and 27 C at code 4/4, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner, and the stretch rows on noise and PSRR are missed at the hot corners.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gain_db (dB) | >= 60 | 78.1 | 78.4 | 73.1 | 79.5 | 76.1 | 77.9 | 78.3 |
-| gbw_mhz (MHz) | >= 20 | 32.0 | 40.1 | 20.6 | 45.3 | 25.5 | 31.5 | 32.5 |
-| pm_deg (deg) | >= 60 | 70.7 | 75.7 | 75.8 | 62.4 | 64.0 | 71.1 | 70.3 |
-| idd_ua (uA) | <= 150 | 116.8 | 111.0 | 118.4 | 116.2 | 122.9 | 116.1 | 117.5 |
-| offset_abs_mv (mV) | <= 1 | 0.058 | 0.068 | 0.163 | 0.006 | 0.061 | 0.062 | 0.052 |
-| slew_vus (V/us), stretch | >= 10 | 16.0 | 17.2 | 11.6 | 19.2 | 14.5 | 15.8 | 16.2 |
-| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 24.2 | 19.9 | 33.4 | 18.4 | 31.5 | 24.3 | 24.1 |
-| psrr_1khz_db (dB), stretch | >= 60 | 80.3 | 78.6 | 60.6 | 83.0 | 78.9 | 80.2 | 80.3 |
-| gbw_test_mhz (MHz) | | 29.0 | 31.6 | 18.8 | 41.3 | 24.4 | 28.5 | 29.4 |
+| gbw_test_mhz (MHz) | | 28.95 | 26.21 | 26.21 | 32.55 | 32.55 | 28.51 | 29.41 |
+| code tail / sink | | 5/4 | 6/3 | 6/3 | 4/5 | 4/5 | 5/4 | 4/5 |
+| gain_db (dB) | >= 60 | 77.7 | 77.3 | 73.6 | 79.3 | 75.9 | 77.5 | 78.1 |
+| gbw_mhz (MHz) | >= 20 | 35.6 | 46.7 | 23.9 | 47.0 | 26.1 | 35.1 | 33.4 |
+| pm_deg (deg) | >= 60 | 68.6 | 67.4 | 70.8 | 64.1 | 66.0 | 69.1 | 72.3 |
+| idd_ua (uA) | <= 150 | 119.2 | 103.9 | 110.7 | 128.1 | 135.7 | 118.4 | 129.6 |
+| offset_abs_mv (mV) | <= 1 | 0.070 | 0.238 | 0.492 | 0.101 | 0.258 | 0.067 | 0.168 |
+| slew_vus (V/us), stretch | >= 10 | 17.3 | 17.1 | 11.9 | 20.8 | 15.6 | 17.1 | 17.5 |
+| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 23.5 | 19.3 | 31.9 | 18.4 | 31.5 | 23.6 | 24.1 |
+| psrr_1khz_db (dB), stretch | >= 60 | 85.0 | 73.0 | 54.2 | 80.4 | 75.7 | 84.0 | 76.7 |
 
-The 3-sigma offset over 100 mismatch samples at tt is 4.14 mV against the limit of 5 mV, beside the sizing estimate of 4.27 mV. GBW at ss_hot clears its limit by 0.6 MHz and PM at ff_cold by 2.4 deg before trim, so those two corners set the trim. Most of the input noise at 1 MHz comes from the PMOS load (flicker and channel noise), which the design has not yet been sized for.
+The ss die keeps its pair 6/3 at ss_cold and ss_hot, and the ff die its pair 4/5 at ff_cold and ff_hot. The own rows of signoff/ota.toml run the ac bench again at 1.08 and 1.32 V crossed with -40 and 125 C at every corner, with the pair that the die took at test. The worst of those 28 points are 69.9 dB (fs, 1.08 V, 125 C), 23.1 MHz (fs, 1.08 V, 125 C), 64.1 deg (ff, 1.32 V, -40 C) and 135.7 uA (ff, 1.32 V, 125 C).
+
+The 3-sigma offset over 100 mismatch samples at tt is 4.28 mV against the limit of 5 mV, beside the sizing estimate of 4.27 mV. Each sample trims itself from its own gbw_test, and all 100 took the table's lookup of their own gbw_test (52 took 5/4, 29 took 4/5 and 19 took 5/5). Before trim, at code 4/4, GBW at ss_hot was 20.6 MHz and PM at ff_cold 62.4 deg. The trim lowers PSRR at ss_hot from 60.6 dB to 54.2 dB, because the pair 6/3 runs the sink three codes under the tail. Most of the input noise at 1 MHz comes from the PMOS load (flicker and channel noise).
 
 ## 3. Input common-mode range
 
-The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench steps inp in 5 mV steps and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m camp.cmrange` finds both ends. The figures below are from the same run at code 4/4.
+The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench steps inp in 5 mV steps and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m camp.cmrange` finds both ends. The figures below are from the same run, at code 4/4 because the cmrange bench does not run the trim procedure.
 
 | Corner | vdd (V) | Low end (V) | High end (V) | Low, high (fraction of vdd) |
 |---|---|---|---|---|
@@ -83,4 +86,4 @@ The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of 
 | 29.19 to 31.42 | 4 | 5 | yes | GBW +0.1 % |
 | 31.42 and over | 4 | 5 | no | PM -1.0 % |
 
-The margins are fractions of the limit beyond the calibration margin. A failing band misses a calibration margin, not a limit: its worst die still holds PM at 61.8 deg or more at 1.32 V, -40 C, and GBW at 21.9 MHz or more at 1.08 V, 125 C. The squeeze is one fixed pair for a die that is fast at -40 C and slow at 125 C, so the fast-capacitor dies (cmim bcs) lose PM cold while a lower tail code would cost them GBW hot. The gbw_test of the 45 dies spans only 25.5 to 33.1 MHz, because gm1 of the weak-inversion input pair depends little on the MOS corner, so the cmim corner sets most of the spread. The trim procedure that reads this table in every bench is not built yet, so no figure in section 2 is after trim.
+The margins are fractions of the limit beyond the calibration margin. A failing band misses a calibration margin, not a limit: its worst die still holds PM at 61.8 deg or more at 1.32 V, -40 C, and GBW at 21.9 MHz or more at 1.08 V, 125 C. The squeeze is one fixed pair for a die that is fast at -40 C and slow at 125 C, so the fast-capacitor dies (cmim bcs) lose PM cold while a lower tail code would cost them GBW hot. The gbw_test of the 45 dies spans only 25.5 to 33.1 MHz, because gm1 of the weak-inversion input pair depends little on the MOS corner, so the cmim corner sets most of the spread. The trim procedure in ota/trim/procedure.ctl reads this table in every bench but cmrange, which runs at code 4/4.
