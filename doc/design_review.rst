@@ -92,10 +92,11 @@ design and the test or run that covers it.
        first stage a lag of three codes moves the input by about 0.4 mV at
        most. A pair is kept only when gain, GBW, PM and current clear the
        calibration margins of 3 dB, 10 %, 3 deg and 5 %.
-     - Not written yet. Issue 6 brings the unit tests of the pick (unequal
-       margins in both orders, a cheapest pair that fails and a dearer
-       neighbour that passes) and the offset bench at ss_hot at 7/4 and
-       7/7.
+     - tests/test_calibrate.py holds the pick tests: the worst row and
+       point with unequal margins in both orders, the least-current pair
+       taken while every cheaper one fails, and a band with no passing pair.
+       After trim the systematic offset is 0.49 mV at ss_hot (pair 6/3) on
+       the schematic. The offset bench at 7/4 and 7/7 is not run.
    * - DR-4
      - serious
      - With the sink free to move four codes against the tail, the
@@ -123,9 +124,12 @@ design and the test or run that covers it.
        supply current with a short AC sweep, and the first that passes is
        kept. The CI budget counts ngspice runs for 2 cores and comes to
        about 26 min (the architecture, section 8).
-     - Not written yet. Issue 6 brings the timing of one calibrated ac run
-       and the corrected budget table. The later OTA layout issue times the
-       run again on the first extracted OTA.
+     - Not timed on an extracted OTA, which does not exist yet. On the
+       schematic a whole ``signoff run signoff/ota.toml`` with the trim
+       procedure in every bench, the 28 own-row points, 100 samples and
+       three faults took 56 s on 8 cores, ``make calibrate`` ran 1485 pair
+       runs in 2.6 min on 8 cores, and the whole .ci/run took 2.5 min
+       (section 4).
    * - DR-6
      - serious
      - Dummies had their gate tied to the source and their drain floating.
@@ -189,9 +193,12 @@ design and the test or run that covers it.
      - The offset plays no part in the pick. The pair rule bounds the
        systematic part, and the offset_systematic row checks it at every
        corner without mismatch.
-     - Not written yet. Issue 6 brings the offset bench with 100 samples,
-       printing code_tail and code_sink per sample, which must match the
-       nominal pick at tt in nearly every sample.
+     - The offset stays out of the pick in camp.calibrate. The offset bench
+       with 100 samples prints gbw_test_mhz, code_tail and code_sink per
+       sample. Because each sample trims itself (DR-18), the check is that
+       its codes equal the table's lookup of its own gbw_test, which held
+       for all 100 samples of one run (read from the run logs by a script,
+       not by a test).
    * - DR-11
      - critical
      - With both arrays on the same leg fractions and codes at most one
@@ -202,10 +209,10 @@ design and the test or run that covers it.
        The schematic scan found 7/4 at ss_hot with 114 uA, 22.4 MHz,
        81.9 deg, 70.6 dB and +0.37 mV, and a passing pair at every other
        corner. With Cc at 0.3 pF no allowed pair passed at any corner.
-     - Not written yet. Issue 6 brings the 64-pair tables at ss_hot and
-       ff_hot, on the clean design and with Cc at 0.3 pF. The later OTA
-       layout issue brings the ac bench at ss_hot on the extracted netlist,
-       printing the codes and idd_ua.
+     - ``make calibrate`` runs all 33 allowed pairs on all 45 dies at five
+       supply and temperature points and keeps every result. The 64-pair
+       tables and the runs with Cc at 0.3 pF are not made. The extracted ac
+       run at ss_hot waits for the layout.
    * - DR-12
      - serious
      - With the input cascodes on a fixed gate near vdd/2 + 0.2 V, the input
@@ -229,9 +236,8 @@ that the pair rule bounds gm6/gm1 to about 16 %, no longer holds as written.
 The sink can still lead the tail by one code only, and the scan of DR-11
 found that a cut Cc is not restored.
 
-Two results will be added to this document by the parts that measure them:
-the CI time budget with the timed calibrated run (DR-5, issue 6) and the
-catch margin of the cc_cut fault per corner (DR-4, the OTA layout issue).
+The catch margin of the cc_cut fault per corner is given under DR-4. The CI
+time budget on an extracted OTA (DR-5) waits for the layout.
 
 3. Finding DR-13, Trim Held Over Temperature and Supply
 ========================================================
@@ -258,13 +264,11 @@ DR-13.
        die trimmed cold to a cheaper pair that just clears 22 MHz falls under
        the 20 MHz limit when it is hot. Signoff still passes, because every
        bench picks again at every corner.
-     - None yet. The rule below is set for the calibration, which is not
-       built.
-     - Not written yet. Issue 6 brings the calibration, the five OTA benches
-       holding one pair per process corner, and the trim procedure in the
-       datasheet.
+     - A die is trimmed once from gbw_test, a quantity read at its pins,
+       and keeps its pair over supply and temperature.
+     - Built as described at the end of this section.
 
-The calibration of issue 6 must follow the rules below.
+The first rules set for the calibration were the ones below. They were replaced by the trim from gbw_test of the design review's DR-13 to DR-18, because a die's process corner cannot be read at its pins.
 
 * One code pair is picked per process and passive corner: ss, ff, sf, fs and
   tt, each with its own res and cap corner.
@@ -319,8 +323,19 @@ The runs recorded for this table so far are listed below.
      - 7 of 7 cells pass drc, lvs and pex; trim_dnl worst 0.021 LSB at
        ss_cold, mirror_ratio worst 0.26 % at ff_hot; SIGNOFF PASS
 
-These runs cover DR-6 through the lvs check and DR-7 through the trim bench.
-In this repository nothing has been simulated yet for DR-1 to DR-5 and DR-8
-to DR-13. Their figures are the
-estimates of the design review of the architecture and of the feasibility run
-in the architecture, section 6.1.
+   * - ``signoff run signoff/ota.toml`` in ``make test`` (signoff 1.6c)
+     - ota, on the schematic netlist
+     - spec, faults
+     - every binding and own row met on the schematic after trim; faults
+       m6_m4_ratio, cc_cut and restore_temp caught; SIGNOFF OPEN because
+       the layout does not exist
+   * - ``make calibrate`` (outside CI)
+     - ota, 45 dies
+     - trim table
+     - 8 bands, 5 of them missing a calibration margin while the limits
+       hold (doc/ota_datasheet.md, section 5)
+
+These runs cover DR-6 through the lvs check, DR-7 through the trim bench,
+and DR-1, DR-2, DR-4, DR-8, DR-9, DR-12 and DR-13 on the schematic as the
+rows above say. No figure is extracted for the OTA yet, and the .ci/run of
+the last commit took 2.5 min on this machine.
