@@ -2,11 +2,12 @@
 # cmrange_logs.py    Common-mode sweep logs and tb_cmrange decks
 # ============================================================================
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from ideal_trim import run  # noqa: F401, the ngspice runner of every case script
 
 ROOT = Path(__file__).parents[2]
 BENCH = ROOT / "build" / "netlist" / "tb_cmrange.spice"
@@ -129,29 +130,6 @@ def deck(bench, ota, mos="tt", passives="typ", vdd=VDD, temp=None, codes=None):
     if temp is not None:
         header.append(f".temp {temp}")
     return "\n".join(header) + "\n" + body
-
-
-def run(text, folder):
-    """Run a deck with ngspice in its own folder and return (exit code, log)."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise RuntimeError("ngspice is not on PATH")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "deck.sp").write_text(text)
-
-    # The kit's .spiceinit reads PDK, which names another kit on some machines.
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = folder / "run.log"
-    with open(log, "w") as stream:
-        code = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    return code, log
 
 
 def printed_points(log):
