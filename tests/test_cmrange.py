@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from camp import cmrange
+from camp import calibrate, cmrange
+from camp.mirrorbench import read_log, value
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import cmrange_logs as cases  # noqa: E402
@@ -280,10 +281,12 @@ def tt_run(tmp_path_factory):
 
 
 def test_bench_holds_middle_at_tt(tt_run, capsys):
-    text = tt_run.read_text()
-    assert "vdd_v = 1.2\n" in text
-    assert "code_tail = 4\n" in text
-    assert "code_sink = 4\n" in text
+    printed = read_log(tt_run)
+    assert value(printed, "vdd_v") == cases.VDD
+    assert value(printed, "test_in_range") == 1
+    assert value(printed, "temp_restore_c") == 0 and value(printed, "vdd_restore_mv") == 0
+    pair, _ = calibrate.lookup(calibrate.read_table(), value(printed, "gbw_test_mhz"))
+    assert (value(printed, "code_tail"), value(printed, "code_sink")) == pair
     points = cases.printed_points(tt_run)
     assert len(points) == 200                    # 0.024 V to 1.019 V in 5 mV steps
     assert points[0][0] == pytest.approx(0.02 * cases.VDD)
@@ -306,3 +309,15 @@ def test_bench_ends_by_hand(tt_run, capsys):
     assert code == 0
     assert v1 < by_hand <= v2
     assert found["cm_low_v"] == pytest.approx(by_hand, abs=1e-6)
+
+
+def test_trim_test_sees_the_closed_buffer(tt_run, tmp_path):
+    # The loop must be closed for the trim test, so the die reads the gbw_test
+    # of tb_ac. Left open, it reads about 2.9 MHz at tt.
+    text = cases.deck(cases.bench_netlist(tmp_path / "netlist", "tb_ac"), cases.ota_netlist(tmp_path / "netlist"))
+    code, log = cases.run(text, tmp_path / "ngspice")
+    assert code == 0, log.read_text()[-3000:]
+    buffer, cmrange_run = read_log(log), read_log(tt_run)
+    assert value(cmrange_run, "gbw_test_mhz") == pytest.approx(value(buffer, "gbw_test_mhz"), rel=1e-4)
+    for name in ("code_tail", "code_sink"):
+        assert value(cmrange_run, name) == value(buffer, name)

@@ -76,6 +76,11 @@ C {code_shown.sym} 700 -900 0 0 {name=CODE only_toplevel=true value="
 .control
 set num_threads=1
 set numdgt=8
+
+* The rppd nodes between the Rz strips (x1.nr1 to x1.nr3) can start an op
+* with a singular matrix. 1 Tohm to ground at every node (1 pA at 1 V)
+* keeps it regular.
+option rshunt=1e12
 "}
 C {code_shown.sym} 700 -800 0 0 {name=TABLE only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim_table.inc]])"}
 C {code_shown.sym} 700 -750 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim procedure.ctl]])"}

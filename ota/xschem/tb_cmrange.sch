@@ -11,6 +11,7 @@ E {}
 T {Unity-gain buffer with the loop broken at inn for AC only.
 Lbreak keeps the DC path from out to inn, Cinj injects the AC test signal.
 Loop gain is |v(out)/v(inn)| at 10 Hz, 10 uA into ibias, 2 pF on out.
+inp is v(vdd) times v(frac), so it stays at vdd/2 while the trim test moves vdd.
 Each trim bit is v(vdd) times one bit of its code source.} -600 -960 0 0 0.3 0.3 {}
 N -180 -140 -140 -140 {lab=inp}
 N -180 -110 -140 -110 {lab=inn}
@@ -28,7 +29,7 @@ N -600 -450 -600 -430 {lab=vdd}
 N -600 -370 -600 -350 {lab=0}
 N -480 -450 -480 -430 {lab=vdd}
 N -480 -370 -480 -350 {lab=ibias}
-N -360 -450 -360 -430 {lab=inp}
+N -360 -450 -360 -430 {lab=inp_drive}
 N -360 -370 -360 -350 {lab=0}
 N -240 -450 -240 -430 {lab=out}
 N -240 -370 -240 -350 {lab=0}
@@ -38,6 +39,12 @@ N 0 -450 0 -430 {lab=inn}
 N 0 -370 0 -350 {lab=inj}
 N 120 -450 120 -430 {lab=inj}
 N 120 -370 120 -350 {lab=0}
+N 240 -450 240 -430 {lab=inp}
+N 240 -370 240 -350 {lab=inp_drive}
+N 360 -450 360 -430 {lab=frac}
+N 360 -370 360 -350 {lab=0}
+N 480 -450 480 -430 {lab=temp_probe}
+N 480 -370 480 -350 {lab=0}
 N -600 -700 -600 -680 {lab=code_tail}
 N -600 -620 -600 -600 {lab=0}
 N -480 -700 -480 -680 {lab=code_sink}
@@ -73,8 +80,8 @@ C {gnd.sym} -600 -350 0 0 {name=l2 lab=0}
 C {isource.sym} -480 -400 0 0 {name=Ib value=10u}
 C {lab_pin.sym} -480 -450 3 1 {name=p13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 -350 1 0 {name=p14 sig_type=std_logic lab=ibias}
-C {vsource.sym} -360 -400 0 0 {name=Vin value=\{vdd/2\} savecurrent=false}
-C {lab_pin.sym} -360 -450 3 1 {name=p15 sig_type=std_logic lab=inp}
+C {bsource.sym} -360 -400 0 0 {name=Bin VAR=V FUNC="v(vdd) * v(frac)" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} -360 -450 3 1 {name=p15 sig_type=std_logic lab=inp_drive}
 C {gnd.sym} -360 -350 0 0 {name=l3 lab=0}
 C {capa.sym} -240 -400 0 0 {name=CL value=2p m=1 device="ceramic capacitor"}
 C {lab_pin.sym} -240 -450 3 1 {name=p16 sig_type=std_logic lab=out}
@@ -88,6 +95,15 @@ C {lab_pin.sym} 0 -350 1 0 {name=p20 sig_type=std_logic lab=inj}
 C {vsource.sym} 120 -400 0 0 {name=Vinj value="dc 0 ac 1" savecurrent=false}
 C {lab_pin.sym} 120 -450 3 1 {name=p21 sig_type=std_logic lab=inj}
 C {gnd.sym} 120 -350 0 0 {name=l5 lab=0}
+C {vsource.sym} 240 -400 0 0 {name=Vtest value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 240 -450 3 1 {name=p30 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 -350 1 0 {name=p31 sig_type=std_logic lab=inp_drive}
+C {vsource.sym} 360 -400 0 0 {name=Vfrac value=0.5 savecurrent=false}
+C {lab_pin.sym} 360 -450 3 1 {name=p32 sig_type=std_logic lab=frac}
+C {gnd.sym} 360 -350 0 0 {name=l14 lab=0}
+C {bsource.sym} 480 -400 0 0 {name=Btemp VAR=V FUNC="temper" format="@name @pinlist @VAR = @FUNC"}
+C {lab_pin.sym} 480 -450 3 1 {name=p33 sig_type=std_logic lab=temp_probe}
+C {gnd.sym} 480 -350 0 0 {name=l15 lab=0}
 C {vsource.sym} -600 -650 0 0 {name=Vcode_tail value=\{code_tail\} savecurrent=false}
 C {lab_pin.sym} -600 -700 3 1 {name=p22 sig_type=std_logic lab=code_tail}
 C {gnd.sym} -600 -600 0 0 {name=l6 lab=0}
@@ -112,33 +128,46 @@ C {gnd.sym} 120 -600 0 0 {name=l12 lab=0}
 C {bsource.sym} 240 -650 0 0 {name=Btrim_sink2 VAR=V FUNC="v(vdd)*floor((v(code_sink)+0.5)/4)" format="@name @pinlist @VAR = @FUNC"}
 C {lab_pin.sym} 240 -700 3 1 {name=p29 sig_type=std_logic lab=trim_sink2}
 C {gnd.sym} 240 -600 0 0 {name=l13 lab=0}
-C {code_shown.sym} 400 -700 0 0 {name=CONTROL only_toplevel=true value="
+C {code_shown.sym} 600 -960 0 0 {name=CODE only_toplevel=true value="
 .param code_tail=4 code_sink=4
-
+"}
+C {code_shown.sym} 600 -900 0 0 {name=CONTROLHEAD only_toplevel=true value="
 .control
 set num_threads=1
 
-* supply and codes of the run
-op
-let vdd_node = v(vdd)
-set vdd_v = $&vdd_node
-echo vdd_v = $vdd_v
-let code_tail_n = floor(v(code_tail) + 0.5)
-let code_sink_n = floor(v(code_sink) + 0.5)
-echo code_tail = $&code_tail_n
-echo code_sink = $&code_sink_n
+* The rppd nodes between the Rz strips (x1.nr1 to x1.nr3) can start an op
+* with a singular matrix. 1 Tohm to ground at every node (1 pA at 1 V)
+* keeps it regular.
+option rshunt=1e12
+
+* The trim procedure reads the lag of the closed buffer at 10 MHz, so the
+* loop is closed for it: Lbreak shorted, Cinj opened and Vinj off.
+alter lbreak = 1p
+alter cinj = 1a
+alter vinj acmag = 0
+"}
+C {code_shown.sym} 600 -740 0 0 {name=TABLE only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim_table.inc]])"}
+C {code_shown.sym} 600 -700 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim procedure.ctl]])"}
+C {code_shown.sym} 600 -660 0 0 {name=CONTROL only_toplevel=true value="
+* loop broken again for the sweep
+alter lbreak = 1G
+alter cinj = 1
+alter vinj acmag = 1
 
 * inp from 0.02 vdd to 0.85 vdd in 5 mV steps
 * The sweep starts near 0 V because the loop gain stays above 63 dB down to
 * about 0.08 vdd at ff_cold, where the tail source is already in triode.
 * The ac analysis solves its own operating point, so no separate op is run.
+* The supply is read from the last op of the trim procedure, at the corner.
+let vdd_node = v(vdd)
 let start = 0.02 * vdd_node
 let stop = 0.85 * vdd_node
+set vdd_at_corner = $&vdd_node
 set vin_v = $&start
 set stop_v = $&stop
 set points = 0
 while $vin_v le $stop_v
-  alter vin dc = $vin_v
+  alter vfrac dc = $vin_v / $vdd_at_corner
   ac lin 1 10 10
   let loop_db = db(v(out) / v(inn))
   echo cm_point = $vin_v $&loop_db

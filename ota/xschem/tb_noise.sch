@@ -106,6 +106,11 @@ C {code_shown.sym} 500 -700 0 0 {name=CONTROLHEAD only_toplevel=true value="
 .control
 set num_threads=1
 set numdgt=10
+
+* The rppd nodes between the Rz strips (x1.nr1 to x1.nr3) can start an op
+* with a singular matrix. 1 Tohm to ground at every node (1 pA at 1 V)
+* keeps it regular.
+option rshunt=1e12
 "}
 C {code_shown.sym} 500 -660 0 0 {name=TABLE only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim_table.inc]])"}
 C {code_shown.sym} 500 -620 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim procedure.ctl]])"}

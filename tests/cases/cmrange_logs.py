@@ -10,8 +10,8 @@ from pathlib import Path
 from ideal_trim import run  # noqa: F401, the ngspice runner of every case script
 
 ROOT = Path(__file__).parents[2]
-BENCH = ROOT / "build" / "netlist" / "tb_cmrange.spice"
-OTA = ROOT / "build" / "netlist" / "ota.spice"
+NETLIST = ROOT / "build" / "netlist"
+OTA = NETLIST / "ota.spice"
 XSCHEMRC = ROOT / "cells" / "xschem" / "xschemrc"
 VDD = 1.2
 STEP = 0.005
@@ -44,14 +44,16 @@ def point_lines(points):
 
 
 def log_text(lines, vdd=VDD, count=None, omit=()):
-    """A tb_cmrange log around the given cm_point lines.
+    """A tb_cmrange log with the trim procedure's values ahead of the given cm_point lines.
 
     count is printed as cm_points (default: the number of lines), and omit
     leaves out the named values.
     """
     text = ["Circuit: ** sch_path: ota/xschem/tb_cmrange.sch",
             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
-            f"vdd_v = {vdd:g}", "code_tail = 4", "code_sink = 4"]
+            "gbw_test_mhz = 28.9528", "code_tail = 5", "code_sink = 4", "test_in_range = 1",
+            "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+            "temp_c = 27", f"vdd_v = {vdd:g}", "temp_restore_c = 0", "vdd_restore_mv = 0"]
     for line in lines:
         text += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
                  "Using SPARSE 1.3 as Direct Linear Solver", "No. of Data Rows : 1", line]
@@ -82,10 +84,11 @@ def xschem(schematic, folder, name, tcl="set undo_type memory"):
     return netlist
 
 
-def bench_netlist(folder):
-    if BENCH.is_file():
-        return BENCH
-    return xschem(ROOT / "ota" / "xschem" / "tb_cmrange.sch", folder, "tb_cmrange.spice")
+def bench_netlist(folder, bench="tb_cmrange"):
+    built = NETLIST / f"{bench}.spice"
+    if built.is_file():
+        return built
+    return xschem(ROOT / "ota" / "xschem" / f"{bench}.sch", folder, f"{bench}.spice")
 
 
 def ota_netlist(folder):
