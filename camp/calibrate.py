@@ -199,6 +199,8 @@ X1 vdd 0 inp inn out ibias trim_tail0 trim_tail1 trim_tail2 trim_sink0 trim_sink
 .control
 set num_threads=1
 set numdgt=8
+* as in the benches, so the rppd nodes between the Rz strips cannot start singular
+option rshunt=1e12
 {control}
 .endc
 .end

@@ -3,14 +3,17 @@
 # ============================================================================
 
 import dataclasses
+import functools
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 from . import gmid
 
 ROOT = Path(__file__).parents[1]
 REPORT = ROOT / "doc" / "ota_sizing.md"
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
 
 # kit figures
 CMIM_AREA = 1.5e-15       # F/um2, cap_cmim CJ
@@ -18,6 +21,13 @@ CMIM_PERIMETER = 40e-18   # F/um, cap_cmim CJSW
 RPPD_SHEET = 260.0        # ohm/sq
 RPPD_END = 35.0           # ohm um per contact end
 AVT = {"nmos": 3.9e-3, "pmos": 2.2e-3}    # V um, per device
+
+# Cdg of the input pair over its Cgg, read from the PSP operating point at tt
+# (126 of 396 fF on a 26.5/3 um device). The channel charge gives a
+# right-half-plane zero at gm1/Cdg, near 200 MHz for a 3 um pair, which the
+# chapter's model leaves out, about 18 deg of lag at 60 MHz.
+CDG_SHARE = 0.32
+SAMPLE_ALLOWANCE = 0.1     # of sigma, standard error of a 100-sample estimate
 
 TRIM_UNITS = (1, 2, 4)
 BASE_UNITS = 3
@@ -31,7 +41,8 @@ class Spec:
     cl_f: float = 2e-12
     vdd: float = 1.2
     ibias_a: float = 10e-6
-    offset_3sigma_v: float = 4.3e-3
+    offset_limit_v: float = dataclasses.field(default_factory=lambda: locked_limit("offset_3sigma") * 1e-3)
+    offset_margin: float = 0.9   # sized to this fraction of the limit
     pm_deg: float = 63.0
     p2_factor: float = 2.2
 
@@ -45,7 +56,9 @@ class Choices:
     gm_id_pair: float = 17.0
     l_cascode: float = 0.5
     w_cascode: float = 8.0
-    l_load: float = 0.5          # M3, M4 and M6
+    load_lengths: tuple = (0.5, 0.7, 1.0)   # M3, M4, shortest first
+    l_second: float = 0.5        # M6
+    pair_area_most: float = 120.0
     gm_id_second_least: float = 6.0
     gm_id_second_most: float = 12.0
     l_unit: float = 2.0          # M5, M7 and M8
@@ -67,6 +80,15 @@ class Choices:
 # Kit figures and table lookups
 # ----------------------------------------------------------------------------
 
+def locked_limit(row, path=LIMITS):
+    """Magnitude of a locked row's limit, the larger of its ends."""
+    with open(path, "rb") as handle:
+        rows = {entry["name"]: entry for entry in tomllib.load(handle).get("spec", [])}
+    if row not in rows:
+        raise ValueError(f"{path}: no row {row}")
+    return max(abs(rows[row][end]) for end in ("min", "max") if end in rows[row])
+
+
 def cmim(w, l):
     return CMIM_AREA * w * l + CMIM_PERIMETER * 2 * (w + l)
 
@@ -75,8 +97,13 @@ def rppd(w, l):
     return RPPD_SHEET * l / w + 2 * RPPD_END / w
 
 
+@functools.lru_cache(maxsize=None)
+def _table(device, corner, l_um):
+    return tuple(row for row in gmid.load(device, corner) if math.isclose(row["l_um"], l_um, abs_tol=1e-6))
+
+
 def _curve(device, corner, l_um):
-    rows = [row for row in gmid.load(device, corner) if math.isclose(row["l_um"], l_um, abs_tol=1e-6)]
+    rows = _table(device, corner, round(l_um, 4))
     if not rows:
         raise ValueError(f"L = {l_um:g} um is not in the gm/Id tables of {device}")
     return rows
@@ -134,11 +161,32 @@ def second_pole(gm6, cc, c1, c2):
     return gm6 * cc / (c1 * c2 + cc * (c1 + c2))
 
 
-def loop_gain(omega, gm1, gm6, cc, c1, c2, rz, mirror_pole, cascode_pole=math.inf):
-    """Loop gain above the dominant pole: gm1/(s Cc) with p2, the Rz zero, 1/(Rz C1), the mirror doublet and the cascode pole."""
+def _determinant(m):
+    return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+            + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+
+
+def miller_stage(s, gm1, gm6, cc, c1, c2, rz):
+    """Gain of the two stages from gm1 to out, solved on nodes y, nc and out.
+
+    The factored form with p2, the Rz zero and 1/(Rz C1) put the phase 9 deg
+    low at 30 MHz once Rz is several kohm, so the three nodes are solved as
+    they stand. The stage outputs' own resistances are left out, because the
+    dominant pole lies far below every frequency used here.
+    """
+    g = 1 / rz
+    nodes = [[s * c1 + g, -g, 0], [-g, g + s * cc, -s * cc], [gm6, -s * cc, s * (c2 + cc)]]
+    out = [row[:] for row in nodes]
+    for row, value in zip(out, (gm1, 0, 0)):
+        row[2] = value
+    return -_determinant(out) / _determinant(nodes)
+
+
+def loop_gain(omega, gm1, gm6, cc, c1, c2, rz, mirror_pole, cascode_pole=math.inf, pair_zero=math.inf):
+    """Loop gain above the dominant pole: the two stages with Rz and Cc, the mirror doublet, the cascode
+    pole and the input pair's right-half-plane zero gm1/Cdg1."""
     s = 1j * omega
-    zero = (1 / gm6 - rz) * cc          # a right-half-plane zero while Rz < 1/gm6
-    gain = gm1 / (s * cc) * (1 - s * zero) / (1 + s / second_pole(gm6, cc, c1, c2)) / (1 + s * rz * c1)
+    gain = miller_stage(s, gm1, gm6, cc, c1, c2, rz) * (1 - s / pair_zero)
     return gain * (1 + s / (2 * mirror_pole)) / (1 + s / mirror_pole) / (1 + s / cascode_pole)
 
 
@@ -154,17 +202,109 @@ def crossing(*values):
     return math.sqrt(low * high)
 
 
+def lag(omega, *values):
+    """Phase of loop_gain in deg, unwrapped below -180 over the frequencies used here."""
+    gain = loop_gain(omega, *values)
+    phase = math.degrees(math.atan2(gain.imag, gain.real))
+    return phase if phase <= 0 else phase - 360
+
+
 def phase_margin(*values):
     """PM in deg at the unity-gain crossing, same arguments as loop_gain without omega."""
-    gain = loop_gain(crossing(*values), *values)
-    phase = math.degrees(math.atan2(gain.imag, gain.real))
-    return 180 + (phase if phase <= 0 else phase - 360)
+    return 180 + lag(crossing(*values), *values)
+
+
+def phase_crossing(target, *values):
+    """Angular frequency where the phase of loop_gain first falls through target deg."""
+    # The phase wraps far above the crossing, so the first bracket is found by a sweep.
+    steps = [1e3 * 10 ** (index / 200) for index in range(1801)]
+    bracket = next((pair for pair in zip(steps, steps[1:]) if lag(pair[1], *values) <= target), None)
+    if bracket is None:
+        raise ValueError(f"the phase never reaches {target:g} deg")
+    low, high = bracket
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if lag(middle, *values) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 def offset_3sigma(w1, l1, w3, l3, gm1, gm3):
+    return 3 * offset_sigma(w1, l1, w3, l3, gm1, gm3)
+
+
+def offset_sigma(w1, l1, w3, l3, gm1, gm3):
     pair = AVT["nmos"] * math.sqrt(2 / (w1 * l1))
     load = AVT["pmos"] * math.sqrt(2 / (w3 * l3)) * gm3 / gm1
-    return 3 * math.hypot(pair, load)
+    return math.hypot(pair, load)
+
+
+@dataclasses.dataclass
+class Geometry:
+    """What the offset estimate needs, from the sizing or from a netlist. Sizes in um, currents in A."""
+    w1: float
+    l1: float
+    w3: float
+    l3: float
+    w6: float
+    l6: float
+    w1c: float
+    l1c: float
+    tail_base_a: float       # tail current at code 0
+    tail_step_a: float       # per code
+    sink_base_a: float
+    sink_step_a: float
+    cascode_bias_a: float    # Mb1 branch, which flows into the tail node
+
+    def tail(self, code):
+        return self.tail_base_a + code * self.tail_step_a
+
+    def sink(self, code):
+        return self.sink_base_a + code * self.sink_step_a
+
+
+def pickable_pairs():
+    from .calibrate import PAIRS
+    return list(PAIRS)
+
+
+def offset_at(geometry, corner, pair):
+    """Systematic offset and sigma of one trim pair at one corner, in V.
+
+    M6 must carry the sink's current, so node y settles at its Vsg for that
+    current, which differs from Vsg4 = Vx by the pair's current ratio and by
+    the unequal lengths of M4 and M6. The first stage's gain refers that to
+    the input.
+    """
+    g = geometry
+    drain1 = (g.tail(pair[0]) - g.cascode_bias_a) / 2
+    p1 = point("nmos", corner, g.l1, g.w1, drain1)
+    p3 = point("pmos", corner, g.l3, g.w3, drain1)
+    p1c = point("nmos", corner, g.l1c, g.w1c, drain1)
+    gain1 = p1["gm_s"] / (p3["gds_s"] + p1["gds_s"] / p1c["gm_gds"])
+    vsg6 = at("pmos", corner, g.l6, "id_sq_a", g.sink(pair[1]) * g.l6 / g.w6)["vgs_v"]
+    systematic = (p3["vgs_v"] - vsg6) / gain1          # as out - inp of the buffer
+    sigma = offset_sigma(g.w1, g.l1, g.w3, g.l3, p1["gm_s"], p3["gm_s"])
+    return {"systematic_v": systematic, "sigma_v": sigma, "gm3_gm1": p3["gm_s"] / p1["gm_s"], "gain1": gain1}
+
+
+def offset_row(geometry, corner, pairs=None):
+    """The offset row's own figure at one corner: the largest systematic offset
+    of the pickable pairs, plus 3 sigma and the sample allowance at the pair
+    with the largest sigma."""
+    found = {pair: offset_at(geometry, corner, pair) for pair in (pairs or pickable_pairs())}
+    systematic = max(found, key=lambda pair: abs(found[pair]["systematic_v"]))
+    spread = max(found, key=lambda pair: found[pair]["sigma_v"])
+    sigma = found[spread]["sigma_v"]
+    return {"figure_v": abs(found[systematic]["systematic_v"]) + (3 + SAMPLE_ALLOWANCE) * sigma,
+            "systematic_v": found[systematic]["systematic_v"], "systematic_pair": systematic,
+            "sigma_v": sigma, "sigma_pair": spread, "gm3_gm1": found[spread]["gm3_gm1"]}
+
+
+def offset_rows(geometry, pairs=None):
+    return {corner: offset_row(geometry, corner, pairs) for corner in gmid.CORNERS}
 
 
 # ----------------------------------------------------------------------------
@@ -217,7 +357,7 @@ def size(spec=None, choices=None, corner="tt"):
     rule_ratio = second_transconductance(spec.cl_f, cc, gm1, spec.p2_factor)
 
     def rule_pole(gm_id):
-        ratio = at("pmos", corner, c.l_load, "gm_id", gm_id)["cgg_gm_s"] * stretch
+        ratio = at("pmos", corner, c.l_second, "gm_id", gm_id)["cgg_gm_s"] * stretch
         denominator = cc - omega * ratio * (c2 + cc)
         return omega * cc * c2 / denominator if denominator > 0 else math.inf
 
@@ -241,41 +381,81 @@ def size(spec=None, choices=None, corner="tt"):
     design.step("Second-stage current", "I2 = gm6 / (gm/Id)6, in whole sink units of (BASE + 4) M5 units",
                 sink_unit_scale=sink_scale, i2_ua=second * 1e6)
 
-    # 6. systematic offset: (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5, L6 = L4 and L7 = L5
-    w6_gmid = c.l_load * second / at("pmos", corner, c.l_load, "gm_id", gm_id6)["id_sq_a"]
-    w4 = snap(w6_gmid / (2 * sink_scale), 0.05)
-    w6 = round(2 * sink_scale * w4, 4)
-    design.step("Systematic offset", "(W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5", w4_um=w4, w6_um=w6,
-                ratio_64=w6 / w4, ratio_75=2 * sink_scale)
+    # 6. systematic offset: (W/L)6 / (W/L)4 = 2 (W/L)7 / (W/L)5, L7 = L5, L6 free of L4
+    l6 = c.l_second
+    w6 = snap(l6 * second / at("pmos", corner, l6, "gm_id", gm_id6)["id_sq_a"], 0.05)
 
-    # 7. pair area for offset, with the load as drawn
-    w1 = snap(max(w_gmid, 1.0), 0.5)
-    while True:
-        p1 = point("nmos", corner, c.l_pair, w1, drain1)
-        p3 = point("pmos", corner, c.l_load, w4, drain1)
-        sigma3 = offset_3sigma(w1, c.l_pair, w4, c.l_load, p1["gm_s"], p3["gm_s"])
-        if sigma3 <= spec.offset_3sigma_v or w1 >= 200:
+    def load_widths(l4):
+        # M4 widths near the target whose M6 lands exactly on the 50 nm grid, so rule 6 holds exactly
+        target = w6 * l4 / (l6 * 2 * sink_scale)
+        exact = [w4 for w4 in (snap(target * 0.9 + 0.05 * step) for step in range(int(target * 0.2 / 0.05) + 1))
+                 if abs(2 * sink_scale * w4 * l6 / l4 / 0.05 - round(2 * sink_scale * w4 * l6 / l4 / 0.05)) < 1e-6]
+        w4 = min(exact, key=lambda width: abs(width - target)) if exact else snap(target, 0.05)
+        return w4, round(snap(2 * sink_scale * w4 * l6 / l4 - 1e-6, 0.05), 4)
+
+    # 7. load length, then pair width, on the offset row's own figure at every corner
+    def geometry(w1, l4):
+        w4, w6_drawn = load_widths(l4)
+        return Geometry(w1=w1, l1=c.l_pair, w3=w4, l3=l4, w6=w6_drawn, l6=l6, w1c=c.w_cascode, l1c=c.l_cascode,
+                        tail_base_a=BASE_UNITS * unit, tail_step_a=unit,
+                        sink_base_a=BASE_UNITS * sink_scale * unit, sink_step_a=sink_scale * unit,
+                        cascode_bias_a=cascode_bias)
+
+    def worst_corner(shape):
+        rows = offset_rows(shape)
+        corner_name = max(rows, key=lambda name: rows[name]["figure_v"])
+        return corner_name, rows
+
+    w1_least = snap(max(w_gmid, 1.0), 0.5)
+    chosen = None
+    for l4 in c.load_lengths:
+        w1 = w1_least
+        while w1 * c.l_pair <= c.pair_area_most:
+            name, rows = worst_corner(geometry(w1, l4))
+            if rows[name]["figure_v"] <= spec.offset_margin * spec.offset_limit_v:
+                chosen = (w1, l4, name, rows)
+                break
+            w1 = snap(w1 + 0.5, 0.5)
+        if chosen:
             break
-        w1 = snap(w1 + 0.5, 0.5)
-    gm1 = p1["gm_s"]
+    if chosen is None:
+        l4 = c.load_lengths[-1]
+        w1 = snap(c.pair_area_most / c.l_pair - 0.5, 0.5)
+        name, rows = worst_corner(geometry(w1, l4))
+        chosen = (w1, l4, name, rows)
+    w1, l4, worst_name, rows = chosen
+    w4, w6 = load_widths(l4)
+    design.step("Systematic offset", "(W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, L6 may be shorter than L4",
+                w4_um=w4, l4_um=l4, w6_um=w6, l6_um=l6, ratio_64=(w6 / l6) / (w4 / l4), ratio_75=2 * sink_scale)
+    worst_row = rows[worst_name]
+    design.step("Offset from area",
+                "largest systematic offset of the pickable pairs + (3 + 0.1) sigma within the design margin of the row's limit "
+                "at every corner; "
+                "the load is lengthened before the pair is widened",
+                w1_um=w1, area1_um2=w1 * c.l_pair, l4_um=l4, area4_um2=w4 * l4,
+                **{f"{name}_mv": row["figure_v"] * 1e3 for name, row in rows.items()},
+                worst_systematic_mv=worst_row["systematic_v"] * 1e3, worst_sigma_mv=worst_row["sigma_v"] * 1e3,
+                worst_gm3_gm1=worst_row["gm3_gm1"], target_mv=spec.offset_margin * spec.offset_limit_v * 1e3,
+                limit_mv=spec.offset_limit_v * 1e3,
+                holds=worst_row["figure_v"] <= spec.offset_limit_v)
 
-    p3 = point("pmos", corner, c.l_load, w4, drain1)
-    p6 = point("pmos", corner, c.l_load, w6, second)
-    sigma3 = offset_3sigma(w1, c.l_pair, w4, c.l_load, gm1, p3["gm_s"])
-    design.step("Offset from area", "3 sigma of pair and load <= 4.3 mV",
-                w1_um=w1, area1_um2=w1 * c.l_pair, area4_um2=w4 * c.l_load, gm3_gm1=p3["gm_s"] / gm1,
-                offset_3sigma_mv=sigma3 * 1e3, holds=sigma3 <= spec.offset_3sigma_v)
+    p1 = point("nmos", corner, c.l_pair, w1, drain1)
+    gm1 = p1["gm_s"]
+    p3 = point("pmos", corner, l4, w4, drain1)
+    p6 = point("pmos", corner, l6, w6, second)
+    sigma3 = offset_3sigma(w1, c.l_pair, w4, l4, gm1, p3["gm_s"])
 
     # 8. Rz over the rppd corners
     c1 = p6["cgg_gm_s"] * p6["gm_s"] * stretch
     mirror_pole = p3["gm_s"] / (2 * p3["cgg_f"] * stretch)
     p2c = point("nmos", corner, c.l_cascode, c.w_cascode, drain1)
     cascode_pole = p2c["gm_s"] / (p2c["cgg_f"] * stretch)
+    pair_zero = gm1 / (CDG_SHARE * p1["cgg_f"])
     values = (gm1, p6["gm_s"], cc, c1, c2)
     cancel = (1 + c2 / cc) / p6["gm_s"]
 
     def worst(rz):
-        return min(phase_margin(*values, rz * scale, mirror_pole, cascode_pole) for scale in (0.9, 1.0, 1.1))
+        return min(phase_margin(*values, rz * scale, mirror_pole, cascode_pole, pair_zero) for scale in (0.9, 1.0, 1.1))
 
     # Rz near the value that puts its zero on p2; far above it the zero falls under the crossing
     candidates = [cancel * (0.5 + step / 100) for step in range(101)]
@@ -283,13 +463,13 @@ def size(spec=None, choices=None, corner="tt"):
     strip = snap((rz / c.rz_strips - 2 * RPPD_END / c.rz_width) * c.rz_width / RPPD_SHEET, 0.05)
     rz_drawn = c.rz_strips * rppd(c.rz_width, strip)
     pm = worst(rz_drawn)
-    unity = crossing(*values, rz_drawn, mirror_pole, cascode_pole) / (2 * math.pi)
+    unity = crossing(*values, rz_drawn, mirror_pole, cascode_pole, pair_zero) / (2 * math.pi)
     p2 = second_pole(p6["gm_s"], cc, c1, c2)
     design.step("Zero-nulling resistor", "Rz with the worst PM over rppd +/- 10 %",
                 rz_kohm=rz_drawn / 1e3, cancel_kohm=cancel / 1e3, strips=c.rz_strips, strip_um=strip, c1_ff=c1 * 1e15,
                 c1_over_cc=c1 / cc, p2_mhz=p2 / (2 * math.pi) / 1e6, mirror_pole_mhz=mirror_pole / (2 * math.pi) / 1e6,
-                cascode_pole_mhz=cascode_pole / (2 * math.pi) / 1e6, unity_mhz=unity / 1e6,
-                pm_deg=pm, holds=pm >= spec.pm_deg)
+                cascode_pole_mhz=cascode_pole / (2 * math.pi) / 1e6, pair_zero_mhz=pair_zero / (2 * math.pi) / 1e6,
+                unity_mhz=unity / 1e6, pm_deg=pm, holds=pm >= spec.pm_deg)
 
     # cascodes and their biases
     p1c = point("nmos", corner, c.l_cascode, c.w_cascode, drain1)
@@ -309,7 +489,7 @@ def size(spec=None, choices=None, corner="tt"):
     design.sizes = {
         "M1": (w1, c.l_pair), "M2": (w1, c.l_pair),
         "M1c": (c.w_cascode, c.l_cascode), "M2c": (c.w_cascode, c.l_cascode),
-        "M3": (w4, c.l_load), "M4": (w4, c.l_load), "M6": (w6, c.l_load),
+        "M3": (w4, l4), "M4": (w4, l4), "M6": (w6, l6),
         "M5 unit": (c.w_unit, c.l_unit), "M8 unit": (c.w_unit, c.l_unit),
         "M7 unit": (c.w_unit * sink_scale, c.l_unit), "M7c unit": (w_sink_cascode, c.l_sink_cascode),
         "switch unit": (c.w_unit, c.l_switch), "sink switch unit": (c.w_unit * sink_scale, c.l_switch),
@@ -321,7 +501,9 @@ def size(spec=None, choices=None, corner="tt"):
     design.figures = {"cc_f": cc, "gm1_s": gm1, "gm6_s": p6["gm_s"], "c1_f": c1, "rz_ohm": rz_drawn,
                       "p2_hz": p2 / (2 * math.pi), "pm_deg": pm, "gbw_hz": gm1 / (2 * math.pi * cc), "unity_hz": unity,
                       "mirror_pole_hz": mirror_pole / (2 * math.pi), "cascode_pole_hz": cascode_pole / (2 * math.pi),
-                      "offset_3sigma_v": sigma3, "tail_a": tail, "second_a": second, "unit_a": unit,
+                      "offset_3sigma_tt_v": sigma3, "offset_figure_v": worst_row["figure_v"],
+                      "offset_worst_corner": worst_name, "m6_fingers": 2 * sink_scale, "pair_zero_hz": pair_zero / (2 * math.pi),
+                      "tail_a": tail, "second_a": second, "unit_a": unit,
                       "sink_scale": sink_scale, "reference_units": c.reference_units}
     design.figures.update(_corner_estimates(design, corner))
     return design
@@ -344,7 +526,7 @@ def _corner_estimates(design, corner):
     p1 = point("nmos", "ss_hot", l1, w1, drain1)
     p1c = point("nmos", "ss_hot", c.l_cascode, c.w_cascode, drain1)
     p4 = point("pmos", "ss_hot", l4, w4, drain1)
-    p6 = point("pmos", "ss_hot", c.l_load, w6, second)
+    p6 = point("pmos", "ss_hot", c.l_second, w6, second)
     p7 = point("nmos", "ss_hot", c.l_unit, c.w_unit * scale * 7, second)
     p7c = point("nmos", "ss_hot", c.l_sink_cascode, design.sizes["M7c unit"][0] * 7, second)
     stack1 = p1c["gm_gds"] / p1["gds_s"]
@@ -378,9 +560,13 @@ def _corner_estimates(design, corner):
 
 def report(design):
     lines = ["# OTA sizing report", "",
-             "Generated by `python3 -m camp.sizing` from camp/sizing.py and the gm/Id tables in camp/gmid at tt. "
-             "Do not edit. The steps follow Chapter 9, Operational Amplifier Design, section Hand Design: From "
-             "Specification to Sizes, with C1 in the second pole and device area for offset added. The tables hold "
+             "Generated by `python3 -m camp.sizing` from camp/sizing.py, the gm/Id tables in camp/gmid and the "
+             "offset limit of signoff/ota.limits.toml. Do not edit. The steps follow Chapter 9, Operational Amplifier "
+             "Design, section Hand Design: From Specification to Sizes, with C1 in the second pole and device area for "
+             "offset added. Every step is sized at tt, except step 7, which holds the offset row's own figure at all "
+             "seven corners over the 33 pickable trim pairs. The phase margin comes from the two stages solved on "
+             "nodes y, nc and out, with the mirror doublet, the cascode pole and the input pair's right-half-plane "
+             "zero gm1/Cdg1. The tables hold "
              "|Vds| = 0.6 V and no body effect, so the Vgs of the cascodes and of their bias diode, and with them the "
              "input range, are estimates only. The input range is measured by the DC sweep of the benches.", ""]
     for number, (title, rule, numbers) in enumerate(design.steps, start=1):
@@ -394,7 +580,8 @@ def report(design):
     lines += [f"| {name} | {w:g} | {l:g} |" for name, (w, l) in design.sizes.items()]
     lines += ["", f"## {len(design.steps) + 2}. Estimates", "", "The estimates below are hand figures, not simulations.", "",
               "| Figure | Value |", "|---|---|"]
-    lines += [f"| {key} | {value:.4g} |" for key, value in design.figures.items()]
+    lines += [f"| {key} | {value if isinstance(value, str) else format(value, '.4g')} |"
+              for key, value in design.figures.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -409,10 +596,12 @@ class CheckError(Exception):
 SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 LEGS = ["A"] + [f"T{bit}" for bit in range(len(TRIM_UNITS))]
 NOMINAL_LEGS = ["A", "T2"]      # code 4
-NEEDED = (["XM1", "XM2", "XM1c", "XM2c", "XM3", "XM4", "XM6", "XM8"]
+NEEDED = (["XM1", "XM2", "XM1c", "XM2c", "XM3", "XM4", "XM6", "XM8", "XMnb", "XMp1", "XMp2"]
           + [f"XM5{leg}" for leg in LEGS] + [f"XM7{leg}" for leg in LEGS] + [f"XM7c{leg}" for leg in LEGS])
-OP_VALUES = [("xm1", "nmos", "gm"), ("xm6", "pmos", "gm"), ("xm6", "pmos", "cgg"), ("xm3", "pmos", "gm"),
-             ("xm3", "pmos", "cgg"), ("xm2c", "nmos", "gm"), ("xm2c", "nmos", "cgg")]
+# PSP's cgg leaves out the overlaps, so they are read as well, as the gm/Id tables do.
+OP_VALUES = [("xm1", "nmos", "gm"), ("xm1", "nmos", "cdg"), ("xm6", "pmos", "gm"), ("xm6", "pmos", "cgg"),
+             ("xm6", "pmos", "cgsol"), ("xm6", "pmos", "cgdol"), ("xm3", "pmos", "gm"), ("xm3", "pmos", "cgg"),
+             ("xm3", "pmos", "cgsol"), ("xm3", "pmos", "cgdol"), ("xm2c", "nmos", "gm"), ("xm2c", "nmos", "cgg")]
 
 
 def value(text, where):
@@ -519,6 +708,24 @@ def wl(devices, name):
     return parameters["w"] / parameters["l"]
 
 
+def geometry_of(devices, spec):
+    """Offset geometry of a netlist: the smaller device of each pair, currents from the W/L ratios to M8."""
+    def smaller(names):
+        name = min(names, key=lambda n: devices[n][2]["w"] * devices[n][2]["l"])
+        return devices[name][2]["w"] * 1e6, devices[name][2]["l"] * 1e6
+
+    w1, l1 = smaller(("XM1", "XM2"))
+    w3, l3 = smaller(("XM3", "XM4"))
+    reference = wl(devices, "XM8")
+    ibias = spec.ibias_a
+    return Geometry(w1=w1, l1=l1, w3=w3, l3=l3,
+                    w6=devices["XM6"][2]["w"] * 1e6, l6=devices["XM6"][2]["l"] * 1e6,
+                    w1c=devices["XM1c"][2]["w"] * 1e6, l1c=devices["XM1c"][2]["l"] * 1e6,
+                    tail_base_a=ibias * wl(devices, "XM5A") / reference, tail_step_a=ibias * wl(devices, "XM5T0") / reference,
+                    sink_base_a=ibias * wl(devices, "XM7A") / reference, sink_step_a=ibias * wl(devices, "XM7T0") / reference,
+                    cascode_bias_a=ibias * wl(devices, "XMnb") / reference * wl(devices, "XMp2") / wl(devices, "XMp1"))
+
+
 def check(netlist, folder="build/sizing", spec=None):
     """Failed rules and the figures they were judged on."""
     spec = spec or Spec()
@@ -541,7 +748,7 @@ def check(netlist, folder="build/sizing", spec=None):
     def length(name):
         return devices[name][2]["l"]
 
-    for group, names in (("L6 = L4 = L3", ["XM6", "XM4", "XM3"]),
+    for group, names in (("L4 = L3", ["XM4", "XM3"]),
                          ("L7 = L5 = L8", ["XM8"] + [f"XM5{leg}" for leg in LEGS] + [f"XM7{leg}" for leg in LEGS])):
         lengths = {name: length(name) for name in names}
         if max(lengths.values()) - min(lengths.values()) > 1e-12:
@@ -554,19 +761,31 @@ def check(netlist, folder="build/sizing", spec=None):
     if not gm6 >= rule:
         failures.append(f"gm6: {gm6 * 1e6:.1f} uS is under 2.2 (CL/Cc) gm1 = {rule * 1e6:.1f} uS")
 
-    area1 = min(devices[n][2]["w"] * devices[n][2]["l"] for n in ("XM1", "XM2")) * 1e12
-    area3 = min(devices[n][2]["w"] * devices[n][2]["l"] for n in ("XM3", "XM4")) * 1e12
-    sigma3 = offset_3sigma(area1, 1.0, area3, 1.0, gm1, gm3)
-    figures.update(offset_3sigma_mv=sigma3 * 1e3)
-    if not sigma3 <= spec.offset_3sigma_v:
-        failures.append(f"offset: estimated 3 sigma {sigma3 * 1e3:.2f} mV is over {spec.offset_3sigma_v * 1e3:.1f} mV")
+    # offset row's own figure at every corner, against the row's limit
+    try:
+        rows = offset_rows(geometry_of(devices, spec))
+    except ValueError as error:
+        raise CheckError(f"offset estimate: {error}") from None
+    worst = max(rows, key=lambda name: rows[name]["figure_v"])
+    figures.update({f"offset_{name}_mv": row["figure_v"] * 1e3 for name, row in rows.items()})
+    figures.update(offset_worst_mv=rows[worst]["figure_v"] * 1e3)
+    if not rows[worst]["figure_v"] <= spec.offset_limit_v:
+        failures.append(f"offset: estimated {rows[worst]['figure_v'] * 1e3:.2f} mV at {worst} (systematic "
+                        f"{rows[worst]['systematic_v'] * 1e3:+.2f} mV, sigma {rows[worst]['sigma_v'] * 1e3:.2f} mV) "
+                        f"is over {spec.offset_limit_v * 1e3:.1f} mV")
 
     stretch = 1 + Choices().c1_drain_share
-    c1 = op[("xm6", "cgg")] * stretch
-    mirror_pole = gm3 / (2 * op[("xm3", "cgg")] * stretch)
+    c1 = (op[("xm6", "cgg")] + op[("xm6", "cgsol")] + op[("xm6", "cgdol")]) * stretch
+    c3 = op[("xm3", "cgg")] + op[("xm3", "cgsol")] + op[("xm3", "cgdol")]
+    mirror_pole = gm3 / (2 * c3 * stretch)
     cascode_pole = op[("xm2c", "gm")] / (op[("xm2c", "cgg")] * stretch)
-    pm = min(phase_margin(gm1, gm6, cc, c1, spec.cl_f, rz * scale, mirror_pole, cascode_pole) for scale in (0.9, 1.0, 1.1))
-    figures.update(c1_ff=c1 * 1e15, p2_mhz=second_pole(gm6, cc, c1, spec.cl_f) / (2 * math.pi) / 1e6, pm_deg=pm)
+    pair_zero = gm1 / op[("xm1", "cdg")]
+    values = (gm1, gm6, cc, c1, spec.cl_f)
+    pm = min(phase_margin(*values, rz * scale, mirror_pole, cascode_pole, pair_zero) for scale in (0.9, 1.0, 1.1))
+    figures.update(pm_nominal_deg=phase_margin(*values, rz, mirror_pole, cascode_pole, pair_zero))
+    lag_135 = phase_crossing(-135, *values, rz, mirror_pole, cascode_pole, pair_zero)
+    figures.update(c1_ff=c1 * 1e15, p2_mhz=second_pole(gm6, cc, c1, spec.cl_f) / (2 * math.pi) / 1e6,
+                   pair_zero_mhz=pair_zero / (2 * math.pi) / 1e6, lag_135_mhz=lag_135 / (2 * math.pi) / 1e6, pm_deg=pm)
     if not pm >= spec.pm_deg:
         failures.append(f"phase_margin: estimated {pm:.1f} deg over Rz +/- 10 % is under {spec.pm_deg:g} deg")
     return failures, figures

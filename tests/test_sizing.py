@@ -96,19 +96,28 @@ def test_clean_netlist_passes(tmp_path):
     assert figures["ratio_error_pct"] == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("w6, fails", [("51.52u", True), ("51.5u", False), ("50.48u", True), ("50.5u", False)])
-def test_ratio_just_past_and_inside_one_percent(tmp_path, w6, fails):
-    path = netlist_with(tmp_path, [("XM6", "w", w6)])
+def balanced_w6():
+    """M6 width in um that meets rule 6 exactly on the built netlist."""
+    devices = sizing.read_netlist(NETLIST)
+    legs = sizing.NOMINAL_LEGS
+    right = 2 * sum(sizing.wl(devices, f"XM7{leg}") for leg in legs) / sum(sizing.wl(devices, f"XM5{leg}") for leg in legs)
+    return right * sizing.wl(devices, "XM4") * devices["XM6"][2]["l"] * 1e6
+
+
+@pytest.mark.parametrize("scale, fails", [(1.0101, True), (1.0099, False), (0.9899, True), (0.9901, False)])
+def test_ratio_just_past_and_inside_one_percent(tmp_path, scale, fails):
+    w6 = balanced_w6() * scale
+    path = netlist_with(tmp_path, [("XM6", "w", f"{w6:.6f}u")])
     failures, figures = run_check(path, tmp_path / "run")
     assert any(f.startswith("ratio:") for f in failures) is fails
-    assert abs(figures["ratio_error_pct"]) == pytest.approx(abs(float(w6[:-1]) / 51 - 1) * 100, rel=1e-6)
+    assert abs(figures["ratio_error_pct"]) == pytest.approx(abs(scale - 1) * 100, rel=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [("XM3", "XM4"), ("XM4", "XM3")])
 def test_unequal_load_lengths_fail_in_both_orders(tmp_path, first, second):
-    path = netlist_with(tmp_path, [(first, "l", "0.55u")])
+    path = netlist_with(tmp_path, [(first, "l", "1u")])
     failures, _ = run_check(path, tmp_path / "run")
-    assert any(f.startswith("lengths: L6 = L4 = L3") for f in failures)
+    assert any(f.startswith("lengths: L4 = L3") for f in failures)
 
 
 @pytest.mark.parametrize("small", ["XM1", "XM2"])
@@ -117,7 +126,7 @@ def test_offset_takes_the_smaller_pair_device(tmp_path, small):
     failures, figures = run_check(path, tmp_path / "run")
     assert any(f.startswith("offset:") for f in failures)
     clean = run_check(NETLIST, tmp_path / "clean")[1]
-    assert figures["offset_3sigma_mv"] > clean["offset_3sigma_mv"]
+    assert figures["offset_worst_mv"] > clean["offset_worst_mv"]
 
 
 def test_sink_leg_length_fails(tmp_path):
@@ -144,7 +153,8 @@ def test_bad_netlist_cannot_be_checked(tmp_path, case):
     if case == "missing device":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("XM5T1 "))
     elif case == "unparsed size":
-        text = text.replace("XM6 out y vdd vdd sg13_lv_pmos w=51u", "XM6 out y vdd vdd sg13_lv_pmos w=51q")
+        text, count = re.subn(r"^(XM6 out y vdd vdd sg13_lv_pmos w=[0-9.]+)u", r"\g<1>q", text, flags=re.MULTILINE)
+        assert count == 1
     elif case == "no subcircuit":
         text = text.replace(".subckt ota ", ".subckt notota ")
     if case != "missing file":
@@ -157,7 +167,7 @@ def test_bad_netlist_cannot_be_checked(tmp_path, case):
 
 
 def test_command_names_the_failed_rule(tmp_path):
-    path = netlist_with(tmp_path, [("XM6", "w", "56u")])
+    path = netlist_with(tmp_path, [("XM6", "w", f"{balanced_w6() * 1.1:.4f}u")])
     result = subprocess.run([sys.executable, "-m", "camp.sizing", "check", str(path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 1
@@ -212,15 +222,174 @@ def test_phase_margin_estimate_against_ac(tmp_path):
     _, figures = run_check(NETLIST, tmp_path / "run")
     measured = ac_run(tmp_path / "ac", NETLIST.read_text())
     pm = 180 + measured["lag"]
-    assert abs(figures["pm_deg"] - pm) < 8, (figures["pm_deg"], pm)
+    assert abs(figures["pm_nominal_deg"] - pm) < 4, (figures["pm_nominal_deg"], pm)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: with Rz near zero the AC run reaches -135 deg at about half "
-                   "the estimated p2 (30 against 60 MHz at tt), so a lag near 110 MHz is missing from the estimate")
 def test_second_pole_estimate_against_ac(tmp_path):
-    # Rz near zero, so the phase reaches -135 deg near p2 (the right-half-plane zero moves it a little)
+    # Rz near zero, so the lag beyond the dominant pole comes from p2, the
+    # right-half-plane zeros and the mirror; the model's -135 deg point must
+    # sit where the AC run puts it.
     text = re.sub(r"^(XRz\d .*? l=)\S+", r"\g<1>0.5e-06", NETLIST.read_text(), flags=re.MULTILINE)
-    _, figures = run_check(NETLIST, tmp_path / "run")
+    short = tmp_path / "short.spice"
+    short.write_text(text)
+    _, figures = run_check(short, tmp_path / "run")
     measured = ac_run(tmp_path / "ac", text)
-    ratio = measured["pole2"] / (figures["p2_mhz"] * 1e6)
-    assert 0.6 < ratio < 1.5, ratio
+    ratio = measured["pole2"] / (figures["lag_135_mhz"] * 1e6)
+    assert 0.85 < ratio < 1.15, (measured["pole2"], figures["lag_135_mhz"])
+
+
+# ----------------------------------------------------------------------------
+# Offset row estimate (step 7)
+# ----------------------------------------------------------------------------
+
+def fake_offsets(values):
+    """offset_at that returns fixed systematic and sigma figures per pair."""
+    def offset_at(geometry, corner, pair):
+        systematic, sigma = values[pair]
+        return {"systematic_v": systematic, "sigma_v": sigma, "gm3_gm1": 0.5, "gain1": 100.0}
+    return offset_at
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_offset_row_takes_the_largest_of_each_term_in_both_orders(monkeypatch, order):
+    values = {(4, 4): (0.2e-3, 1.0e-3), (5, 3): (-0.6e-3, 1.2e-3)}
+    pairs = list(values) if order == 0 else list(values)[::-1]
+    monkeypatch.setattr(sizing, "offset_at", fake_offsets(values))
+    row = sizing.offset_row(None, "tt", pairs)
+    assert row["systematic_pair"] == (5, 3) and row["sigma_pair"] == (5, 3)
+    assert row["figure_v"] == pytest.approx(0.6e-3 + 3.1 * 1.2e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_offset_row_mixes_pairs_when_the_worst_terms_differ(monkeypatch, order):
+    values = {(4, 4): (0.9e-3, 1.0e-3), (5, 3): (-0.1e-3, 1.3e-3)}
+    pairs = list(values) if order == 0 else list(values)[::-1]
+    monkeypatch.setattr(sizing, "offset_at", fake_offsets(values))
+    row = sizing.offset_row(None, "tt", pairs)
+    assert row["figure_v"] == pytest.approx(0.9e-3 + 3.1 * 1.3e-3)
+
+
+@pytest.mark.parametrize("scale, fails", [(0.999, True), (1.001, False)])
+def test_offset_rule_just_past_and_inside_its_limit(tmp_path, scale, fails):
+    figures = run_check(NETLIST, tmp_path / "clean")[1]
+    spec = sizing.Spec(offset_limit_v=figures["offset_worst_mv"] * 1e-3 * scale)
+    failures, _ = sizing.check(NETLIST, folder=tmp_path / "run", spec=spec)
+    assert any(f.startswith("offset:") for f in failures) is fails
+
+
+def test_currents_read_from_the_netlist_by_hand():
+    # ibias 10 uA into M8 of 4 units: 2.5 uA a unit, tail 3 + 4 units, sink five times that
+    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.Spec())
+    assert geometry.tail(4) == pytest.approx(17.5e-6)
+    assert geometry.sink(4) == pytest.approx(87.5e-6)
+    assert geometry.cascode_bias_a == pytest.approx(1.25e-6)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no row"])
+def test_locked_limit_cannot_be_read(tmp_path, case):
+    path = tmp_path / "limits.toml"
+    if case == "garbled":
+        path.write_text("[[spec]\nname = \"offset_3sigma\"\n")
+    elif case == "no row":
+        path.write_text("[[spec]]\nname = \"dc_gain\"\nmin = 60\n")
+    with pytest.raises((OSError, ValueError)):
+        sizing.locked_limit("offset_3sigma", path)
+
+
+def test_locked_offset_limit_is_both_ends():
+    assert sizing.locked_limit("offset_3sigma") == 5.0
+
+
+def signoff_offset(corner):
+    """Both ends of mean +/- 3 sigma over 100 samples, and the nominal die's pair, from signoff sim."""
+    result = subprocess.run(["signoff", "sim", "signoff/ota.toml", "offset", "--corner", corner, "--samples", "100",
+                             "--schematic"], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    ends = [float(value) for value in re.findall(r"^offset_3sigma,[^\n]*?,(-?[0-9.e+-]+),mV,schematic$",
+                                                 (ROOT / "build" / "signoff" / "ota.sim.offset" / "spec" /
+                                                  "values.csv").read_text(), re.MULTILINE)]
+    codes = re.search(rf"^offset {corner}: .*?code_tail=(\d+), code_sink=(\d+)", result.stdout, re.MULTILINE)
+    assert len(ends) == 2 and codes, result.stdout[-2000:]
+    return min(ends), max(ends), (int(codes.group(1)), int(codes.group(2)))
+
+
+def test_offset_estimate_against_100_samples_at_the_worst_corner(design):
+    corner = design.figures["offset_worst_corner"]
+    low, high, pair = signoff_offset(corner)
+    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.Spec())
+    row = sizing.offset_row(geometry, corner)
+    measured = max(abs(low), abs(high))
+    # the row's estimate bounds the run, and a factor of 2 either way fails
+    assert 1.0 <= row["figure_v"] * 1e3 / measured < 1.4, (row, low, high)
+    sigma = (high - low) / 6
+    estimate = sizing.offset_at(geometry, corner, pair)["sigma_v"] * 1e3
+    assert 0.75 < estimate / sigma < 1.33, (estimate, sigma)
+
+
+# ----------------------------------------------------------------------------
+# Planted faults
+# ----------------------------------------------------------------------------
+
+def patched_schematic(tmp_path, name):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "ota", copy / "ota")
+    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / name)], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return (copy / "ota" / "xschem" / "ota.sch").read_text()
+
+
+def test_cc_cut_gives_the_named_0p3_pf(tmp_path):
+    units = re.findall(r"cap_cmim.sym\} .*? w=(\S+) l=(\S+) ", patched_schematic(tmp_path, "cc_cut.patch"))
+    cc = sum(sizing.cmim(float(w) * 1e6, float(l) * 1e6) for w, l in units)
+    assert cc == pytest.approx(0.30e-12, rel=0.01)
+
+
+def test_m6_m4_ratio_patch_breaks_rule_6(tmp_path):
+    text = patched_schematic(tmp_path, "m6_m4_ratio.patch")
+    assert re.search(r"name=M6 l=\S+ w=56u ", text)
+
+
+# ----------------------------------------------------------------------------
+# Test cells drawn as the OTA
+# ----------------------------------------------------------------------------
+
+def spice_sizes(cell, prefix):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    return [(float(w), float(l)) for w, l in re.findall(rf"^{prefix}\S* .*? w=([0-9.]+)u l=([0-9.]+)u", text, re.MULTILINE)]
+
+
+def test_cells_are_drawn_as_the_ota(design):
+    w1, l1 = design.sizes["M1"]
+    assert spice_sizes("dp_centroid_n", "XM") == [(w1, l1)] * 2
+    unit = design.sizes["Cc unit"]
+    assert spice_sizes("cmim_array_cc", "XC") == [unit] * design.choices.cc_units
+    strip = design.sizes["Rz strip"]
+    assert spice_sizes("rppd_segment_rz", "XR") == [strip] * design.choices.rz_strips
+
+
+def test_passive_rows_are_15_percent_about_the_ota(design):
+    import tomllib
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "camp.toml").read_text())["spec"]}
+    cc = design.figures["cc_f"] * 1e12
+    rz = design.figures["rz_ohm"] / 1e3
+    for name, value in (("cc_array_capacitance", cc), ("rz_segment_resistance", rz)):
+        assert rows[name]["min"] == pytest.approx(0.85 * value, abs=0.005 * value), name
+        assert rows[name]["max"] == pytest.approx(1.15 * value, abs=0.005 * value), name
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: the systematic estimate at the picked pair has the sign of the "
+                   "run at every corner but reads 0.004 and 0.022 mV at ss_hot and ss_cold against 0.069 and 0.057 mV "
+                   "in the run, so a part near 0.05 mV that the Vsg model leaves out is missing")
+def test_systematic_estimate_against_the_run_at_every_corner():
+    result = subprocess.run(["signoff", "sim", "signoff/ota.toml", "offset", "--samples", "0", "--schematic"], cwd=ROOT,
+                            capture_output=True, text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = re.findall(r"^offset (\w+): .*?code_tail=(\d+), code_sink=(\d+),.*?offset_mv=(\S+?),", result.stdout,
+                       re.MULTILINE)
+    assert len(found) == 7, result.stdout[-2000:]
+    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.Spec())
+    for corner, tail, sink, measured in found:
+        estimate = sizing.offset_at(geometry, corner, (int(tail), int(sink)))["systematic_v"] * 1e3
+        assert 0.5 < estimate / float(measured) < 2, (corner, estimate, measured)

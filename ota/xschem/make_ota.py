@@ -107,7 +107,7 @@ def schematic(design):
     # second stage and its cascoded sink
     sheet.text(900, -300, "Second stage M6, sink M7 with cascodes M7c")
     w6, l6 = s["M6"]
-    sheet.mos(1000, -200, "pmos", "M6", "out", "y", "vdd", w6, l6, round(w6 / s["M4"][0]))
+    sheet.mos(1000, -200, "pmos", "M6", "out", "y", "vdd", w6, l6, design.figures["m6_fingers"])
     # Sink units are drawn as fingers of the M8 unit's width, because the
     # model's narrow-width effect moves the current of a wider finger by 17 %.
     scale = design.figures["sink_scale"]
