@@ -93,6 +93,13 @@ def test_figures_are_printed(bench, name):
     assert values["temp_restore_c"] == 0 and values["vdd_restore_mv"] == 0
 
 
+@pytest.mark.parametrize("name", sorted(set(FIGURES) - {"tb_ac"}))
+def test_every_bench_reads_the_gbw_test_of_the_ac_bench(bench, name):
+    # A tester trims the die with inp at vdd/2, so every bench must measure
+    # its gbw_test there, whatever its own input does afterwards.
+    assert bench(name)[0]["gbw_test_mhz"] == pytest.approx(bench("tb_ac")[0]["gbw_test_mhz"], rel=1e-4)
+
+
 def test_slew_is_the_lesser_edge(bench):
     values, times = bench("tb_step")
     assert values["slew_fall_vus"] == pytest.approx(-values["slope_fall_vus"])

@@ -9,7 +9,9 @@ V {}
 S {}
 E {}
 T {Unity-gain buffer into 2 pF, inp steps from 0.45 vdd to 0.55 vdd at 0.5 us and back at 1.5 us.
-Vstep is a 0/1 pulse, and Binp scales it with v(vdd), so the levels follow the supply.} -600 -900 0 0 0.3 0.3 {}
+Vstep is a 0/1 pulse, and Binp scales it with v(vdd), so the levels follow the supply.
+Its DC value of 0.5 holds inp at vdd/2 for the trim procedure's op and ac, as a tester would;
+the transient starts from the pulse's first level.} -600 -900 0 0 0.3 0.3 {}
 N -600 -450 -600 -430 {lab=vdd}
 N -600 -370 -600 -350 {lab=0}
 N -480 -450 -480 -430 {lab=vdd}
@@ -78,7 +80,7 @@ C {gnd.sym} 120 -600 0 0 {name=l8 lab=0}
 C {bsource.sym} 240 -650 0 0 {name=Bsink2 VAR=V FUNC="v(vdd) * floor((v(code_sink) + 0.5) / 4)" format="@name @pinlist @VAR = @FUNC"}
 C {lab_pin.sym} 240 -700 3 1 {name=p11 sig_type=std_logic lab=trim_sink2}
 C {gnd.sym} 240 -600 0 0 {name=l9 lab=0}
-C {vsource.sym} -360 -400 0 0 {name=Vstep value="PULSE(0 1 0.5u 1n 1n 1u 10u)" savecurrent=false}
+C {vsource.sym} -360 -400 0 0 {name=Vstep value="dc 0.5 PULSE(0 1 0.5u 1n 1n 1u 10u)" savecurrent=false}
 C {lab_pin.sym} -360 -450 3 1 {name=p12 sig_type=std_logic lab=step}
 C {gnd.sym} -360 -350 0 0 {name=l10 lab=0}
 C {bsource.sym} -240 -400 0 0 {name=Binp VAR=V FUNC="v(vdd) * (0.45 + 0.1 * v(step))" format="@name @pinlist @VAR = @FUNC"}
