@@ -26,7 +26,7 @@ The test cells below are built by the scripts in cells/, each beside a hand-writ
 |---|---|---|---|---|---|
 | dp_interdigitated_n | sg13_lv_nmos | 1.0 / 0.5 | 2 | 4 | ptap, vss |
 | dp_interdigitated_p | sg13_lv_pmos | 0.25 / 0.13 | 2 | 2 | ntap, vdd |
-| dp_centroid_n | sg13_lv_nmos | 3.875 / 3.0 | 1 | 4 | ptap, vss |
+| dp_centroid_n | sg13_lv_nmos | 5.5 / 3.0 | 1 | 4 | ptap, vss |
 | dp_centroid_p | sg13_lv_pmos | 1.5 / 1.0 | 2 | 4 | ntap, vdd |
 | mirror_trim | sg13_lv_nmos | 1.0 / 2.0, cascode 2.0 / 0.5, switch 1.0 / 0.13 | 1 | R 1, base 3, trim 1, 2, 4 | ptap, vss |
 | mirror_cascode | sg13_lv_nmos | 1.0 / 2.0, cascode 2.0 / 0.5 | 1 | R 1, out 4 | ptap, vss |
@@ -36,18 +36,18 @@ The passive test cells are listed below, each beside its schematic.
 
 | Cell | Device | Size | Ring |
 |---|---|---|---|
-| cmim_array_cc | cap_cmim | 4 x 4 active units of 6 x 6 um, about 0.88 pF | dummy units on vss |
+| cmim_array_cc | cap_cmim | 4 x 4 active units of 5.5 x 5.5 um, about 0.74 pF | dummy units on vss |
 | cmim_array_small | cap_cmim | 2 x 2 active units of 5 x 5 um, about 155 fF | dummy units on vss |
-| rppd_segment_rz | rppd | 4 strips of 1 x 6.5 um in series, about 7 kohm | dummy strips and ptap on vss |
+| rppd_segment_rz | rppd | 4 strips of 1 x 4.9 um in series, about 5.4 kohm | dummy strips and ptap on vss |
 | rppd_segment_small | rppd | 3 strips of 0.5 x 2 um in series, about 3.5 kohm | dummy strips and ptap on vss |
 
-dp_centroid_n is sized like the OTA input pair (15.5/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink and mirror_load_p like its first-stage load. cmim_array_cc and rppd_segment_rz lie inside the OTA's budget for Cc (0.6 to 1 pF) and Rz (6 to 10 kohm), which own rows of signoff/camp.toml hold at every corner.
+dp_centroid_n is sized like the OTA input pair (22/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink, and mirror_load_p has the length of its first-stage load (0.7 um). cmim_array_cc and rppd_segment_rz are drawn as the OTA's Cc (0.740 pF) and Rz (5.376 kohm by hand), and own rows of signoff/camp.toml hold each within 15 % of that value at every corner. tests/test_sizing.py fails when these cells or rows no longer follow the sizing.
 
 Four testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
 
 ## 3. OTA
 
-The two-stage Miller OTA is sized by camp.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`), and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt. Six testbenches in ota/xschem (ac, step, psrr, noise, offset, cmrange) measure it, and signoff/ota.toml holds every row on the schematic until the layout exists, so the binding rows stand in signoff/pending as met on the schematic. doc/ota_datasheet.md gives the figures at the fixed code 4/4 and the input range per corner. `make calibrate` builds the trim table ota/trim/trim_table.csv (and an ngspice include) over 45 dies outside CI, and `make test` fails when the netlist differs from the one the table was built from. Every bench but cmrange runs the trim procedure ota/trim/procedure.ctl first, which xschem inlines at netlist time, so each die is trimmed once at 1.2 V and 27 C and keeps its pair at the corner.
+The two-stage Miller OTA is sized by camp.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`) and the offset limit of the locked table, and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt and the offset estimate at all seven corners. Six testbenches in ota/xschem (ac, step, psrr, noise, offset, cmrange) measure it, and signoff/ota.toml holds every row on the schematic until the layout exists, so the binding rows stand in signoff/pending as met on the schematic. doc/ota_datasheet.md gives the figures after trim, the offset at every corner and the input range per corner. `make calibrate` builds the trim table ota/trim/trim_table.csv (and an ngspice include) over 45 dies outside CI, and `make test` fails when the netlist differs from the one the table was built from. Every bench runs the trim procedure ota/trim/procedure.ctl first, which xschem inlines at netlist time, so each die is trimmed once at 1.2 V and 27 C with inp at vdd/2 and keeps its pair at the corner.
 
 ## 4. Use
 
