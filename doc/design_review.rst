@@ -10,19 +10,23 @@ CAMP Design Review Findings
 1. Scope
 ========
 
-The design review of the architecture found twelve faults, DR-1 to DR-12.
+The design review of the architecture found the faults DR-1 to DR-23.
 DR-1 to DR-10 were found by reading and hand calculation. DR-11 and DR-12
 were found after the first stage was cascoded, with about 110 small ngspice
-decks at schematic level, ideal biases and no extraction. Every finding was
-answered by a change of the architecture, and no limit of the locked tables
-was eased. Issue 8 adds one case from a second review of the architecture, which is
-entered here as DR-13.
+decks at schematic level, ideal biases and no extraction. Issue 8 adds one
+case from a second review of the architecture, which is entered here as
+DR-13. DR-14 to DR-18 were found in the review of the trim at test from
+gbw_test, and DR-19 to DR-23 in the review of the sizing, the OTA floorplan
+and the trim table on the extracted netlist. DR-19 is covered in its own row
+of section 4. Every finding was answered by a change of the architecture,
+and no limit of the locked tables was eased.
 
 This document is the project's own record of those findings and of the state
 of each in this repository. The figures in the failing cases are estimates
 until the test or run in the last column confirms them. So far the
-differential pair and mirror cells are built, so most findings name the issue
-that will bring their test.
+primitive test cells and the OTA's schematic, benches and trim table are
+built, and the OTA is not laid out, so every figure of the OTA below comes
+from its schematic.
 
 2. Findings DR-1 to DR-12
 =========================
@@ -53,16 +57,18 @@ design and the test or run that covers it.
        and I2 near 85 uA. Rz is placed over the rppd corners with the mirror
        pole and 1/(Rz C1) counted. The sizing check fails an estimated PM
        under 63 deg (the architecture, section 6.2).
-     - camp.sizing sizes M6 at L = 0.5 um, gm6 near 1 mS, I2 87.5 uA and
-       C1 near 0.19 pF (0.26 Cc on the schematic). ``make sizing-check``
-       fails the phase_margin rule under 63 deg over Rz +/- 10 %. In
-       tests/test_sizing.py, test_phase_margin_estimate_against_ac compares
-       the check's PM (77.7 deg) with one ngspice AC run of the schematic at
-       tt, code 4/4 (73.3 deg), and passes within 8 deg.
-       test_second_pole_estimate_against_ac compares p2 with the -135 deg
-       point of an AC run with Rz near zero and is a listed miss: the run
-       reaches -135 deg at 30 MHz against an estimated p2 of 60 MHz. The ac
-       bench of the benches issue is not written yet.
+     - camp.sizing sizes M6 at 50/0.5 um, gm6 near 1 mS, I2 87.5 uA and
+       C1 near 0.23 pF with the gate overlaps (0.32 Cc). The PM model now
+       solves the two stages on nodes y, nc and out and adds the input
+       pair's right-half-plane zero gm1/Cdg1 (near 200 MHz), which the
+       factored p2 form missed. ``make sizing-check`` fails the phase_margin
+       rule under 63 deg over Rz +/- 10 %. In tests/test_sizing.py,
+       test_phase_margin_estimate_against_ac compares the check's PM at the
+       drawn Rz (73.6 deg) with one ngspice AC run of the schematic at tt,
+       code 4/4 (73.7 deg) within 4 deg, and
+       test_second_pole_estimate_against_ac compares the model's -135 deg
+       point with Rz cut to 0.8 kohm (30.2 MHz) with the AC run's
+       (29.4 MHz) within 15 %. Both pass in ``make test``.
    * - DR-2
      - serious
      - The offset row had no budget. At gm/Id 18 and L = 1 um the input
@@ -74,12 +80,9 @@ design and the test or run that covers it.
        PMOS). The input pair is near 46 um2 per device (about 15.5/3.0 um),
        and the estimated 3-sigma offset of 4.3 mV or less is printed and
        checked.
-     - camp.sizing widens the input pair to 26.5/3 um (79.5 um2) for an
-       estimated 3 sigma of 4.27 mV with the load of 5.1/0.5 um, and
-       ``make sizing-check`` fails the offset rule over 4.3 mV, taking the
-       smaller device of each pair (test_offset_takes_the_smaller_pair_device
-       in both orders). The comparison with a 100-sample Monte Carlo waits
-       for the offset bench, which is not written yet.
+     - Superseded by DR-19, whose row gives the sizing and the runs. The
+       sizing check takes the smaller device of each pair
+       (test_offset_takes_the_smaller_pair_device in both orders).
    * - DR-3
      - serious
      - The calibration picked the tail and sink codes apart, GBW driving one
@@ -95,8 +98,9 @@ design and the test or run that covers it.
      - tests/test_calibrate.py holds the pick tests: the worst row and
        point with unequal margins in both orders, the least-current pair
        taken while every cheaper one fails, and a band with no passing pair.
-       After trim the systematic offset is 0.49 mV at ss_hot (pair 6/3) on
-       the schematic. The offset bench at 7/4 and 7/7 is not run.
+       After trim the systematic offset is 0.131 mV or less at every corner
+       on the schematic (0.069 mV at ss_hot, pair 6/5). The offset bench at
+       7/4 and 7/7 is not run.
    * - DR-4
      - serious
      - With the sink free to move four codes against the tail, the
@@ -108,12 +112,14 @@ design and the test or run that covers it.
        fail PM by 5 to 15 deg at most corners. The trim range is not
        narrowed only to catch the fault.
      - The cc_cut fault of signoff/ota.toml (tests/faults/cc_cut.patch, 16
-       to 6 Cc units, 0.28 pF) is caught by phase_margin on the schematic at
-       every corner. The cut raises gbw_test to 65 to 83 MHz, out of the
-       trim table (test_in_range = 0), so every die takes the end band 4/5,
-       and PM falls to 23.8 deg (tt), 27.3 (ss_cold), 32.1 (ss_hot), 15.7
-       (ff_cold), 19.6 (ff_hot), 24.3 (sf) and 23.3 (fs): 28 to 44 deg under
-       the limit. The 64-pair tables are not made.
+       units of 5.5 um cut to 6 units of 5.72 um, 0.300 pF by hand, held
+       within 1 % by test_cc_cut_gives_the_named_0p3_pf) is caught by
+       phase_margin on the schematic at every corner in the ``make test``
+       run of section 5. The cut raises gbw_test to 57 to 73 MHz, out of
+       the trim table (test_in_range = 0), so every die takes the end band
+       4/4, and PM falls to 26.7 deg (tt), 30.8 (ss_cold), 35.1 (ss_hot),
+       18.5 (ff_cold), 22.5 (ff_hot), 27.2 (sf) and 26.3 (fs): 25 to 41 deg
+       under the limit. The 64-pair tables are not made.
    * - DR-5
      - serious
      - A sweep of all 64 pairs with alterparam and reset inside every bench
@@ -129,7 +135,7 @@ design and the test or run that covers it.
        procedure in every bench, the 28 own-row points, 100 samples and
        three faults took 56 s on 8 cores, ``make calibrate`` ran 1485 pair
        runs in 2.6 min on 8 cores, and the whole .ci/run took 2.5 min
-       (section 4).
+       (section 5).
    * - DR-6
      - serious
      - Dummies had their gate tied to the source and their drain floating.
@@ -141,7 +147,7 @@ design and the test or run that covers it.
        section 5.2).
      - ``signoff run signoff/camp.toml``, check lvs, on dp_interdigitated_n,
        dp_interdigitated_p, dp_centroid_n, dp_centroid_p, mirror_trim,
-       mirror_cascode and mirror_load_p. The runs named in section 4 record
+       mirror_cascode and mirror_load_p. The runs named in section 5 record
        the result.
    * - DR-7
      - serious
@@ -157,7 +163,7 @@ design and the test or run that covers it.
        back with alter on the bit sources at tt, ss_cold and ff_hot, on the
        extracted netlist. Every clear bit drives its switch gate to vss, the
        run has no ngspice error, and both sweeps give the same current at
-       every code. signoff lvs and pex pass on the mirror cells (section 4).
+       every code. signoff lvs and pex pass on the mirror cells (section 5).
    * - DR-8
      - medium
      - A 0.4 V step centred on vdd/2 has its low plateau at 0.34 V at
@@ -169,8 +175,8 @@ design and the test or run that covers it.
        corner.
      - The step bench of ota/xschem runs from 0.45 vdd to 0.55 vdd and prints
        the tail node and Vds of M1 at both plateaus. On the schematic at
-       ss_cold the tail sits at 0.146 V and 0.241 V and Vds of M1 at 0.112 V
-       and 0.105 V (doc/ota_datasheet.md, section 3).
+       ss_cold the tail sits at 0.125 V and 0.218 V and Vds of M1 at 0.104 V
+       and 0.097 V (the OTA datasheet, section 4).
    * - DR-9
      - medium
      - With the loop broken at the output, the gate capacitance of the input
@@ -179,8 +185,8 @@ design and the test or run that covers it.
        left on out, or the loop gain is taken with Tian's two-injection
        method in the closed loop.
      - The ac bench takes the loop gain by Tian's two injections in the
-       closed loop. At tt its PM of 70.7 deg lies 2.6 deg under a run with
-       the loop broken at inn and the load of inn left off out. A 5 mV step
+       closed loop. At tt and code 4/4 its PM of 71.2 deg lies 2.5 deg under
+       a run with the loop broken at inn and the load of inn left off out. A 5 mV step
        shows no overshoot, because the loop with its Rz zero is not second
        order, so the ring-down gives no PM to compare.
    * - DR-10
@@ -226,9 +232,9 @@ design and the test or run that covers it.
        from 0.45 vdd to 0.55 vdd.
      - The cascode gate is a diode above the tail node in ota/xschem/ota.sch.
        The cmrange bench finds the range with a loop gain of 63 dB or more at
-       every corner, and own rows hold it beyond 0.45 vdd and 0.55 vdd. On
-       the schematic the tightest corner is ss_hot, 0.230 vdd to 0.597 vdd
-       (doc/ota_datasheet.md, section 3).
+       every corner after trim, and own rows hold it beyond 0.45 vdd and
+       0.55 vdd. On the schematic the tightest corner is ss_hot, 0.222 vdd to
+       0.593 vdd (the OTA datasheet, section 4).
 
 DR-11 replaces the first pair rule of DR-3, which allowed codes at most one
 apart. The design review of the architecture notes that its remark under DR-4,
@@ -288,17 +294,286 @@ budget of DR-5 must also count the crossings that each pick now runs.
 
 DR-13 is now built as the design review's later findings DR-13 to DR-18
 describe: a die is trimmed once from gbw_test through the committed table
-ota/trim/trim_table.csv (``make calibrate``), and every bench but cmrange
-runs the trim procedure first. On the schematic the ss die keeps 6/3 at
-ss_cold and ss_hot and the ff die 4/5 at ff_cold and ff_hot, and own rows
-hold gain, GBW, PM and current at 1.08 and 1.32 V crossed with -40 and
-125 C at every corner (doc/ota_datasheet.md, section 2). The restore_temp
+ota/trim/trim_table.csv (``make calibrate``), and every bench runs the trim
+procedure first. On the schematic the ss die keeps 6/5 at ss_cold and
+ss_hot and the ff die 4/4 at ff_cold and ff_hot, and own rows hold gain,
+GBW, PM and current at 1.08 and 1.32 V crossed with -40 and 125 C at every
+corner (the OTA datasheet, section 2). The restore_temp
 fault (a procedure that leaves the analysis at 27 C) fails the temp_restore
 row, and tests/test_calibrate.py holds the cases of DR-13, DR-16 and DR-17. The fix
 suggested in issue 8 is one way to close the case, and another rule that
 shows one fixed pair passing over that range would serve as well.
 
-4. Runs Behind This Table
+4. Findings DR-14 to DR-23
+==========================
+
+DR-14 to DR-18 were found in the design review of the trim at test from
+gbw_test, by hand and with small decks (a two-stage small-signal model built
+from the budget of the architecture, section 6.2, and temperature probes with
+the kit's models). DR-19 to DR-23 were found in its review of the sizing from
+one specification with the offset at every corner, the OTA floorplan and the
+trim table on the extracted netlist. The figures in the failing cases are
+estimates of the design review unless a document is named, and the fix column
+gives the design as the architecture now states it, whether or not it is
+built.
+
+The table below gives each finding with its failing case, the fix now in the
+design and what in this repository covers it today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix now in the design
+     - Test or run
+   * - DR-14
+     - critical
+     - The first test quantity was f3, the -3 dB bandwidth of the closed
+       buffer. The Rz zero sits near the crossing, so the closed response has
+       a shelf just under -3 dB and f3 follows Rz and the load far more than
+       gm1/Cc, while the step rise time moves the other way. In the
+       review's model a tt die with rppd 10 % high read faster than the ff
+       die, took a low tail code and fell to about 17 MHz at 125 C, under the
+       20 MHz limit.
+     - The test quantity is the closed buffer's phase lag at a fixed
+       frequency ft, taken as gbw_test = ft / tan(lag), by one method only.
+       The table covers 45 dies with the rppd and cmim corners moved apart,
+       and the builder fails when a die's gbw_test moves more than half the
+       guard under small moves of Rz, CL, temperature and ibias.
+     - camp.calibrate takes gbw_test at 10 MHz (TEST_FREQUENCY) on the 45
+       dies of DIES, and ota/trim/procedure.ctl takes it the same way in
+       every bench but cmrange. The build fails a die whose gbw_test moves
+       more than half the guard under Rz +/- 3 %, CL +/- 0.2 pF, +/- 3 C or
+       ibias +/- 1 %, or whose lag leaves 10 to 30 deg. These moves are
+       smaller than the review's Rz +/- 10 % and CL + 0.4 pF. The OTA
+       datasheet, section 5, gives moves of at most 0.5 %, 0.7 %, 1.0 % and
+       0.8 % in the last ``make calibrate``. In tests/test_ota_ac.py,
+       test_figures_of_an_ideal_amplifier holds the ac bench's gbw_test
+       within 0.5 % of the analytic value of an ideal two-pole amplifier
+       (passing in the ``make test`` run of section 5). No unit test drives the move check. The ac run that
+       prints f3 and gbw_test with Rz at 0.9 and 1.1 and CL at 2.4 pF, and
+       the comparison with gm1/(2 pi Cc) from the operating point, are not
+       built yet, and no open item in signoff/pending stands for them.
+   * - DR-15
+     - serious
+     - The procedure read the corner's temperature from $temp in the control
+       script. ngspice has no such variable, and ``option temp=$temp`` left
+       the run at 27 C without an error, so the final analysis of every bench
+       would have run at 27 C. Setting only the supply source to the test
+       supply also left the input common mode and the bit levels at the
+       corner's supply.
+     - A first operating point reads the temperature through a B source on
+       temper and the supply from its node. Both are kept with set and
+       restored after the test measurement. The common mode and the bit
+       levels follow the vdd node. Each bench prints the temperature and
+       supply of its final analysis, and own rows hold the restore errors.
+     - ota/trim/procedure.ctl does this with Btemp on node temp_probe, and
+       the common-mode and bit sources of every bench that runs it are B
+       sources on v(vdd). The own rows temp_restore (0.01 C at most) and
+       vdd_restore (0.1 mV at most) of signoff/ota.toml hold the printed
+       temp_restore_c and vdd_restore_mv. The restore_temp fault
+       (tests/faults/restore_temp.patch, the restore line set to 27 C) must
+       fail spec:temp_restore on the schematic, and the OTA signoff run of
+       section 5 records it caught. test_figures_are_printed in
+       tests/test_ota_benches.py and test_figures_of_an_ideal_amplifier in
+       tests/test_ota_ac.py require both restore figures to be 0, but only at
+       tt, 27 C and 1.2 V (passing in the ``make test`` run of section 5). No fault breaks the supply
+       restore. Both rows stay open in signoff/pending as
+       ``ota:spec:temp_restore`` and ``ota:spec:vdd_restore`` until the OTA
+       is extracted.
+   * - DR-16
+     - serious
+     - The first band guard of 3 % lay below the test error. A handler at
+       25 C against a 27 C table, ibias 1 % off and the amplitude reading
+       each add about 1 % or less, so a die close under a band edge and read
+       high lands in a band whose pair was never run on it. One tail code
+       lower is estimated to cost about 8 % of GBW at ss_hot.
+     - The guard is set from a written test-error budget (27 +/- 1 C, ibias
+       +/- 0.5 %, phase resolution and load) and is never under 5 %. A wider
+       guard only makes each band's pair pass more dies.
+     - camp.calibrate holds the budget in BUDGET (1 C, 0.5 % of ibias,
+       0.1 deg of lag and 0.1 pF of load), guard_from never returns less than
+       5 %, and each band's pair must pass every die within the guard of the
+       band. In tests/test_calibrate.py,
+       test_die_read_high_is_covered_by_the_band_it_lands_in is the review's
+       case of a die 3.5 % under an edge read 3.7 % high, on fake dies, and
+       test_guard_never_under_five_percent holds the floor (passing in the ``make test`` run of section 5).
+       The OTA datasheet, section 5, gives the budget as 1.7 % of gbw_test,
+       so the committed table uses the 5 % guard.
+   * - DR-17
+     - serious
+     - CI ran 7 of the 225 die points that the table promises. Fast dies hot
+       at low supply, slow dies at 1.32 V and every tt, sf and fs die away
+       from 27 C were never run. After a layout edit nothing compared the
+       netlist with the one the table was built from, so a small change such
+       as one more Cc unit would leave a stale table passing.
+     - Own rows hold gain, GBW, PM and current with the locked limits at
+       every corner crossed with -40 and 125 C and 1.08 and 1.32 V. The
+       table records a fingerprint of its netlist, and ``make test`` fails
+       when the benches' netlist differs.
+     - The own rows dc_gain_over_range, gbw_over_range,
+       phase_margin_over_range and supply_current_over_range of
+       signoff/ota.toml run the ac bench at the four extremes of each of the
+       seven corners (28 points) with the pair the die took at test. The OTA
+       datasheet, section 2, gives their worst points on the schematic. The
+       header of ota/trim/trim_table.csv holds the sha256 of the netlist, and
+       ``make trim-check`` in ``make test`` compares it. The Cc case is a
+       unit test, not a signoff fault. In tests/test_calibrate.py,
+       test_one_more_cc_unit_makes_the_table_stale adds one Cc unit to a copy
+       of the netlist and requires the check to fail, while
+       test_comment_lines_do_not_change_the_fingerprint and
+       test_committed_table_matches_the_netlist cover the clean cases (passing in the
+       ``make test`` run of section 5). The four rows stay open in signoff/pending, from
+       ``ota:spec:dc_gain_over_range`` to
+       ``ota:spec:supply_current_over_range``, until the OTA is extracted.
+   * - DR-18
+     - medium
+     - Each Monte Carlo sample now picks its pair from its own gbw_test, and
+       mismatch moves that enough for many samples to take a neighbouring
+       band. The check of DR-10 that samples keep the nominal pair would fail
+       by design, and offset_3sigma mixes pairs whose systematic offsets are
+       estimated to differ by up to 0.37 mV.
+     - Each sample's codes must equal the table's lookup of its own
+       gbw_test. The systematic offset of each pair that a sample used is
+       printed at tt, and the offset row stays as locked.
+     - The offset bench runs the trim procedure in every sample and prints
+       gbw_test_mhz, code_tail and code_sink. test_figures_are_printed in
+       tests/test_ota_benches.py requires the codes to equal the lookup of
+       the bench's own gbw_test at tt without mismatch (passing in the ``make test`` run of section 5). For
+       the 100 samples at tt, the OTA datasheet, section 2, records that
+       every sample took its own lookup (52 at 5/4, 29 at 4/5 and 19 at 5/5).
+       That was read from the run logs by a script, not by a test (DR-10).
+       The systematic offset of each pair used is not printed yet, because
+       offset_systematic gives it only for the pair of the nominal die at
+       each corner. The row stays open in signoff/pending as
+       ``ota:spec:offset_3sigma``.
+   * - DR-19
+     - critical
+     - The offset row holds mean plus and minus 3 sigma at every corner. On
+       the schematic after trim the sizing then in place (pair 26.5/3 um,
+       load 5.1/0.5 um, L6 = L4) read 5.20 mV at ss_hot and -5.11 mV at
+       ff_hot over 100 samples. Sizing step 7 aimed 3 sigma alone at
+       4.3 mV at tt and left out the systematic offset in the row's mean
+       and the rise of gm3/gm1 when hot. The load's term dominated (about
+       3.9 of 4.3 mV at tt), so widening the pair bought little, and with
+       L6 tied to L4 a longer load would have cost PM through C1.
+     - Step 7 sizes on the row's own figure at every corner: the largest
+       systematic offset of the 33 pickable pairs plus 3.1 sigma, with
+       gm3/gm1 and the first stage's gain from the gm/Id tables of that
+       corner at each pair's currents. L6 is released from L4, the load is
+       lengthened first and the pair is widened after. The sizing aims at
+       0.9 of the limit, and the sizing check holds the same figure
+       against the limit itself.
+     - camp.sizing keeps M6 at 50/0.5 um, lengthens the load to 7/0.7 um
+       and narrows the pair to 22/3 um (66 um2), for an estimate of 4.48 mV
+       at ss_hot, the worst corner. ``make sizing-check`` holds it at all
+       seven corners (test_offset_rule_just_past_and_inside_its_limit, and
+       the worst-term tests of offset_row in both orders). The ``make
+       test`` run of section 5 meets the row at every corner on the
+       schematic after trim, worst -4.10 mV (mean - 3 sigma) at ss_hot,
+       with PM at ff_cold at 63.2 deg (64.1 deg before the resizing). The
+       OTA datasheet, section 3, gives every corner.
+       test_offset_estimate_against_100_samples_at_the_worst_corner
+       runs 100 samples at ss_hot and holds the estimate within 1.0 to 1.4
+       times the run and the estimated sigma within 25 %. The systematic
+       estimate at the picked pair reads 0.05 to 0.07 mV low at ss_cold and
+       ss_hot (a listed miss, test_systematic_estimate_against_the_run_at_every_corner).
+       Nothing is extracted yet.
+   * - DR-20
+     - serious
+     - A first rewrite of the sizing held the supply current at the highest
+       pair that the trim rule allows, 7/7. That pair is estimated to draw
+       more than 150 uA with the bias branches and ibias, although the table
+       never picks it, and PM taken the same way at 7/4 and fast-cold is
+       estimated near 50 deg. The sizing would then exit non-zero on a good
+       design and the build from source would fail.
+     - The sizing runs the calibration's own pick on its estimates for the
+       slow-hot and fast-cold dies and holds gain, GBW, PM and current at the
+       pairs picked there. A pair whose nominal current already exceeds the
+       limit is never a candidate.
+     - Not built yet. camp.sizing estimates the supply current (supply_ua)
+       at the nominal code 4/4, and test_design_holds_its_own_rules in
+       tests/test_sizing.py keeps it under 150 uA (passing in the ``make test`` run of section 5).
+       ``make sizing-check`` has no current rule and runs no pick. The
+       current at the pairs actually picked is held only by ngspice, in the
+       locked supply_current row and the own row supply_current_over_range,
+       with a worst of 135.7 uA at ff_hot on the schematic (the OTA
+       datasheet, section 2). The two sizing tests of the design review are
+       not written, and no open item in signoff/pending stands for them.
+   * - DR-21
+     - serious
+     - A first rewrite of the guard-ring check let a gap of any width open a
+       ring and applied that to the dummy ring of the cmim array, whose units
+       stand apart by design. Every clean cmim array would fail, so
+       ``make test`` would fail, and signoff would report the guard_ring
+       fault as an error because its command already fails on the clean
+       copy.
+     - The gap and sliver rule applies to tap rings only, that is every
+       transistor ring and the ptap ring of the rppd segment. The cmim dummy
+       ring is checked by site, so every grid and perimeter site must hold a
+       unit of the active size with both plates of each dummy on vss.
+     - camp.rules (``make rules``) only checks that every transistor gate
+       lies inside a closed tap ring of its well type, so the cmim and rppd
+       cells hold no gate and pass it. In tests/test_rules.py,
+       test_ring_without_a_side_fails, test_gap_of_one_grid_step,
+       test_ring_joined_at_a_corner_point_is_open and
+       test_ntap_ring_with_a_gap_fails cover tap rings around transistors.
+       test_real_passives_hold_no_transistor and test_built_cell_passes
+       cover the clean cells, cmim_array_cc, cmim_array_small,
+       rppd_segment_rz and rppd_segment_small among them (passing in the ``make test`` run of section 5).
+       The ring check of the rppd segment, a ring closed only by a 5 nm
+       sliver and the cmim site check with its missing-dummy case are not
+       built yet. The fault is not planted, and signoff/pending holds it as
+       ``unbuilt:fault:guard_ring``.
+   * - DR-22
+     - serious
+     - On the schematic the worst die of a failing band holds PM at 61.8 deg
+       at 1.32 V, -40 C (the OTA datasheet, section 5), a die that no CI
+       corner names. The design review estimates that 20 to 30 fF of
+       layout on node y and 10 to 15 fF on x put that die at 59 to 60 deg,
+       while the seven CI dies stay near 62 deg. CI stays green, and the
+       pending item speaks of margins, not of the limit.
+     - Every die whose worst figure at its band's pair misses a limit is
+       printed by the builder and becomes a corner of signoff/ota.toml with
+       the four supply and temperature extremes. CI then runs it, and the
+       miss stands in signoff/pending under the row it misses.
+     - Not built yet. ``make calibrate`` prints every die with its pair and
+       worst calibration margin, marks each band that misses a margin and
+       exits 1 when one does, but it names no die under a limit. The OTA is
+       signed off only at the seven corners of its locked table.
+       test_band_with_no_passing_pair_is_marked_failing in
+       tests/test_calibrate.py covers the failing mark, not a die under a
+       limit (passing in the ``make test`` run of section 5). The failing bands stand in signoff/pending as
+       ``unbuilt:method:calibration:margins``, which speaks of margins only.
+       The table on the extracted netlist waits for the layout
+       (``unbuilt:cell:ota``).
+   * - DR-23
+     - medium
+     - The stale-table check held gbw_test of one die within 0.5 %. In the
+       review's model layout capacitance on y or x and extra load move
+       gbw_test by well under that, while 30 fF on y costs about 2 deg of PM
+       at ff_cold. A change of the extraction settings or of the Magic,
+       signoff or kit version would also leave a stale table passing.
+     - The fingerprint holds the extraction settings and the tool and kit
+       versions, and the check also holds the PM of the tt die at 4/4 and of
+       the ff/bcs/bcs die at its pair within 0.3 deg.
+     - The check here is not the gbw_test tolerance that the review faults.
+       camp.calibrate.check (``make trim-check`` in ``make test``) compares
+       the sha256 of the netlist, without its comment lines, with the one in
+       the header of ota/trim/trim_table.csv, so any change of the netlist
+       text fails it. Its tests are those of DR-17, and
+       test_check_cannot_run covers a missing table, fingerprint or netlist
+       (passing in the ``make test`` run of section 5). The extraction settings and the tool and kit versions
+       in the fingerprint, the PM hold of the two dies and the three
+       stale-table cases of the design review are not built yet, so a new
+       kit model under an unchanged netlist is not seen. No open item in
+       signoff/pending stands for them, and the extracted netlist itself
+       waits for the layout (``unbuilt:cell:ota``).
+
+5. Runs Behind This Table
 =========================
 
 The runs recorded for this table so far are listed below.
@@ -323,19 +598,25 @@ The runs recorded for this table so far are listed below.
      - 7 of 7 cells pass drc, lvs and pex; trim_dnl worst 0.021 LSB at
        ss_cold, mirror_ratio worst 0.26 % at ff_hot; SIGNOFF PASS
 
-   * - ``signoff run signoff/ota.toml`` in ``make test`` (signoff 1.6c)
+   * - ``signoff run signoff/ota.toml`` in ``make test`` (signoff 1.6c),
+       after the resizing of DR-19
      - ota, on the schematic netlist
      - spec, faults
-     - every binding and own row met on the schematic after trim; faults
+     - every binding and own row met on the schematic after trim, the
+       offset row at all seven corners over 100 samples each; faults
        m6_m4_ratio, cc_cut and restore_temp caught; SIGNOFF OPEN because
        the layout does not exist
-   * - ``make calibrate`` (outside CI)
+   * - ``make calibrate`` (outside CI), after the resizing of DR-19
      - ota, 45 dies
      - trim table
-     - 8 bands, 5 of them missing a calibration margin while the limits
-       hold (doc/ota_datasheet.md, section 5)
+     - 9 bands, 2 of them missing a calibration margin on a neighbouring
+       die while the limits hold (the OTA datasheet, section 6)
 
 These runs cover DR-6 through the lvs check, DR-7 through the trim bench,
-and DR-1, DR-2, DR-4, DR-8, DR-9, DR-12 and DR-13 on the schematic as the
-rows above say. No figure is extracted for the OTA yet, and the .ci/run of
-the last commit took 2.5 min on this machine.
+and DR-1, DR-4, DR-8, DR-9, DR-12, DR-13 and DR-19 on the schematic as the
+rows above say. No figure is extracted for the OTA yet.
+
+The OTA signoff run also covers DR-15, through the restore rows and the
+restore_temp fault, and DR-17, through the rows held over supply and
+temperature. ``make calibrate`` covers the move check of DR-14 and the guard
+of DR-16, as section 4 says.

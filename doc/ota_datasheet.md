@@ -2,7 +2,21 @@
 
 ## 1. Design
 
-The OTA is a two-stage Miller amplifier on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. An NMOS input pair M1, M2 with cascodes M1c, M2c drives a PMOS mirror load M3, M4, and a PMOS common-source stage M6 drives a cascoded NMOS sink M7. Cc (16 cmim units of 5.5 x 5.5 um, 0.74 pF) and Rz (4 rppd strips of 1 x 4.85 um, 5.3 kohm) compensate it. The reference M8 is fed by ibias and mirrors into the tail M5 and the sink M7. Both are split into a base leg of 3 units and trim legs of 1, 2 and 4 units, each with a series switch to vss, so a trim code c sets (3 + c) / 7 of the nominal current. The gate of the input cascodes is a diode above the tail node, so it follows the input common mode. The sizes come from camp.sizing (doc/ota_sizing.md) and live in ota/xschem/ota.sch.
+The OTA is a two-stage Miller amplifier on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. An NMOS input pair M1, M2 with cascodes M1c, M2c drives a PMOS mirror load M3, M4, and a PMOS common-source stage M6 drives a cascoded NMOS sink M7. Cc and Rz compensate it. The reference M8 is fed by ibias and mirrors into the tail M5 and the sink M7. Both are split into a base leg of 3 units and trim legs of 1, 2 and 4 units, each with a series switch to vss, so a trim code c sets (3 + c) / 7 of the nominal current. The gate of the input cascodes is a diode above the tail node, so it follows the input common mode. The sizes come from camp.sizing (doc/ota_sizing.md) and live in ota/xschem/ota.sch.
+
+The main sizes are listed below, per device.
+
+| Device | W / L (um) | Fingers | Note |
+|---|---|---|---|
+| M1, M2 | 22 / 3 | 4 | 66 um2, sized for the offset row |
+| M1c, M2c | 8 / 0.5 | 2 | |
+| M3, M4 | 7 / 0.7 | 1 | lengthened for the offset row |
+| M6 | 50 / 0.5 | 10 | shorter than M4, so node y stays light |
+| M7 unit, M5 unit | 5 / 2, 1 / 2 | 5, 1 | base leg 3 units, trim legs 1, 2, 4 |
+| Cc | 16 cmim units of 5.5 x 5.5 um | | 0.740 pF |
+| Rz | 4 rppd strips of 1 x 4.9 um | | 5.38 kohm |
+
+Rule 6 of the sizing, (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, is a ratio of W/L and holds exactly (10 against 10) although L6 = 0.5 um and L4 = 0.7 um. The load's length sets most of the random offset, while the gate of M6 loads node y with a capacitance that grows with the square of its length, so only the load was lengthened. The offset_systematic row measures what the unequal lengths leave (section 3).
 
 The pins are listed below in the order of the subcircuit.
 
@@ -17,73 +31,90 @@ The pins are listed below in the order of the subcircuit.
 
 ## 2. Figures on the schematic after trim
 
-Every figure below comes from `signoff run signoff/ota.toml` (signoff 1.6c) on the xschem netlist of the schematic, with a 2 pF load, the input at vdd/2 and 10 uA into ibias. No layout exists yet, so no figure is extracted. Every bench first trims its die as a tester would (section 5): it measures gbw_test at 1.2 V and 27 C at code 4/4, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner, and the stretch rows on noise and PSRR are missed at the hot corners.
+Every figure in sections 2 to 4 comes from one `signoff run signoff/ota.toml` (signoff 1.6c, in `make test`) on the xschem netlist of the schematic, with the trim table of section 6 (netlist fingerprint 6199769932747c34). The load is 2 pF, the input sits at vdd/2 and 10 uA flow into ibias. No layout exists yet, so no figure is extracted. Every bench first trims its die as a tester would (section 6): it measures gbw_test at 1.2 V and 27 C at code 4/4 with inp at vdd/2, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner. The stretch row on noise is missed at both hot corners, and the other stretch rows are met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gbw_test_mhz (MHz) | | 28.95 | 26.21 | 26.21 | 32.55 | 32.55 | 28.51 | 29.41 |
-| code tail / sink | | 5/4 | 6/3 | 6/3 | 4/5 | 4/5 | 5/4 | 4/5 |
-| gain_db (dB) | >= 60 | 77.7 | 77.3 | 73.6 | 79.3 | 75.9 | 77.5 | 78.1 |
-| gbw_mhz (MHz) | >= 20 | 35.6 | 46.7 | 23.9 | 47.0 | 26.1 | 35.1 | 33.4 |
-| pm_deg (deg) | >= 60 | 68.6 | 67.4 | 70.8 | 64.1 | 66.0 | 69.1 | 72.3 |
-| idd_ua (uA) | <= 150 | 119.2 | 103.9 | 110.7 | 128.1 | 135.7 | 118.4 | 129.6 |
-| offset_abs_mv (mV) | <= 1 | 0.070 | 0.238 | 0.492 | 0.101 | 0.258 | 0.067 | 0.168 |
-| slew_vus (V/us), stretch | >= 10 | 17.3 | 17.1 | 11.9 | 20.8 | 15.6 | 17.1 | 17.5 |
-| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 23.5 | 19.3 | 31.9 | 18.4 | 31.5 | 23.6 | 24.1 |
-| psrr_1khz_db (dB), stretch | >= 60 | 85.0 | 73.0 | 54.2 | 80.4 | 75.7 | 84.0 | 76.7 |
+| gbw_test_mhz (MHz) | | 27.29 | 24.69 | 24.69 | 30.71 | 30.71 | 26.88 | 27.71 |
+| code tail / sink | | 5/5 | 6/5 | 6/5 | 4/4 | 4/4 | 5/5 | 5/5 |
+| gain_db (dB) | >= 60 | 78.5 | 77.3 | 73.3 | 80.8 | 77.3 | 78.4 | 78.6 |
+| gbw_mhz (MHz) | >= 20 | 34.0 | 47.0 | 23.4 | 42.3 | 24.1 | 33.5 | 34.5 |
+| pm_deg (deg) | >= 60 | 71.4 | 72.3 | 76.2 | 63.2 | 64.5 | 71.9 | 71.0 |
+| idd_ua (uA) | <= 150 | 131.2 | 126.7 | 135.2 | 116.1 | 122.9 | 130.3 | 131.9 |
+| offset_abs_mv (mV) | <= 1 | 0.116 | 0.057 | 0.069 | 0.071 | 0.131 | 0.124 | 0.115 |
+| slew_vus (V/us), stretch | >= 10 | 18.4 | 20.8 | 13.9 | 19.1 | 14.1 | 18.2 | 18.6 |
+| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.5 | 18.4 | 30.5 | 17.7 | 30.4 | 22.6 | 22.4 |
+| psrr_1khz_db (dB), stretch | >= 60 | 76.8 | 74.9 | 67.1 | 81.6 | 78.1 | 77.2 | 76.3 |
 
-The ss die keeps its pair 6/3 at ss_cold and ss_hot, and the ff die its pair 4/5 at ff_cold and ff_hot. The own rows of signoff/ota.toml run the ac bench again at 1.08 and 1.32 V crossed with -40 and 125 C at every corner, with the pair that the die took at test. The worst of those 28 points are 69.9 dB (fs, 1.08 V, 125 C), 23.1 MHz (fs, 1.08 V, 125 C), 64.1 deg (ff, 1.32 V, -40 C) and 135.7 uA (ff, 1.32 V, 125 C).
+The ss die keeps its pair 6/5 at ss_cold and ss_hot, and the ff die its pair 4/4 at ff_cold and ff_hot. The own rows of signoff/ota.toml run the ac bench again at 1.08 and 1.32 V crossed with -40 and 125 C at every corner, with the pair that the die took at test. The worst of those 28 points are 71.8 dB (fs, 1.08 V, 125 C), 23.2 MHz (ff, 1.08 V, 125 C), 63.2 deg (ff, 1.32 V, -40 C) and 137.1 uA (fs, 1.32 V, 125 C). Most of the input noise at 1 MHz comes from the PMOS load (flicker and channel noise).
 
-The 3-sigma offset over 100 mismatch samples at tt is 4.28 mV against the limit of 5 mV, beside the sizing estimate of 4.27 mV. Each sample trims itself from its own gbw_test, and all 100 took the table's lookup of their own gbw_test (52 took 5/4, 29 took 4/5 and 19 took 5/5). Before trim, at code 4/4, GBW at ss_hot was 20.6 MHz and PM at ff_cold 62.4 deg. The trim lowers PSRR at ss_hot from 60.6 dB to 54.2 dB, because the pair 6/3 runs the sink three codes under the tail. Most of the input noise at 1 MHz comes from the PMOS load (flicker and channel noise).
+## 3. Input offset
 
-## 3. Input common-mode range
+The offset row holds both ends of mean plus and minus 3 sigma over 100 mismatch samples with signoff's fixed seeds, at every corner. Each sample trims itself from its own gbw_test. The table below gives both ends, the mean and sigma they imply, the systematic offset of the die without mismatch (offset_mv of the corner's nominal run) and, beside them, the estimates of sizing step 7 at the die's pair. The last column is the row's own estimate that the sizing holds under 4.5 mV and the sizing check under 5 mV: the largest systematic offset of the 33 pickable pairs plus 3.1 sigma at the pair with the largest sigma.
 
-The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench steps inp in 5 mV steps and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m camp.cmrange` finds both ends. The figures below are from the same run, at code 4/4 because the cmrange bench does not run the trim procedure.
+| Corner | Pair | mean - 3 sigma (mV) | mean + 3 sigma (mV) | Mean (mV) | Sigma (mV) | Systematic (mV) | Sigma, estimate (mV) | Systematic, estimate (mV) | Row, estimate (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5/5 | -3.80 | 3.37 | -0.21 | 1.19 | -0.116 | 1.18 | -0.085 | 4.14 |
+| ss_cold | 6/5 | -3.71 | 3.51 | -0.10 | 1.20 | -0.057 | 1.12 | -0.022 | 3.93 |
+| ss_hot | 6/5 | -4.10 | 3.95 | -0.07 | 1.34 | -0.069 | 1.27 | -0.004 | 4.48 |
+| ff_cold | 4/4 | -3.53 | 3.19 | -0.17 | 1.12 | -0.071 | 1.13 | -0.078 | 3.90 |
+| ff_hot | 4/4 | -4.08 | 3.57 | -0.26 | 1.28 | -0.131 | 1.29 | -0.094 | 4.46 |
+| sf | 5/5 | -3.83 | 3.42 | -0.21 | 1.21 | -0.124 | 1.19 | -0.087 | 4.16 |
+| fs | 5/5 | -3.76 | 3.34 | -0.21 | 1.18 | -0.115 | 1.17 | -0.085 | 4.11 |
+
+The worst end is -4.10 mV at ss_hot against the limit of 5 mV. The estimated sigma lies within 6 % of the run at every corner, and the row's estimate lies 9 % above the run's worst end at ss_hot, the corner that the sizing names as worst (tests/test_sizing.py runs that comparison). The estimated systematic offset has the sign of the run at every corner, but reads 0.05 to 0.07 mV low at ss_cold and ss_hot, so a small term that the Vsg model leaves out is missing (a listed miss in tests/test_sizing.py). It plays little part in the row, where sigma dominates. The previous sizing (load 5.1/0.5 um, pair 26.5/3 um, L6 = L4) read 5.20 mV at ss_hot and -5.11 mV at ff_hot on the same bench.
+
+## 4. Input common-mode range
+
+The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench closes its loop break for the trim procedure, then steps inp in 5 mV steps and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m camp.cmrange` finds both ends. The figures below are from the run of section 2, with each die at its trimmed pair.
 
 | Corner | vdd (V) | Low end (V) | High end (V) | Low, high (fraction of vdd) |
 |---|---|---|---|---|
-| tt | 1.20 | 0.158 | 0.849 | 0.132, 0.708 |
-| ss_cold | 1.08 | 0.120 | 0.754 | 0.111, 0.698 |
-| ss_hot | 1.08 | 0.249 | 0.645 | 0.230, 0.597 |
-| ff_cold | 1.32 | 0.105 | 1.035 | 0.080, 0.784 |
-| ff_hot | 1.32 | 0.258 | 0.933 | 0.196, 0.707 |
-| sf | 1.20 | 0.149 | 0.887 | 0.125, 0.739 |
-| fs | 1.20 | 0.164 | 0.812 | 0.137, 0.677 |
+| tt | 1.20 | 0.140 | 0.845 | 0.116, 0.704 |
+| ss_cold | 1.08 | 0.124 | 0.749 | 0.114, 0.693 |
+| ss_hot | 1.08 | 0.240 | 0.641 | 0.222, 0.593 |
+| ff_cold | 1.32 | 0.099 | 1.042 | 0.075, 0.789 |
+| ff_hot | 1.32 | 0.245 | 0.943 | 0.185, 0.715 |
+| sf | 1.20 | 0.131 | 0.883 | 0.109, 0.736 |
+| fs | 1.20 | 0.150 | 0.807 | 0.125, 0.673 |
 
-Note that the loop gain holds 63 dB below the point where the tail source leaves saturation, while the unity-gain frequency falls (3 MHz at the low end at tt against 33 MHz at vdd/2), so the low end overstates the range in which the OTA meets its GBW. The own rows cm_range_low and cm_range_high hold the range beyond 0.45 vdd and 0.55 vdd, the swing of the step bench. At the step's plateaus the tail node sits at 0.146 V and 0.241 V at ss_cold, and Vds of M1 stays at 0.105 V or more at every corner.
+Note that the loop gain holds 63 dB below the point where the tail source leaves saturation, while the unity-gain frequency falls there, so the low end overstates the range in which the OTA meets its GBW. The own rows cm_range_low and cm_range_high hold the range beyond 0.45 vdd and 0.55 vdd, the swing of the step bench. At the step's plateaus the tail node sits at 0.125 V and 0.218 V at ss_cold, and Vds of M1 stays at 0.097 V or more at every corner.
 
-## 4. Benches
+## 5. Benches
 
-The benches are xschem testbenches in ota/xschem, netlisted into build/netlist. Every bench drives the OTA from {vdd}, loads it with 2 pF, feeds 10 uA into ibias and sets the trim bits from two code sources (Vcode_tail, Vcode_sink) through B sources that follow the vdd node, so a control script can change the code with alter. The benches and their methods are listed below.
+The benches are xschem testbenches in ota/xschem, netlisted into build/netlist. Every bench drives the OTA from {vdd}, loads it with 2 pF, feeds 10 uA into ibias and sets the trim bits from two code sources (Vcode_tail, Vcode_sink) through B sources that follow the vdd node, so a control script can change the code with alter. Every bench sets `option rshunt=1e12`, because the nodes between the Rz strips (nr1 to nr3) started some operating points with a singular matrix (4 of 101 offset runs at tt before the option, none after). The benches and their methods are listed below.
 
 | Bench | Circuit and method | Figures |
 |---|---|---|
 | ac | unity-gain buffer, loop gain by Tian's two injections at out, then the closed buffer's lag at 10 MHz | gain_db, gbw_mhz, pm_deg, idd_ua, gbw_test_mhz |
-| step | unity-gain buffer, step from 0.45 vdd to 0.55 vdd and back | slew_vus (lesser edge), tail and Vds of M1 at both plateaus |
+| step | unity-gain buffer, step from 0.45 vdd to 0.55 vdd and back, inp at vdd/2 for the trim test | slew_vus (lesser edge), tail and Vds of M1 at both plateaus |
 | psrr | unity-gain buffer, 1 V AC on vdd, inp held by an RC from vdd/2 | psrr_1khz_db |
 | noise | unity-gain buffer, input-referred noise | vn_1mhz_nv |
 | offset | unity-gain buffer, inp at vdd/2, op | offset_mv, offset_abs_mv |
-| cmrange | buffer with the loop broken at inn for AC, inp stepped with alter | cm_low_v, cm_high_v, cm_low_frac, cm_high_frac |
+| cmrange | buffer with the loop broken at inn for AC, closed for the trim test, inp stepped with alter | cm_low_v, cm_high_v, cm_low_frac, cm_high_frac |
 
-The ac bench's arithmetic was run on an ideal two-pole amplifier, where its gain, crossing, PM and gbw_test agree with the analytic values within 0.02 dB, 1 %, 0.3 deg and 0.5 % (tests/test_ota_ac.py). On the OTA at tt, Tian's PM of 70.7 deg lies 2.6 deg under the 73.3 deg of a run with the loop broken at inn and the load of inn left off out. A 5 mV step of the closed buffer at tt shows no overshoot, because the loop with its Rz zero is not second order, so a ring-down gives no PM figure to compare.
+Every bench reads the same gbw_test as the ac bench at tt (tests/test_ota_benches.py), so each takes the pair that a tester would set. The ac bench's arithmetic was run on an ideal two-pole amplifier, where its gain, crossing, PM and gbw_test agree with the analytic values within 0.02 dB, 1 %, 0.3 deg and 0.5 % (tests/test_ota_ac.py). On the OTA at tt and code 4/4, Tian's PM of 71.2 deg lies 2.5 deg under the 73.7 deg of a run with the loop broken at inn and the load of inn left off out.
 
-## 5. Trim table
+The sizing check's phase margin model solves the two stages on nodes y, nc and out with the mirror doublet, the cascode pole and the input pair's right-half-plane zero gm1/Cdg1 (near 200 MHz for the 3 um pair). At tt and code 4/4 it gives 73.6 deg at the drawn Rz against the 73.7 deg of the broken-loop run, and with Rz cut to 0.8 kohm its -135 deg point lies at 30.2 MHz against 29.4 MHz in the AC run (tests/test_sizing.py holds them within 15 %). The factored form of the chapter (p2, the Rz zero and the pole 1/(Rz C1)) left that point near 60 MHz, because it missed the pair's zero, and with the zero added it still put the phase 9 deg low at 30 MHz at the drawn Rz, so the three nodes are now solved as they stand.
 
-A die is trimmed once, at test, from gbw_test, the closed buffer's phase lag read at ft = 10 MHz as gbw_test = ft / tan(lag). The test condition is code 4/4, 1.2 V, 27 C, 10 uA into ibias and the 2 pF load. Well below the crossing the closed buffer behaves as one pole at gm1/Cc, so the lag follows the quantity that the tail trim corrects. ft = 10 MHz puts the lag between 16.8 and 21.4 deg on all 45 dies of the table (the builder fails outside 10 to 30 deg), where one tenth of a degree of phase reading is 0.6 % of gbw_test.
+## 6. Trim table
 
-`make calibrate` (`python3 -m camp.calibrate build`, outside CI) built the table below on the schematic netlist whose fingerprint its header holds. The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and moved at most 0.5 %, 0.7 %, 1.0 % and 0.8 %, under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C, 1485 runs in 2.6 min on 8 cores. A pair passes a die when gain, GBW, PM and supply current clear their limits by 3 dB, 10 %, 3 deg and 5 % at all five points.
+A die is trimmed once, at test, from gbw_test, the closed buffer's phase lag read at ft = 10 MHz as gbw_test = ft / tan(lag). The test condition is code 4/4, 1.2 V, 27 C, 10 uA into ibias, inp at vdd/2 and the 2 pF load. Well below the crossing the closed buffer behaves as one pole at gm1/Cc, so the lag follows the quantity that the tail trim corrects. ft = 10 MHz puts the lag between 17.7 and 22.6 deg on all 45 dies of the table (the builder fails outside 10 to 30 deg), where one tenth of a degree of phase reading is 0.6 % of gbw_test.
+
+`make calibrate` (`python3 -m camp.calibrate build`, outside CI, 4.6 min on 8 cores) built the table below on the schematic netlist whose fingerprint its header holds. The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and moved at most 0.6 %, 0.8 %, 1.0 % and 0.8 %, under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C, 1485 runs. A pair passes a die when gain, GBW, PM and supply current clear their limits by 3 dB, 10 %, 3 deg and 5 % at all five points.
 
 The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of load) adds to 1.7 % of gbw_test, so the guard stays at its least value of 5 %. Each band takes the least-current pair that passes every die within the band or within 5 % of it, and a higher gbw_test never takes a higher tail code. The bands are given below from the committed ota/trim/trim_table.csv.
 
 | gbw_test (MHz) | Tail code | Sink code | All covered dies clear the margins | Worst margin |
 |---|---|---|---|---|
-| under 26.28 | 6 | 3 | yes | PM +0.2 % |
-| 26.28 to 26.47 | 6 | 4 | no | PM -0.2 % |
-| 26.47 to 26.88 | 5 | 5 | no | GBW -0.4 % |
-| 26.88 to 28.75 | 5 | 4 | yes | GBW +0.1 % |
-| 28.75 to 29.03 | 5 | 4 | no | PM -1.7 % |
-| 29.03 to 29.19 | 5 | 5 | no | PM -2.0 % |
-| 29.19 to 31.42 | 4 | 5 | yes | GBW +0.1 % |
-| 31.42 and over | 4 | 5 | no | PM -1.0 % |
+| under 24.55 | 7 | 4 | yes | PM +0.7 % |
+| 24.55 to 25.34 | 6 | 5 | yes | GBW +0.3 % |
+| 25.34 to 26.24 | 6 | 4 | yes | PM +0.7 % |
+| 26.24 to 26.50 | 6 | 5 | yes | PM +0.1 % |
+| 26.50 to 28.37 | 5 | 5 | yes | GBW +0.5 % |
+| 28.37 to 28.90 | 5 | 5 | no | PM -1.5 % |
+| 28.90 to 29.41 | 4 | 5 | no | GBW -1.4 % |
+| 29.41 to 30.23 | 4 | 5 | yes | GBW +0.3 % |
+| 30.23 and over | 4 | 4 | yes | PM +0.3 % |
 
-The margins are fractions of the limit beyond the calibration margin. A failing band misses a calibration margin, not a limit: its worst die still holds PM at 61.8 deg or more at 1.32 V, -40 C, and GBW at 21.9 MHz or more at 1.08 V, 125 C. The squeeze is one fixed pair for a die that is fast at -40 C and slow at 125 C, so the fast-capacitor dies (cmim bcs) lose PM cold while a lower tail code would cost them GBW hot. The gbw_test of the 45 dies spans only 25.5 to 33.1 MHz, because gm1 of the weak-inversion input pair depends little on the MOS corner, so the cmim corner sets most of the spread. The trim procedure in ota/trim/procedure.ctl reads this table in every bench but cmrange, which runs at code 4/4.
+The margins are fractions of the limit beyond the calibration margin. The two failing bands miss a calibration margin, not a limit, and only on a neighbouring die within the guard: the tt/wcs/bcs die holds PM at 62.1 deg at 1.32 V, -40 C, under 5/5, and the fs/typ/typ die holds GBW at 21.7 MHz at 1.08 V, 125 C, under 4/5. At its own band's pair every one of the 45 dies clears every calibration margin. The gbw_test of the 45 dies spans 24.0 to 31.3 MHz, because gm1 of the weak-inversion input pair depends little on the MOS corner, so the cmim corner sets most of the spread. The trim procedure in ota/trim/procedure.ctl reads this table in every bench.
