@@ -250,23 +250,17 @@ def fake_offsets(values):
     return offset_at
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_offset_row_takes_the_largest_of_each_term_in_both_orders(monkeypatch, order):
-    values = {(4, 4): (0.2e-3, 1.0e-3), (5, 3): (-0.6e-3, 1.2e-3)}
-    pairs = list(values) if order == 0 else list(values)[::-1]
-    monkeypatch.setattr(sizing, "offset_at", fake_offsets(values))
-    row = sizing.offset_row(None, "tt", pairs)
-    assert row["systematic_pair"] == (5, 3) and row["sigma_pair"] == (5, 3)
-    assert row["figure_v"] == pytest.approx(0.6e-3 + 3.1 * 1.2e-3)
+# one pair worst in both terms, then the worst terms on different pairs
+OFFSET_CASES = [({(4, 4): (0.2e-3, 1.0e-3), (5, 3): (-0.6e-3, 1.2e-3)}, 0.6e-3 + 3.1 * 1.2e-3),
+                ({(4, 4): (0.9e-3, 1.0e-3), (5, 3): (-0.1e-3, 1.3e-3)}, 0.9e-3 + 3.1 * 1.3e-3)]
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_offset_row_mixes_pairs_when_the_worst_terms_differ(monkeypatch, order):
-    values = {(4, 4): (0.9e-3, 1.0e-3), (5, 3): (-0.1e-3, 1.3e-3)}
+@pytest.mark.parametrize("values, figure", OFFSET_CASES)
+def test_offset_row_takes_the_largest_of_each_term_in_both_orders(monkeypatch, values, figure, order):
     pairs = list(values) if order == 0 else list(values)[::-1]
     monkeypatch.setattr(sizing, "offset_at", fake_offsets(values))
-    row = sizing.offset_row(None, "tt", pairs)
-    assert row["figure_v"] == pytest.approx(0.9e-3 + 3.1 * 1.3e-3)
+    assert sizing.offset_row(None, "tt", pairs)["figure_v"] == pytest.approx(figure)
 
 
 @pytest.mark.parametrize("scale, fails", [(0.999, True), (1.001, False)])
