@@ -24,6 +24,7 @@ RISER_MARGIN = 1.0
 RISER_PITCH = 0.6
 RISER_WIDTH = 0.3
 MOST_UNITS = 64
+MOST_FINGERS = 8
 
 
 @dataclasses.dataclass
@@ -56,7 +57,7 @@ def _number(name, value):
 
 
 def _legs(device, reference, ratios, trim_bits):
-    reference = kit.count("reference", reference, 1, 16)
+    reference = kit.count("reference", reference, 0, 16)
     if isinstance(ratios, (int, float)):
         ratios = (ratios,)
     ratios = tuple(ratios)
@@ -64,10 +65,11 @@ def _legs(device, reference, ratios, trim_bits):
         raise ValueError(f"ratios = {ratios!r}: give 1 to {len(OUTPUT_LABELS)} output legs")
     on = RAILS[device][2]
 
-    legs = [Leg("R", reference, "iref", on)]
+    # Without a reference leg the diode stands in another block, and a ratio counts units.
+    legs = [Leg("R", reference, "iref", on)] if reference else []
     for index, ratio in enumerate(ratios):
         ratio = _number("ratios", ratio)
-        units = ratio * reference
+        units = ratio * (reference or 1)
         if ratio <= 0 or abs(units - round(units)) > 1e-9:
             raise ValueError(f"ratios = {ratio!r}: with reference = {reference} units this leg has {units:g} units, "
                              f"and a leg must be a whole number of units from 1 to {MOST_UNITS}")
@@ -78,13 +80,12 @@ def _legs(device, reference, ratios, trim_bits):
         if isinstance(trim_bits, bool) or trim_bits != TRIM_BITS:
             raise ValueError(f"trim_bits = {trim_bits!r}: the binary-weighted array has legs of 1, 2 and 4 units, "
                              f"so it takes exactly {TRIM_BITS} bits (or None for no trim)")
-        if len(ratios) != 1:
-            raise ValueError(f"ratios = {ratios!r}: a trimmed mirror has one base leg, so give one ratio")
+        base = legs[1 if reference else 0]
         for bit, (label, units) in enumerate(zip(TRIM_LABELS, TRIM_UNITS)):
-            legs.append(Leg(label, units, legs[1].top, f"b{bit}"))
+            legs.append(Leg(label, units, base.top, f"b{bit}"))
 
     total = sum(leg.units for leg in legs)
-    if total > MOST_UNITS:
+    if total < 2 or total > MOST_UNITS:
         raise ValueError(f"ratios = {ratios!r}: the legs hold {total} units, legal range is 2 to {MOST_UNITS}")
     return legs
 
@@ -131,11 +132,14 @@ def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), casc
     cascodes. Each row has its source and drain tracks below it and its gate
     tracks above; Metal3 risers on the right join a net's tracks. With
     trim_bits = 3 the base leg A gets trim legs 1, 2 and 4 switched by b0 to
-    b2, and R and A get always-on switches of the same unit size.
+    b2, and R and A get always-on switches of the same unit size. Trim legs
+    join the first output leg, and further output legs stay untrimmed. With
+    reference = 0 the diode is drawn elsewhere, iref is only a gate port, and
+    each ratio counts units.
     """
     kit.device("device", device)
     w, l = _checked_size("", w, l)
-    fingers = kit.count("fingers", fingers, 1, 2)
+    fingers = kit.count("fingers", fingers, 1, MOST_FINGERS)
     legs = _legs(device, reference, ratios, trim_bits)
     trim = trim_bits is not None
     if cascode:
@@ -160,11 +164,72 @@ def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), casc
         specs.append(("cascode", cascode_w, cascode_l, {k: ("vcas", g.top, f"m{k}") for k, g in by_label.items()}))
 
     component = Component(layout, name)
+    rows, tracks = _draw(component, device, fingers, [(kind_, w_, l_, pattern, nets) for kind_, w_, l_, nets in specs])
+
+    # ports on the top channel block and the gate blocks
+    for leg in legs:
+        if leg.top not in component.ports:
+            component.add_port(leg.top, leg.top, "metal2", tracks[leg.top][-1][2])
+    for row in rows:
+        for net in row.gates:
+            if net not in component.ports:
+                component.add_port(net, net, "metal2", tracks[net][0][2])
+    _rail_port(component, device)
+
+    centres = {}
+    for unit in next(row for row in rows if row.kind == "mirror").units:
+        if unit.label != "D":
+            centres.setdefault(unit.label, []).append(unit.center)
+    component.info.update(device=device, legs=legs, pattern=pattern, rows=[row.kind for row in rows],
+                          centroids={k: sum(v) / len(v) for k, v in centres.items()})
+    return component
+
+
+# ----------------------------------------------------------------------------
+# Stacked rows
+# ----------------------------------------------------------------------------
+
+def stack(layout, name, device, rows, fingers=1):
+    """Rows of units in one tap ring, each row (kind, w, l, pattern, nets) from the bottom.
+
+    nets maps a pattern label to its (gate, drain, source); a dummy unit
+    stands at each row end. Every net gets a port on its lowest track, and
+    Metal3 risers on the right join a net's tracks across blocks.
+    """
+    kit.device("device", device)
+    fingers = kit.count("fingers", fingers, 1, MOST_FINGERS)
+    if not rows:
+        raise ValueError("rows = []: give at least one row")
+    checked = []
+    for index, spec in enumerate(rows):
+        if len(spec) != 5:
+            raise ValueError(f"rows[{index}] = {spec!r}: a row is (kind, w, l, pattern, nets)")
+        kind, w, l, pattern, nets = spec
+        w, l = _checked_size(f"rows[{index}].", w, l)
+        if not isinstance(pattern, str) or not pattern or "D" in pattern or set(pattern) - set(nets):
+            raise ValueError(f"rows[{index}].pattern = {pattern!r}: must use only the labels of its nets "
+                             f"({', '.join(sorted(nets))}), and D is kept for the dummies")
+        checked.append((kind, w, l, pattern, nets))
+
+    component = Component(layout, name)
+    drawn, tracks = _draw(component, device, fingers, checked)
+    for net in sorted(tracks):
+        if net not in component.ports and net != RAILS[device][1]:
+            component.add_port(net, net, "metal2", tracks[net][0][2])
+    _rail_port(component, device)
+    component.info.update(device=device, rows=[row.kind for row in drawn])
+    return component
+
+
+def _draw(component, device, fingers, specs):
+    """Rows, their tracks, risers, ring and dummy ties; returns the rows and {net: [(kind, side, box)]}."""
+    kind, rail, _ = RAILS[device]
     rows = []
     y = 0.0
-    for row_kind, unit_w, unit_l, nets in specs:
-        channel = _unique([nets[leg.label][2] for leg in legs] + [nets[leg.label][1] for leg in legs])
-        gates = _unique([nets[leg.label][0] for leg in legs])
+    for row_kind, unit_w, unit_l, pattern, nets in specs:
+        labels = [label for label in nets if label in pattern]
+        channel = _unique([nets[label][2] for label in labels] + [nets[label][1] for label in labels])
+        gates = _unique([nets[label][0] for label in labels])
         edge = round(y + route.TRACK_PITCH * len(channel), 4)
         units = devices.row(component, device, "D" + pattern + "D", unit_w, unit_l, fingers, y=edge)
         gate_edge = units[0].gate_metal.top
@@ -200,22 +265,13 @@ def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), casc
         for y_track in ys:
             route.via(component, x, y_track, "metal2", "metal3")
 
-    # ports on the top channel block and the gate blocks
-    for leg in legs:
-        if leg.top not in component.ports:
-            component.add_port(leg.top, leg.top, "metal2", tracks[leg.top][-1][2])
-    for row in rows:
-        for net in row.gates:
-            if net not in component.ports:
-                component.add_port(net, net, "metal2", tracks[net][0][2])
-
     # ring, rail and dummies
     content = component.bbox()
     inner = kit.snap_out(content.enlarged(RING_MARGIN, RING_MARGIN))
-    outer = guardring.ring(component, kind, inner)
+    guardring.ring(component, kind, inner)
     width = component.info["ring"]["width"]
     ring_x = (inner.left - width / 2, inner.right + width / 2)
-    for _, side, box in tracks[rail]:
+    for _, side, box in tracks.get(rail, []):
         y_rail = box.center().y
         route.hwire(component, "metal2", ring_x[0], box.left + route.TRACK_WIDTH, y_rail, route.TRACK_WIDTH)
         route.via(component, ring_x[0], y_rail)
@@ -223,15 +279,14 @@ def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), casc
         for unit, x in ((row.units[0], ring_x[0]), (row.units[-1], ring_x[1])):
             strap = unit.gate_metal
             component.box("metal1", x, strap.bottom, strap.left if x < strap.left else strap.right, strap.top)
+    component.info["risers"] = risers
+    component.info["tracks"] = {net: [box for _, _, box in found] for net, found in tracks.items()}
+    return rows, tracks
 
+
+def _rail_port(component, device):
+    kind, rail, _ = RAILS[device]
+    ring = component.info["ring"]
     inset = guardring.KINDS[kind][2]
-    band = db.DBox(outer.left, outer.bottom, outer.right, inner.bottom)
+    band = db.DBox(ring["outer"].left, ring["outer"].bottom, ring["outer"].right, ring["inner"].bottom)
     component.add_port(rail, rail, "metal1", band.enlarged(-inset, -inset))
-
-    centres = {}
-    for unit in next(row for row in rows if row.kind == "mirror").units:
-        if unit.label != "D":
-            centres.setdefault(unit.label, []).append(unit.center)
-    component.info.update(device=device, legs=legs, pattern=pattern, rows=[row.kind for row in rows],
-                          risers=risers, centroids={k: sum(v) / len(v) for k, v in centres.items()})
-    return component

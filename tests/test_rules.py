@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from camp import rules
@@ -71,20 +72,88 @@ def test_ring_joined_at_a_corner_point_is_open(tmp_path):
     assert places(rules.check(path)) == [("nmos", X, Y)]
 
 
-def test_poly_across_ring_opens_it(tmp_path):
-    # GatPoly over the left side makes a gate of its own there and cuts the tap under it.
+def test_poly_across_ring_opens_it(tmp_path, capsys):
+    # GatPoly over the left side cuts the tap under it and makes a gate there,
+    # one under the ring's pSD outside NWell, so of neither type.
     poly = [("gatpoly", (-1.5, 3.75, 0.5, 4.25))]
     path = cases.write(tmp_path / "poly_across.gds", cases.ring("ptap"), poly, cases.transistor("nmos", X, Y))
-    assert places(rules.check(path)) == [("nmos", -0.5, 4.0), ("nmos", X, Y)]
+    assert places(rules.check(path)) == [("gate", -0.5, 4.0), ("nmos", X, Y)]
+    assert run(capsys, path)[1][0] == "gate_type: gate at (-0.500, 4.000) um is under pSD outside NWell"
 
 
 # A 5 nm pSD strip that crosses the ntap ring's right side (x 10 to 11) cuts
-# it; the same strip one grid step short of the outer edge leaves it closed.
-@pytest.mark.parametrize("right, passes", [(11.2, False), (10.995, True)])
+# it. Stopping short of the outer edge, it leaves the ring closed only when
+# the ntap left beside it is Act.a (0.15 um) wide.
+@pytest.mark.parametrize("right, passes", [(11.2, False), (10.995, False), (10.855, False), (10.85, True)])
 def test_psd_across_ntap_ring(tmp_path, right, passes):
     strip = [("psd", (9.8, 4.0, right, 4.005))]
     path = cases.write(tmp_path / "psd_across.gds", cases.ring("ntap"), strip, cases.transistor("pmos", X, Y))
     assert places(rules.check(path)) == ([] if passes else [("pmos", X, Y)])
+
+
+# ----------------------------------------------------------------------------
+# Slivers
+# ----------------------------------------------------------------------------
+
+# The right side has a 0.5 um gap, bridged by one bar drawn on the layer given.
+# The bridge closes the ring only when it is at least Act.a (0.15 um) wide.
+@pytest.mark.parametrize("tap, layer", [("ptap", "activ"), ("ptap", "psd"), ("ntap", "activ")])
+@pytest.mark.parametrize("width, passes", [(0.005, False), (0.145, False), (0.15, True), (0.5, True)])
+def test_ring_closed_by_a_bridge(tmp_path, capsys, tap, layer, width, passes):
+    device = "nmos" if tap == "ptap" else "pmos"
+    gap_layer = "psd" if layer == "psd" else "activ"
+    ring = cases.ring(tap, gap=0.5, gap_layer=gap_layer)
+    path = cases.write(tmp_path / "bridge.gds", ring, cases.closing_piece(width, layer), cases.transistor(device, X, Y))
+    result = rules.check(path)
+    assert places(result) == ([] if passes else [(device, X, Y)])
+    code, lines = run(capsys, path)
+    assert code == (0 if passes else 1)
+    if not passes:
+        assert lines[0] == f"guard_ring: {device} gate at (5.000, 4.000) um is in no closed {tap} ring"
+
+
+def test_open_ring_without_bridge_fails(tmp_path):
+    path = cases.write(tmp_path / "open.gds", cases.ring("ptap", gap=0.5), cases.transistor("nmos", X, Y))
+    assert places(rules.check(path)) == [("nmos", X, Y)]
+
+
+# ----------------------------------------------------------------------------
+# Gate type
+# ----------------------------------------------------------------------------
+
+def test_nmos_in_nwell_fails(tmp_path, capsys):
+    # A closed ntap ring whose NWell fills the hole, around a gate with no pSD
+    path = cases.write(tmp_path / "nmos_nwell.gds", cases.ring("ntap"), cases.transistor("nmos", X, Y))
+    result = rules.check(path)
+    assert (result.gates, result.untyped) == ({"nmos": 0, "pmos": 0}, 1)
+    assert places(result) == [("gate", X, Y)]
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines == ["gate_type: gate at (5.000, 4.000) um is in NWell without pSD",
+                     f"rules FAIL: {path}, cell rules, 1 violation, 1 gate checked (0 nmos, 0 pmos, 1 of neither type)"]
+
+
+def test_pmos_outside_nwell_fails(tmp_path, capsys):
+    path = cases.write(tmp_path / "pmos_bare.gds", cases.ring("ptap"), cases.transistor("pmos", X, Y))
+    result = rules.check(path)
+    assert (result.gates, result.untyped) == ({"nmos": 0, "pmos": 0}, 1)
+    assert run(capsys, path)[1][0] == "gate_type: gate at (5.000, 4.000) um is under pSD outside NWell"
+
+
+def test_gate_across_nwell_edge_fails(tmp_path):
+    well = [("nwell", (X, 0.0, 10.0, 8.0))]
+    path = cases.write(tmp_path / "edge.gds", cases.ring("ptap"), well, cases.transistor("nmos", X, Y))
+    result = rules.check(path)
+    assert places(result) == [("gate", X, Y)]
+    assert result.violations[0].fault == "crosses the NWell edge"
+
+
+def test_gate_partly_under_psd_fails(tmp_path):
+    psd = [("psd", (X - 1.0, Y - 1.2, X + 1.0, Y))]
+    path = cases.write(tmp_path / "half.gds", cases.ring("ntap"), cases.transistor("nmos", X, Y), psd)
+    result = rules.check(path)
+    assert places(result) == [("gate", X, Y)]
+    assert result.violations[0].fault == "is only partly under pSD in NWell"
 
 
 # ----------------------------------------------------------------------------
@@ -125,11 +194,12 @@ def test_ntap_ring_with_a_gap_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_gate_through_ring_fails(tmp_path):
-    # The gate runs through the bottom side: the ring is cut under its GatPoly
-    # and the gate is in no hole.
+    # The gate runs through the bottom side: the ring is cut under its GatPoly,
+    # and the ring's pSD over part of the channel leaves the gate of neither type.
     path = cases.write(tmp_path / "through.gds", cases.ring("ptap"), cases.straddling_gate())
     result = rules.check(path)
-    assert places(result) == [("nmos", 5.0, -0.5)]
+    assert places(result) == [("gate", 5.0, -0.5)]
+    assert result.violations[0].fault == "is partly under pSD outside NWell"
 
 
 def test_finger_outside_ring_fails(tmp_path):
@@ -221,10 +291,178 @@ def test_real_row_without_own_ring_fails(tmp_path, device, tap):
     assert {violation.kind for violation in result.violations} == {device}
 
 
-def test_real_passives_hold_no_transistor(tmp_path):
+def test_real_passives_without_rings_fail(tmp_path):
+    # rsil has no SalBlock and rhigh has nSD, so only the rppd counts as a body.
+    # The lone cmim unit has no dummy ring and no vss.
     result = rules.check(cases.real_passives(tmp_path / "passives.gds"))
-    assert result.passed
     assert result.gates == {"nmos": 0, "pmos": 0}
+    assert (result.rppd, result.sites) == (1, 1)
+    assert sorted((violation.rule, violation.kind) for violation in result.violations) == [
+        ("cmim_dummy", "dummy"), ("cmim_site", "array"), ("guard_ring", "rppd")]
+
+
+# ----------------------------------------------------------------------------
+# rppd segments
+# ----------------------------------------------------------------------------
+
+def test_real_rppd_in_ring_passes(tmp_path):
+    path, component = cases.real_rppd(tmp_path / "rppd.gds")
+    result = rules.check(path)
+    assert result.passed, result.violations
+    assert result.rppd == component.info["segments"] + 2
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_real_rppd_without_a_ring_side_fails(tmp_path, capsys, side):
+    path, component = cases.real_rppd(tmp_path / f"rppd_no_{side}.gds", missing=side)
+    result = rules.check(path)
+    info = component.info
+    bodies = [("rppd", round(index * info["pitch"] + info["w"] / 2, 4), round(info["l"] / 2, 4))
+              for index in range(-1, info["segments"] + 1)]
+    assert places(result) == bodies
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines[0] == "guard_ring: rppd body at (-1.500, 2.450) um is in no closed ptap ring"
+    assert lines[-1] == (f"rules FAIL: {path}, cell rppd, 6 violations, 0 gates checked (0 nmos, 0 pmos), "
+                         "no transistors, 6 rppd bodies checked")
+
+
+def test_plain_rppd_body_needs_a_ring(tmp_path):
+    # GatPoly under pSD, SalBlock over its middle; the body is their overlap.
+    body = [("gatpoly", (4.5, 2.0, 5.5, 6.0)), ("psd", (4.3, 1.8, 5.7, 6.2)),
+            (rules.layer_map()["salblock"], (4.3, 2.5, 5.7, 5.5))]
+    loose = cases.write(tmp_path / "loose.gds", body)
+    ringed = cases.write(tmp_path / "ringed.gds", body, cases.ring("ptap"))
+    assert places(rules.check(loose)) == [("rppd", 5.0, 4.0)]
+    result = rules.check(ringed)
+    assert result.passed, result.violations
+    assert result.rppd == 1
+
+
+# ----------------------------------------------------------------------------
+# cmim arrays
+# ----------------------------------------------------------------------------
+
+def test_real_cmim_passes(tmp_path, capsys):
+    path, _ = cases.real_cmim(tmp_path / "cmim.gds")
+    code, lines = run(capsys, path)
+    assert code == 0
+    assert lines == [f"rules PASS: {path}, cell cmim_array, 0 violations, 0 gates checked (0 nmos, 0 pmos), "
+                     "no transistors, 16 cmim sites checked (12 dummies)"]
+
+
+# Site (1, 0) is an end of the dummy chain beside the top plate exit, so
+# removing it leaves every other dummy on vss.
+@pytest.mark.parametrize("wrapped", [False, True])
+def test_real_cmim_missing_dummy_fails(tmp_path, capsys, wrapped):
+    path, array = cases.real_cmim(tmp_path / "cmim_missing.gds", missing=[(1, 0)], wrapped=wrapped)
+    result = rules.check(path)
+    centre = cases.site_centre(array, 1, 0, cases.WRAP_AT if wrapped else (0.0, 0.0))
+    assert places(result) == [("site", *centre)]
+    assert (result.sites, result.dummies) == (16, 12)
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines[0] == f"cmim_site: cmim site at ({centre[0]:.3f}, {centre[1]:.3f}) um holds no unit"
+
+
+def test_real_cmim_wrapped_passes(tmp_path):
+    path, _ = cases.real_cmim(tmp_path / "ota.gds", wrapped=True)
+    result = rules.check(path)
+    assert result.passed, result.violations
+    assert (result.cell, result.sites, result.dummies) == ("ota", 16, 12)
+
+
+@pytest.mark.parametrize("site", [(3, 3), (1, 0)])
+def test_real_cmim_dummy_top_plate_off_vss_fails(tmp_path, capsys, site):
+    path, array = cases.real_cmim(tmp_path / "cmim_cut.gds", cut=site)
+    result = rules.check(path)
+    assert places(result) == [("dummy", *cases.site_centre(array, *site))]
+    assert run(capsys, path)[1][0].endswith(" um has its top plate off vss")
+
+
+def test_real_cmim_without_vss_label_fails(tmp_path, capsys):
+    path, array = cases.real_cmim(tmp_path / "cmim_unlabelled.gds", labels=False)
+    result = rules.check(path)
+    assert len(result.violations) == 12
+    assert {violation.kind for violation in result.violations} == {"dummy"}
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines[0] == ("cmim_dummy: cmim dummy at (2.500, 2.500) um has its top and bottom plates off vss, "
+                        "and the cell labels no vss on a metal pin layer")
+
+
+def test_real_cmim_missing_dummy_column_fails(tmp_path):
+    # Without its right column the array reads as 4 x 3 sites, so active
+    # units stand on the perimeter, and the corner dummy (2, 0) loses the
+    # Metal5 that joined its bottom plate to vss.
+    path, array = cases.real_cmim(tmp_path / "cmim_column.gds", missing=[(3, row) for row in range(4)])
+    result = rules.check(path)
+    assert (result.sites, result.dummies) == (12, 10)
+    assert [(violation.kind, violation.x, violation.y, violation.fault) for violation in result.violations] == [
+        ("dummy", *cases.site_centre(array, 2, 0), "has its bottom plate off vss"),
+        ("dummy", *cases.site_centre(array, 2, 1), "has its top and bottom plates off vss"),
+        ("dummy", *cases.site_centre(array, 2, 2), "has its top and bottom plates off vss"),
+    ]
+
+
+# Bare MIM boxes on a 6.8 um pitch, 4 x 4 sites. They have no plates, so
+# only the site faults are compared.
+def _mim_grid(skip=(), moved=None, sizes=None):
+    boxes = []
+    for i in range(4):
+        for j in range(4):
+            if (i, j) in skip:
+                continue
+            width, height = (sizes or {}).get((i, j), (5.0, 5.0))
+            x, y = i * 6.8 + (5.0 - width) / 2, j * 6.8 + (5.0 - height) / 2
+            if (i, j) == moved:
+                x += 0.1
+            boxes.append(("mim", (x, y, x + width, y + height)))
+    return boxes
+
+
+def _site_faults(result):
+    return [(violation.kind, violation.x, violation.y, violation.fault)
+            for violation in result.violations if violation.rule == "cmim_site"]
+
+
+def test_plain_cmim_full_grid(tmp_path):
+    result = rules.check(cases.write(tmp_path / "full.gds", _mim_grid()))
+    assert _site_faults(result) == []
+    assert (result.sites, result.dummies) == (16, 12)
+    assert len(result.violations) == 12
+
+
+def test_plain_cmim_missing_site(tmp_path):
+    result = rules.check(cases.write(tmp_path / "missing.gds", _mim_grid(skip={(2, 2)})))
+    assert _site_faults(result) == [("site", 16.1, 16.1, "holds no unit")]
+
+
+def test_plain_cmim_off_grid(tmp_path):
+    result = rules.check(cases.write(tmp_path / "moved.gds", _mim_grid(moved=(0, 3))))
+    assert _site_faults(result) == [("site", 2.5, 22.9, "holds no unit"),
+                                    ("unit", 2.6, 22.9, "is off the array's 6.800 um grid")]
+
+
+def test_plain_cmim_odd_size(tmp_path):
+    result = rules.check(cases.write(tmp_path / "resized.gds", _mim_grid(sizes={(3, 0): (4.6, 5.0)})))
+    assert _site_faults(result) == [
+        ("unit", 22.9, 2.5, "is 4.600 x 5.000 um, not 5.000 x 5.000 um like the active units")]
+
+
+def test_plain_cmim_unit_no_rectangle(tmp_path):
+    # The corner unit loses a 1 um square at its own corner but keeps its 5 x 5 um extent.
+    grid = _mim_grid(skip={(0, 0)})
+    notch = [("mim", (0.0, 0.0, 4.0, 5.0)), ("mim", (4.0, 0.0, 5.0, 4.0))]
+    notched = cases.write(tmp_path / "notched.gds", grid, notch)
+    assert _site_faults(rules.check(notched)) == [("unit", 2.5, 2.5, "is no rectangle")]
+
+
+def test_plain_cmim_too_small(tmp_path):
+    row = [("mim", (6.8 * i, 0.0, 6.8 * i + 5.0, 5.0)) for i in range(4)]
+    result = rules.check(cases.write(tmp_path / "row.gds", row))
+    assert _site_faults(result) == [
+        ("array", 12.7, 2.5, "is 1 x 4 sites, too few for a dummy ring around active units")]
 
 
 # ----------------------------------------------------------------------------
@@ -241,6 +479,16 @@ def test_garbled_gds(tmp_path, capsys):
     code, lines = run(capsys, cases.garbled(tmp_path / "garbled.gds"))
     assert code == 2
     assert "cannot be read" in lines[-1]
+
+
+@pytest.mark.parametrize("keep", [0.0, 0.1, 0.5, 0.98])
+def test_truncated_gds(tmp_path, capsys, keep):
+    source = cases.write(tmp_path / "closed.gds", cases.ring("ptap"), cases.transistor("nmos", X, Y))
+    path = cases.truncated(tmp_path / "cut.gds", source, keep)
+    code, lines = run(capsys, path)
+    assert code == 2
+    assert len(lines) == 1
+    assert lines[0].startswith(f"rules FAIL: {path}: cannot be read (")
 
 
 def test_no_top_cell(tmp_path, capsys):
@@ -288,14 +536,36 @@ def test_every_file_is_reported(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 
 def test_layer_map_matches_camp():
-    assert rules.layer_map() == {name: LAYERS[name] for name in rules.NEEDED}
+    numbers = rules.layer_map()
+    assert set(numbers) == set(rules.NEEDED) | set(rules.KIT_ONLY)
+    assert {name: numbers[name] for name in rules.NEEDED} == {name: LAYERS[name] for name in rules.NEEDED}
 
 
-def _fake_kit(tmp_path, edit):
-    real = Path(os.environ["PDK_ROOT"]) / KIT / rules.LAYER_MAP
-    fake = tmp_path / "pdk" / KIT / rules.LAYER_MAP
-    fake.parent.mkdir(parents=True)
-    fake.write_text(edit(real.read_text()))
+def test_kit_only_layers(tmp_path):
+    numbers = rules.layer_map()
+    assert {name: numbers[name] for name in rules.KIT_ONLY} == {
+        "nsd": (7, 0), "nsd_block": (7, 21), "salblock": (28, 0), "polyres": (128, 0),
+        "via3": (49, 0), "via4": (66, 0), "vmim": (129, 0)}
+
+    # The rppd PCell draws its body on these numbers.
+    path, _ = cases.real_rppd(tmp_path / "rppd.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    drawn = {(info.layer, info.datatype) for info in (layout.get_info(index) for index in layout.layer_indexes())}
+    assert {numbers[name] for name in ("gatpoly", "psd", "salblock", "polyres")} <= drawn
+
+
+def test_tap_width_is_act_a():
+    assert rules.tap_width() == 0.15
+
+
+def _fake_kit(tmp_path, edit, target=rules.LAYER_MAP):
+    for relative in (rules.LAYER_MAP, rules.RULE_VALUES):
+        real = Path(os.environ["PDK_ROOT"]) / KIT / relative
+        fake = tmp_path / "pdk" / KIT / relative
+        fake.parent.mkdir(parents=True, exist_ok=True)
+        text = real.read_text()
+        fake.write_text(edit(text) if relative == target else text)
     return tmp_path / "pdk"
 
 
@@ -307,6 +577,19 @@ def _fake_kit(tmp_path, edit):
 def test_layer_map_fault(tmp_path, capsys, monkeypatch, edit, message):
     path = cases.write(tmp_path / "closed.gds", cases.ring("ptap"), cases.transistor("nmos", X, Y))
     monkeypatch.setenv("PDK_ROOT", str(_fake_kit(tmp_path, edit)))
+    code, lines = run(capsys, path)
+    assert code == 2
+    assert message in lines[-1]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('"Act_a": 0.15,', ""), "rule Act_a cannot be read"),
+    (lambda text: text.replace('"Act_a": 0.15,', '"Act_a": 0.0,'), "rule Act_a = 0.0 is no width"),
+    (lambda text: text[:200], "rule Act_a cannot be read"),
+])
+def test_tap_width_fault(tmp_path, capsys, monkeypatch, edit, message):
+    path = cases.write(tmp_path / "closed.gds", cases.ring("ptap"), cases.transistor("nmos", X, Y))
+    monkeypatch.setenv("PDK_ROOT", str(_fake_kit(tmp_path, edit, rules.RULE_VALUES)))
     code, lines = run(capsys, path)
     assert code == 2
     assert message in lines[-1]
@@ -332,10 +615,14 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
     paths = {}
 
+    # The scripts import camp from this checkout, not from wherever the venv was installed.
+    root = str(Path(__file__).parents[1])
+    env = {**os.environ, "PYTHONPATH": os.pathsep.join(filter(None, [root, os.environ.get("PYTHONPATH")]))}
+
     def build(script):
         if script.stem not in paths:
             path = folder / f"{script.stem}.gds"
-            done = subprocess.run([sys.executable, str(script), str(path)], capture_output=True, text=True)
+            done = subprocess.run([sys.executable, str(script), str(path)], capture_output=True, text=True, env=env)
             assert done.returncode == 0, done.stderr
             paths[script.stem] = path
         return paths[script.stem]
@@ -352,6 +639,24 @@ def test_built_cell_passes(built, script):
     result = rules.check(built(script))
     assert result.passed, [str(violation) for violation in result.violations]
     assert result.cell == script.stem
+
+
+# Figures printed by each clean passive cell
+PASSIVES = {
+    "cmim_array_cc":      ", 36 cmim sites checked (20 dummies)",
+    "cmim_array_small":   ", 16 cmim sites checked (12 dummies)",
+    "rppd_segment_rz":    ", 6 rppd bodies checked",
+    "rppd_segment_small": ", 5 rppd bodies checked",
+}
+
+
+@pytest.mark.parametrize("name", sorted(PASSIVES))
+def test_built_passive_is_counted(built, capsys, name):
+    path = built(CELLS / f"{name}.py")
+    code, lines = run(capsys, path)
+    assert code == 0
+    assert lines == [f"rules PASS: {path}, cell {name}, 0 violations, 0 gates checked (0 nmos, 0 pmos), "
+                     f"no transistors{PASSIVES[name]}"]
 
 
 def test_command_line(built):

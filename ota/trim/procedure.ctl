@@ -5,6 +5,10 @@
 * bench provides Vdd, Vtest (0 V in series with inp, + on inp), Btemp (V = temper on
 * node temp_probe) and the code sources Vcode_tail and Vcode_sink.
 
+* KLU and a longer first Newton run: on the extracted netlist (about 1900
+* equations) each op took 13 s with Sparse 1.3 and gmin stepping, 0.4 s so.
+option klu itl1=300
+
 * corner as signoff set it; ngspice has no $temp, so temper is read back
 op
 let corner_temp = v(temp_probe)
@@ -17,7 +21,6 @@ option temp=27
 alter vdd dc=1.2
 alter vcode_tail dc=4
 alter vcode_sink dc=4
-op
 alter vtest acmag=1
 ac lin 1 10meg 10meg
 let trim_lag = -180 / pi * ph(v(out) / v(inp))

@@ -111,3 +111,4 @@ let pm_deg = 180 + lag_unity
 print gbw_mhz pm_deg
 .endc
 "}
+C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}

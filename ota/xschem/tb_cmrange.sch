@@ -179,3 +179,4 @@ end
 echo cm_points = $points
 .endc
 "}
+C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}

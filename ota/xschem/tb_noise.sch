@@ -119,6 +119,8 @@ C {lab_pin.sym} 700 -430 0 0 {name=ltemp1 sig_type=std_logic lab=temp_probe}
 C {gnd.sym} 700 -370 0 0 {name=ltemp2 lab=0}
 C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
 alter vtest acmag=1
+* ngspice runs no noise analysis with KLU
+option sparse
 noise v(out) vtest dec 20 1k 100Meg
 * the spectrum is the plot before the integrated noise, whatever their numbers
 setplot previous
@@ -136,3 +138,4 @@ print vn_1mhz_nv
 
 .endc
 "}
+C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}

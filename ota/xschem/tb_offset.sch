@@ -96,8 +96,6 @@ C {lab_pin.sym} 300 10 3 1 {name=p24 sig_type=std_logic lab=out}
 C {gnd.sym} 300 110 0 0 {name=l12 lab=0}
 C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
 .param code_tail=4 code_sink=4
-* A start near the settled buffer (any supply) spares the op its gmin and transient fallbacks.
-.nodeset v(out)=0.6
 "}
 C {code_shown.sym} 500 -700 0 0 {name=CONTROLHEAD only_toplevel=true value="
 .control
@@ -118,8 +116,7 @@ C {vsource.sym} 820 -250 0 0 {name=Vtest value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 820 -280 0 0 {name=ltest1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 820 -220 0 0 {name=ltest2 sig_type=std_logic lab=inp_drive}
 C {code_shown.sym} 500 -560 0 0 {name=CONTROL only_toplevel=true value="
-op
-
+* the trim procedure's last op is the corner at the trimmed code
 let offset_mv = 1000 * (v(out) - v(inp))
 let offset_abs_mv = abs(offset_mv)
 print offset_mv
@@ -127,3 +124,4 @@ print offset_abs_mv
 
 .endc
 "}
+C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}

@@ -136,3 +136,4 @@ meas ac psrr_1khz_db find psrr_db at=1k
 
 .endc
 "}
+C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}

@@ -147,3 +147,4 @@ meas tran vds1_high_v find vds1 at=1.45u
 
 .endc
 "}
+C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}

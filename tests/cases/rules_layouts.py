@@ -4,13 +4,15 @@
 
 # Most cases are plain boxes on the kit's layers, so every gate centre can be
 # read off the drawn coordinates. The cases named real_* use the kit's own
-# PCells through camp.devices.row and camp.guardring.ring.
+# PCells through camp.devices.row, camp.guardring.ring, camp.resistor and
+# camp.capacitor.
 
 import random
+from pathlib import Path
 
 import klayout.db as db
 
-from camp import devices, guardring, kit
+from camp import capacitor, devices, guardring, kit, resistor
 from camp.component import Component
 from camp.kit import LAYERS
 
@@ -23,6 +25,7 @@ W = 2.0              # channel width, along y
 L = 0.5              # channel length, along x
 DIFFUSION = 0.4      # Activ beyond the gate on each side
 ENDCAP = 0.2         # GatPoly beyond the Activ
+WRAP_AT = (40.0, 25.0)   # cmim array placed in a top cell
 
 
 # ----------------------------------------------------------------------------
@@ -82,6 +85,12 @@ def ring(kind, inner=INNER, width=WIDTH, missing=None, gap=None, gap_layer="acti
     return shapes
 
 
+def closing_piece(width, layer="activ", gap=0.5, x=10.4, overlap=0.5):
+    """A bar of width um that bridges the gap left by ring(gap=gap) in the right side."""
+    middle = (INNER[1] + INNER[3]) / 2
+    return [(layer, (x, middle - overlap, round(x + width, 4), middle + gap + overlap))]
+
+
 def _grown(box, sideways, lengthways):
     left, bottom, right, top = box
     return (left - sideways, bottom - lengthways, right + sideways, top + lengthways)
@@ -120,7 +129,8 @@ def straddling_fingers(inner=INNER, width=WIDTH, y=CENTRE[1]):
 def write(path, *parts, name="rules", cells=None):
     """Write the (layer, box) parts to one top cell, in the order given.
 
-    cells adds further top cells, each a list of parts.
+    A layer is a name in camp.kit.LAYERS or a (number, datatype) pair. cells
+    adds further top cells, each a list of parts.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -128,7 +138,8 @@ def write(path, *parts, name="rules", cells=None):
         cell = layout.create_cell(cell_name)
         for part in cell_parts:
             for layer, box in part:
-                cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
+                number = LAYERS[layer] if isinstance(layer, str) else layer
+                cell.shapes(layout.layer(*number)).insert(db.DBox(*box))
     layout.write(str(path))
     return path
 
@@ -187,4 +198,80 @@ def real_passives(path):
     for number, name in enumerate(("rsil", "rppd", "rhigh", "cmim")):
         component.place(kit.pcell(layout, name), 10.0 * number, 0.0)
     component.write(path)
+    return path
+
+
+def _ring_pieces(component):
+    """The tap PCell instances of the component's ring, by side."""
+    pieces = [instance for instance in component.cell.each_inst() if instance.cell.name.startswith(("ptap1", "ntap1"))]
+    if len(pieces) != 4:
+        raise RuntimeError(f"{component.name}: {len(pieces)} ring pieces, not 4")
+    boxes = {instance: instance.dbbox() for instance in pieces}
+    lying = [instance for instance in pieces if boxes[instance].width() > boxes[instance].height()]
+    standing = [instance for instance in pieces if instance not in lying]
+    return {
+        "bottom": min(lying, key=lambda instance: boxes[instance].bottom),
+        "top":    max(lying, key=lambda instance: boxes[instance].bottom),
+        "left":   min(standing, key=lambda instance: boxes[instance].left),
+        "right":  max(standing, key=lambda instance: boxes[instance].left),
+    }
+
+
+def real_rppd(path, missing=None, w=1.0, l=4.9, segments=4):
+    """An rppd segment like the OTA's Rz, with one side of its ptap ring removed if missing is given."""
+    layout = kit.new_layout()
+    component = resistor.rppd_segment(layout, "rppd", w=w, l=l, segments=segments)
+    if missing is not None:
+        _ring_pieces(component)[missing].delete()
+    component.label_ports()
+    component.write(path)
+    return path, component
+
+
+def _at_site(array, site, wanted):
+    """The one instance placed on a cmim site whose cell is wanted."""
+    unit, pitch = array.info["unit"], array.info["pitch"]
+    box = db.DBox(site[0] * pitch, site[1] * pitch, site[0] * pitch + unit, site[1] * pitch + unit)
+    found = [instance for instance in array.cell.each_inst()
+             if box.contains(instance.dcplx_trans.disp.to_p()) and wanted(instance.cell)]
+    if len(found) != 1:
+        raise RuntimeError(f"site {site}: {len(found)} matching instances, not 1")
+    return found[0]
+
+
+def real_cmim(path, missing=(), cut=None, labels=True, wrapped=False, unit=5.0, rows=2, columns=2):
+    """A cmim array, sites as (column, row) with the dummy ring at 0 and n + 1.
+
+    missing deletes the units at those sites, cut deletes the TopMetal1 to
+    TopMetal2 via stack on that unit's top plate, and wrapped places the
+    array as a subcell of a top cell that labels its ports.
+    """
+    layout = kit.new_layout()
+    array = capacitor.cmim_array(layout, "cmim_array", unit=unit, rows=rows, columns=columns)
+    for site in missing:
+        _at_site(array, site, lambda cell: cell.name.startswith("cmim")).delete()
+    if cut is not None:
+        topvia2 = kit.layer(layout, "topvia2")
+        _at_site(array, cut, lambda cell: not cell.dbbox_per_layer(topvia2).empty()).delete()
+
+    top = array
+    if wrapped:
+        top = Component(layout, "ota")
+        top.place(array, *WRAP_AT, prefix="")
+    if labels:
+        top.label_ports()
+    top.write(path)
+    return path, array
+
+
+def site_centre(array, column, row, at=(0.0, 0.0)):
+    """The centre of a cmim site in um."""
+    half, pitch = array.info["unit"] / 2, array.info["pitch"]
+    return round(at[0] + column * pitch + half, 4), round(at[1] + row * pitch + half, 4)
+
+
+def truncated(path, source, keep=0.5):
+    """The first part of a real GDS file, cut mid-stream."""
+    data = Path(source).read_bytes()
+    path.write_bytes(data[:int(len(data) * keep)])
     return path

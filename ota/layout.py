@@ -1,0 +1,385 @@
+# ============================================================================
+# layout.py    Two-stage Miller OTA laid out whole
+# ============================================================================
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).parents[1]))
+from camp import capacitor, diffpair, kit, mirror, resistor, route  # noqa: E402
+from camp.component import Component  # noqa: E402
+
+PINS = ["vdd", "vss", "inp", "inn", "out", "ibias",
+        "trim_tail0", "trim_tail1", "trim_tail2", "trim_sink0", "trim_sink1", "trim_sink2"]
+
+BLOCK_GAP = 3.0          # ring to ring
+CHANNEL = 4.2            # routing channel between the bias band and the pair
+TRUNK = 0.30             # Metal3 trunks
+TRUNK_PITCH = 1.2
+RAIL = 2.0               # Metal4 supply rails
+PIN = 1.0                # pin stub length below the sink
+PAD = 0.40               # inner via pad, 0.16 um2
+NOTCH = 1.0
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name, self.nets, self.model, self.params = name, nets, model, params
+
+    def um(self, key):
+        value = self.params[key]
+        scale = 1.0 if value.endswith("u") else 1e6
+        return round(float(value.rstrip("u")) * scale, 4)
+
+    @property
+    def fingers(self):
+        return int(self.params.get("ng", "1"))
+
+    @property
+    def finger(self):
+        """Width of one finger in um."""
+        return round(self.um("w") / self.fingers, 4)
+
+
+def read_netlist(path):
+    """The devices of subcircuit ota by name, without the leading X."""
+    text = Path(path).read_text()
+    body = re.search(r"^\.subckt ota (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ValueError(f"{path}: no subcircuit ota")
+    if body.group(1).split() != PINS:
+        raise ValueError(f"{path}: pins {body.group(1).split()} are not {PINS}")
+
+    found = {}
+    for line in body.group(2).splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        if params.get("m", "1") != "1":
+            raise ValueError(f"{path}: {words[0]} has m={params['m']}, and the layout draws each instance")
+        found[words[0][1:]] = Device(words[0][1:], plain[:-1], plain[-1], params)
+    return found
+
+
+def units(device, unit_fingers, name):
+    count = device.fingers / unit_fingers
+    if count != int(count):
+        raise ValueError(f"{device.name}: {device.fingers} fingers are no whole number of {name} units of {unit_fingers}")
+    return int(count)
+
+
+def same(name, *values):
+    if len(set(values)) != 1:
+        raise ValueError(f"{name}: the netlist gives {values}, and the layout draws them as one unit size")
+    return values[0]
+
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+def blocks(layout, devices):
+    """Every primitive of the OTA, sized from the netlist."""
+    d = devices
+    built = {}
+
+    # tail mirror: reference M8, base leg M5A, trim M5T0 to M5T2, bias leg Mnb
+    unit = d["M5T0"].fingers
+    reference = units(d["M8"], unit, "tail")
+    w = same("tail finger", d["M8"].finger, d["M5A"].finger, d["M5T0"].finger, d["Mnb"].finger)
+    l = same("tail length", d["M8"].um("l"), d["M5A"].um("l"), d["M5T0"].um("l"), d["Mnb"].um("l"))
+    for bit in range(3):
+        if units(d[f"M5T{bit}"], unit, "tail") != 2 ** bit:
+            raise ValueError(f"M5T{bit}: {d[f'M5T{bit}'].fingers} fingers, the trim leg needs {2 ** bit} units")
+    built["tail"] = mirror.mirror(layout, "tail_mirror", "nmos", w=w, l=l, fingers=unit, reference=reference,
+                                  ratios=(units(d["M5A"], unit, "tail") / reference, units(d["Mnb"], unit, "tail") / reference),
+                                  trim_bits=3, switch_w=d["S5T0"].finger, switch_l=d["S5T0"].um("l"))
+
+    # sink: base leg M7A and trim M7T0 to M7T2, cascoded, its diode is M8
+    unit = d["M7T0"].fingers
+    w = same("sink finger", d["M7A"].finger, d["M7T0"].finger, d["M8"].finger)
+    l = same("sink length", d["M7A"].um("l"), d["M7T0"].um("l"), d["M8"].um("l"))
+    for bit in range(3):
+        if units(d[f"M7T{bit}"], unit, "sink") != 2 ** bit:
+            raise ValueError(f"M7T{bit}: {d[f'M7T{bit}'].fingers} fingers, the trim leg needs {2 ** bit} units")
+    built["sink"] = mirror.mirror(layout, "sink_mirror", "nmos", w=w, l=l, fingers=unit, reference=0,
+                                  ratios=(units(d["M7A"], unit, "sink"),), cascode=True,
+                                  cascode_w=d["M7cT0"].finger, cascode_l=d["M7cT0"].um("l"),
+                                  trim_bits=3, switch_w=d["S7T0"].finger, switch_l=d["S7T0"].um("l"))
+
+    # input pair, common centroid, one finger per unit
+    pair_units = same("pair fingers", d["M1"].fingers, d["M2"].fingers)
+    built["pair"] = diffpair.centroid(layout, "input_pair", "nmos", w=same("pair finger", d["M1"].finger, d["M2"].finger),
+                                      l=same("pair length", d["M1"].um("l"), d["M2"].um("l")), fingers=1, units=pair_units)
+
+    # pair cascodes, ABBA in one row
+    per = same("cascode fingers", d["M1c"].fingers, d["M2c"].fingers)
+    built["cascode"] = mirror.stack(layout, "pair_cascode", "nmos", [
+        ("cascode", same("cascode finger", d["M1c"].finger, d["M2c"].finger), same("cascode length", d["M1c"].um("l"), d["M2c"].um("l")),
+         ("AB" * per)[:per] + ("BA" * per)[:per], {"A": ("vcn", "x", "n1"), "B": ("vcn", "y", "n2")})])
+
+    # load, two units per device about one centroid
+    w3 = same("load width", d["M3"].um("w"), d["M4"].um("w"))
+    built["load"] = mirror.mirror(layout, "load_mirror", "pmos", w=kit.on_grid("load unit", w3 / 2), l=same("load length", d["M3"].um("l"), d["M4"].um("l")),
+                                  fingers=1, reference=2, ratios=(1,))
+
+    # second stage, two fingers per unit where the count allows
+    pairs = 2 if d["M6"].fingers % 2 == 0 else 1
+    built["m6"] = mirror.stack(layout, "second_stage", "pmos", [
+        ("second", d["M6"].finger, d["M6"].um("l"), "S" * (d["M6"].fingers // pairs), {"S": ("y", "out", "vdd")})], fingers=pairs)
+
+    # bias branches
+    unit_w = min(d[name].finger for name in ("Mp1", "Mp2", "Mp3"))
+    counts = {name: d[name].um("w") / unit_w for name in ("Mp1", "Mp2", "Mp3")}
+    if any(abs(count - round(count)) > 1e-6 or d[name].fingers != 1 for name, count in counts.items()):
+        raise ValueError(f"Mp1 to Mp3: widths {counts} are no whole number of {unit_w} um units of one finger")
+    half = {name: round(count) for name, count in counts.items()}
+    pattern = "1" * (half["Mp1"] // 2) + "3" * (half["Mp3"] // 2) + "2" * half["Mp2"] + "3" * (half["Mp3"] - half["Mp3"] // 2) + "1" * (half["Mp1"] - half["Mp1"] // 2)
+    built["biasp"] = mirror.stack(layout, "bias_p", "pmos", [
+        ("bias", unit_w, same("bias p length", *(d[name].um("l") for name in ("Mp1", "Mp2", "Mp3"))), pattern,
+         {"1": ("vbp", "vbp", "vdd"), "2": ("vbp", "vcn", "vdd"), "3": ("vbp", "vcas7", "vdd")})])
+    built["biasn"] = mirror.stack(layout, "bias_n", "nmos", [
+        ("vcas7", d["Mb7"].finger, d["Mb7"].um("l"), "7" * d["Mb7"].fingers, {"7": ("vcas7", "vcas7", "vss")}),
+        ("vcn", d["Mb1"].finger, d["Mb1"].um("l"), "1" * d["Mb1"].fingers, {"1": ("vcn", "vcn", "tail")})])
+
+    # Miller capacitor and zero resistor
+    caps = [d[name] for name in d if name.startswith("Cc")]
+    side = same("Cc unit", *(c.um("w") for c in caps), *(c.um("l") for c in caps))
+    columns = math.ceil(math.sqrt(len(caps)))
+    rows = math.ceil(len(caps) / columns)
+    built["cc"] = capacitor.cmim_array(layout, "cc_array", side, rows, columns, active=len(caps))
+    strips = [d[name] for name in d if name.startswith("Rz")]
+    built["rz"] = resistor.rppd_segment(layout, "rz_segment", same("Rz width", *(r.um("w") for r in strips)),
+                                        same("Rz length", *(r.um("l") for r in strips)), segments=len(strips))
+    return built
+
+
+# ----------------------------------------------------------------------------
+# Placement and wiring
+# ----------------------------------------------------------------------------
+
+class Top:
+    def __init__(self, layout):
+        self.component = Component(layout, "ota")
+        self.frames = {}
+
+    def place(self, name, block, left, bottom):
+        """Place a block by its bounding box; ring and tracks move with it."""
+        box = block.bbox()
+        x, y = round(left - box.left, 3), round(bottom - box.bottom, 3)
+        transform, ports = self.component.place(block, x, y)
+        self.frames[name] = (block, transform, ports)
+        return block.bbox().transformed(transform)
+
+    def box(self, name):
+        block, transform, _ = self.frames[name]
+        return block.bbox().transformed(transform)
+
+    def port(self, name, port):
+        return self.frames[name][2][port].box
+
+    def track(self, name, net, index):
+        block, transform, _ = self.frames[name]
+        return block.info["tracks"][net][index].transformed(transform)
+
+    def ring(self, name):
+        block, transform, _ = self.frames[name]
+        return block.info["ring"]["outer"].transformed(transform), block.info["ring"]["width"]
+
+
+def reach(top, box, x):
+    """Run a Metal2 track on to x, where a trunk meets it."""
+    y = box.center().y
+    route.hwire(top.component, "metal2", min(x - TRUNK / 2, box.left), max(x + TRUNK / 2, box.right), y, box.height())
+    return y
+
+
+def grid(value):
+    return round(round(value / kit.GRID) * kit.GRID, 3)
+
+
+def stacked_via(component, x, y, bottom, top):
+    """A via stack with its inner pads grown to the least metal area (M2.d to M5.d)."""
+    x, y = grid(x), grid(y)
+    route.via(component, x, y, bottom, top)
+    inner = route.METALS[route.METALS.index(bottom) + 1:route.METALS.index(top)]
+    for metal in inner:
+        component.box(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+
+def trunk(top, x, boxes, ends=()):
+    """A Metal3 trunk at x joined to each Metal2 track box, reaching further to ends."""
+    ys = [reach(top, box, x) for box in boxes]
+    for y in ys:
+        route.via(top.component, x, y, "metal2", "metal3")
+
+    # Tracks of one net that meet the trunk close together are joined, to avoid a Metal2 notch.
+    ordered = sorted(ys)
+    for low, high in zip(ordered, ordered[1:]):
+        if high - low < NOTCH:
+            route.vwire(top.component, "metal2", x, low, high, TRUNK)
+    span = ys + list(ends)
+    route.vwire(top.component, "metal3", x, min(span) - TRUNK / 2, max(span) + TRUNK / 2, TRUNK)
+
+
+def corner_tie(top, name, corner, rail_y, rail_net):
+    """Ring corner taken up to Metal4 and run to a supply rail."""
+    outer, width = top.ring(name)
+    x = outer.left + width / 2 if corner == "left" else outer.right - width / 2
+    y = outer.bottom + width / 2 if rail_y < outer.bottom else outer.top - width / 2
+    stacked_via(top.component, x, y, "metal1", "metal4")
+    route.vwire(top.component, "metal4", x, min(y, rail_y), max(y, rail_y), 0.6)
+    return x
+
+
+def draw(layout, devices):
+    built = blocks(layout, devices)
+    top = Top(layout)
+    c = top.component
+
+    # floorplan, bottom up
+    sink = top.place("sink", built["sink"], 0.0, 0.0)
+    band = sink.top + BLOCK_GAP
+    biasn = top.place("biasn", built["biasn"], 0.0, band)
+    biasp = top.place("biasp", built["biasp"], biasn.right + BLOCK_GAP, band)
+    tail = top.place("tail", built["tail"], biasp.right + BLOCK_GAP, band)
+    band_top = max(biasn.top, biasp.top, tail.top)
+    centre = round(tail.center().x, 2)
+    pair_box = built["pair"].bbox()
+    pair = top.place("pair", built["pair"], centre - pair_box.width() / 2, band_top + CHANNEL)
+    casc = top.place("cascode", built["cascode"], centre - built["cascode"].bbox().width() / 2, pair.top + BLOCK_GAP)
+    load = top.place("load", built["load"], centre - built["load"].bbox().width() / 2, casc.top + BLOCK_GAP)
+
+    # corridors beside the core, mirrored about its centre line
+    left = [round(pair.left - TRUNK_PITCH * (index + 1), 2) for index in range(4)]     # n1, x, tail, vcn
+    right = [round(pair.right + TRUNK_PITCH * (index + 1), 2) for index in range(2)]   # n2, y
+    m6 = top.place("m6", built["m6"], right[-1] + 2 * TRUNK_PITCH + 0.5, load.bottom)
+    rz = top.place("rz", built["rz"], m6.left, pair.bottom)
+    out_x = round(m6.right + TRUNK_PITCH + 0.5, 2)
+    cc = top.place("cc", built["cc"], out_x + 2 * TRUNK_PITCH, pair.bottom)
+
+    # first stage, mirrored: n1 and n2, x and y
+    trunk(top, left[0], [top.port("pair", "da"), top.port("cascode", "n1")])
+    trunk(top, right[0], [top.port("pair", "db"), top.port("cascode", "n2")])
+    trunk(top, left[1], [top.port("cascode", "x"), top.track("load", "iref", 0)])
+    rz_a = top.port("rz", "a")
+    stacked_via(c, rz_a.center().x, rz_a.center().y, "metal1", "metal2")
+    rz_track = route.hwire(c, "metal2", right[1], rz_a.center().x + 0.15, rz_a.center().y, 0.3)
+    trunk(top, right[1], [top.port("cascode", "y"), top.port("load", "out"), top.port("m6", "y"), rz_track])
+
+    # tail node from the tail mirror and the cascode bias diode
+    trunk(top, left[2], [top.port("pair", "s"), top.port("tail", "out1")])
+    ibias_x = round(top.port("tail", "iref").left + 1.0 + 6 * TRUNK_PITCH, 2)
+    bits_x = [round(top.port("tail", "b0").left + 0.5 + TRUNK_PITCH * index, 2) for index in range(4)]
+
+    # channel tracks between the bias band and the pair
+    channel = [round(band_top + 1.2 + 0.9 * index, 2) for index in range(4)]    # vcn, vbp, tail, nc
+    vcn_x = round(biasn.right + BLOCK_GAP / 2 + 0.6, 2)
+    v7_x = round(biasn.right + BLOCK_GAP / 2 - 0.6, 2)
+    trunk(top, vcn_x, [top.port("biasn", "vcn"), top.port("biasp", "vcn")], ends=[channel[0]])
+    route.hwire(c, "metal2", vcn_x - TRUNK / 2, left[3] + TRUNK / 2, channel[0], 0.3)
+    route.via(c, vcn_x, channel[0], "metal2", "metal3")
+    trunk(top, left[3], [top.port("cascode", "vcn")], ends=[channel[0]])
+    route.via(c, left[3], channel[0], "metal2", "metal3")
+    trunk(top, v7_x, [top.port("biasn", "vcas7"), top.port("biasp", "vcas7"), top.port("sink", "vcas")])
+    vbp_x = round(ibias_x + TRUNK_PITCH, 2)
+    vbp_drop = round(top.port("biasp", "vbp").left + 1.0, 2)
+    trunk(top, vbp_x, [top.port("tail", "out2")], ends=[channel[1]])
+    route.hwire(c, "metal2", vbp_drop - TRUNK / 2, vbp_x + TRUNK / 2, channel[1], 0.3)
+    route.via(c, vbp_x, channel[1], "metal2", "metal3")
+    trunk(top, vbp_drop, [top.port("biasp", "vbp")], ends=[channel[1]])
+    route.via(c, vbp_drop, channel[1], "metal2", "metal3")
+    tail_box = top.port("biasn", "tail")
+    tail_x = round(tail_box.right + 0.6, 2)
+    trunk(top, tail_x, [tail_box], ends=[channel[2]])
+    route.via(c, tail_x, channel[2], "metal2", "metal3")
+    route.hwire(c, "metal2", tail_x - TRUNK / 2, left[2] + TRUNK / 2, channel[2], 0.3)
+    route.via(c, left[2], channel[2], "metal2", "metal3")
+
+    # bias current and trim bits, down over the sink
+    trunk(top, ibias_x, [top.port("tail", "iref"), top.port("sink", "iref")])
+    bottom = round(sink.bottom - RAIL - 2 * PIN, 2)
+    for bit in range(3):
+        trunk(top, bits_x[bit], [top.port("tail", f"b{bit}")], ends=[bottom])
+        c.label(f"trim_tail{bit}", "metal3", db.DBox(bits_x[bit] - TRUNK / 2, bottom, bits_x[bit] + TRUNK / 2, bottom + PIN))
+        x = round(top.port("sink", f"b{bit}").left + 0.5 + TRUNK_PITCH * bit, 2)
+        trunk(top, x, [top.port("sink", f"b{bit}")], ends=[bottom])
+        c.label(f"trim_sink{bit}", "metal3", db.DBox(x - TRUNK / 2, bottom, x + TRUNK / 2, bottom + PIN))
+    trunk(top, bits_x[3], [top.port("tail", "vdd"), top.port("sink", "vdd")])
+
+    # second stage output, Miller capacitor and zero resistor
+    cc_top, cc_bottom = top.port("cc", "top"), top.port("cc", "bottom")
+    exit_x = cc_top.center().x
+    stacked_via(c, exit_x, cc_bottom.bottom + 0.5, "metal2", "metal4")
+    out_track = route.hwire(c, "metal2", out_x, exit_x + 0.5, cc_bottom.bottom + 0.5, 0.5)
+    trunk(top, out_x, [top.port("sink", "out"), top.port("m6", "out"), out_track])
+    nc_y = round(cc_top.bottom - 2.5, 2)
+    route.vwire(c, "topmetal2", exit_x, nc_y - 1.0, cc_top.top, 2.0)
+    stacked_via(c, exit_x, nc_y, "metal2", "topmetal2")
+    rz_b = top.port("rz", "b")
+    nc_x = rz_b.center().x
+    stacked_via(c, nc_x, rz_b.center().y, "metal1", "metal3")
+    route.hwire(c, "metal2", nc_x - TRUNK / 2, exit_x + 0.5, nc_y, 0.5)
+    route.via(c, nc_x, nc_y, "metal2", "metal3")
+    route.vwire(c, "metal3", nc_x, nc_y - TRUNK / 2, rz_b.center().y + TRUNK / 2, TRUNK)
+
+    # input pins
+    ga, gb = top.port("pair", "ga"), top.port("pair", "gb")
+    inn_x, inp_x = round(left[3] - TRUNK_PITCH, 2), round(right[1] + TRUNK_PITCH, 2)
+    reach(top, ga, inn_x)
+    reach(top, gb, inp_x)
+    c.label("inn", "metal2", db.DBox(inn_x - TRUNK / 2, ga.bottom, inn_x + TRUNK / 2, ga.top))
+    c.label("inp", "metal2", db.DBox(inp_x - TRUNK / 2, gb.bottom, inp_x + TRUNK / 2, gb.top))
+
+    # supplies: vss rail below, vdd rail above, Metal4
+    extent = c.bbox()
+    sink_ring, width = top.ring("sink")
+    vss_y = grid(sink_ring.bottom + width / 2)
+    vdd_y = round(max(load.top, m6.top, cc.top) + RAIL, 2)
+    vdd_left = round(-3.0, 2)
+    for y in (vss_y, vdd_y):
+        route.hwire(c, "metal4", vdd_left - 1.0, extent.right, y, RAIL)
+    for index in range(8):
+        x = sink_ring.left + width / 2 + (sink_ring.width() - width) * index / 7
+        stacked_via(c, x, vss_y, "metal1", "metal4")
+    for name in ("biasn", "tail", "pair", "cascode", "rz"):
+        corner_tie(top, name, "left", vss_y, "vss")
+    for name in ("biasp", "load", "m6"):
+        corner_tie(top, name, "right", vdd_y, "vdd")
+    vss_tie = top.port("cc", "vss").center()
+    route.via(c, vss_tie.x, vss_tie.y, "metal4", "metal5")
+    route.vwire(c, "metal4", vss_tie.x, vss_y, vss_tie.y, 0.6)
+    sink_vdd = top.port("sink", "vdd")
+    trunk(top, vdd_left, [sink_vdd], ends=[vdd_y])
+    stacked_via(c, vdd_left, vdd_y, "metal3", "metal4")
+
+    # pins
+    c.label("vss", "metal4", db.DBox(vdd_left - 1.0, vss_y - RAIL / 2, vdd_left + 1.0, vss_y + RAIL / 2))
+    c.label("vdd", "metal4", db.DBox(vdd_left - 1.0, vdd_y - RAIL / 2, vdd_left + 1.0, vdd_y + RAIL / 2))
+    c.label("out", "metal3", db.DBox(out_x - TRUNK / 2, sink.top, out_x + TRUNK / 2, sink.top + PIN))
+    c.label("ibias", "metal3", db.DBox(ibias_x - TRUNK / 2, sink.top, ibias_x + TRUNK / 2, sink.top + PIN))
+    return top
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: layout.py NETLIST GDS", file=sys.stderr)
+        return 2
+    layout = kit.new_layout()
+    top = draw(layout, read_netlist(argv[1]))
+    top.component.write(argv[2])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,129 @@
+# ============================================================================
+# test_ota_layout.py    OTA layout script against its netlist
+# ============================================================================
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from camp import kit, rules
+
+ROOT = Path(__file__).parents[1]
+NETLIST = ROOT / "build" / "netlist" / "ota.spice"
+sys.path.insert(0, str(ROOT / "ota"))
+import layout as ota_layout  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    if not NETLIST.is_file():
+        result = subprocess.run(["make", "-o", ".venv/.done", "build/netlist/ota.spice"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return NETLIST.read_text()
+
+
+def build(tmp_path, text):
+    source = tmp_path / "ota.spice"
+    source.write_text(text)
+    path = tmp_path / "ota.gds"
+    result = subprocess.run([sys.executable, str(ROOT / "ota" / "layout.py"), str(source), str(path)],
+                            capture_output=True, text=True, cwd=ROOT, timeout=300)
+    return result, path
+
+
+def gate_area(path):
+    """Drawn gate area of the flat top cell in um2, dummies left out by their tie to the rail."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["activ"])))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["gatpoly"])))
+    return (activ & poly).area() * layout.dbu ** 2, top, layout
+
+
+def labels(top):
+    found = set()
+    for index in top.layout().layer_indexes():
+        for shape in top.each_shape(index):
+            if shape.is_text():
+                found.add(shape.text.string)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Netlist reading
+# ----------------------------------------------------------------------------
+
+def test_sizes_are_read_from_the_netlist(netlist):
+    devices = ota_layout.read_netlist(NETLIST)
+    assert devices["M1"].finger == pytest.approx(5.5)
+    assert devices["M7A"].fingers == 15 and devices["M7T0"].fingers == 5
+    assert len([name for name in devices if name.startswith("Cc")]) == 16
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(".subckt ota ", ".subckt nokit_ota "), "no subcircuit ota"),
+    (lambda text: text.replace(" trim_sink2\n", "\n", 1), "pins"),
+    (lambda text: text.replace("XMnb vbp ibias snb vss sg13_lv_nmos w=1u l=2u ng=1 m=1",
+                               "XMnb vbp ibias snb vss sg13_lv_nmos w=1u l=2u ng=1 m=2"), "m=2"),
+    (lambda text: text.replace("XM5T1 tail ibias s5t1 vss sg13_lv_nmos w=2u l=2u ng=2",
+                               "XM5T1 tail ibias s5t1 vss sg13_lv_nmos w=3u l=2u ng=3"), "M5T1"),
+    (lambda text: text.replace("XM2 n2 inp tail vss sg13_lv_nmos w=22u l=3u",
+                               "XM2 n2 inp tail vss sg13_lv_nmos w=22u l=2.5u"), "pair length"),
+])
+def test_bad_netlist_fails(tmp_path, netlist, edit, message):
+    changed = edit(netlist)
+    assert changed != netlist
+    result, path = build(tmp_path, changed)
+    assert result.returncode != 0
+    assert message in result.stderr, result.stderr[-2000:]
+    assert not path.exists()
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "ota" / "layout.py"), str(tmp_path / "none.spice"),
+                             str(tmp_path / "ota.gds")], capture_output=True, text=True, cwd=ROOT, timeout=120)
+    assert result.returncode != 0 and not (tmp_path / "ota.gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# Whole layout
+# ----------------------------------------------------------------------------
+
+def drawn_area(text):
+    """W x L summed over the netlist's transistors, in um2."""
+    total = 0.0
+    for line in text.splitlines():
+        match = re.match(r"X\S+ .* sg13_lv_[np]mos w=([\d.]+)u l=([\d.]+)u", line)
+        if match:
+            total += float(match.group(1)) * float(match.group(2))
+    return total
+
+
+@pytest.mark.parametrize("variant", ["as sized", "wider pair", "fewer Cc units"])
+def test_layout_follows_the_netlist(tmp_path, netlist, variant):
+    text = netlist
+    if variant == "wider pair":
+        text = text.replace("w=22u l=3u ng=4", "w=44u l=3u ng=8")
+    if variant == "fewer Cc units":
+        text = re.sub(r"^XCc(9|1[0-6]) .*\n", "", text, flags=re.MULTILINE)
+    assert variant == "as sized" or text != netlist
+
+    result, path = build(tmp_path, text)
+    assert result.returncode == 0, result.stderr[-3000:]
+    area, top, _ = gate_area(path)
+    assert top.name == "ota"
+    assert set(ota_layout.PINS) <= labels(top)
+
+    # every device's gate area is drawn, dummies add to it
+    assert area >= drawn_area(text) - 1e-6
+    assert area <= 1.6 * drawn_area(text)
+    result = rules.check(path)
+    assert result.gates["nmos"] > 0 and result.gates["pmos"] > 0
+    mim = db.Region(top.begin_shapes_rec(top.layout().layer(*kit.LAYERS["mim"])))
+    assert mim.count() >= len(re.findall(r"^XCc", text, re.MULTILINE))

@@ -85,8 +85,8 @@ The parameters are listed below.
 |---|---|---|
 | device | | nmos, pmos |
 | w, l | um | unit finger width and length, as for a transistor row |
-| fingers | | 1 or 2 per unit |
-| reference | | units of the reference leg, 1 to 16 |
+| fingers | | 1 to 8 per unit |
+| reference | | units of the reference leg, 0 to 16 |
 | ratios | | output current over reference current for each output leg, 1 to 8 legs; ratio times reference must be a whole number of units |
 | cascode | | True stacks a cascode unit on every leg, all gates on vcas |
 | cascode_w, cascode_l | um | size of the cascode unit, required with cascode because it sets the overdrive and so the headroom of every leg |
@@ -94,9 +94,11 @@ The parameters are listed below.
 | switch_w, switch_l | um | size of the switch unit, by default w and 0.13 um |
 | pattern | | the row's letters without dummies, by default mirror-symmetric |
 
-All legs together hold at most 64 units. A trim width other than 3 bits, a ratio that gives a fraction of a unit and a cascode without its size raise ValueError naming the parameter.
+All legs together hold 2 to 64 units. A trim width other than 3 bits, a ratio that gives a fraction of a unit and a cascode without its size raise ValueError naming the parameter.
 
-With trim_bits = 3 the mirror has one base leg A and three trim legs 1, 2 and 4 of that many units, all on the output out. Each trim leg has a series switch between its mirror source and the rail, gated directly by its bit, so a clear bit turns the leg off and no gate is left floating. The reference and base legs carry an always-on switch of the same unit size, so every leg sees the same source drop. An NMOS mirror's bits are active high and its always-on switches are gated by vdd. A PMOS mirror's bits are active low and its always-on switches are gated by vss. The output current at code c is (A + c) / R times the reference current.
+With reference = 0 the mirror has no reference leg. Its diode is drawn in another block, iref is only the gate port, and each ratio counts units. The OTA's sink is drawn so, with M8 in the tail mirror as its diode.
+
+With trim_bits = 3 the first output leg A is the base leg, and three trim legs 1, 2 and 4 of that many units join its output. Further output legs stay untrimmed and carry an always-on switch. Each trim leg has a series switch between its mirror source and the rail, gated directly by its bit, so a clear bit turns the leg off and no gate is left floating. The reference and base legs carry an always-on switch of the same unit size, so every leg sees the same source drop. An NMOS mirror's bits are active high and its always-on switches are gated by vdd. A PMOS mirror's bits are active low and its always-on switches are gated by vss. The output current at code c is (A + c) / R times the reference current.
 
 The default pattern puts half of each leg's units on the left in an evenly spread order, the odd units in the middle with the reference at the centre, and the mirror image of the left half on the right. Every leg with an even number of units then has its centroid at the row's centre. The pattern of mirror_trim is 4A24AR142A4, in which the centroid of the base leg A lies 1.03 um and that of the 1-unit leg 3.10 um (one unit pitch) from the centre, because three legs have an odd number of units.
 
@@ -110,6 +112,8 @@ The ports are given below.
 | b0, b1, b2 | metal2 | trim bits of the 1, 2 and 4 unit legs (trim only) |
 | vdd (NMOS) or vss (PMOS) | metal2 | gates of the always-on switches (trim only) |
 | vss (NMOS) or vdd (PMOS) | metal1 | rail, ring, dummies and body |
+
+camp.mirror.stack draws any rows of units in one ring with the same tracks, risers and dummies. Each row is given as (kind, w, l, pattern, nets), where nets maps each letter of the pattern to its gate, drain and source. Every net gets a port on its lowest track, and the rail of the device's type is the ring. The OTA draws its input cascodes, second stage and bias branches with it. A pattern with a letter that has no nets, or with D (kept for the dummies), raises ValueError.
 
 ## 7. Capacitor array
 
@@ -151,7 +155,7 @@ The ports are a and b on metal1 and vss on the ring's Metal1.
 
 `python3 -m camp.centroid GDS` reads a built pair, finds the gate net of each channel by connectivity from the labelled ga and gb tracks, and prints the channel centroid of A and of B, their offset and the pattern of each row. It fails when the offset exceeds its tolerance (0.01 um by default), when a given pattern differs, and when the GDS is missing or unreadable. `make centroid` runs it on every pair cell with the pattern that the cell must show.
 
-`python3 -m camp.rules GDS ...` checks that every transistor lies inside a closed tap ring of its own well type. An NMOS gate (GatPoly over Activ outside NWell) must lie in a hole of the merged ptap region, and a PMOS gate (inside NWell) in a hole of the merged ntap region. A gap of one grid step opens a ring. Each violation is printed with the gate's centre in um. The exit code is 0 when clean, 1 on a violation, and 2 when a GDS is missing or unreadable, has no single top cell, or when the kit's layer map cannot be read. `make rules` runs it on every built layout. The kit's deck, which signoff runs in its drc check, already holds LU.b and the wide-metal spacing rules, so camp.rules has no check of its own for them.
+`python3 -m camp.rules GDS ...` checks that every transistor and every rppd body lies inside a closed tap ring. A gate's type is read from NWell and pSD together: outside NWell without pSD it is an NMOS and must lie in a hole of the merged ptap region, inside NWell under pSD it is a PMOS and must lie in a hole of the merged ntap region, and any other gate is a gate_type violation. An rppd body (GatPoly or PolyRes under pSD and SalBlock, away from nSD, as the kit's deck finds it) must lie in a ptap ring like an NMOS gate. A gap of one grid step opens a ring. Before the hole test the taps are opened by half of the kit's least Activ width (Act.a, 0.15 um, read from the kit's rule values), so a sliver narrower than that does not close a ring. The cmim array's dummy ring is no tap ring, because its units stand 1.8 um apart, so it is checked by site: the MIM units must have one size and fill every site of one grid and its perimeter, and each perimeter unit must have both plates on the net labelled vss. Each violation is printed with its position in um. The exit code is 0 when clean, 1 on a violation, and 2 when a GDS is missing or unreadable, has no single top cell, or when the kit's layer map cannot be read. `make rules` runs it on every built layout. The kit's deck, which signoff runs in its drc check, already holds LU.b and the wide-metal spacing rules, so camp.rules has no check of its own for them.
 
 ## 10. Mirror test cells
 
