@@ -264,7 +264,7 @@ def draw(layout, devices):
     left = [round(pair.left - TRUNK_PITCH * (index + 1), 2) for index in range(4)]     # n1, x, tail, vcn
     right = [round(pair.right + TRUNK_PITCH * (index + 1), 2) for index in range(2)]   # n2, y
     m6 = top.place("m6", built["m6"], right[-1] + 2 * TRUNK_PITCH + 0.5, load.bottom)
-    rz = top.place("rz", built["rz"], m6.left, pair.bottom)
+    rz = top.place("rz", built["rz"], m6.left, m6.bottom - BLOCK_GAP - built["rz"].bbox().height())
     out_x = round(m6.right + TRUNK_PITCH + 0.5, 2)
     cc = top.place("cc", built["cc"], out_x + 2 * TRUNK_PITCH, pair.bottom)
 
