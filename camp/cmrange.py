@@ -11,12 +11,14 @@ from pathlib import Path
 from camp.mirrorbench import BenchError, read_log, value
 
 # range limit and sweep checks (DR-12)
-GAIN_DB      = 63.0
-MIN_POINTS   = 10
-MAX_STEP_V   = 0.005
-STEP_SLACK_V = 1e-5     # vin is printed with six significant digits
+GAIN_DB       = 63.0
+MIN_POINTS    = 10
+FINE_STEP_V   = 0.005   # across each crossing that sets a figure
+COARSE_STEP_V = 0.040   # anywhere else
+STEP_SLACK_V  = 1e-5    # vin is printed with six significant digits
 
 Point = namedtuple("Point", "vin gain")
+Range = namedtuple("Range", "low high rise fall")
 
 
 # ----------------------------------------------------------------------------
@@ -61,10 +63,10 @@ def sweep(printed, source="log"):
             raise BenchError(f"{source}: vin falls from {previous.vin:g} V to {point.vin:g} V")
 
     for previous, point in zip(points, points[1:]):
-        if point.vin - previous.vin > MAX_STEP_V + STEP_SLACK_V:
+        if point.vin - previous.vin > COARSE_STEP_V + STEP_SLACK_V:
             gap = (point.vin - previous.vin) * 1e3
-            raise BenchError(f"{source}: {gap:.3g} mV from {previous.vin:g} V to the next point, "
-                             f"the sweep steps {MAX_STEP_V * 1e3:g} mV at most")
+            raise BenchError(f"{source}: {gap:.4g} mV from {previous.vin:g} V to the next point, "
+                             f"the sweep steps {COARSE_STEP_V * 1e3:g} mV at most")
     return vdd, points
 
 
@@ -86,7 +88,7 @@ def gain_at(points, vin):
 
 
 def ranges(points):
-    """Every stretch of the sweep at or above GAIN_DB, as (low, high) in V."""
+    """Every stretch of the sweep at or above GAIN_DB, with the point pairs around its ends."""
     for end, point in (("first", points[0]), ("last", points[-1])):
         if point.gain >= GAIN_DB:
             raise BenchError(f"the loop gain is {point.gain:g} dB at the {end} point ({point.vin:g} V), "
@@ -94,34 +96,48 @@ def ranges(points):
     found = []
     for left, right in zip(points, points[1:]):
         if left.gain < GAIN_DB <= right.gain:
-            low = crossing(left, right)
+            rise = (left, right)
         elif right.gain < GAIN_DB <= left.gain:
-            found.append((low, crossing(right, left)))
+            found.append(Range(crossing(*rise), crossing(right, left), rise, (left, right)))
     if not found:
         best = max(points, key=lambda point: point.gain)
         raise BenchError(f"no point reaches {GAIN_DB:g} dB, the best is {best.gain:g} dB at {best.vin:g} V")
     return found
 
 
+def spans(found):
+    return ", ".join(f"{span.low:.4f} to {span.high:.4f} V" for span in found)
+
+
+def check_resolved(span):
+    """Both ends of the range given must come from points at most FINE_STEP_V apart."""
+    for end, (left, right) in (("low", span.rise), ("high", span.fall)):
+        if right.vin - left.vin > FINE_STEP_V + STEP_SLACK_V:
+            gap = (right.vin - left.vin) * 1e3
+            raise BenchError(f"the {end} end lies between points {gap:.4g} mV apart "
+                             f"({left.vin:g} and {right.vin:g} V), "
+                             f"it needs {FINE_STEP_V * 1e3:g} mV steps at most")
+
+
 def common_mode_range(vdd, points):
     """Figures of the range that holds vdd/2, and the list of every range."""
     middle = vdd / 2
     found = ranges(points)
-    holding = [(low, high) for low, high in found if low <= middle <= high]
+    holding = [span for span in found if span.low <= middle <= span.high]
     if len(found) == 1:
-        low, high = found[0]
+        span = found[0]
     elif holding:
-        low, high = holding[0]
+        span = holding[0]
     else:
-        spans = ", ".join(f"{low:.4f} to {high:.4f} V" for low, high in found)
-        raise BenchError(f"{len(found)} separate ranges ({spans}) and none holds vdd/2 ({middle:g} V)")
+        raise BenchError(f"{len(found)} separate ranges ({spans(found)}) and none holds vdd/2 ({middle:g} V)")
+    check_resolved(span)
 
     return {
-        "cm_low_v": low,
-        "cm_high_v": high,
-        "cm_low_frac": low / vdd,
-        "cm_high_frac": high / vdd,
-        "cm_margin_mv": min(middle - low, high - middle) * 1e3,
+        "cm_low_v": span.low,
+        "cm_high_v": span.high,
+        "cm_low_frac": span.low / vdd,
+        "cm_high_frac": span.high / vdd,
+        "cm_margin_mv": min(middle - span.low, span.high - middle) * 1e3,
         "gain_at_mid_db": gain_at(points, middle),
     }, found
 
@@ -149,8 +165,8 @@ def main(argv=None):
     for name, figure in figures.items():
         print(f"{name} = {figure:.6g}")
     if len(found) > 1:
-        spans = ", ".join(f"{low:.4f} to {high:.4f} V" for low, high in found)
-        print(f"{len(found)} separate ranges at or above {GAIN_DB:g} dB ({spans}), the one holding vdd/2 is given")
+        print(f"{len(found)} separate ranges at or above {GAIN_DB:g} dB ({spans(found)}), "
+              f"the one holding vdd/2 is given")
     return 0
 
 

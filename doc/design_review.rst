@@ -515,19 +515,16 @@ design and what in this repository covers it today.
        transistor ring and the ptap ring of the rppd segment. The cmim dummy
        ring is checked by site, so every grid and perimeter site must hold a
        unit of the active size with both plates of each dummy on vss.
-     - camp.rules (``make rules``) only checks that every transistor gate
-       lies inside a closed tap ring of its well type, so the cmim and rppd
-       cells hold no gate and pass it. In tests/test_rules.py,
-       test_ring_without_a_side_fails, test_gap_of_one_grid_step,
-       test_ring_joined_at_a_corner_point_is_open and
-       test_ntap_ring_with_a_gap_fails cover tap rings around transistors.
-       test_real_passives_hold_no_transistor and test_built_cell_passes
-       cover the clean cells, cmim_array_cc, cmim_array_small,
-       rppd_segment_rz and rppd_segment_small among them (passing in the ``make test`` run of section 5).
-       The ring check of the rppd segment, a ring closed only by a 5 nm
-       sliver and the cmim site check with its missing-dummy case are not
-       built yet. The fault is not planted, and signoff/pending holds it as
-       ``unbuilt:fault:guard_ring``.
+     - camp.rules (``make rules``) holds every transistor gate and every
+       rppd body in a closed tap ring, reads a gate's type from NWell and
+       pSD, opens the taps by half of Act.a so that a sliver under 0.15 um
+       closes no ring, and checks the cmim array by site with both plates of
+       each dummy on vss. tests/test_rules.py fails a tap ring with one side
+       removed, a ring closed by a 5 nm sliver, an rppd segment with one ring
+       side removed, a cmim array with one dummy missing and one whose dummy
+       top plate is cut off vss, and passes every clean cell and the OTA.
+       The guard_ring fault of signoff/ota.toml removes the input pair's
+       ring and is caught by this check alone (the OTA datasheet, section 7).
    * - DR-22
      - serious
      - On the schematic the worst die of a failing band holds PM at 61.8 deg
@@ -548,8 +545,8 @@ design and what in this repository covers it today.
        tests/test_calibrate.py covers the failing mark, not a die under a
        limit (passing in the ``make test`` run of section 5). The failing bands stand in signoff/pending as
        ``unbuilt:method:calibration:margins``, which speaks of margins only.
-       The table on the extracted netlist waits for the layout
-       (``unbuilt:cell:ota``).
+       The OTA is laid out, and the table on the extracted netlist is open as
+       ``unbuilt:method:calibration:extracted``.
    * - DR-23
      - medium
      - The stale-table check held gbw_test of one die within 0.5 %. In the
@@ -570,8 +567,9 @@ design and what in this repository covers it today.
        in the fingerprint, the PM hold of the two dies and the three
        stale-table cases of the design review are not built yet, so a new
        kit model under an unchanged netlist is not seen. No open item in
-       signoff/pending stands for them, and the extracted netlist itself
-       waits for the layout (``unbuilt:cell:ota``).
+       signoff/pending stands for them beyond
+       ``unbuilt:method:calibration:extracted``, the table on the extracted
+       netlist that the layout now gives.
 
 5. Runs Behind This Table
 =========================

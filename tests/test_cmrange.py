@@ -194,11 +194,11 @@ def test_missing_point_fails(tmp_path, capsys):
 
 
 def test_gap_in_sweep_fails(tmp_path, capsys):
-    # The count agrees, so only the spacing shows the lost point.
+    # The count agrees, so only the spacing shows the lost points.
     lines = good_lines()
-    del lines[50]
+    del lines[50:58]
     path = write(tmp_path, cases.log_text(lines))
-    assert_void(*post(capsys, path), "10 mV from 0.275 V to the next point")
+    assert_void(*post(capsys, path), "45 mV from 0.275 V to the next point, the sweep steps 40 mV at most")
 
 
 def test_duplicated_point_fails(tmp_path, capsys):
@@ -239,6 +239,118 @@ def test_too_few_points_fail(tmp_path, capsys):
 def test_middle_outside_sweep_fails(tmp_path, capsys):
     points = cases.trapezoid(0.1, 0.3, 600, 600, stop=0.5)
     assert_void(*post(capsys, sweep_log(tmp_path, points)), "vdd/2 (0.6 V) lies outside the sweep")
+
+
+# ----------------------------------------------------------------------------
+# Coarse steps and fine crossings
+# ----------------------------------------------------------------------------
+
+def gain(vin, low, high, slope_low=600, slope_high=600, peak=80.0):
+    return min(peak, cases.GAIN_DB + slope_low * (vin - low), cases.GAIN_DB + slope_high * (high - vin))
+
+
+def bench_grid(gains, start=0.024, last=199, coarse=8):
+    """inp of each point the bench runs: every coarse-th grid point, the last, and each crossing interval."""
+    ends = sorted(set(range(0, last + 1, coarse)) | {last})
+    run = set(ends)
+    for left, right in zip(ends, ends[1:]):
+        if (gains(start + left * cases.STEP) < cases.GAIN_DB) != (gains(start + right * cases.STEP) < cases.GAIN_DB):
+            run.update(range(left + 1, right))
+    return [round(start + index * cases.STEP, 6) for index in sorted(run)]
+
+
+def bench_points(low, high, slope_low=600, slope_high=600):
+    def gains(vin):
+        return gain(vin, low, high, slope_low, slope_high)
+    return [(vin, gains(vin)) for vin in bench_grid(gains)]
+
+
+@pytest.mark.parametrize("slope_low, slope_high", [(1000, 250), (250, 1000)])
+def test_bench_shaped_sweep(tmp_path, capsys, slope_low, slope_high):
+    low, high = 0.21234, 0.84171
+    points = bench_points(low, high, slope_low, slope_high)
+    assert len(points) == 40
+    code, found, captured = post(capsys, sweep_log(tmp_path, points))
+    assert code == 0, captured.err
+    assert found["cm_low_v"] == pytest.approx(low, abs=1e-5)
+    assert found["cm_high_v"] == pytest.approx(high, abs=1e-5)
+    assert found["gain_at_mid_db"] == pytest.approx(80, abs=1e-6)
+
+
+def test_gap_away_from_crossings_passes(tmp_path, capsys):
+    lines = good_lines()
+    del lines[50]
+    code, found, _ = post(capsys, write(tmp_path, cases.log_text(lines)))
+    assert code == 0
+    assert found["cm_low_v"] == pytest.approx(0.2, abs=1e-5)
+
+
+@pytest.mark.parametrize("gap, passes", [(0.04, True), (0.04002, False)])
+def test_coarse_step_limit(tmp_path, capsys, gap, passes):
+    # Flat at 80 dB between 0.4 V and the next point, so only the step is judged.
+    vins = [vin for vin, _ in cases.trapezoid(0.2, 0.9, 600, 600)]
+    vins = [vin for vin in vins if not 0.4 < vin < 0.445] + [round(0.4 + gap, 6)]
+    points = [(vin, gain(vin, 0.2, 0.9)) for vin in sorted(vins)]
+    code, found, captured = post(capsys, sweep_log(tmp_path, points))
+    if passes:
+        assert code == 0, captured.err
+        assert found["cm_low_v"] == pytest.approx(0.2, abs=1e-5)
+    else:
+        assert_void(code, found, captured, "40.02 mV from 0.4 V to the next point, the sweep steps 40 mV at most")
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+@pytest.mark.parametrize("shift, passes", [(0.0, True), (0.00002, False)])
+def test_fine_step_limit_at_crossing(tmp_path, capsys, side, shift, passes):
+    # The point above the low crossing or below the high one moves away from
+    # its partner, widening their bracket from 5 mV to 5.02 mV.
+    low, high = 0.21234, 0.84171
+    points = bench_points(low, high)
+    vins = [vin for vin, _ in points]
+    if side == "low":
+        index = next(index for index, (_, gain_db) in enumerate(points) if gain_db >= cases.GAIN_DB)
+        vins[index] = round(vins[index] + shift, 6)
+    else:
+        index = max(index for index, (_, gain_db) in enumerate(points) if gain_db >= cases.GAIN_DB)
+        vins[index] = round(vins[index] - shift, 6)
+    points = [(vin, gain(vin, low, high)) for vin in vins]
+    code, found, captured = post(capsys, sweep_log(tmp_path, points))
+    if passes:
+        assert code == 0, captured.err
+        assert found[f"cm_{side}_v"] == pytest.approx(low if side == "low" else high, abs=1e-5)
+    else:
+        assert_void(code, found, captured, f"the {side} end lies between points 5.02 mV apart")
+
+
+def test_sweep_without_fine_pass_fails(tmp_path, capsys):
+    grid = [round(0.024 + index * cases.STEP, 6) for index in [*range(0, 200, 8), 199]]
+    points = [(vin, gain(vin, 0.21234, 0.84171)) for vin in grid]
+    path = sweep_log(tmp_path, points)
+    assert_void(*post(capsys, path), "the low end lies between points 40 mV apart (0.184 and 0.224 V)")
+
+
+@pytest.mark.parametrize("held_below", [True, False])
+@pytest.mark.parametrize("fine_at_held", [True, False])
+def test_fine_steps_needed_only_at_the_range_given(tmp_path, capsys, held_below, fine_at_held):
+    # Two ranges, one holding vdd/2 (0.6 V). Only the ends of that one must be
+    # resolved in 5 mV steps, the other may be run at 40 mV all through.
+    held, other = ((0.4523, 0.7377), (0.8642, 0.9718)) if held_below else ((0.4523, 0.7377), (0.1342, 0.2218))
+    fine = held if fine_at_held else other
+
+    def gains(vin):
+        return max(gain(vin, *held), gain(vin, *other))
+
+    grid = bench_grid(lambda vin: gain(vin, *fine))
+    assert len(grid) == 40
+    points = [(vin, gains(vin)) for vin in grid]
+    code, found, captured = post(capsys, sweep_log(tmp_path, points))
+    if fine_at_held:
+        assert code == 0, captured.err
+        assert found["cm_low_v"] == pytest.approx(held[0], abs=1e-5)
+        assert found["cm_high_v"] == pytest.approx(held[1], abs=1e-5)
+        assert "2 separate ranges" in captured.out
+    else:
+        assert_void(code, found, captured, "the low end lies between points 40 mV apart")
 
 
 # ----------------------------------------------------------------------------
@@ -287,9 +399,12 @@ def test_bench_holds_middle_at_tt(tt_run, capsys):
     assert value(printed, "temp_restore_c") == 0 and value(printed, "vdd_restore_mv") == 0
     pair, _ = calibrate.lookup(calibrate.read_table(), value(printed, "gbw_test_mhz"))
     assert (value(printed, "code_tail"), value(printed, "code_sink")) == pair
+    # 26 coarse points (0.024 V to 0.984 V in 40 mV steps, and 1.019 V) and the
+    # 7 fine points inside each of the two intervals that cross 63 dB
     points = cases.printed_points(tt_run)
-    assert len(points) == 200                    # 0.024 V to 1.019 V in 5 mV steps
+    assert len(points) == 40
     assert points[0][0] == pytest.approx(0.02 * cases.VDD)
+    assert points[-1][0] == pytest.approx(1.019)
 
     code, found, captured = post(capsys, tt_run)
     assert code == 0, captured.err
@@ -309,6 +424,29 @@ def test_bench_ends_by_hand(tt_run, capsys):
     assert code == 0
     assert v1 < by_hand <= v2
     assert found["cm_low_v"] == pytest.approx(by_hand, abs=1e-6)
+
+
+def test_bench_agrees_with_full_grid_at_tt(tt_run, tmp_path, capsys):
+    # Steps of one grid point in both passes give the 5 mV sweep of the whole
+    # span, as the bench ran before its coarse pass.
+    bench = Path(cases.bench_netlist(tmp_path / "netlist")).read_text()
+    full, found = re.subn(r"\$(index|left) \+ 8$", r"$\1 + 1", bench, flags=re.M)
+    assert found == 2
+    (tmp_path / "full.spice").write_text(full)
+    code, log = cases.run(cases.deck(tmp_path / "full.spice", cases.ota_netlist(tmp_path / "netlist")),
+                          tmp_path / "ngspice")
+    assert code == 0, log.read_text()[-3000:]
+
+    every = dict(cases.printed_points(log))
+    assert len(every) == 200
+    for vin, gain_db in cases.printed_points(tt_run):
+        assert every[vin] == gain_db
+
+    _, coarse, _ = post(capsys, tt_run)
+    _, fine, _ = post(capsys, log)
+    for name in ("cm_low_frac", "cm_high_frac"):
+        assert coarse[name] == pytest.approx(fine[name], abs=1e-6)
+    assert coarse["gain_at_mid_db"] == pytest.approx(fine["gain_at_mid_db"], abs=0.1)
 
 
 def test_trim_test_sees_the_closed_buffer(tt_run, tmp_path):

@@ -127,3 +127,45 @@ def test_layout_follows_the_netlist(tmp_path, netlist, variant):
     assert result.gates["nmos"] > 0 and result.gates["pmos"] > 0
     mim = db.Region(top.begin_shapes_rec(top.layout().layer(*kit.LAYERS["mim"])))
     assert mim.count() >= len(re.findall(r"^XCc", text, re.MULTILINE))
+
+
+# ----------------------------------------------------------------------------
+# Committed layout figures
+# ----------------------------------------------------------------------------
+
+def committed_figures():
+    figures = {}
+    for line in (ROOT / "doc" / "ota_layout_figures.txt").read_text().splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ", 1)
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                pass
+    return figures
+
+
+def test_committed_figures_follow_the_layout():
+    """doc/ota_layout_figures.txt against the layout and extraction built now."""
+    for command in (["make", "-o", ".venv/.done", "build/gds/ota.gds"], ["signoff", "extract", "signoff/ota.toml", "ota"]):
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+        assert result.returncode == 0, " ".join(command) + "\n" + result.stdout[-2000:] + result.stderr[-2000:]
+    fresh = {}
+    for argv in (["area", "build/gds/ota.gds", "--sub", "cc=cc_array"],
+                 ["cap", "build/extracted/ota.spice", "x", "y", "nc", "out"]):
+        result = subprocess.run([sys.executable, "-m", "camp.layoutfigures", *argv], cwd=ROOT,
+                                capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stderr[-2000:]
+        for line in result.stdout.splitlines():
+            name, _, value = line.partition(" = ")
+            try:
+                fresh[name] = float(value)
+            except ValueError:
+                pass
+    committed = committed_figures()
+    assert fresh["area_um2"] == pytest.approx(committed["area_um2"], rel=1e-6)
+    assert fresh["cc_share_pct"] == pytest.approx(committed["cc_share_pct"], rel=1e-6)
+
+    # Magic's extraction is not byte-identical from run to run.
+    for net in ("x", "y", "nc", "out"):
+        assert fresh[f"{net}_wiring_fF"] == pytest.approx(committed[f"{net}_wiring_fF"], rel=0.02), net

@@ -154,27 +154,86 @@ alter lbreak = 1G
 alter cinj = 1
 alter vinj acmag = 1
 
-* inp from 0.02 vdd to 0.85 vdd in 5 mV steps
+* grid of inp from 0.02 vdd to 0.85 vdd in 5 mV steps
 * The sweep starts near 0 V because the loop gain stays above 63 dB down to
 * about 0.08 vdd at ff_cold, where the tail source is already in triode.
 * The ac analysis solves its own operating point, so no separate op is run.
 * The supply is read from the last op of the trim procedure, at the corner.
 let vdd_node = v(vdd)
 let start = 0.02 * vdd_node
-let stop = 0.85 * vdd_node
+let last = floor((0.85 * vdd_node - start) / 0.005 + 1e-6)
 set vdd_at_corner = $&vdd_node
-set vin_v = $&start
-set stop_v = $&stop
-set points = 0
-while $vin_v le $stop_v
+set start_v = $&start
+set last_index = $&last
+
+* Each ac takes 1.5 to 3 s on the extracted netlist, so every eighth grid
+* point (40 mV) is run first, and the 5 mV points only inside the coarse
+* intervals where the loop gain crosses 63 dB (the limit of camp.cmrange).
+* Results are kept in the const plot, because every ac opens a plot of its
+* own and a vector made there with let is out of reach after the next ac.
+* Each ac plot is destroyed once read: on the extracted netlist the kept
+* plots grew one ngspice to over 5 GB.
+setplot const
+let grid_db = vector($last_index + 1) * 0
+let grid_run = vector($last_index + 1) * 0
+
+* coarse pass, every eighth grid point and the last
+set index = 0
+while $index le $last_index
+  let vin = $start_v + 0.005 * $index
+  set vin_v = $&vin
   alter vfrac dc = $vin_v / $vdd_at_corner
   ac lin 1 10 10
-  let loop_db = db(v(out) / v(inn))
-  echo cm_point = $vin_v $&loop_db
-  let next = $vin_v + 0.005
-  set vin_v = $&next
-  let counted = $points + 1
-  set points = $&counted
+  let grid_db[$index] = db(v(out) / v(inn))
+  let grid_run[$index] = 1
+  destroy all
+  let next = $index + 8
+  if (next gt $last_index) & ($index lt $last_index)
+    let next = $last_index
+  end
+  set index = $&next
+end
+
+* fine pass inside each coarse interval that crosses 63 dB
+set left = 0
+while $left lt $last_index
+  let right = $left + 8
+  if right gt $last_index
+    let right = $last_index
+  end
+  set right_index = $&right
+  let crossed = (grid_db[$left] lt 63) ne (grid_db[$right_index] lt 63)
+  if crossed
+    let inner = $left + 1
+    set index = $&inner
+    while $index lt $right_index
+      let vin = $start_v + 0.005 * $index
+      set vin_v = $&vin
+      alter vfrac dc = $vin_v / $vdd_at_corner
+      ac lin 1 10 10
+      let grid_db[$index] = db(v(out) / v(inn))
+      let grid_run[$index] = 1
+  destroy all
+      let next = $index + 1
+      set index = $&next
+    end
+  end
+  set left = $right_index
+end
+
+* every point run, in rising order of inp
+set index = 0
+set points = 0
+while $index le $last_index
+  if grid_run[$index]
+    let vin = $start_v + 0.005 * $index
+    let loop_db = grid_db[$index]
+    echo cm_point = $&vin $&loop_db
+    let counted = $points + 1
+    set points = $&counted
+  end
+  let next = $index + 1
+  set index = $&next
 end
 echo cm_points = $points
 .endc

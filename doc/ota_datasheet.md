@@ -66,7 +66,7 @@ The worst end is -4.10 mV at ss_hot against the limit of 5 mV. The estimated sig
 
 ## 4. Input common-mode range
 
-The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench closes its loop break for the trim procedure, then steps inp in 5 mV steps and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m camp.cmrange` finds both ends. The figures below are from the run of section 2, with each die at its trimmed pair.
+The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench closes its loop break for the trim procedure, then steps inp on a 5 mV grid and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m camp.cmrange` finds both ends. The grid is run every 40 mV first and in full only inside the intervals where the loop gain crosses 63 dB, because each AC point solves its own operating point (1.5 to 3 s on the extracted netlist). The post script fails a step over 40 mV and an end whose neighbouring points stand more than 5 mV apart. On the schematic at all seven corners and on the extracted netlist at ss_hot, tt and ff_cold, both ends agreed exactly with a full 5 mV sweep. A dip under 63 dB narrower than 40 mV inside the range would go unseen, and none was seen in the full sweeps. The figures below are from the run of section 2, with each die at its trimmed pair.
 
 | Corner | vdd (V) | Low end (V) | High end (V) | Low, high (fraction of vdd) |
 |---|---|---|---|---|
@@ -118,3 +118,44 @@ The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of 
 | 30.23 and over | 4 | 4 | yes | PM +0.3 % |
 
 The margins are fractions of the limit beyond the calibration margin. The two failing bands miss a calibration margin, not a limit, and only on a neighbouring die within the guard: the tt/wcs/bcs die holds PM at 62.1 deg at 1.32 V, -40 C, under 5/5, and the fs/typ/typ die holds GBW at 21.7 MHz at 1.08 V, 125 C, under 4/5. At its own band's pair every one of the 45 dies clears every calibration margin. The gbw_test of the 45 dies spans 24.0 to 31.3 MHz, because gm1 of the weak-inversion input pair depends little on the MOS corner, so the cmim corner sets most of the spread. The trim procedure in ota/trim/procedure.ctl reads this table in every bench.
+
+## 7. Layout
+
+ota/layout.py draws the whole OTA in one top cell, ota, from the primitives of the library. It reads every size and count from the schematic's netlist (build/netlist/ota.spice), so a new sizing gives a new layout with no edit, and it fails with the device's name when a size cannot be drawn as units of one size (tests/test_ota_layout.py). Dummies and rings come from the primitives, and every transistor is a kit PCell. `make build/gds/ota.gds` builds it. The blocks are listed below, from the bottom up.
+
+| Block | Devices | Primitive | Units |
+|---|---|---|---|
+| sink | M7A, M7T0 to M7T2, M7c, S7 | mirror without a reference leg, cascoded, 3-bit trim | 10 units of 5 fingers (1 / 2 um), cascode and switch rows of the same count |
+| tail | M8, M5A, M5T0 to M5T2, Mnb, switches | mirror with reference M8 (4 units), base leg 3 units, trim 1, 2, 4 units, untrimmed leg Mnb | 1 finger of 1 / 2 um per unit |
+| bias_n, bias_p | Mb7, Mb1 and Mp1 to Mp3 | stacked rows | one finger per unit |
+| input pair | M1, M2 | common centroid, ABBA over BAAB | 4 units of 5.5 / 3 um per device |
+| pair cascode | M1c, M2c | stacked row ABBA | 4 / 0.5 um per unit |
+| load | M3, M4 | mirror, RAAR | 3.5 / 0.7 um per unit |
+| second stage | M6 | stacked row, own ntap ring | 5 units of 2 fingers (5 / 0.5 um) |
+| Rz | Rz1 to Rz4 | rppd segment, ptap ring | 4 strips of 1 x 4.9 um |
+| Cc | Cc1 to Cc16 | cmim array with a dummy ring | 4 x 4 units of 5.5 um |
+
+The floorplan departs from section 6.4 of the architecture in one point. The sink holds 50 fingers of L = 2 um with their cascodes and switches, about 160 um in one row, so it takes the bottom band alone instead of sharing row 1 with the tail mirror. M8 is the tail mirror's reference leg, and the sink is drawn as a mirror without a reference leg whose gates join M8's at ibias. The tail mirror and the bias rows form the second band. The input pair, its cascodes and the load stand in one column above the tail mirror, M6 right of the load with Rz under it, and Cc right of them. The nets n1 and n2, and x and y, rise on Metal3 trunks placed at equal distances left and right of the column's centre line, so the first stage is wired mirror-symmetric. Metal2 runs horizontally and Metal3 vertically, the ptap rings join a Metal4 vss rail along the bottom and the ntap rings a Metal4 vdd rail along the top. Every pin is labelled on metal in the top cell.
+
+The picture below is rendered from build/gds/ota.gds by `make layout-figures` (camp.layoutfigures render, with the kit's layer colours).
+
+![OTA layout](ota_layout.png)
+
+The layout figures below come from doc/ota_layout_figures.txt, which `make layout-figures` writes from the GDS and from the netlist of `signoff extract signoff/ota.toml ota`. The node capacitances are the wiring capacitance of the extracted netlist (every capacitor on a piece of the net, to ground and to other nets), without the devices' own capacitance.
+
+| Figure | Value |
+|---|---|
+| cell size | 181.0 x 106.1 um, 19211 um2 |
+| Cc array (with its dummy ring) | 2153 um2, 11.2 % of the cell |
+| gate area, all transistors with dummies | 499 um2 (265 fingers), 2.6 % of the cell |
+| gate area of the input pair with its 4 dummies | 198 um2, 39.7 % of all gate area |
+| gate area of the load M3, M4 with its dummies | 14.7 um2, 2.9 % of all gate area |
+| node x | 15.3 fF |
+| node y | 19.3 fF |
+| node nc | 27.6 fF |
+| node out | 94.0 fF |
+| x less y | -4.0 fF (-23 % of their mean) |
+
+Between the cascodes and the load, x and y see equal wiring. Node y also reaches the gate of M6 and the end of Rz, which adds the 4.0 fF. The sizing's model puts about 0.65 deg of PM at ff_cold on each 10 fF of y. Node out runs from the sink at the bottom to M6 and to the Cc array, 94 fF against the 2 pF load.
+
+The guard_ring fault (tests/faults/guard_ring.patch) removes the ptap ring of the input pair from the layout script. `python3 -m camp.rules build/gds/ota.gds` then reports the 12 gates of the pair, its dummies included, in no closed ptap ring, and signoff's fault check takes that as the catch. The kit's DRC deck passes the faulty layout, because the rings of the cascode row and the tail mirror hold every N+ of the pair within 20 um of a tie (LU.b), and LVS matches it, because the substrate stays on vss through those rings. The fault is therefore caught by the own check alone.
