@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import kit
 from .kit import LAYERS
 
 ACTIV = LAYERS["activ"]
@@ -51,25 +52,10 @@ class Result:
 # ----------------------------------------------------------------------------
 
 def _top(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path}: cannot be read ({str(error).splitlines()[0]})") from None
-
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise LayoutError(f"{path}: has no cell {cell!r}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(sorted(top.name for top in tops)) or "none"
-            raise LayoutError(f"{path}: {len(tops)} top cells ({names}), name one with --cell")
-        top = tops[0]
+        layout, top = kit.read_gds(path, cell, "name one with --cell")
+    except kit.GdsError as error:
+        raise LayoutError(str(error)) from None
 
     # Flat nets are all found in the top circuit, with no pins to follow.
     top.flatten(True)

@@ -167,3 +167,34 @@ def snap_out(box):
 def um(value):
     """um to database units."""
     return int(round(value * 1000))
+
+
+# ----------------------------------------------------------------------------
+# Reading a GDS
+# ----------------------------------------------------------------------------
+
+class GdsError(Exception):
+    """A GDS that cannot be read, or has no single top cell."""
+
+
+def read_gds(path, cell=None, several="the check needs exactly one"):
+    """The layout and its named cell, or its one top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GdsError(f"{path}: cannot be read ({str(error).splitlines()[0]})") from None
+
+    if cell is not None:
+        top = layout.cell(cell)
+        if top is None:
+            raise GdsError(f"{path}: has no cell {cell!r}")
+        return layout, top
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(top.name for top in tops)) or "none"
+        raise GdsError(f"{path}: {len(tops)} top cells ({names}), {several}")
+    return layout, tops[0]

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import kit
 from .kit import KIT, LAYERS
 
 ACTIV = LAYERS["activ"]
@@ -35,25 +36,10 @@ class FigureError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_top(path, cell=None):
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise FigureError(f"{path}: cannot be read ({str(error).splitlines()[0]})") from None
-
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise FigureError(f"{path}: has no cell {cell!r}")
-        return layout, top
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(top.name for top in tops)) or "none"
-        raise FigureError(f"{path}: {len(tops)} top cells ({names}), name one with --cell")
-    return layout, tops[0]
+        return kit.read_gds(path, cell, "name one with --cell")
+    except kit.GdsError as error:
+        raise FigureError(str(error)) from None
 
 
 def instance_boxes(layout, top, name):

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import kit
 from .kit import KIT, LAYERS
 
 # camp layer name, its name in the kit's DRC deck
@@ -164,20 +165,10 @@ def tap_width():
 
 
 def _top(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path}: cannot be read ({str(error).splitlines()[0]})") from None
-
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(top.name for top in tops)) or "none"
-        raise LayoutError(f"{path}: {len(tops)} top cells ({names}), the check needs exactly one")
-    top = tops[0]
+        layout, top = kit.read_gds(path)
+    except kit.GdsError as error:
+        raise LayoutError(str(error)) from None
 
     # A reference to a cell the file never defines reads as an empty ghost
     # cell, so its devices would silently drop out of the check.
