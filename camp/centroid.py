@@ -5,7 +5,6 @@
 import argparse
 import dataclasses
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
