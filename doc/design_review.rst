@@ -596,6 +596,14 @@ The runs recorded for this table so far are listed below.
      - 7 of 7 cells pass drc, lvs and pex; trim_dnl worst 0.021 LSB at
        ss_cold, mirror_ratio worst 0.26 % at ff_hot; SIGNOFF PASS
 
+   * - ``signoff run signoff/ota.toml`` (signoff 1.6c, commit 4addc9b),
+       with the OTA laid out
+     - ota, on the netlist extracted with parasitics "rc"
+     - drc, lvs, pex, spec, faults
+     - drc clean, LVS 56 devices and 12 ports; every binding and own row
+       met, worst PM 61.3 deg at ff_cold, offset -4.29 to 4.44 mV, 4 of 4
+       faults caught, guard_ring by camp.rules alone (the OTA datasheet,
+       sections 7 and 8)
    * - ``signoff run signoff/ota.toml`` in ``make test`` (signoff 1.6c),
        after the resizing of DR-19
      - ota, on the schematic netlist
@@ -612,7 +620,9 @@ The runs recorded for this table so far are listed below.
 
 These runs cover DR-6 through the lvs check, DR-7 through the trim bench,
 and DR-1, DR-4, DR-8, DR-9, DR-12, DR-13 and DR-19 on the schematic as the
-rows above say. No figure is extracted for the OTA yet.
+rows above say. The extracted run of the OTA below covers DR-19 on the
+extracted netlist and the PM cost of node y that DR-22 estimates, with the
+trim table still built on the schematic.
 
 The OTA signoff run also covers DR-15, through the restore rows and the
 restore_temp fault, and DR-17, through the rows held over supply and

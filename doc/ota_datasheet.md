@@ -31,7 +31,7 @@ The pins are listed below in the order of the subcircuit.
 
 ## 2. Figures on the schematic after trim
 
-Every figure in sections 2 to 4 comes from one `signoff run signoff/ota.toml` (signoff 1.6c, in `make test`) on the xschem netlist of the schematic, with the trim table of section 6 (netlist fingerprint 6199769932747c34). The load is 2 pF, the input sits at vdd/2 and 10 uA flow into ibias. No layout exists yet, so no figure is extracted. Every bench first trims its die as a tester would (section 6): it measures gbw_test at 1.2 V and 27 C at code 4/4 with inp at vdd/2, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner. The stretch row on noise is missed at both hot corners, and the other stretch rows are met.
+Every figure in sections 2 to 4 comes from one `signoff run signoff/ota.toml` (signoff 1.6c, in `make test`) on the xschem netlist of the schematic, with the trim table of section 6 (netlist fingerprint 6199769932747c34). The load is 2 pF, the input sits at vdd/2 and 10 uA flow into ibias. Section 8 gives the same figures on the netlist extracted from the layout. Every bench first trims its die as a tester would (section 6): it measures gbw_test at 1.2 V and 27 C at code 4/4 with inp at vdd/2, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner. The stretch row on noise is missed at both hot corners, and the other stretch rows are met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -159,3 +159,28 @@ The layout figures below come from doc/ota_layout_figures.txt, which `make layou
 Between the cascodes and the load, x and y see equal wiring. Node y also reaches the gate of M6 and the end of Rz, which adds the 4.0 fF. The sizing's model puts about 0.65 deg of PM at ff_cold on each 10 fF of y. Node out runs from the sink at the bottom to M6 and to the Cc array, 94 fF against the 2 pF load.
 
 The guard_ring fault (tests/faults/guard_ring.patch) removes the ptap ring of the input pair from the layout script. `python3 -m camp.rules build/gds/ota.gds` then reports the 12 gates of the pair, its dummies included, in no closed ptap ring, and signoff's fault check takes that as the catch. The kit's DRC deck passes the faulty layout, because the rings of the cascode row and the tail mirror hold every N+ of the pair within 20 um of a tie (LU.b), and LVS matches it, because the substrate stays on vss through those rings. The fault is therefore caught by the own check alone.
+
+## 8. Figures after extraction
+
+Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (996 fF and about 2700 resistors of wiring, each transistor finger a device of its own). The figures below come from one `signoff run signoff/ota.toml` (signoff 1.6c, on commit 4addc9b, 7 min 16 s on 8 cores), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Extraction lowers gbw_test by about 2.4 % at every die, so the ss die now takes 7/4 and the ff die 4/5 where the schematic took 6/5 and 4/4.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| gbw_test_mhz (MHz) | | 26.62 | 24.06 | 24.06 | 29.98 | 29.98 | 26.24 | 27.01 |
+| code tail / sink | | 5/5 | 7/4 | 7/4 | 4/5 | 4/5 | 6/4 | 5/5 |
+| gain_db (dB) | >= 60 | 78.3 | 75.8 | 73.0 | 80.5 | 77.2 | 77.8 | 78.4 |
+| gbw_mhz (MHz) | >= 20 | 32.3 | 42.6 | 23.1 | 41.2 | 23.7 | 33.5 | 32.7 |
+| pm_deg (deg) | >= 60 | 67.8 | 66.2 | 70.0 | 61.3 | 63.2 | 64.6 | 67.5 |
+| idd_ua (uA) | <= 150 | 127.4 | 113.8 | 122.4 | 123.6 | 132.3 | 117.4 | 128.1 |
+| offset, mean - 3 sigma (mV) | >= -5 | -4.08 | -3.94 | -4.16 | -3.77 | -4.29 | -4.07 | -4.02 |
+| offset, mean + 3 sigma (mV) | <= 5 | 3.75 | 4.03 | 4.44 | 3.35 | 3.57 | 3.85 | 3.63 |
+| offset_abs_mv (mV) | <= 1 | 0.139 | 0.141 | 0.289 | 0.172 | 0.344 | 0.084 | 0.131 |
+| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.124, 0.702 | 0.114, 0.698 | 0.229, 0.604 | 0.076, 0.780 | 0.192, 0.702 | 0.111, 0.742 | 0.133, 0.671 |
+| slew_vus (V/us), stretch | >= 10 | 16.7 | 17.8 | 12.3 | 18.6 | 14.0 | 16.2 | 16.9 |
+| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.7 | 18.9 | 30.6 | 17.9 | 30.6 | 22.3 | 22.6 |
+| psrr_1khz_db (dB), stretch | >= 60 | 74.8 | 74.2 | 59.6 | 77.6 | 74.1 | 89.3 | 74.2 |
+
+The 28 points of the own rows over supply and temperature give at worst 71.6 dB (fs, 1.08 V, 125 C), 22.6 MHz (tt, 1.08 V, 125 C), 61.3 deg (ff, 1.32 V, -40 C) and 133.9 uA (fs, 1.32 V, 125 C). The worst phase margin falls from 63.2 to 61.3 deg at ff_cold. With the 19 fF on y and 15 fF on x of section 7, the figures of DR-22 (about 0.65 deg per 10 fF on y and 0.6 deg per 10 fF on x) give about 2.1 deg. The systematic offset rises from 0.13 to 0.34 mV at ff_hot, where the die's pair 4/5 runs the sink one code above the tail. The stretch rows on noise (30.6 nV/rtHz at both hot corners) and PSRR (59.6 dB at ss_hot) are missed, as the noise row was on the schematic. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
+
+Every bench sets the KLU solver and a first Newton run of 300 steps in the trim procedure, and starts from the schematic's tt operating point (ota/xschem/nodeset.inc). On the extracted netlist an operating point took 13 s with Sparse 1.3 and gmin stepping and takes about 0.4 s so, with the same offset within 1 uV at tt. The noise bench returns to Sparse 1.3 for its noise analysis, which ngspice does not run with KLU.
+
