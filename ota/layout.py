@@ -181,10 +181,6 @@ class Top:
         self.frames[name] = (block, transform, ports)
         return block.bbox().transformed(transform)
 
-    def box(self, name):
-        block, transform, _ = self.frames[name]
-        return block.bbox().transformed(transform)
-
     def port(self, name, port):
         return self.frames[name][2][port].box
 
@@ -232,7 +228,7 @@ def trunk(top, x, boxes, ends=()):
     route.vwire(top.component, "metal3", x, min(span) - TRUNK / 2, max(span) + TRUNK / 2, TRUNK)
 
 
-def corner_tie(top, name, corner, rail_y, rail_net):
+def corner_tie(top, name, corner, rail_y):
     """Ring corner taken up to Metal4 and run to a supply rail."""
     outer, width = top.ring(name)
     x = outer.left + width / 2 if corner == "left" else outer.right - width / 2
@@ -346,16 +342,16 @@ def draw(layout, devices):
     sink_ring, width = top.ring("sink")
     vss_y = grid(sink_ring.bottom + width / 2)
     vdd_y = round(max(load.top, m6.top, cc.top) + RAIL, 2)
-    vdd_left = round(-3.0, 2)
+    vdd_left = -3.0
     for y in (vss_y, vdd_y):
         route.hwire(c, "metal4", vdd_left - 1.0, extent.right, y, RAIL)
     for index in range(8):
         x = sink_ring.left + width / 2 + (sink_ring.width() - width) * index / 7
         stacked_via(c, x, vss_y, "metal1", "metal4")
     for name in ("biasn", "tail", "pair", "cascode", "rz"):
-        corner_tie(top, name, "left", vss_y, "vss")
+        corner_tie(top, name, "left", vss_y)
     for name in ("biasp", "load", "m6"):
-        corner_tie(top, name, "right", vdd_y, "vdd")
+        corner_tie(top, name, "right", vdd_y)
     vss_tie = top.port("cc", "vss").center()
     route.via(c, vss_tie.x, vss_tie.y, "metal4", "metal5")
     route.vwire(c, "metal4", vss_tie.x, vss_y, vss_tie.y, 0.6)
