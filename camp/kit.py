@@ -4,7 +4,9 @@
 
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -79,7 +81,18 @@ def load(kit=KIT):
     for folder in (str(api), str(python)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes each preprocessed module to a fixed name in the temporary
+    # folder and removes it after import, so processes loading it at once
+    # delete each other's files. The import gets a folder of its own.
+    private = tempfile.mkdtemp(prefix="camp-kit-")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name(LIBRARY)
     if library is None:

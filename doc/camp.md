@@ -25,6 +25,13 @@ camp.kit registers SG13_dev from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python, 
 | psd | 14/0 | one pSD over each PMOS row |
 | nwell | 31/0 | one NWell over each ntap ring and its contents |
 
+The kit's behaviour that camp.kit works around is given below.
+
+| Hazard | What the kit does | What camp.kit does |
+|---|---|---|
+| library registration | SG13_dev is registered only when libs.tech/klayout/python and pycell4klayout-api/source/python are both on sys.path before `import sg13g2_pycell_lib` | puts both on sys.path first and raises RuntimeError naming the missing folder |
+| shared temporary files | sg13g2_pycell_lib writes each preprocessed PCell module to a fixed name (such as bondpad_code_pre.py) under tempfile.gettempdir(), imports it and removes it, so two processes loading the kit at once remove each other's files and one fails with FileNotFoundError | points tempfile.tempdir at a private folder from tempfile.mkdtemp for the import alone, then restores it and removes the folder; tests/test_kit_race.py builds a cell in 8 processes at once, 5 rounds, on one shared temporary folder |
+
 ## 3. Transistor row
 
 camp.devices.row places one PCell instance per unit, left to right as its pattern reads, 0.42 um apart. Each unit gets a poly strap with one contact per finger and a Metal1 strap above the Activ. Letters name devices, and D marks a dummy, whose drain, gate, source and body all go to the rail of its type (vss for NMOS, vdd for PMOS). Units of different devices never share diffusion. The parameters are listed below.
