@@ -1,5 +1,5 @@
 # ============================================================================
-# rules.py    Own layout rule check of guard rings
+# rules.py    Own layout rule check of guard rings and ties
 # ============================================================================
 
 import argparse
@@ -20,6 +20,7 @@ from .kit import KIT, LAYERS
 NEEDED = {
     "activ":         "activ_drw",
     "gatpoly":       "gatpoly_drw",
+    "cont":          "cont_drw",
     "psd":           "psd_drw",
     "nwell":         "nwell_drw",
     "mim":           "mim_drw",
@@ -71,16 +72,32 @@ STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4",
          "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2"]
 PINS = {metal: metal + "_pin" for metal in STACK if not metal.startswith(("via", "topvia"))}
 VSS = "vss"
+VDD = "vdd"
+
+# tie and tie_cuts
+METALS = list(PINS)
+CUTS = {via: (lower, upper) for lower, via, upper in zip(STACK[0::2], STACK[1::2], STACK[2::2])}
+STRAPS = ["metal4", "metal5", "topmetal1", "topmetal2"]
+RAILS = {"ptap": VSS, "ntap": VDD}
+LEAST_CUTS = 2       # cuts at every via step
+BUCKET = 10.0        # um, cell of the grid that indexes metal polygons
+PAD_REACH = 1.0      # um, a via pad reaches no further beyond its cuts
 
 NOUNS = {
-    "nmos":  "nmos gate",
-    "pmos":  "pmos gate",
-    "gate":  "gate",
-    "rppd":  "rppd body",
-    "array": "cmim array",
-    "site":  "cmim site",
-    "unit":  "cmim unit",
-    "dummy": "cmim dummy",
+    "nmos":      "nmos gate",
+    "pmos":      "pmos gate",
+    "gate":      "gate",
+    "rppd":      "rppd body",
+    "array":     "cmim array",
+    "site":      "cmim site",
+    "unit":      "cmim unit",
+    "dummy":     "cmim dummy",
+    "ptap":      "ptap ring",
+    "ntap":      "ntap ring",
+    "metal4":    "Metal4 strap",
+    "metal5":    "Metal5 strap",
+    "topmetal1": "TopMetal1 strap",
+    "topmetal2": "TopMetal2 strap",
 }
 
 
@@ -110,6 +127,8 @@ class Result:
     rppd: int = 0        # rppd bodies checked
     sites: int = 0       # cmim sites checked
     dummies: int = 0     # of which on the perimeter
+    rings: int = 0       # tap rings checked for ties
+    straps: int = 0      # supply straps checked for ties
 
     @property
     def passed(self):
@@ -228,7 +247,20 @@ def _gate_fault(gate, nwell, psd):
     return "is under pSD outside NWell" if under else "is partly under pSD outside NWell"
 
 
-def guard_ring(regions, dbu, width):
+def _taps(regions, width, dbu):
+    """The ptap and ntap regions, opened by width.
+
+    Taps are merged with minimum coherence, so a ring joined only at a
+    corner point stays open.
+    """
+    activ, gatpoly, psd, nwell = (regions[name] for name in ("activ", "gatpoly", "psd", "nwell"))
+    return {
+        "ptap": _opened((activ & psd) - nwell - gatpoly, width, dbu),
+        "ntap": _opened((activ & nwell) - psd - gatpoly, width, dbu),
+    }
+
+
+def guard_ring(regions, dbu, width, taps=None):
     """Gates and rppd bodies outside every hole of their tap rings, and the counts.
 
     Each piece of GatPoly over Activ is one gate, so a transistor with
@@ -249,12 +281,7 @@ def guard_ring(regions, dbu, width):
     salblock = regions["salblock"] - regions["nsd_block"]
     rppd = (poly & psd & salblock).merged().not_interacting(regions["nsd"])
 
-    # Merge taps with minimum coherence, so a ring joined only at a corner
-    # point stays open.
-    taps = {
-        "ptap": _opened((activ & psd) - nwell - gatpoly, width, dbu),
-        "ntap": _opened((activ & nwell) - psd - gatpoly, width, dbu),
-    }
+    taps = _taps(regions, width, dbu) if taps is None else taps
 
     violations = []
     for gate in untyped.each():
@@ -418,6 +445,165 @@ def cmim_sites(regions, labels, dbu):
 
 
 # ----------------------------------------------------------------------------
+# tie and tie_cuts
+# ----------------------------------------------------------------------------
+
+class _Stack:
+    """Merged metal polygons as nodes, joined by the cuts between them, with the labels they hold."""
+
+    def __init__(self, regions, labels, dbu):
+        self.dbu = dbu
+        self.size = max(1, round(BUCKET / dbu))
+        self.nodes = []          # (layer, polygon)
+        self.buckets = {}        # (layer, column, row) to nodes
+        for metal in METALS:
+            for polygon in regions[metal].each():
+                node = len(self.nodes)
+                self.nodes.append((metal, polygon))
+                box = polygon.bbox()
+                for column in range(box.left // self.size, box.right // self.size + 1):
+                    for row in range(box.bottom // self.size, box.top // self.size + 1):
+                        self.buckets.setdefault((metal, column, row), []).append(node)
+
+        # A TopVia1 on MIM is a plate contact, so it never joins Metal5 to TopMetal1.
+        vias = {via: regions[via] for via in CUTS}
+        vias["topvia1"] = regions["topvia1"] - regions["mim"]
+        joined = collections.defaultdict(list)
+        self.spans = collections.defaultdict(db.Region)     # node to the cuts it holds
+        for via, (lower, upper) in CUTS.items():
+            for cut in vias[via].each():
+                centre = cut.bbox().center()
+                below, above = self.find(lower, centre), self.find(upper, centre)
+                for node in (below, above):
+                    if node is not None:
+                        self.spans[node].insert(cut)
+                if below is not None and above is not None:
+                    joined[below, above].append(centre)
+        self.links = collections.defaultdict(list)
+        for (below, above), centres in sorted(joined.items()):
+            place = min(centres, key=lambda point: (point.y, point.x))
+            self.links[below].append((above, len(centres), place))
+            self.links[above].append((below, len(centres), place))
+
+        self.names = collections.defaultdict(set)
+        for metal, pin in PINS.items():
+            for text in labels[pin].each():
+                node = self.find(metal, db.Point(text.x, text.y))
+                if node is not None:
+                    self.names[node].add(text.string)
+
+    def find(self, metal, point):
+        """The node of metal that holds the point, or None."""
+        for node in self.buckets.get((metal, point.x // self.size, point.y // self.size), []):
+            polygon = self.nodes[node][1]
+            if polygon.bbox().contains(point) and polygon.inside(point):
+                return node
+        return None
+
+    def toward(self, rail):
+        """For every node on the rail's nets, the fewest one-cut steps to a node labelled rail, and the next step."""
+        sources = sorted(node for node, names in self.names.items() if rail in names)
+        lone = {node: 0 for node in sources}
+        step = {}
+        queue = collections.deque(sources)
+        while queue:
+            node = queue.popleft()
+            for other, cuts, place in self.links[node]:
+                single = cuts < LEAST_CUTS
+                cost = lone[node] + single
+                if other not in lone or cost < lone[other]:
+                    lone[other] = cost
+                    step[other] = (node, single, place)
+                    if single:
+                        queue.append(other)
+                    else:
+                        queue.appendleft(other)
+        return lone, step
+
+    def pad(self, node):
+        """Whether the node is a via pad: no label, and nowhere more than PAD_REACH beyond its cuts."""
+        if self.names.get(node) or node not in self.spans:
+            return False
+        reach = round(PAD_REACH / self.dbu)
+        return (db.Region(self.nodes[node][1]) - self.spans[node].sized(reach, reach, 2)).is_empty()
+
+    def um(self, point):
+        return f"({point.x * self.dbu:.3f}, {point.y * self.dbu:.3f}) um"
+
+
+def _tie_fault(stack, starts, rail, way, labelled):
+    """The tie or tie_cuts fault of a ring or strap whose metal is starts, or None when it is tied."""
+    lone, step = way
+    reached = [node for node in starts if node in lone]
+    if not reached:
+        fault = f"reaches no {rail} pin by metal and cuts"
+        if not starts:
+            fault = f"has no Metal1 on Cont over its taps, so it {fault}"
+        if not labelled:
+            fault += f", and the cell labels no {rail} on a metal pin layer"
+        return "tie", fault
+    node = min(reached, key=lambda node: (lone[node], node))
+    if not lone[node]:
+        return None
+
+    # Name the lone cut nearest the start on the way with the fewest of them.
+    places = []
+    while node in step:
+        node, single, place = step[node]
+        if single:
+            places.append(place)
+    if len(places) == 1:
+        return "tie_cuts", f"reaches {rail} only through a via step of one cut at {stack.um(places[0])}"
+    return "tie_cuts", (f"reaches {rail} only through {len(places)} via steps of one cut, "
+                        f"the first at {stack.um(places[0])}")
+
+
+def ties(regions, labels, dbu, taps):
+    """Tap rings and supply straps joined to their rail's pin by metal and cuts, and the counts.
+
+    Only Metal1 to TopMetal2 and the vias between them conduct here, so a
+    ring tied to its rail through the substrate or a well alone fails. A
+    ring's metal is the Metal1 on Cont over its taps. Every via step on the
+    way to the pin needs LEAST_CUTS cuts.
+    """
+    stack = _Stack(regions, labels, dbu)
+    texts = {text.string for pin in PINS.values() for text in labels[pin].each()}
+    ways = {rail: stack.toward(rail) for rail in (VSS, VDD)}
+    violations = []
+
+    # rings
+    rings = 0
+    for kind, rail in RAILS.items():
+        for ring in taps[kind].each():
+            if not ring.holes():
+                continue
+            rings += 1
+            contacted = db.Region(ring) & regions["cont"] & regions["metal1"]
+            starts = {stack.find("metal1", _inner_point(piece)) for piece in contacted.each()} - {None}
+            found = _tie_fault(stack, starts, rail, ways[rail], rail in texts)
+            if found:
+                violations.append(Violation(found[0], *_place(kind, ring.bbox(), dbu), found[1]))
+
+    # Straps. A MIM plate's Metal5 or TopMetal1 is left to cmim_dummy. A via
+    # pad carries current only from the polygon below it, which is judged
+    # instead, or none at all.
+    plates = regions["mim"]
+    straps = 0
+    for node, (metal, polygon) in enumerate(stack.nodes):
+        rails = [rail for rail in (VSS, VDD) if node in ways[rail][0]]
+        if metal not in STRAPS or not rails or stack.pad(node):
+            continue
+        if metal in ("metal5", "topmetal1") and not db.Region(polygon).interacting(plates).is_empty():
+            continue
+        straps += 1
+        for rail in rails:
+            found = _tie_fault(stack, {node}, rail, ways[rail], True)
+            if found:
+                violations.append(Violation(found[0], *_place(metal, polygon.bbox(), dbu), found[1]))
+    return violations, rings, straps
+
+
+# ----------------------------------------------------------------------------
 # Check
 # ----------------------------------------------------------------------------
 
@@ -427,11 +613,13 @@ def check(path, numbers=None, width=None):
     width = tap_width() if width is None else width
     layout, top = _top(path)
     regions, labels = _regions(layout, top, numbers)
-    violations, counts, untyped = guard_ring(regions, layout.dbu, width)
+    taps = _taps(regions, width, layout.dbu)
+    violations, counts, untyped = guard_ring(regions, layout.dbu, width, taps)
     found, sites, dummies = cmim_sites(regions, labels, layout.dbu)
-    violations = sorted(violations + found, key=lambda item: (item.y, item.x, item.rule, item.kind))
+    loose, rings, straps = ties(regions, labels, layout.dbu, taps)
+    violations = sorted(violations + found + loose, key=lambda item: (item.y, item.x, item.rule, item.kind))
     gates = {kind: counts[kind] for kind in ("nmos", "pmos")}
-    return Result(str(path), top.name, gates, violations, untyped, counts["rppd"], sites, dummies)
+    return Result(str(path), top.name, gates, violations, untyped, counts["rppd"], sites, dummies, rings, straps)
 
 
 def _plural(count, word, many=None):
@@ -439,7 +627,7 @@ def _plural(count, word, many=None):
 
 
 def summary(result):
-    """The verdict line; the rppd and cmim figures appear when the cell holds them."""
+    """The verdict line; the rppd, cmim and tie figures appear when the cell holds them."""
     verdict = "PASS" if result.passed else "FAIL"
     total = sum(result.gates.values()) + result.untyped
     kinds = f"{result.gates['nmos']} nmos, {result.gates['pmos']} pmos"
@@ -453,6 +641,8 @@ def summary(result):
         line += f", {_plural(result.rppd, 'rppd body', 'rppd bodies')} checked"
     if result.sites:
         line += f", {_plural(result.sites, 'cmim site')} checked ({_plural(result.dummies, 'dummy', 'dummies')})"
+    if result.rings:
+        line += f", {_plural(result.rings, 'tap ring')} and {_plural(result.straps, 'strap')} checked for ties"
     return line
 
 
@@ -467,7 +657,8 @@ def report(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m camp.rules",
                                      description="Own layout rule check: every transistor and rppd body in a closed "
-                                                 "tap ring of its own type, cmim arrays complete with dummies on vss.")
+                                                 "tap ring of its own type, cmim arrays complete with dummies on vss, "
+                                                 "rings and supply straps tied to their pins by two cuts a step.")
     parser.add_argument("gds", nargs="+")
     options = parser.parse_args(argv)
 

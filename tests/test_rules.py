@@ -41,7 +41,8 @@ def test_closed_ptap_ring_passes(tmp_path, capsys):
     assert result.gates == {"nmos": 1, "pmos": 0}
     code, lines = run(capsys, path)
     assert code == 0
-    assert lines == [f"rules PASS: {path}, cell rules, 0 violations, 1 gate checked (1 nmos, 0 pmos)"]
+    assert lines == [f"rules PASS: {path}, cell rules, 0 violations, 1 gate checked (1 nmos, 0 pmos), "
+                     "1 tap ring and 0 straps checked for ties"]
 
 
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
@@ -130,7 +131,8 @@ def test_nmos_in_nwell_fails(tmp_path, capsys):
     code, lines = run(capsys, path)
     assert code == 1
     assert lines == ["gate_type: gate at (5.000, 4.000) um is in NWell without pSD",
-                     f"rules FAIL: {path}, cell rules, 1 violation, 1 gate checked (0 nmos, 0 pmos, 1 of neither type)"]
+                     f"rules FAIL: {path}, cell rules, 1 violation, 1 gate checked (0 nmos, 0 pmos, 1 of neither type)"
+                     ", 1 tap ring and 0 straps checked for ties"]
 
 
 def test_pmos_outside_nwell_fails(tmp_path, capsys):
@@ -230,7 +232,8 @@ def test_two_violations_in_either_order(tmp_path, capsys, order):
     assert code == 1
     assert lines[:2] == ["guard_ring: nmos gate at (-6.000, 2.500) um is in no closed ptap ring",
                          "guard_ring: nmos gate at (17.250, 11.750) um is in no closed ptap ring"]
-    assert lines[2] == f"rules FAIL: {path}, cell rules, 2 violations, 3 gates checked (3 nmos, 0 pmos)"
+    assert lines[2] == (f"rules FAIL: {path}, cell rules, 2 violations, 3 gates checked (3 nmos, 0 pmos), "
+                        "1 tap ring and 0 straps checked for ties")
 
 
 def test_position_by_hand(tmp_path, capsys):
@@ -254,7 +257,8 @@ def test_no_transistor_passes(tmp_path, capsys):
     path = cases.write(tmp_path / "ring_only.gds", cases.ring("ptap"))
     code, lines = run(capsys, path)
     assert code == 0
-    assert lines == [f"rules PASS: {path}, cell rules, 0 violations, 0 gates checked (0 nmos, 0 pmos), no transistors"]
+    assert lines == [f"rules PASS: {path}, cell rules, 0 violations, 0 gates checked (0 nmos, 0 pmos), no transistors"
+                     ", 1 tap ring and 0 straps checked for ties"]
 
 
 def test_transistor_without_taps_fails(tmp_path, capsys):
@@ -466,6 +470,189 @@ def test_plain_cmim_too_small(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+def tied(kind="ptap", cuts=(2, 2, 2), label="vss"):
+    return [cases.ring(kind, label=False), cases.via_stack(cuts=cuts), cases.rail(label)]
+
+
+def faults(result):
+    return [(violation.rule, violation.kind, violation.x, violation.y, violation.fault)
+            for violation in result.violations]
+
+
+def test_ring_tied_by_two_cuts_a_step_passes(tmp_path, capsys):
+    path = cases.write(tmp_path / "tied.gds", *tied())
+    result = rules.check(path)
+    assert result.passed, result.violations
+    assert (result.rings, result.straps) == (1, 1)
+    code, lines = run(capsys, path)
+    assert code == 0
+    assert lines == [f"rules PASS: {path}, cell rules, 0 violations, 0 gates checked (0 nmos, 0 pmos), no transistors, "
+                     "1 tap ring and 1 strap checked for ties"]
+
+
+# One cut short of two at each step in turn
+@pytest.mark.parametrize("step, cuts, place", [
+    ("via1", (1, 2, 2), "(1.700, -0.500)"),
+    ("via2", (2, 1, 2), "(1.700, -0.500)"),
+    ("via3", (2, 2, 1), "(1.700, -0.500)"),
+])
+def test_one_cut_step_fails_tie_cuts(tmp_path, capsys, step, cuts, place):
+    path = cases.write(tmp_path / f"one_{step}.gds", *tied(cuts=cuts))
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines[0] == ("tie_cuts: ptap ring at (5.000, 4.000) um "
+                        f"reaches vss only through a via step of one cut at {place} um")
+    assert ", 1 violation, " in lines[-1]
+
+
+def test_missing_via3_fails_tie(tmp_path, capsys):
+    path = cases.write(tmp_path / "no_via3.gds", *tied(cuts=(2, 2, 0)))
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines[0] == "tie: ptap ring at (5.000, 4.000) um reaches no vss pin by metal and cuts"
+
+
+# The ring's Metal1 is joined to nothing. A labelled tap beside it reaches it
+# through the substrate, through plain Activ (no pSD) or through one NWell.
+# The Activ under the ring's pSD joins the ring's taps and moves its box
+# right to x = 11.1 um, so the centre to 5.05 um.
+@pytest.mark.parametrize("kind, path_by, x", [("ptap", "substrate", X), ("ptap", "activ", 5.05), ("ntap", "nwell", X)])
+def test_tie_through_substrate_or_well_fails(tmp_path, capsys, kind, path_by, x):
+    rail = cases.RAILS[kind]
+    shapes = [cases.ring(kind, label=False), cases.tap_patch(kind, rail)]
+    if path_by == "activ":
+        shapes.append([("activ", (10.5, 2.5, 16.5, 3.5))])
+    if path_by == "nwell":
+        shapes.append([("nwell", (11.0, 1.0, 19.0, 5.0))])
+    path = cases.write(tmp_path / f"{path_by}.gds", *shapes)
+    result = rules.check(path)
+    assert result.rings == 1
+    assert faults(result) == [("tie", kind, x, Y, f"reaches no {rail} pin by metal and cuts")]
+    assert run(capsys, path)[0] == 1
+
+
+def test_ring_without_cont_fails(tmp_path):
+    # Its Metal1 holds the vss label, but no Cont joins it to the taps.
+    ring = [shape for shape in cases.ring("ptap") if shape[0] != "cont"]
+    result = rules.check(cases.write(tmp_path / "no_cont.gds", ring))
+    assert faults(result) == [
+        ("tie", "ptap", X, Y, "has no Metal1 on Cont over its taps, so it reaches no vss pin by metal and cuts")]
+
+
+def test_ntap_ring_tied_to_vdd_passes(tmp_path):
+    result = rules.check(cases.write(tmp_path / "ntap_vdd.gds", *tied("ntap", label="vdd")))
+    assert result.passed, result.violations
+    assert (result.rings, result.straps) == (1, 1)
+
+
+def test_ntap_ring_tied_to_vss_fails(tmp_path, capsys):
+    path = cases.write(tmp_path / "ntap_vss.gds", *tied("ntap", label="vss"))
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines[0] == ("tie: ntap ring at (5.000, 4.000) um reaches no vdd pin by metal and cuts, "
+                        "and the cell labels no vdd on a metal pin layer")
+
+
+def test_ptap_ring_tied_to_vdd_fails(tmp_path):
+    result = rules.check(cases.write(tmp_path / "ptap_vdd.gds", *tied("ptap", label="vdd")))
+    assert [violation.rule for violation in result.violations] == ["tie"]
+
+
+def test_rings_without_vss_label_fail(tmp_path, capsys):
+    # The strap is drawn but labelled nowhere, so it is no supply strap either.
+    path = cases.write(tmp_path / "unlabelled.gds", *tied(label=None))
+    result = rules.check(path)
+    assert (result.rings, result.straps) == (1, 0)
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines[0] == ("tie: ptap ring at (5.000, 4.000) um reaches no vss pin by metal and cuts, "
+                        "and the cell labels no vss on a metal pin layer")
+
+
+@pytest.mark.parametrize("bad_first", [False, True])
+def test_two_rings_name_the_bad_one(tmp_path, capsys, bad_first):
+    good = [cases.ring("ptap", label=False), cases.via_stack()]
+    bad = [cases.shifted(cases.ring("ptap", label=False), cases.SHIFT),
+           cases.shifted(cases.via_stack(cuts=(2, 2, 1)), cases.SHIFT)]
+    parts = bad + good if bad_first else good + bad
+    path = cases.write(tmp_path / "two_rings.gds", *parts, cases.rail())
+    result = rules.check(path)
+    assert result.rings == 2
+    assert faults(result) == [("tie_cuts", "ptap", X + cases.SHIFT, Y,
+                               "reaches vss only through a via step of one cut at (15.700, -0.500) um")]
+    assert run(capsys, path)[1][-1].endswith(", 2 tap rings and 1 strap checked for ties")
+
+
+# Via4 cuts over the labelled strap and over the loose one, in both orders.
+# The Metal5 bar between them is a strap of its own, tied by the left cuts.
+BAR = "reaches vss only through a via step of one cut at (13.250, -4.000) um"
+
+
+@pytest.mark.parametrize("left, right, bar, loose", [
+    (1, 1, BAR, "reaches vss only through 2 via steps of one cut, the first at (16.250, -4.000) um"),
+    (1, 2, BAR, "reaches vss only through a via step of one cut at (13.250, -4.000) um"),
+    (2, 1, None, "reaches vss only through a via step of one cut at (16.250, -4.000) um"),
+    (2, 2, None, None),
+])
+def test_strap_joined_by_via4(tmp_path, left, right, bar, loose):
+    result = rules.check(cases.write(tmp_path / "bridge.gds", cases.bridge(left, right)))
+    assert result.straps == 3
+    expected = [("tie_cuts", "metal5", 15.0, -4.0, bar), ("tie_cuts", "metal4", 23.0, -4.0, loose)]
+    assert faults(result) == [fault for fault in expected if fault[-1] is not None]
+
+
+# A Metal5 bar on one Via4 cut over the labelled strap, reaching beyond the
+# cut to the right. Up to PAD_REACH (1 um) it is a via pad, past it a strap.
+@pytest.mark.parametrize("reach, straps, rules_found", [(1.0, 1, []), (1.005, 2, ["tie_cuts"])])
+def test_via_pad_reach(tmp_path, reach, straps, rules_found):
+    cut = (4.905, -4.095, 5.095, -3.905)
+    bar = [("metal5", (cut[0], cut[1], round(cut[2] + reach, 4), cut[3])), ("via4", cut)]
+    result = rules.check(cases.write(tmp_path / "pad.gds", cases.rail(), bar))
+    assert result.straps == straps
+    assert [violation.rule for violation in result.violations] == rules_found
+
+
+def test_ties_by_hand(tmp_path, capsys):
+    # A ptap ring tied to the vss strap by one cut at each of Via1, Via2 and
+    # Via3, and an ntap ring 14 um to the right tied to a vdd strap by two.
+    # By hand: 2 rings; 2 straps (the Metal2 and Metal3 pads are below
+    # Metal4 and count as none); 3 one-cut steps on the ptap ring's only
+    # way, the first the Via1 at x 2.0 - 0.3 = 1.7 um on the ring's bottom side.
+    vdd_rail = (12.0, -8.0, 28.0, -6.0)
+    shapes = [cases.ring("ptap", label=False), cases.via_stack(cuts=(1, 1, 1)),
+              cases.rail("vss", (-2.0, -5.0, 10.0, -3.0)),
+              cases.shifted(cases.ring("ntap", label=False), cases.SHIFT),
+              cases.shifted(cases.via_stack(rail=vdd_rail), cases.SHIFT), cases.rail("vdd", vdd_rail)]
+    path = cases.write(tmp_path / "hand.gds", *shapes)
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines == ["tie_cuts: ptap ring at (5.000, 4.000) um reaches vss only through 3 via steps of one cut, "
+                     "the first at (1.700, -0.500) um",
+                     f"rules FAIL: {path}, cell rules, 1 violation, 0 gates checked (0 nmos, 0 pmos), no transistors, "
+                     "2 tap rings and 2 straps checked for ties"]
+
+
+@pytest.mark.parametrize("keep", [0.3, 0.9])
+def test_truncated_tied_gds(tmp_path, capsys, keep):
+    source = cases.write(tmp_path / "tied.gds", *tied())
+    code, lines = run(capsys, cases.truncated(tmp_path / "cut.gds", source, keep))
+    assert code == 2
+    assert lines[0].startswith("rules FAIL: ")
+
+
+def test_tie_without_layer_map(tmp_path, capsys, monkeypatch):
+    path = cases.write(tmp_path / "tied.gds", *tied())
+    kit_root = _fake_kit(tmp_path, lambda text: text.replace("via3_drw = get_polygons(49, 0)", ""))
+    monkeypatch.setenv("PDK_ROOT", str(kit_root))
+    code, lines = run(capsys, path)
+    assert code == 2
+    assert "layer via3_drw cannot be read" in lines[-1]
+
+
+# ----------------------------------------------------------------------------
 # Unreadable input
 # ----------------------------------------------------------------------------
 
@@ -645,8 +832,8 @@ def test_built_cell_passes(built, script):
 PASSIVES = {
     "cmim_array_cc":      ", 36 cmim sites checked (20 dummies)",
     "cmim_array_small":   ", 16 cmim sites checked (12 dummies)",
-    "rppd_segment_rz":    ", 6 rppd bodies checked",
-    "rppd_segment_small": ", 5 rppd bodies checked",
+    "rppd_segment_rz":    ", 6 rppd bodies checked, 1 tap ring and 0 straps checked for ties",
+    "rppd_segment_small": ", 5 rppd bodies checked, 1 tap ring and 0 straps checked for ties",
 }
 
 
@@ -666,3 +853,76 @@ def test_command_line(built):
     lines = done.stdout.strip().splitlines()
     assert len(lines) == len(paths)
     assert all(line.startswith("rules PASS: ") for line in lines)
+
+
+# ----------------------------------------------------------------------------
+# Whole OTA
+# ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).parents[1]
+
+
+@pytest.fixture(scope="session")
+def ota(tmp_path_factory):
+    """The OTA netlisted from its schematic and laid out by ota/layout.py, as the Makefile does."""
+    folder = tmp_path_factory.mktemp("ota")
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", "cells/xschem/xschemrc",
+                           "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(folder),
+                           "-N", "ota.spice", "ota/xschem/ota.sch"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300, env={**os.environ, "HOME": str(home)})
+    netlist = folder / "ota.spice"
+    assert done.returncode == 0 and netlist.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
+    assert ".subckt ota " in netlist.read_text()
+    path = folder / "ota.gds"
+    done = subprocess.run([sys.executable, "ota/layout.py", str(netlist), str(path)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr[-3000:]
+    return path
+
+
+def without_via3(source, path, keep=0):
+    """The flat OTA less the Via3 cuts inside the placed pair_cascode, keeping the lowest keep of them; and its box."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    placed = [instance for instance in top.each_inst() if instance.cell.name == "pair_cascode"]
+    assert len(placed) == 1
+    box = placed[0].bbox()
+    top.flatten(True)
+    via3 = layout.layer(*rules.layer_map()["via3"])
+    inside = sorted((shape for shape in top.shapes(via3).each() if shape.bbox().inside(box)),
+                    key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
+    # Today's layout holds a single Via3 there, so keep=1 then removes none.
+    assert len(inside) >= max(keep, 1)
+    for shape in inside[keep:]:
+        top.shapes(via3).erase(shape)
+    layout.write(str(path))
+    return path, box.to_dtype(layout.dbu)
+
+
+def cascode_faults(result, box):
+    return [violation.rule for violation in result.violations
+            if violation.kind == "ptap" and box.contains(db.DPoint(violation.x, violation.y))]
+
+
+@pytest.mark.xfail(reason="the OTA's ring ties are still single-cut stacked vias; the layout that ties rings along "
+                          "whole sides lands separately", strict=False)
+def test_ota_ties_pass(ota):
+    result = rules.check(ota)
+    assert result.rings == 9
+    assert result.passed, [str(violation) for violation in result.violations]
+
+
+def test_ota_cascode_ring_without_via3_fails_tie(ota, tmp_path):
+    path, box = without_via3(ota, tmp_path / "ota_no_via3.gds")
+    result = rules.check(path)
+    assert cascode_faults(result, box) == ["tie"]
+    assert [violation.rule for violation in result.violations].count("tie") == 1
+
+
+def test_ota_cascode_ring_with_one_via3_fails(ota, tmp_path):
+    path, box = without_via3(ota, tmp_path / "ota_one_via3.gds", keep=1)
+    result = rules.check(path)
+    assert cascode_faults(result, box) in (["tie"], ["tie_cuts"])

@@ -1,5 +1,5 @@
 # ============================================================================
-# rules_layouts.py    Tap ring and transistor layouts for camp.rules
+# rules_layouts.py    Tap ring, tie and transistor layouts for camp.rules
 # ============================================================================
 
 # Most cases are plain boxes on the kit's layers, so every gate centre can be
@@ -7,12 +7,13 @@
 # PCells through camp.devices.row, camp.guardring.ring, camp.resistor and
 # camp.capacitor.
 
+import functools
 import random
 from pathlib import Path
 
 import klayout.db as db
 
-from camp import capacitor, devices, guardring, kit, resistor
+from camp import capacitor, devices, guardring, kit, resistor, rules
 from camp.component import Component
 from camp.kit import LAYERS
 
@@ -26,6 +27,8 @@ L = 0.5              # channel length, along x
 DIFFUSION = 0.4      # Activ beyond the gate on each side
 ENDCAP = 0.2         # GatPoly beyond the Activ
 WRAP_AT = (40.0, 25.0)   # cmim array placed in a top cell
+CUT = 0.19           # via cut side
+RAILS = {"ptap": "vss", "ntap": "vdd"}
 
 
 # ----------------------------------------------------------------------------
@@ -50,13 +53,15 @@ def _split(bar, gap):
     return [(left, bottom, right, middle), (left, round(middle + gap, 4), right, top)]
 
 
-def ring(kind, inner=INNER, width=WIDTH, missing=None, gap=None, gap_layer="activ", well="filled", kiss=False):
-    """A tap ring as (layer, box) pairs.
+def ring(kind, inner=INNER, width=WIDTH, missing=None, gap=None, gap_layer="activ", well="filled", kiss=False,
+         label=True):
+    """A tap ring as (layer, box) pairs, with Metal1 on one Cont over each piece of Activ.
 
     missing leaves out one side. gap splits the right side's Activ (or its
     pSD) at the middle, and a gap of 0 leaves the two pieces abutting. An
     ntap ring's NWell either fills the ring and its hole or only covers the
-    band of the ring.
+    band of the ring. label names the first piece's Metal1 as the ring's
+    rail pin (vss or vdd), or as the string given.
     """
     bars = _sides(inner, width, kiss)
     if missing is not None:
@@ -74,6 +79,11 @@ def ring(kind, inner=INNER, width=WIDTH, missing=None, gap=None, gap_layer="acti
             implant += [_grown(piece, PSD_OVER, 0.0) for piece in _split(right, gap)]
 
     shapes = [("activ", box) for box in activ]
+    shapes += [("metal1", box) for box in activ]
+    shapes += [("cont", _square(_middle(box), CUT)) for box in activ]
+    if label:
+        name = RAILS[kind] if label is True else label
+        shapes.append(("metal1_pin", _square(_middle(activ[0]), 0.4), name))
     if kind == "ptap":
         shapes += [("psd", box) for box in implant]
     elif well == "filled":
@@ -89,6 +99,15 @@ def closing_piece(width, layer="activ", gap=0.5, x=10.4, overlap=0.5):
     """A bar of width um that bridges the gap left by ring(gap=gap) in the right side."""
     middle = (INNER[1] + INNER[3]) / 2
     return [(layer, (x, middle - overlap, round(x + width, 4), middle + gap + overlap))]
+
+
+def _middle(box):
+    return round((box[0] + box[2]) / 2, 4), round((box[1] + box[3]) / 2, 4)
+
+
+def _square(centre, side):
+    x, y = centre
+    return (round(x - side / 2, 4), round(y - side / 2, 4), round(x + side / 2, 4), round(y + side / 2, 4))
 
 
 def _grown(box, sideways, lengthways):
@@ -126,10 +145,23 @@ def straddling_fingers(inner=INNER, width=WIDTH, y=CENTRE[1]):
     return shapes, (inside, y), (outside, y)
 
 
+@functools.cache
+def _kit_numbers():
+    return rules.layer_map()
+
+
+def _number(layer):
+    """A layer's (number, datatype), by camp.kit's name, else by the kit's deck (via3, via4)."""
+    if not isinstance(layer, str):
+        return layer
+    return LAYERS[layer] if layer in LAYERS else _kit_numbers()[layer]
+
+
 def write(path, *parts, name="rules", cells=None):
     """Write the (layer, box) parts to one top cell, in the order given.
 
-    A layer is a name in camp.kit.LAYERS or a (number, datatype) pair. cells
+    A layer is a name in camp.kit.LAYERS or rules.KIT_ONLY, or a (number, datatype) pair. A
+    (layer, box, text) part also places the text at the box's centre. cells
     adds further top cells, each a list of parts.
     """
     layout = db.Layout()
@@ -137,9 +169,11 @@ def write(path, *parts, name="rules", cells=None):
     for cell_name, cell_parts in [(name, parts)] + list((cells or {}).items()):
         cell = layout.create_cell(cell_name)
         for part in cell_parts:
-            for layer, box in part:
-                number = LAYERS[layer] if isinstance(layer, str) else layer
-                cell.shapes(layout.layer(*number)).insert(db.DBox(*box))
+            for layer, box, *text in part:
+                shapes = cell.shapes(layout.layer(*_number(layer)))
+                shapes.insert(db.DBox(*box))
+                if text:
+                    shapes.insert(db.DText(text[0], db.DTrans(*_middle(box))))
     layout.write(str(path))
     return path
 
@@ -150,7 +184,7 @@ def with_ghost(path, *parts):
     layout.dbu = 0.001
     top = layout.create_cell("rules")
     for part in parts:
-        for layer, box in part:
+        for layer, box, *_ in part:
             top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
     ghost = layout.create_cell("library_device")
     ghost.ghost_cell = True
@@ -176,17 +210,81 @@ def garbled(path, size=4096, seed=17):
 
 
 # ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+RAIL_BOX = (-2.0, -5.0, 28.0, -3.0)     # Metal4 supply strap below the rings
+STACK_AT = (2.0, -0.5)                  # via stack on the ring's bottom side
+SHIFT = 14.0                            # second ring, to the right of the first
+PATCH = (16.0, 2.0, 18.0, 4.0)          # lone tap beside the ring
+
+
+def via_stack(at=STACK_AT, cuts=(2, 2, 2), rail=RAIL_BOX):
+    """Metal1 up to Metal4 on the ring's side and Metal4 down to the rail.
+
+    cuts gives the number of Via1, Via2 and Via3 cuts, side by side along x.
+    """
+    x, y = at
+    pad = (x - 0.6, y - 0.4, x + 0.6, y + 0.4)
+    shapes = [("metal2", pad), ("metal3", pad), ("metal4", (x - 0.6, rail[1], x + 0.6, y + 0.4))]
+    for via, count in zip(("via1", "via2", "via3"), cuts):
+        shapes += [(via, _square((round(x - 0.3 + 0.6 * index, 4), y), CUT)) for index in range(count)]
+    return shapes
+
+
+def rail(label="vss", box=RAIL_BOX):
+    """The Metal4 strap, labelled at its left end unless label is None."""
+    shapes = [("metal4", box)]
+    if label is not None:
+        shapes.append(("metal4_pin", (box[0], box[1], box[0] + 2.0, box[3]), label))
+    return shapes
+
+
+def shifted(shapes, dx):
+    return [(layer, (box[0] + dx, box[1], box[2] + dx, box[3]), *text) for layer, box, *text in shapes]
+
+
+def tap_patch(kind, label):
+    """A tap with no hole beside the ring, its Metal1 labelled."""
+    shapes = [("activ", PATCH), ("cont", _square(_middle(PATCH), CUT)), ("metal1", PATCH),
+              ("metal1_pin", _square(_middle(PATCH), 0.4), label)]
+    if kind == "ptap":
+        shapes.append(("psd", _grown(PATCH, PSD_OVER, PSD_OVER)))
+    else:
+        shapes.append(("nwell", _grown(PATCH, 1.0, 1.0)))
+    return shapes
+
+
+def bridge(left=1, right=1):
+    """A Metal4 strap right of RAIL_BOX's end, joined to it only by Via4 up to a Metal5 bar and back.
+
+    left and right are the Via4 cuts over the labelled strap and over the
+    unlabelled one.
+    """
+    labelled, loose = (-2.0, -5.0, 14.0, -3.0), (16.0, -5.0, 30.0, -3.0)
+    shapes = rail("vss", labelled) + [("metal4", loose), ("metal5", (13.0, -4.6, 17.0, -3.4))]
+    shapes += [("via4", _square((13.25 + 0.5 * index, -4.0), CUT)) for index in range(left)]
+    shapes += [("via4", _square((16.25 + 0.5 * index, -4.0), CUT)) for index in range(right)]
+    return shapes
+
+
+# ----------------------------------------------------------------------------
 # Kit PCells
 # ----------------------------------------------------------------------------
 
 def real_row(path, device, tap=None, pattern="AB"):
-    """A row of two-finger kit transistors, in a guardring.ring of tap if given."""
+    """A row of two-finger kit transistors, in a guardring.ring of tap if given.
+
+    The ring's bottom side is labelled as its rail's pin.
+    """
     layout = kit.new_layout()
     component = Component(layout, "real")
     devices.row(component, device, pattern, w=1.0, l=0.5, fingers=2)
     if tap is not None:
         inner = kit.snap_out(component.bbox().enlarged(1.0, 1.0))
-        guardring.ring(component, tap, inner)
+        outer = guardring.ring(component, tap, inner)
+        width = outer.top - inner.top
+        component.label(RAILS[tap], "metal1", db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + width))
     component.write(path)
     return path
 

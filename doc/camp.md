@@ -164,6 +164,8 @@ The ports are a and b on metal1 and vss on the ring's Metal1.
 
 `python3 -m camp.rules GDS ...` checks that every transistor and every rppd body lies inside a closed tap ring. A gate's type is read from NWell and pSD together: outside NWell without pSD it is an NMOS and must lie in a hole of the merged ptap region, inside NWell under pSD it is a PMOS and must lie in a hole of the merged ntap region, and any other gate is a gate_type violation. An rppd body (GatPoly or PolyRes under pSD and SalBlock, away from nSD, as the kit's deck finds it) must lie in a ptap ring like an NMOS gate. A gap of one grid step opens a ring. Before the hole test the taps are opened by half of the kit's least Activ width (Act.a, 0.15 um, read from the kit's rule values), so a sliver narrower than that does not close a ring. The cmim array's dummy ring is no tap ring, because its units stand 1.8 um apart, so it is checked by site: the MIM units must have one size and fill every site of one grid and its perimeter, and each perimeter unit must have both plates on the net labelled vss. Each violation is printed with its position in um. The exit code is 0 when clean, 1 on a violation, and 2 when a GDS is missing or unreadable, has no single top cell, or when the kit's layer map cannot be read. `make rules` runs it on every built layout. The kit's deck, which signoff runs in its drc check, already holds LU.b and the wide-metal spacing rules, so camp.rules has no check of its own for them.
 
+The tie check of `camp.rules` follows each closed tap ring from the Metal1 on its contacts, and each Metal4 to TopMetal2 strap on vdd or vss, through Metal1 to TopMetal2 and their vias alone (never the substrate, a well or a MIM plate) to a pin labelled with its rail, vss for a ptap ring and vdd for an ntap ring, and reports tie when no such way exists and tie_cuts when every way has a via step of a single cut, where a MIM plate and a via pad reaching no more than 1 um beyond its cuts count as no strap.
+
 ## 10. Mirror test cells
 
 The mirror test cells are measured by the trim and mirror benches on the netlists that signoff extracts with parasitics = "rc". Both benches feed 10 uA into iref, hold out at vdd/2 and bias vcas at 0.8 V from an ideal bench source. A probe deck of the same device sizes with two fingers per unit, run in ngspice on the schematic, gave a 1:4 ratio error under 0.3 % at tt, ss_cold and ff_hot with vcas at 0.8 V. The error passed 0.5 % with vcas at 0.7 V at ss_cold, where the mirror devices leave saturation, and at 0.9 V at ff_hot, where the reference cascode does.
