@@ -19,6 +19,7 @@ TOP_VIA = 1.9            # TopMetal1 pad of the TopVia2 stack
 BOTTOM_EXIT = 1.0        # Metal4
 EXIT_LENGTH = 3.0        # beyond the dummy ring
 TIE_OFFSET = 3.0         # vss stack left of the ring, clear of MIM.e and TM1.b
+TIE_CUTS = 2             # TopVia1 and TopVia2 cuts of that stack
 
 SMALLEST_UNIT = 5.0      # room to move a dummy's TopVia2 off the top plate exit
 LARGEST_UNIT = 75.0      # MIM.g, 5625 um2 per device
@@ -118,7 +119,9 @@ def cmim_array(layout, name, unit, rows, columns, active=None):
 
     # dummy top and bottom plates joined left of the ring
     tie_x, tie_y = -TIE_OFFSET, unit / 2
-    route.via(component, tie_x, tie_y, "metal5", "topmetal2")
+    tie = kit.pcell(layout, "via_stack", b_layer="Metal5", t_layer="TopMetal2", vn_columns=1, vn_rows=1,
+                    vt1_columns=1, vt1_rows=TIE_CUTS, vt2_columns=1, vt2_rows=TIE_CUTS)
+    component.place(tie, tie_x, tie_y)
     route.hwire(component, "metal5", tie_x - 0.31, -BOTTOM_OVERHANG, tie_y, BOTTOM_STRAP)
     route.hwire(component, "topmetal2", tie_x - TOP_STRAP / 2, pads[(0, 0)][0], tie_y, TOP_STRAP)
 

@@ -23,10 +23,13 @@ and no limit of the locked tables was eased.
 
 This document is the project's own record of those findings and of the state
 of each in this repository. The figures in the failing cases are estimates
-until the test or run in the last column confirms them. So far the
-primitive test cells and the OTA's schematic, benches and trim table are
-built, and the OTA is not laid out, so every figure of the OTA below comes
-from its schematic.
+until the test or run in the last column confirms them. The primitive test
+cells and the OTA's schematic, benches and trim table are built, and the OTA
+is laid out whole, clean in DRC and LVS, with its pins on the cell's edge and
+every ring tied to its rail by metal. The trim table is still built on the
+schematic netlist. A figure of the OTA below comes from the schematic unless
+its row names a run on the extracted netlist. The findings DR-24 to DR-28 on
+the relaxation oscillator are not entered yet, because it is not built.
 
 2. Findings DR-1 to DR-12
 =========================

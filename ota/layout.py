@@ -24,6 +24,14 @@ RAIL = 2.0               # Metal4 supply rails
 PIN = 1.0                # pin stub length below the sink
 PAD = 0.40               # inner via pad, 0.16 um2
 NOTCH = 1.0
+STRAP = 1.0              # supply strap over a ring side or a rail track
+TIE_PITCH = 1.2          # via stacks along a ring side or a rail track
+TIE_CUTS = 2             # cuts at every step of a tie
+CLEAR = 0.25             # space kept from other metal by a tie's pads
+PIN_PITCH = 1.2
+
+# supply net, its strap metal
+SUPPLY = {"vss": "metal4", "vdd": "metal5"}
 
 
 # ----------------------------------------------------------------------------
@@ -228,14 +236,86 @@ def trunk(top, x, boxes, ends=()):
     route.vwire(top.component, "metal3", x, min(span) - TRUNK / 2, max(span) + TRUNK / 2, TRUNK)
 
 
-def corner_tie(top, name, corner, rail_y):
-    """Ring corner taken up to Metal4 and run to a supply rail."""
+def flat(component, layer_name):
+    """Every shape drawn so far on one layer, flat, in database units."""
+    layout = component.layout
+    return db.Region(component.cell.begin_shapes_rec(kit.layer(layout, layer_name))).merged()
+
+
+def tie_stack(component, x, y, bottom, top, along, busy):
+    """A via stack with two cuts at every step, or None where its pads would touch busy metal.
+
+    along is "x" or "y", the direction in which the two cuts lie. The inner
+    pads are grown to 0.3 um across, above the least metal area.
+    """
+    x, y = grid(x), grid(y)
+    half_long, half_short = 0.35, 0.15
+    pad = (db.DBox(x - half_long, y - half_short, x + half_long, y + half_short) if along == "x"
+           else db.DBox(x - half_short, y - half_long, x + half_short, y + half_long))
+    inner = route.METALS[route.METALS.index(bottom) + 1:route.METALS.index(top)]
+    dbu = component.layout.dbu
+    for metal in inner:
+        if not (busy[metal] & db.Region(pad.enlarged(CLEAR, CLEAR).to_itype(dbu))).is_empty():
+            return None
+
+    columns, rows = (TIE_CUTS, 1) if along == "x" else (1, TIE_CUTS)
+    cell = kit.pcell(component.layout, "via_stack", b_layer=route.KIT_NAMES[bottom], t_layer=route.KIT_NAMES[top],
+                     vn_columns=columns, vn_rows=rows)
+    component.place(cell, x, y)
+    for metal in inner:
+        component.box(metal, pad.left, pad.bottom, pad.right, pad.top)
+        busy[metal] += db.Region(pad.to_itype(dbu))
+    return pad
+
+
+def side_ties(top, name, net, sides, rail_y):
+    """Ring sides tied along their whole length to a strap that runs on to the supply rail."""
+    c = top.component
+    metal = SUPPLY[net]
+    busy = {layer: flat(c, layer) for layer in route.METALS}
     outer, width = top.ring(name)
-    x = outer.left + width / 2 if corner == "left" else outer.right - width / 2
-    y = outer.bottom + width / 2 if rail_y < outer.bottom else outer.top - width / 2
-    stacked_via(top.component, x, y, "metal1", "metal4")
-    route.vwire(top.component, "metal4", x, min(y, rail_y), max(y, rail_y), 0.6)
-    return x
+    placed = 0
+    for side in sides:
+        if side in ("left", "right"):
+            x = grid(outer.left + width / 2 if side == "left" else outer.right - width / 2)
+            steps = int((outer.height() - width) // TIE_PITCH)
+            for index in range(steps + 1):
+                y = outer.bottom + width / 2 + (outer.height() - width) * index / max(steps, 1)
+                placed += tie_stack(c, x, y, "metal1", metal, "y", busy) is not None
+            route.vwire(c, metal, x, min(outer.bottom, rail_y), max(outer.top, rail_y), STRAP)
+        else:
+            y = grid(outer.bottom + width / 2 if side == "bottom" else outer.top - width / 2)
+            steps = int((outer.width() - width) // TIE_PITCH)
+            for index in range(steps + 1):
+                x = outer.left + width / 2 + (outer.width() - width) * index / max(steps, 1)
+                placed += tie_stack(c, x, y, "metal1", metal, "x", busy) is not None
+            route.hwire(c, metal, outer.left, outer.right, y, STRAP)
+    if placed < 2 * len(sides):
+        raise ValueError(f"{name}: only {placed} ring ties fit on sides {sides}")
+    return placed
+
+
+def track_ties(top, name, net):
+    """The block's rail track taken up to a strap along its length, joined to the ring's side straps."""
+    c = top.component
+    metal = SUPPLY[net]
+    block = top.frames[name][0]
+    if net not in block.info.get("tracks", {}):
+        return 0
+    busy = {layer: flat(c, layer) for layer in route.METALS}
+    outer, width = top.ring(name)
+    placed = 0
+    for index in range(len(block.info["tracks"][net])):
+        track = top.track(name, net, index)
+        y = track.center().y
+        steps = int((track.width() - 0.8) // TIE_PITCH)
+        for step in range(steps + 1):
+            x = track.left + 0.4 + (track.width() - 0.8) * step / max(steps, 1)
+            placed += tie_stack(c, x, y, "metal2", metal, "x", busy) is not None
+        route.hwire(c, metal, outer.left + width / 2 - STRAP / 2, outer.right - width / 2 + STRAP / 2, y, STRAP)
+    if placed < 2:
+        raise ValueError(f"{name}: only {placed} ties fit on its {net} track")
+    return placed
 
 
 def draw(layout, devices):
@@ -302,9 +382,10 @@ def draw(layout, devices):
     route.hwire(c, "metal2", tail_x - TRUNK / 2, left[2] + TRUNK / 2, channel[2], 0.3)
     route.via(c, left[2], channel[2], "metal2", "metal3")
 
-    # bias current and trim bits, down over the sink
-    trunk(top, ibias_x, [top.port("tail", "iref"), top.port("sink", "iref")])
+    # bias current and trim bits, down over the sink to the bottom edge
     bottom = round(sink.bottom - RAIL - 2 * PIN, 2)
+    trunk(top, ibias_x, [top.port("tail", "iref"), top.port("sink", "iref")], ends=[bottom])
+    c.label("ibias", "metal3", db.DBox(ibias_x - TRUNK / 2, bottom, ibias_x + TRUNK / 2, bottom + PIN))
     for bit in range(3):
         trunk(top, bits_x[bit], [top.port("tail", f"b{bit}")], ends=[bottom])
         c.label(f"trim_tail{bit}", "metal3", db.DBox(bits_x[bit] - TRUNK / 2, bottom, bits_x[bit] + TRUNK / 2, bottom + PIN))
@@ -329,41 +410,58 @@ def draw(layout, devices):
     route.via(c, nc_x, nc_y, "metal2", "metal3")
     route.vwire(c, "metal3", nc_x, nc_y - TRUNK / 2, rz_b.center().y + TRUNK / 2, TRUNK)
 
-    # input pins
     ga, gb = top.port("pair", "ga"), top.port("pair", "gb")
-    inn_x, inp_x = round(left[3] - TRUNK_PITCH, 2), round(right[1] + TRUNK_PITCH, 2)
-    reach(top, ga, inn_x)
-    reach(top, gb, inp_x)
-    c.label("inn", "metal2", db.DBox(inn_x - TRUNK / 2, ga.bottom, inn_x + TRUNK / 2, ga.top))
-    c.label("inp", "metal2", db.DBox(inp_x - TRUNK / 2, gb.bottom, inp_x + TRUNK / 2, gb.top))
+    inp_x = round(right[1] + TRUNK_PITCH, 2)
 
-    # supplies: vss rail below, vdd rail above, Metal4
-    extent = c.bbox()
+    # supplies: vss rail on Metal4 below, vdd rail on Metal5 above
     sink_ring, width = top.ring("sink")
     vss_y = grid(sink_ring.bottom + width / 2)
     vdd_y = round(max(load.top, m6.top, cc.top) + RAIL, 2)
     vdd_left = -3.0
-    for y in (vss_y, vdd_y):
-        route.hwire(c, "metal4", vdd_left - 1.0, extent.right, y, RAIL)
-    for index in range(8):
-        x = sink_ring.left + width / 2 + (sink_ring.width() - width) * index / 7
-        stacked_via(c, x, vss_y, "metal1", "metal4")
-    for name in ("biasn", "tail", "pair", "cascode", "rz"):
-        corner_tie(top, name, "left", vss_y)
-    for name in ("biasp", "load", "m6"):
-        corner_tie(top, name, "right", vdd_y)
-    vss_tie = top.port("cc", "vss").center()
-    route.via(c, vss_tie.x, vss_tie.y, "metal4", "metal5")
-    route.vwire(c, "metal4", vss_tie.x, vss_y, vss_tie.y, 0.6)
+
+    # pins of the signal path on the right edge, below Cc
+    edge = round(cc.right, 2)
+    # out below the nc track, inn and inp above it
+    nc_track = round(top.port("cc", "top").bottom - 2.5, 2)
+    pin_y = [round(nc_track - 1.0, 2), round(nc_track + 1.0, 2), round(nc_track + 1.0 + PIN_PITCH, 2)]
+    for x, gate, y in ((round(inp_x + TRUNK_PITCH, 2), ga, pin_y[1]), (inp_x, gb, pin_y[2])):
+        reach(top, gate, x)
+        route.via(c, x, gate.center().y, "metal2", "metal3")
+        route.vwire(c, "metal3", x, y - TRUNK / 2, gate.center().y + TRUNK / 2, TRUNK)
+        route.via(c, x, y, "metal2", "metal3")
+        route.hwire(c, "metal2", x - TRUNK / 2, edge, y, TRUNK)
+    route.via(c, out_x, pin_y[0], "metal2", "metal3")
+    route.hwire(c, "metal2", out_x - TRUNK / 2, edge, pin_y[0], TRUNK)
+    for name, y in zip(("out", "inn", "inp"), pin_y):
+        c.label(name, "metal2", db.DBox(edge - PIN, y - TRUNK / 2, edge, y + TRUNK / 2))
+
+    # always-on switch gates of the mirrors, up the left edge
     sink_vdd = top.port("sink", "vdd")
     trunk(top, vdd_left, [sink_vdd], ends=[vdd_y])
-    stacked_via(c, vdd_left, vdd_y, "metal3", "metal4")
+    stacked = tie_stack(c, vdd_left, vdd_y, "metal3", "metal5", "y", {"metal4": db.Region()})
+    if stacked is None:
+        raise ValueError("vdd: the tie of the switch gates to the rail does not fit")
+
+    # rails reach both edges
+    route.hwire(c, "metal4", vdd_left - 1.0, edge, vss_y, RAIL)
+    route.hwire(c, "metal5", vdd_left - 1.0, edge, vdd_y, RAIL)
+
+    # rings tied along whole sides, vss first so the vdd stacks keep clear of its Metal4
+    side_ties(top, "sink", "vss", ["bottom", "left", "right"], vss_y)
+    for name in ("biasn", "tail", "pair", "cascode", "rz"):
+        side_ties(top, name, "vss", ["left", "right"], vss_y)
+    for name in ("sink", "biasn", "tail"):
+        track_ties(top, name, "vss")
+    vss_tie = top.port("cc", "vss").center()
+    route.via(c, vss_tie.x, vss_tie.y, "metal4", "metal5", cuts=TIE_CUTS)
+    route.vwire(c, "metal4", vss_tie.x, vss_y, vss_tie.y, STRAP)
+    for name in ("biasp", "load", "m6"):
+        side_ties(top, name, "vdd", ["left", "right"], vdd_y)
+        track_ties(top, name, "vdd")
 
     # pins
-    c.label("vss", "metal4", db.DBox(vdd_left - 1.0, vss_y - RAIL / 2, vdd_left + 1.0, vss_y + RAIL / 2))
-    c.label("vdd", "metal4", db.DBox(vdd_left - 1.0, vdd_y - RAIL / 2, vdd_left + 1.0, vdd_y + RAIL / 2))
-    c.label("out", "metal3", db.DBox(out_x - TRUNK / 2, sink.top, out_x + TRUNK / 2, sink.top + PIN))
-    c.label("ibias", "metal3", db.DBox(ibias_x - TRUNK / 2, sink.top, ibias_x + TRUNK / 2, sink.top + PIN))
+    c.label("vss", "metal4", db.DBox(vdd_left - 1.0, vss_y - RAIL / 2, vdd_left, vss_y + RAIL / 2))
+    c.label("vdd", "metal5", db.DBox(vdd_left - 1.0, vdd_y - RAIL / 2, vdd_left, vdd_y + RAIL / 2))
     return top
 
 

@@ -169,3 +169,100 @@ def test_committed_figures_follow_the_layout():
     # Magic's extraction is not byte-identical from run to run.
     for net in ("x", "y", "nc", "out"):
         assert fresh[f"{net}_wiring_fF"] == pytest.approx(committed[f"{net}_wiring_fF"], rel=0.02), net
+
+
+# ----------------------------------------------------------------------------
+# Pins on the cell's edge
+# ----------------------------------------------------------------------------
+
+EDGE_LIMIT = 1.0     # um from the cell's box
+PIN_EDGES = {"inp": "right", "inn": "right", "out": "right", "vdd": "left", "vss": "left", "ibias": "bottom",
+             **{f"trim_{array}{bit}": "bottom" for array in ("tail", "sink") for bit in range(3)}}
+
+
+def pin_places(path):
+    """Each pin label's position and its distance to the nearest edge of the cell's box, in um."""
+    layout, top = kit.read_gds(path)
+    box = top.dbbox()
+    places = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 2:
+            continue
+        for shape in top.each_shape(index):
+            if shape.is_text():
+                point = shape.dtext.trans.disp
+                edges = {"left": point.x - box.left, "right": box.right - point.x,
+                         "bottom": point.y - box.bottom, "top": box.top - point.y}
+                side = min(edges, key=edges.get)
+                places.setdefault(shape.text.string, []).append((side, edges[side], info.layer))
+    return places
+
+
+def pins_off_the_edge(path):
+    found = pin_places(path)
+    missing = sorted(set(ota_layout.PINS) - set(found))
+    if missing:
+        raise ValueError(f"{path}: no label for pins {missing}")
+    return {name: places for name, places in found.items() if min(inside for _, inside, _ in places) > EDGE_LIMIT}
+
+
+def test_every_pin_lies_on_the_cell_edge(tmp_path, netlist):
+    result, path = build(tmp_path, netlist)
+    assert result.returncode == 0, result.stderr[-3000:]
+    assert pins_off_the_edge(path) == {}
+    places = pin_places(path)
+    for name, edge in PIN_EDGES.items():
+        assert places[name][0][0] == edge, (name, places[name])
+
+
+def test_signal_pins_side_by_side(tmp_path, netlist):
+    """inp beside inn, out beside inn, on one edge, so a buffer's feedback is short."""
+    result, path = build(tmp_path, netlist)
+    layout, top = kit.read_gds(path)
+    found = {}
+    for index in layout.layer_indexes():
+        for shape in top.each_shape(index):
+            if shape.is_text() and shape.text.string in ("inp", "inn", "out"):
+                found[shape.text.string] = shape.dtext.trans.disp.y
+    assert abs(found["inp"] - found["inn"]) <= 2.5
+    assert abs(found["out"] - found["inn"]) <= 2.5
+    assert sorted(found, key=found.get) == ["out", "inn", "inp"]
+
+
+def test_pin_just_inside_the_limit_and_just_past_it(tmp_path, netlist):
+    """A label moved 0.99 um and 1.01 um in from the edge."""
+    result, path = build(tmp_path, netlist)
+    layout, top = kit.read_gds(path)
+    box = top.dbbox()
+    for inset, fails in ((0.99, False), (1.01, True)):
+        layout, top = kit.read_gds(path)
+        layer = layout.layer(*kit.LAYERS["metal2_pin"])
+        for shape in list(top.each_shape(layer)):
+            if shape.is_text() and shape.text.string == "inp":
+                y = shape.dtext.trans.disp.y
+                shape.delete()
+                top.shapes(layer).insert(db.DText("inp", db.DTrans(box.right - inset, y)))
+        moved = tmp_path / f"inset_{inset}.gds"
+        layout.write(str(moved))
+        assert ("inp" in pins_off_the_edge(moved)) is fails
+
+
+def test_missing_pin_label_fails(tmp_path, netlist):
+    result, path = build(tmp_path, netlist)
+    layout, top = kit.read_gds(path)
+    for index in layout.layer_indexes():
+        for shape in list(top.each_shape(index)):
+            if shape.is_text() and shape.text.string == "ibias":
+                shape.delete()
+    stripped = tmp_path / "no_ibias.gds"
+    layout.write(str(stripped))
+    with pytest.raises(ValueError, match="ibias"):
+        pins_off_the_edge(stripped)
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
+    with pytest.raises(kit.GdsError):
+        pin_places(path)

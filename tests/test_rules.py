@@ -894,7 +894,7 @@ def without_via3(source, path, keep=0):
     via3 = layout.layer(*rules.layer_map()["via3"])
     inside = sorted((shape for shape in top.shapes(via3).each() if shape.bbox().inside(box)),
                     key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
-    # Today's layout holds a single Via3 there, so keep=1 then removes none.
+    # keep=1 leaves one cut of one stack, a via step of one cut
     assert len(inside) >= max(keep, 1)
     for shape in inside[keep:]:
         top.shapes(via3).erase(shape)
@@ -907,8 +907,6 @@ def cascode_faults(result, box):
             if violation.kind == "ptap" and box.contains(db.DPoint(violation.x, violation.y))]
 
 
-@pytest.mark.xfail(reason="the OTA's ring ties are still single-cut stacked vias; the layout that ties rings along "
-                          "whole sides lands separately", strict=False)
 def test_ota_ties_pass(ota):
     result = rules.check(ota)
     assert result.rings == 9

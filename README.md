@@ -73,7 +73,7 @@ The project needs the tools below on the machine. `make` installs only the Pytho
 | signoff | DRC, LVS, extraction and the specification table |
 | Magic, Netgen, KLayout, ngspice | run by signoff; ngspice also by the tests of the bench scripts |
 
-The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row, and `python3 -m camp.rules GDS ...`, which fails any transistor or rppd body that lies in no closed tap ring of its type, and a cmim array with a site or a dummy plate off vss. `make test` runs the centroid check on every pair cell and the ring check on every built cell and the OTA. The kit's latch-up and wide-metal rules are left to the kit's deck, which signoff runs.
+The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row, and `python3 -m camp.rules GDS ...`, which fails any transistor or rppd body that lies in no closed tap ring of its type, a tap ring or supply strap that reaches its pin only through the substrate, a well or a via step of one cut, and a cmim array with a site or a dummy plate off vss. `make test` runs the centroid check on every pair cell and the ring check on every built cell and the OTA. The kit's latch-up and wide-metal rules are left to the kit's deck, which signoff runs.
 
 ## 6. Sign-off
 

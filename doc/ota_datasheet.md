@@ -135,7 +135,7 @@ ota/layout.py draws the whole OTA in one top cell, ota, from the primitives of t
 | Rz | Rz1 to Rz4 | rppd segment, ptap ring | 4 strips of 1 x 4.9 um |
 | Cc | Cc1 to Cc16 | cmim array with a dummy ring | 4 x 4 units of 5.5 um |
 
-The floorplan departs from section 6.4 of the architecture in one point. The sink holds 50 fingers of L = 2 um with their cascodes and switches, about 160 um in one row, so it takes the bottom band alone instead of sharing row 1 with the tail mirror. M8 is the tail mirror's reference leg, and the sink is drawn as a mirror without a reference leg whose gates join M8's at ibias. The tail mirror and the bias rows form the second band. The input pair, its cascodes and the load stand in one column above the tail mirror, M6 right of the load with Rz under it, and Cc right of them. The nets n1 and n2, and x and y, rise on Metal3 trunks placed at equal distances left and right of the column's centre line, so the first stage is wired mirror-symmetric. Metal2 runs horizontally and Metal3 vertically, the ptap rings join a Metal4 vss rail along the bottom and the ntap rings a Metal4 vdd rail along the top. Every pin is labelled on metal in the top cell.
+The floorplan departs from section 6.4 of the architecture in one point. The sink holds 50 fingers of L = 2 um with their cascodes and switches, about 160 um in one row, so it takes the bottom band alone instead of sharing row 1 with the tail mirror. M8 is the tail mirror's reference leg, and the sink is drawn as a mirror without a reference leg whose gates join M8's at ibias. The tail mirror and the bias rows form the second band. The input pair, its cascodes and the load stand in one column above the tail mirror, M6 right of the load with Rz under it, and Cc right of them. The nets n1 and n2, and x and y, rise on Metal3 trunks placed at equal distances left and right of the column's centre line, so the first stage is wired mirror-symmetric. Metal2 runs horizontally and Metal3 vertically. The vss rail is a 2 um Metal4 strap along the bottom and the vdd rail a 2 um Metal5 strap along the top, and both reach the left and right edges. Every tap ring is tied along both of its vertical sides (the sink's along its bottom side too) by via stacks of two cuts at every step, one every 1.2 um wherever the side is free of crossing tracks, under a 1 um strap that runs on to its rail, Metal4 for the ptap rings and Metal5 for the ntap rings, so the two supplies cross without touching. The rail track of every mirror and stack (the sources of M6, of the load and of the sink's switches) is taken up to a strap of its own over its whole length the same way, and that strap joins the ring's side straps. camp.rules checks that every ring and supply strap reaches its pin by metal and cuts alone, with two cuts or more at every step (tie and tie_cuts). No nofill markers are drawn. With the kit's metal nofill layers (datatype 23) over the first-stage column, Cc and Rz, signoff's Magic extraction gave node x 2.0 fF of wiring instead of 15.9 fF, y 8.9 instead of 20.0 and nc 9.1 instead of 30.8 (signoff extract on this layout with and without the markers), which would sign off a phase margin that the silicon does not have. With Activ and GatPoly nofill as well, LVS lost the rppd and split the transistors. The item stays open in signoff/pending, and the markers must be added at chip level over the same regions.
 
 The picture below is rendered from build/gds/ota.gds by `make layout-figures` (camp.layoutfigures render, with the kit's layer colours).
 
