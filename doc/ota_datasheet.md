@@ -150,37 +150,63 @@ The layout figures below come from doc/ota_layout_figures.txt, which `make layou
 | gate area, all transistors with dummies | 499 um2 (265 fingers), 2.6 % of the cell |
 | gate area of the input pair with its 4 dummies | 198 um2, 39.7 % of all gate area |
 | gate area of the load M3, M4 with its dummies | 14.7 um2, 2.9 % of all gate area |
-| node x | 15.3 fF |
-| node y | 19.3 fF |
-| node nc | 27.6 fF |
-| node out | 94.0 fF |
-| x less y | -4.0 fF (-23 % of their mean) |
+| node x | 15.9 fF |
+| node y | 20.0 fF |
+| node nc | 30.8 fF |
+| node out | 101.9 fF |
+| x less y | -4.1 fF (-23 % of their mean) |
 
-Between the cascodes and the load, x and y see equal wiring. Node y also reaches the gate of M6 and the end of Rz, which adds the 4.0 fF. The sizing's model puts about 0.65 deg of PM at ff_cold on each 10 fF of y. Node out runs from the sink at the bottom to M6 and to the Cc array, 94 fF against the 2 pF load.
+Between the cascodes and the load, x and y see equal wiring. Node y also reaches the gate of M6 and the end of Rz, which adds the 4.1 fF. The sizing's model puts about 0.65 deg of PM at ff_cold on each 10 fF of y. Node out runs from the sink at the bottom to M6, to the Cc array and to its pin on the right edge, 102 fF against the 2 pF load.
+
+The pins are listed below, in the cell's own coordinates (the cell spans -4.00 to 177.01 um in x and -4.15 to 101.98 um in y). Every label sits within 1 um of its edge, which tests/test_ota_layout.py checks on the built GDS. inp, inn and out lie side by side on the right edge, so a buffer's feedback from out to inn is 2 um long outside the cell.
+
+| Pin | Edge | Layer | x (um) | y (um) |
+|---|---|---|---|---|
+| vdd | left, strap across the top to the right edge | Metal5 | -3.50 | 100.98 |
+| vss | left, strap across the bottom to the right edge | Metal4 | -3.50 | 0.42 |
+| inp | right | Metal2 | 176.51 | 49.68 |
+| inn | right | Metal2 | 176.51 | 48.48 |
+| out | right | Metal2 | 176.51 | 46.48 |
+| ibias | bottom | Metal3 | 67.92 | -3.50 |
+| trim_tail0 to trim_tail2 | bottom | Metal3 | 57.41, 58.62, 59.81 | -3.50 |
+| trim_sink0 to trim_sink2 | bottom | Metal3 | 6.71, 7.91, 9.11 | -3.50 |
+
+The supply wiring was measured by `python3 ota/supplydrop.py build/extracted/ota.spice FOLDER`, an operating point of the extracted netlist at tt, 27 C, 1.2 V and code 5/5 with the inputs at vdd/2, which prints the drop from its pin to the source of every device of a group. The table below compares the layout before this wiring (commit 5d7a874, one single-cut stacked via and a 0.6 um Metal4 strap at one corner of each ring) with the layout now. The figures before agree with an earlier run on the same layout (4.25 to 4.41 mV at M6, 1.22 mV at the load, 1.6 to 2.05 mV at the sink's switches and 0.91 to 0.99 mV at its reference).
+
+| Source drop (mV) | Before | Now |
+|---|---|---|
+| M6, from vdd | 4.31 to 4.41 | 0.79 to 0.80 |
+| load M3, M4, from vdd | 1.21 to 1.22 | 0.52 |
+| sink switches of the base and trim legs, from vss | 1.60 to 2.05 | 0.11 to 0.20 |
+| switch of the reference M8, from vss | 0.91 to 0.99 | 0.15 |
+
+The ac bench gives the effect on the loop. Before the change (the .ci/run of commit 5d7a874) and after it (the .ci/run of commit 47557dd), at the same code pairs, GBW rose from 32.28 to 32.74 MHz (+1.4 %) and PM from 67.81 to 68.22 deg at tt (5/5), and GBW from 41.15 to 41.87 MHz (+1.7 %) and PM from 61.32 to 61.65 deg at ff_cold (4/5).
 
 The guard_ring fault (tests/faults/guard_ring.patch) removes the ptap ring of the input pair from the layout script. `python3 -m camp.rules build/gds/ota.gds` then reports the 12 gates of the pair, its dummies included, in no closed ptap ring, and signoff's fault check takes that as the catch. The kit's DRC deck passes the faulty layout, because the rings of the cascode row and the tail mirror hold every N+ of the pair within 20 um of a tie (LU.b), and LVS matches it, because the substrate stays on vss through those rings. The fault is therefore caught by the own check alone.
 
 ## 8. Figures after extraction
 
-Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (996 fF and about 2700 resistors of wiring, each transistor finger a device of its own). The figures below come from one `signoff run signoff/ota.toml` (signoff 1.6c, on commit 4addc9b, 7 min 16 s on 8 cores), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Extraction lowers gbw_test by about 2.4 % at every die, so the ss die now takes 7/4 and the ff die 4/5 where the schematic took 6/5 and 4/4.
+Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (about 2700 resistors of wiring, each transistor finger a device of its own). The figures below come from the `signoff run signoff/ota.toml` of one .ci/run on a clean clone of commit 47557dd (signoff 1.6c, 8 cores), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Extraction lowers gbw_test by about 2.4 % at every die, so the ss die takes 7/4 and the ff die 4/5 where the schematic took 6/5 and 4/4.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gbw_test_mhz (MHz) | | 26.62 | 24.06 | 24.06 | 29.98 | 29.98 | 26.24 | 27.01 |
+| gbw_test_mhz (MHz) | | 26.56 | 24.03 | 24.03 | 29.87 | 29.87 | 26.17 | 26.95 |
 | code tail / sink | | 5/5 | 7/4 | 7/4 | 4/5 | 4/5 | 6/4 | 5/5 |
-| gain_db (dB) | >= 60 | 78.3 | 75.8 | 73.0 | 80.5 | 77.2 | 77.8 | 78.4 |
-| gbw_mhz (MHz) | >= 20 | 32.3 | 42.6 | 23.1 | 41.2 | 23.7 | 33.5 | 32.7 |
-| pm_deg (deg) | >= 60 | 67.8 | 66.2 | 70.0 | 61.3 | 63.2 | 64.6 | 67.5 |
-| idd_ua (uA) | <= 150 | 127.4 | 113.8 | 122.4 | 123.6 | 132.3 | 117.4 | 128.1 |
-| offset, mean - 3 sigma (mV) | >= -5 | -4.08 | -3.94 | -4.16 | -3.77 | -4.29 | -4.07 | -4.02 |
-| offset, mean + 3 sigma (mV) | <= 5 | 3.75 | 4.03 | 4.44 | 3.35 | 3.57 | 3.85 | 3.63 |
-| offset_abs_mv (mV) | <= 1 | 0.139 | 0.141 | 0.289 | 0.172 | 0.344 | 0.084 | 0.131 |
-| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.124, 0.702 | 0.114, 0.698 | 0.229, 0.604 | 0.076, 0.780 | 0.192, 0.702 | 0.111, 0.742 | 0.133, 0.671 |
-| slew_vus (V/us), stretch | >= 10 | 16.7 | 17.8 | 12.3 | 18.6 | 14.0 | 16.2 | 16.9 |
-| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.7 | 18.9 | 30.6 | 17.9 | 30.6 | 22.3 | 22.6 |
-| psrr_1khz_db (dB), stretch | >= 60 | 74.8 | 74.2 | 59.6 | 77.6 | 74.1 | 89.3 | 74.2 |
+| gain_db (dB) | >= 60 | 78.4 | 75.9 | 73.1 | 80.5 | 77.2 | 77.9 | 78.4 |
+| gbw_mhz (MHz) | >= 20 | 32.7 | 43.7 | 23.3 | 41.9 | 23.8 | 33.9 | 33.2 |
+| pm_deg (deg) | >= 60 | 68.2 | 65.8 | 70.4 | 61.6 | 63.8 | 64.9 | 67.8 |
+| idd_ua (uA) | <= 150 | 128.4 | 114.6 | 123.0 | 124.8 | 133.2 | 118.1 | 129.2 |
+| offset, mean - 3 sigma (mV) | >= -5 | -4.06 | -3.92 | -4.12 | -3.77 | -4.30 | -4.02 | -4.01 |
+| offset, mean + 3 sigma (mV) | <= 5 | 3.79 | 4.05 | 4.47 | 3.37 | 3.61 | 3.87 | 3.67 |
+| offset_abs_mv (mV) | <= 1 | 0.120 | 0.159 | 0.315 | 0.156 | 0.315 | 0.102 | 0.112 |
+| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.122, 0.705 | 0.431, 0.701 | 0.227, 0.607 | 0.076, 0.782 | 0.192, 0.704 | 0.110, 0.744 | 0.131, 0.673 |
+| slew_vus (V/us), stretch | >= 10 | 16.9 | 17.9 | 12.4 | 18.8 | 14.1 | 16.3 | 17.1 |
+| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.7 | 19.0 | 30.6 | 17.9 | 30.6 | 22.4 | 22.7 |
+| psrr_1khz_db (dB), stretch | >= 60 | 75.5 | 72.6 | 59.1 | 78.1 | 74.5 | 89.8 | 75.0 |
 
-The 28 points of the own rows over supply and temperature give at worst 71.6 dB (fs, 1.08 V, 125 C), 22.6 MHz (tt, 1.08 V, 125 C), 61.3 deg (ff, 1.32 V, -40 C) and 133.9 uA (fs, 1.32 V, 125 C). The worst phase margin falls from 63.2 to 61.3 deg at ff_cold. With the 19 fF on y and 15 fF on x of section 7, the figures of DR-22 (about 0.65 deg per 10 fF on y and 0.6 deg per 10 fF on x) give about 2.1 deg. The systematic offset rises from 0.13 to 0.34 mV at ff_hot, where the die's pair 4/5 runs the sink one code above the tail. The stretch rows on noise (30.6 nV/rtHz at both hot corners) and PSRR (59.6 dB at ss_hot) are missed, as the noise row was on the schematic. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
+The 28 points of the own rows over supply and temperature give at worst 71.9 dB (fs, 1.08 V, 125 C), 22.8 MHz (tt, 1.08 V, 125 C), 61.6 deg (ff, 1.32 V, -40 C) and 134.7 uA (fs, 1.32 V, 125 C). The worst phase margin falls from 63.2 deg on the schematic to 61.6 deg at ff_cold. With the 20 fF on y and 16 fF on x of section 7, the figures of DR-22 (about 0.65 deg per 10 fF on y and 0.6 deg per 10 fF on x) give about 2.3 deg. The systematic offset rises from 0.13 to 0.32 mV at ss_hot and ff_hot, where the die's pair 4/5 runs the sink one code above the tail. The stretch rows on noise (30.6 nV/rtHz at both hot corners) and PSRR (59.1 dB at ss_hot) are missed, as the noise row was on the schematic. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
+
+The low end of the input range at ss_cold reads 0.431 vdd in this run against 0.114 vdd before the supply wiring changed. The sweep's 52 points hold 79 dB or more from 0.12 V to 0.46 V except one, at 0.4616 V, whose loop gain reads -37.5 dB between neighbours of 79.3 and 78.8 dB, and camp.cmrange then keeps the part of the range that holds vdd/2. That point is an operating point that the bench found in another state, not a gain the circuit has, but the bench has no guard against it, so the figure stands as measured and the bench's robustness is an open miss.
 
 Every bench sets the KLU solver and a first Newton run of 300 steps in the trim procedure, and starts from the schematic's tt operating point (ota/xschem/nodeset.inc). On the extracted netlist an operating point took 13 s with Sparse 1.3 and gmin stepping and takes about 0.4 s so, with the same offset within 1 uV at tt. The noise bench returns to Sparse 1.3 for its noise analysis, which ngspice does not run with KLU.
 
