@@ -75,7 +75,7 @@ build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHE
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@ >&2; rm -f $@; exit 1; fi
 	@if ! head -n 1 $@ | grep -q '^\*'; then echo "$@: first line is no title line" >&2; rm -f $@; exit 1; fi
 
-build/netlist/%.spice: ota/xschem/%.sch ota/xschem/ota.sym ota/xschem/ota.sch ota/trim/procedure.ctl ota/trim/trim_table.inc ota/xschem/nodeset.inc $(XSCHEMRC)
+build/netlist/%.spice: ota/xschem/%.sch ota/xschem/ota.sym ota/xschem/ota.sch ota/trim/procedure.ctl ota/trim/trim_table.inc ota/xschem/nodeset.inc ota/xschem/spec.inc $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
 	@if [ ! -s $@ ]; then echo "$@: xschem wrote no netlist" >&2; exit 1; fi
@@ -86,8 +86,9 @@ build/netlist/%.spice: ota/xschem/%.sch ota/xschem/ota.sym ota/xschem/ota.sch ot
 # OTA schematic and netlist
 # ----------------------------------------------------------------------------
 
-# ota.sch and ota.sym are committed; make schematic types them out again from
-# camp.sizing, and a test compares them.
+# ota.sch, ota.sym, spec.inc and doc/ota_sizing.md are committed; make schematic
+# sizes from ota/spec.toml and the locked limits, types them out again and
+# writes nothing when a rule fails. A test compares them.
 schematic: $(VENV)/.done
 	$(PYTHON) ota/xschem/make_ota.py
 

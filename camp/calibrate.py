@@ -16,7 +16,10 @@ import sys
 import threading
 from pathlib import Path
 
+from . import spec as specification
+
 ROOT = Path(__file__).parents[1]
+SPEC = specification.load()
 NETLIST = ROOT / "build" / "netlist" / "ota.spice"
 TABLE = ROOT / "ota" / "trim"
 RUNS = ROOT / "build" / "calibrate"
@@ -26,14 +29,14 @@ MOS = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE = ("typ", "wcs", "bcs")
 DIES = [(mos, res, cap) for mos in MOS for res in PASSIVE for cap in PASSIVE]
 PAIRS = [(tail, sink) for tail in range(8) for sink in range(8) if tail - 3 <= sink <= tail + 1]
-POINTS = [(1.08, -40.0), (1.08, 125.0), (1.32, -40.0), (1.32, 125.0), (1.2, 27.0)]
+POINTS = [(SPEC.vdd_low, -40.0), (SPEC.vdd_low, 125.0), (SPEC.vdd_high, -40.0), (SPEC.vdd_high, 125.0), (SPEC.vdd, 27.0)]
 
 TEST_FREQUENCY = 10e6        # lag between about 10 and 30 deg on every die
-TEST_VDD, TEST_TEMP, TEST_CODE = 1.2, 27.0, (4, 4)
+TEST_VDD, TEST_TEMP, TEST_CODE = SPEC.vdd, 27.0, (4, 4)
 LAG_RANGE = (10.0, 30.0)
 
 # limits of the locked rows, each cleared by its calibration margin
-LIMITS = {"gain_db": (60.0, 3.0), "gbw_mhz": (20.0, 0.10), "pm_deg": (60.0, 3.0), "idd_ua": (150.0, 0.05)}
+LIMITS = specification.calibration_limits()
 LEAST_GUARD = 0.05
 
 # test-error budget: a tester at 27 +/- 1 C, ibias within 0.5 %, lag read to 0.1 deg, load within 0.1 pF
@@ -55,10 +58,10 @@ def current_order(pair):
     return (3 + tail) + 5 * (3 + sink), tail, sink
 
 
-def margins(figures):
+def margins(figures, limits=None):
     """Margin of every row beyond its calibration margin, as a fraction of the limit (positive passes)."""
     out = {}
-    for name, (limit, margin) in LIMITS.items():
+    for name, (limit, margin) in (limits or LIMITS).items():
         value = figures[name]
         if name == "gain_db" or name == "pm_deg":
             out[name] = (value - (limit + margin)) / limit
@@ -69,11 +72,11 @@ def margins(figures):
     return out
 
 
-def worst_margin(point_figures):
+def worst_margin(point_figures, limits=None):
     """Least margin over every row and point, with the row and point where it lies."""
     worst = None
     for point, figures in point_figures.items():
-        for name, value in margins(figures).items():
+        for name, value in margins(figures, limits).items():
             if worst is None or value < worst[0]:
                 worst = (value, name, point)
     return worst
@@ -87,6 +90,24 @@ def guard_from(sensitivity):
     """
     terms = [abs(sensitivity[name]) * BUDGET[name] for name in BUDGET]
     return max(LEAST_GUARD, sum(terms))
+
+
+def pick(judge, highest_tail=7, order=current_order):
+    """Least-current pair whose worst margin judge(pair) clears every row, as (pair, worst, passed).
+
+    judge returns the worst margin as worst_margin does, value first. When no
+    pair passes, the pair with the largest worst margin is returned.
+    """
+    best = None
+    for pair in sorted(PAIRS, key=order):
+        if pair[0] > highest_tail:
+            continue
+        worst = judge(pair)
+        if worst[0] >= 0:
+            return pair, worst, True
+        if best is None or worst[0] > best[1][0]:
+            best = (pair, worst)
+    return best[0], best[1], False
 
 
 def bands(tests, evaluate, guard):
@@ -107,22 +128,16 @@ def bands(tests, evaluate, guard):
         low = edges[index - 1] if index else 0.0
         high = edges[index] if index < len(edges) else math.inf
         covered = [d for d in order if low / (1 + guard) <= tests[d] <= high * (1 + guard)]
-        choice, best = None, None
-        for pair in sorted(PAIRS, key=current_order):
-            if pair[0] > highest_tail:
-                continue
+
+        def judge(pair):
             worst = None
             for other in covered:
                 found = worst_margin(evaluate(other, pair))
                 if worst is None or found[0] < worst[0]:
                     worst = (*found, other)
-            if best is None or worst[0] > best[1][0]:
-                best = (pair, worst)
-            if worst[0] >= 0:
-                choice = (pair, worst)
-                break
-        passed = choice is not None
-        pair, worst = choice if passed else best
+            return worst
+
+        pair, worst, passed = pick(judge, highest_tail)
         highest_tail = min(highest_tail, pair[0])
         result.append({"low": low, "high": high, "pair": pair, "passed": passed, "worst": worst,
                        "dies": [d for d in order if low <= tests[d] < high]})
@@ -180,10 +195,10 @@ def deck(die, body, control):
 {body}
 .param vdd={TEST_VDD}
 Vdd vdd 0 {{vdd}}
-Ib vdd ibias 10u
+Ib vdd ibias {SPEC.ibias_a:.6g}
 Bcm cm 0 V = v(vdd) / 2
 Vinp inp cm dc 0 ac 0
-CL out 0 2p
+CL out 0 {SPEC.cl_f:.6g}
 Vtian out inn dc 0 ac 0
 Itian 0 out dc 0 ac 0
 Vcode_tail code_tail 0 4
@@ -271,13 +286,13 @@ def die_test(die, netlist=NETLIST, folder=RUNS):
     control = []
     for label, move in points.items():
         control.append(TEST_POINT.format(name=label, temp=TEST_TEMP + move.get("temperature_c", 0.0),
-                                         vdd=TEST_VDD, ibias=10e-6 * (1 + move.get("ibias", 0.0)),
-                                         cl=2e-12 + move.get("cl_f", 0.0), frequency=TEST_FREQUENCY))
+                                         vdd=TEST_VDD, ibias=SPEC.ibias_a * (1 + move.get("ibias", 0.0)),
+                                         cl=SPEC.cl_f + move.get("cl_f", 0.0), frequency=TEST_FREQUENCY))
     lags = {}
     out = _run(Path(folder) / f"test_{name}", deck(die, _subckt(netlist), "\n".join(control)))
     lags.update({label: float(value) for label, value in re.findall(r"^test (\S+) (\S+)", out, re.MULTILINE)})
     for sign, scale in (("+", 1 + MOVES["rz"]), ("-", 1 - MOVES["rz"])):
-        one = TEST_POINT.format(name=f"rz{sign}", temp=TEST_TEMP, vdd=TEST_VDD, ibias=10e-6, cl=2e-12,
+        one = TEST_POINT.format(name=f"rz{sign}", temp=TEST_TEMP, vdd=TEST_VDD, ibias=SPEC.ibias_a, cl=SPEC.cl_f,
                                 frequency=TEST_FREQUENCY)
         out = _run(Path(folder) / f"test_{name}_rz{sign}", deck(die, _subckt(netlist, scale), one))
         lags.update({label: float(value) for label, value in re.findall(r"^test (\S+) (\S+)", out, re.MULTILINE)})

@@ -6,14 +6,15 @@ import dataclasses
 import functools
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from . import gmid
+from . import spec as specification
+from .spec import Spec, SpecError, locked_limit  # noqa: F401
 
 ROOT = Path(__file__).parents[1]
 REPORT = ROOT / "doc" / "ota_sizing.md"
-LIMITS = ROOT / "signoff" / "ota.limits.toml"
+LIMITS = specification.LIMITS
 
 # kit figures
 CMIM_AREA = 1.5e-15       # F/um2, cap_cmim CJ
@@ -34,24 +35,22 @@ BASE_UNITS = 3
 NOMINAL_CODE = 4
 
 
-@dataclasses.dataclass
-class Spec:
-    gbw_hz: float = 20e6
-    gbw_margin: float = 1.3
-    cl_f: float = 2e-12
-    vdd: float = 1.2
-    ibias_a: float = 10e-6
-    offset_limit_v: float = dataclasses.field(default_factory=lambda: locked_limit("offset_3sigma") * 1e-3)
-    offset_margin: float = 0.9   # sized to this fraction of the limit
-    pm_deg: float = 63.0
-    p2_factor: float = 2.2
+# rppd sheet and cmim scale of each passive corner
+PASSIVE_CORNERS = {"typ": (260.0, 1.0), "wcs": (286.0, 1.1), "bcs": (234.0, 0.9)}
+
+# dies that the sizing picks a pair for: name, gm/Id table, passive corner, supply end, temperature
+DIES = (("slow_hot", "ss_hot", "wcs", "low", 125.0), ("fast_cold", "ff_cold", "bcs", "high", -40.0))
+
+
+class RuleError(Exception):
+    """A sizing rule fails, so no schematic is written (exit 1)."""
 
 
 @dataclasses.dataclass
 class Choices:
     """Design decisions the steps start from, sizes in um."""
-    cc_units: int = 16
     cc_unit: float = 5.5
+    cc_sides: tuple = (2, 3, 4, 5, 6)     # square Cc arrays, least first
     l_pair: float = 3.0
     gm_id_pair: float = 17.0
     l_cascode: float = 0.5
@@ -65,7 +64,6 @@ class Choices:
     w_unit: float = 1.0
     l_switch: float = 0.13
     l_sink_cascode: float = 0.5
-    reference_units: int = 4
     bias_units: int = 1          # leg into the PMOS bias diode
     cascode_bias_share: float = 0.5
     l_bias: float = 4.0
@@ -79,15 +77,6 @@ class Choices:
 # ----------------------------------------------------------------------------
 # Kit figures and table lookups
 # ----------------------------------------------------------------------------
-
-def locked_limit(row, path=LIMITS):
-    """Magnitude of a locked row's limit, the larger of its ends."""
-    with open(path, "rb") as handle:
-        rows = {entry["name"]: entry for entry in tomllib.load(handle).get("spec", [])}
-    if row not in rows:
-        raise ValueError(f"{path}: no row {row}")
-    return max(abs(rows[row][end]) for end in ("min", "max") if end in rows[row])
-
 
 def cmim(w, l):
     return CMIM_AREA * w * l + CMIM_PERIMETER * 2 * (w + l)
@@ -315,23 +304,47 @@ def offset_rows(geometry, pairs=None):
 class Design:
     spec: Spec
     choices: Choices
+    cc_units: int = 0
+    reference_units: int = 0
     steps: list = dataclasses.field(default_factory=list)
     sizes: dict = dataclasses.field(default_factory=dict)      # device to (w, l, ng) per leg or unit
     figures: dict = dataclasses.field(default_factory=dict)
+    dies: dict = dataclasses.field(default_factory=dict)       # die name to its pick and figures
 
     def step(self, title, rule, **numbers):
         self.steps.append((title, rule, numbers))
 
 
 def size(spec=None, choices=None, corner="tt"):
-    spec = spec or Spec()
+    """The least square Cc array that meets rule 1 and whose sized design holds its phase margin at tt."""
+    spec = spec or specification.load()
     c = choices or Choices()
-    design = Design(spec, c)
+    design, problem = None, "no array meets rule 1"
+    for side in c.cc_sides:
+        if side * side * cmim(c.cc_unit, c.cc_unit) < 0.22 * spec.cl_f:
+            continue
+        try:
+            design = _size(spec, c, corner, side * side)
+        except ValueError as error:
+            problem = str(error)
+            continue
+        if all(numbers.get("holds", True) for title, _, numbers in design.steps if title == "Zero-nulling resistor"):
+            break
+    if design is None:
+        raise RuleError(f"Miller capacitor: no square array of up to {c.cc_sides[-1] ** 2} units of "
+                        f"{c.cc_unit:g} um meets Cc >= 0.22 CL = {0.22 * spec.cl_f * 1e12:.3f} pF with a design "
+                        f"that the tables can size at GBW {spec.gbw_hz * spec.gbw_margin / 1e6:.4g} MHz ({problem})")
+    design.dies = die_estimates(design)
+    return design
+
+
+def _size(spec, c, corner, cc_units):
+    design = Design(spec, c, cc_units=cc_units)
 
     # 1. Miller capacitor
-    cc = c.cc_units * cmim(c.cc_unit, c.cc_unit)
+    cc = cc_units * cmim(c.cc_unit, c.cc_unit)
     design.step("Miller capacitor", "Cc >= 0.22 CL", cc_pf=cc * 1e12, limit_pf=0.22 * spec.cl_f * 1e12,
-                units=c.cc_units, unit_um=c.cc_unit, holds=cc >= 0.22 * spec.cl_f)
+                units=cc_units, unit_um=c.cc_unit, holds=cc >= 0.22 * spec.cl_f)
 
     # 2. input pair transconductance
     gbw = spec.gbw_hz * spec.gbw_margin
@@ -339,7 +352,16 @@ def size(spec=None, choices=None, corner="tt"):
     design.step("Input transconductance", "gm1 = 2 pi GBW Cc", gbw_mhz=gbw / 1e6, gm1_us=gm1_target * 1e6)
 
     # 3. tail current, set by the reference's unit
-    unit = spec.ibias_a / c.reference_units
+    # The most M8 units whose unit still gives the wanted tail at code 4, with
+    # the cascode bias branch that flows into the tail node counted.
+    needed = 2 * gm1_target / c.gm_id_pair
+    reference_units = math.floor(spec.ibias_a * (BASE_UNITS + NOMINAL_CODE - c.bias_units * c.cascode_bias_share)
+                                 / needed + 1e-9)
+    if reference_units < 1:
+        raise RuleError(f"Tail current: Itail = 2 gm1 / (gm/Id)1 = {needed * 1e6:.2f} uA needs more than "
+                        f"{BASE_UNITS + NOMINAL_CODE} units of ibias = {spec.ibias_a * 1e6:g} uA")
+    design.reference_units = reference_units
+    unit = spec.ibias_a / reference_units
     tail = (BASE_UNITS + NOMINAL_CODE) * unit
     cascode_bias = c.bias_units * unit * c.cascode_bias_share
     drain1 = (tail - cascode_bias) / 2
@@ -504,7 +526,7 @@ def size(spec=None, choices=None, corner="tt"):
                       "offset_3sigma_tt_v": sigma3, "offset_figure_v": worst_row["figure_v"],
                       "offset_worst_corner": worst_name, "m6_fingers": 2 * sink_scale, "pair_zero_hz": pair_zero / (2 * math.pi),
                       "tail_a": tail, "second_a": second, "unit_a": unit,
-                      "sink_scale": sink_scale, "reference_units": c.reference_units}
+                      "sink_scale": sink_scale, "reference_units": reference_units}
     design.figures.update(_corner_estimates(design, corner))
     return design
 
@@ -555,16 +577,125 @@ def _corner_estimates(design, corner):
 
 
 # ----------------------------------------------------------------------------
+# Estimates at the picked pairs
+# ----------------------------------------------------------------------------
+
+def pair_estimate(design, table, passive, pair):
+    """Gain, GBW, PM and supply current of one trim pair with one die's tables and passives.
+
+    The units are those of camp.calibrate (dB, MHz, deg, uA), so its pick
+    can judge them.
+    """
+    c, spec, f = design.choices, design.spec, design.figures
+    unit, scale = f["unit_a"], f["sink_scale"]
+    w1, l1 = design.sizes["M1"]
+    w4, l4 = design.sizes["M4"]
+    w6, l6 = design.sizes["M6"]
+    sheet, cap_scale = PASSIVE_CORNERS[passive]
+    stretch = 1 + c.c1_drain_share
+    cascode_bias = c.bias_units * unit * c.cascode_bias_share
+    tail = (BASE_UNITS + pair[0]) * unit
+    second = (BASE_UNITS + pair[1]) * scale * unit
+    drain1 = (tail - cascode_bias) / 2
+
+    # gain
+    p1 = point("nmos", table, l1, w1, drain1)
+    p1c = point("nmos", table, c.l_cascode, c.w_cascode, drain1)
+    p3 = point("pmos", table, l4, w4, drain1)
+    p6 = point("pmos", table, l6, w6, second)
+    sink_units = BASE_UNITS + pair[1]
+    p7 = point("nmos", table, c.l_unit, c.w_unit * scale * sink_units, second)
+    p7c = point("nmos", table, c.l_sink_cascode, design.sizes["M7c unit"][0] * sink_units, second)
+    first = p1["gm_s"] / (p3["gds_s"] + p1["gds_s"] / p1c["gm_gds"])
+    second_gain = p6["gm_s"] / (p6["gds_s"] + p7["gds_s"] / p7c["gm_gds"])
+
+    # loop gain with the die's Cc and Rz
+    cc = f["cc_f"] * cap_scale
+    rz = f["rz_ohm"] * sheet / PASSIVE_CORNERS["typ"][0]
+    c1 = p6["cgg_gm_s"] * p6["gm_s"] * stretch
+    mirror_pole = p3["gm_s"] / (2 * p3["cgg_f"] * stretch)
+    cascode_pole = p1c["gm_s"] / (p1c["cgg_f"] * stretch)
+    pair_zero = p1["gm_s"] / (CDG_SHARE * p1["cgg_f"])
+    values = (p1["gm_s"], p6["gm_s"], cc, c1, spec.cl_f, rz, mirror_pole, cascode_pole, pair_zero)
+    supply = tail + 2 * c.bias_units * unit + second + spec.ibias_a
+    return {"gain_db": 20 * math.log10(first * second_gain), "gbw_mhz": crossing(*values) / (2 * math.pi) / 1e6,
+            "pm_deg": phase_margin(*values), "idd_ua": supply * 1e6}
+
+
+def die_estimates(design):
+    """camp.calibrate's own pick on the estimates of the slow-hot and fast-cold dies."""
+    from . import calibrate
+
+    spec = design.spec
+    limits = {"gain_db": (spec.gain_db, spec.calibration["gain_db"]),
+              "gbw_mhz": (spec.gbw_hz / 1e6, spec.calibration["gbw_mhz"]),
+              "pm_deg": (spec.pm_limit_deg, spec.calibration["pm_deg"]),
+              "idd_ua": (spec.current_limit_a * 1e6, spec.calibration["idd_ua"])}
+    out = {}
+    for name, table, passive, end, temperature in DIES:
+        supply = spec.vdd_low if end == "low" else spec.vdd_high
+        place = (supply, temperature)
+        found = {}
+
+        def judge(pair):
+            try:
+                found[pair] = pair_estimate(design, table, passive, pair)
+            except ValueError:
+                return (-math.inf, "tables", place)
+            return calibrate.worst_margin({place: found[pair]}, limits)
+
+        def order(pair):
+            # the calibration's order, by the current that this sizing draws
+            unit, scale = design.figures["unit_a"], design.figures["sink_scale"]
+            return (pair[0] + scale * pair[1]) * unit, pair[0], pair[1]
+
+        pair, worst, passed = calibrate.pick(judge, order=order)
+        if pair not in found:
+            raise RuleError(f"{name} die: no trim pair can be estimated from the {table} tables")
+        out[name] = {"table": table, "passive": passive, "vdd": supply, "temp_c": temperature, "pair": pair,
+                     "passed": passed, "worst_row": worst[1], "worst_margin": worst[0], **found[pair]}
+    return out
+
+
+def failures(design):
+    """Every sizing rule that fails, with its figures."""
+    spec = design.spec
+    out = []
+    for number, (title, rule, numbers) in enumerate(design.steps, start=1):
+        if numbers.get("holds", True) is False:
+            shown = ", ".join(f"{key} {value:.4g}" for key, value in numbers.items() if not isinstance(value, bool))
+            out.append(f"step {number} {title}: {rule} does not hold ({shown})")
+    rows = (("dc_gain", "gain_db", spec.gain_db, "dB", 1), ("gbw", "gbw_mhz", spec.gbw_hz / 1e6, "MHz", 1),
+            ("phase_margin", "pm_deg", spec.pm_limit_deg, "deg", 1),
+            ("supply_current", "idd_ua", spec.current_limit_a * 1e6, "uA", -1))
+    for name, die in design.dies.items():
+        pair = f"{die['pair'][0]}/{die['pair'][1]}"
+        if not die["passed"]:
+            row = next(row for row, figure, *_ in rows if figure == die["worst_row"]) if die["worst_row"] in \
+                [figure for _, figure, *_ in rows] else die["worst_row"]
+            out.append(f"trim: no pair clears every row by its calibration margin at the {name} die; the best, "
+                       f"{pair}, misses {row} by {-die['worst_margin'] * 100:.2f} % of its limit")
+        for row, figure, limit, unit, sign in rows:
+            if not sign * (die[figure] - limit) >= 0:
+                out.append(f"{row}: estimated {die[figure]:.4g} {unit} at the {name} die ({die['table']}, "
+                           f"{die['passive']}, {die['vdd']:g} V, {die['temp_c']:g} C) at its pick {pair} is "
+                           f"{'under' if sign > 0 else 'over'} the limit {limit:g} {unit}")
+    return out
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
 def report(design):
     lines = ["# OTA sizing report", "",
-             "Generated by `python3 -m camp.sizing` from camp/sizing.py, the gm/Id tables in camp/gmid and the "
-             "offset limit of signoff/ota.limits.toml. Do not edit. The steps follow Chapter 9, Operational Amplifier "
-             "Design, section Hand Design: From Specification to Sizes, with C1 in the second pole and device area for "
-             "offset added. Every step is sized at tt, except step 7, which holds the offset row's own figure at all "
-             "seven corners over the 33 pickable trim pairs. The phase margin comes from the two stages solved on "
+             "Generated by `make schematic` (ota/xschem/make_ota.py with camp/sizing.py) from ota/spec.toml, the "
+             "limits of signoff/ota.limits.toml and the gm/Id tables in camp/gmid. Do not edit. The steps follow "
+             "Chapter 9, Operational Amplifier Design, section Hand Design: From Specification to Sizes, with C1 in "
+             "the second pole and device area for offset added. Every step is sized at tt, except step 7, which "
+             "holds the offset row's own figure at all seven corners over the 33 pickable trim pairs. The estimates "
+             f"of section {len(design.steps) + 3} are made at the slow-hot and fast-cold dies, each at the pair that "
+             "the calibration's pick takes on those estimates. The phase margin comes from the two stages solved on "
              "nodes y, nc and out, with the mirror doublet, the cascode pole and the input pair's right-half-plane "
              "zero gm1/Cdg1. The tables hold "
              "|Vds| = 0.6 V and no body effect, so the Vgs of the cascodes and of their bias diode, and with them the "
@@ -582,6 +713,19 @@ def report(design):
               "| Figure | Value |", "|---|---|"]
     lines += [f"| {key} | {value if isinstance(value, str) else format(value, '.4g')} |"
               for key, value in design.figures.items()]
+    lines += ["", f"## {len(design.steps) + 3}. Estimates at the picked pairs", "",
+              "The table below gives the estimates of each die at the least-current pair that clears every row by "
+              "its calibration margin, against the locked limits. The gm/Id tables of the die's MOS corner are used "
+              "with its Cc and Rz, so the supply only selects the calibration's point.", "",
+              "| Die | Tables | Passives | vdd (V) | T (C) | Pair | Gain (dB) | GBW (MHz) | PM (deg) | Current (uA) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, die in design.dies.items():
+        lines.append(f"| {name} | {die['table']} | {die['passive']} | {die['vdd']:g} | {die['temp_c']:g} | "
+                     f"{die['pair'][0]}/{die['pair'][1]} | {die['gain_db']:.4g} | {die['gbw_mhz']:.4g} | "
+                     f"{die['pm_deg']:.4g} | {die['idd_ua']:.4g} |")
+    spec = design.spec
+    lines.append(f"| limit | | | | | | {spec.gain_db:g} min | {spec.gbw_hz / 1e6:g} min | {spec.pm_limit_deg:g} min | "
+                 f"{spec.current_limit_a * 1e6:g} max |")
     return "\n".join(lines) + "\n"
 
 
@@ -658,7 +802,7 @@ def operating_point(netlist, folder, spec=None):
     import shutil
     import subprocess
 
-    spec = spec or Spec()
+    spec = spec or specification.load()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -728,7 +872,7 @@ def geometry_of(devices, spec):
 
 def check(netlist, folder="build/sizing", spec=None):
     """Failed rules and the figures they were judged on."""
-    spec = spec or Spec()
+    spec = spec or specification.load()
     devices = read_netlist(netlist)
     figures, failures = {}, []
 
@@ -809,11 +953,31 @@ def main(argv=None):
         print("sizing check " + ("PASS" if not failures else f"FAIL: {', '.join(f.split(':')[0] for f in failures)}"))
         return 1 if failures else 0
 
-    design = size()
+    design, failed = sized()
+    if design is None or failed:
+        return 1
     REPORT.write_text(report(design))
+    return 0
+
+
+def sized(spec=None):
+    """The design and its failed rules, printed; None when the specification cannot be read."""
+    try:
+        design = size(spec)
+    except (SpecError, RuleError) as error:
+        print(f"sizing FAIL {error}", file=sys.stderr)
+        return None, [str(error)]
     for title, rule, numbers in design.steps:
         print(f"{title}: " + ", ".join(f"{k}={v:.4g}" if not isinstance(v, bool) else f"{k}={v}" for k, v in numbers.items()))
-    return 0
+    for name, die in design.dies.items():
+        print(f"{name} die at pair {die['pair'][0]}/{die['pair'][1]}: " + ", ".join(
+            f"{key}={die[key]:.4g}" for key in ("gain_db", "gbw_mhz", "pm_deg", "idd_ua")))
+    failed = failures(design)
+    for failure in failed:
+        print(f"sizing FAIL {failure}", file=sys.stderr)
+    if failed:
+        print("no schematic or report written", file=sys.stderr)
+    return design, failed
 
 
 if __name__ == "__main__":

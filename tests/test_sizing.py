@@ -2,6 +2,7 @@
 # test_sizing.py    OTA hand sizing, its views and the sizing check
 # ============================================================================
 
+import dataclasses
 import math
 import os
 import re
@@ -68,6 +69,7 @@ def test_committed_views_are_the_generated_ones(design, tmp_path):
     assert (ROOT / "ota" / "xschem" / "ota.sch").read_text() == make_ota.schematic(design)
     assert (ROOT / "ota" / "xschem" / "ota.sym").read_text() == make_ota.symbol()
     assert (ROOT / "doc" / "ota_sizing.md").read_text() == sizing.report(design)
+    assert (ROOT / "ota" / "xschem" / "spec.inc").read_text() == sizing.specification.include(design.spec)
 
 
 # ----------------------------------------------------------------------------
@@ -266,14 +268,14 @@ def test_offset_row_takes_the_largest_of_each_term_in_both_orders(monkeypatch, v
 @pytest.mark.parametrize("scale, fails", [(0.999, True), (1.001, False)])
 def test_offset_rule_just_past_and_inside_its_limit(tmp_path, scale, fails):
     figures = run_check(NETLIST, tmp_path / "clean")[1]
-    spec = sizing.Spec(offset_limit_v=figures["offset_worst_mv"] * 1e-3 * scale)
+    spec = dataclasses.replace(sizing.specification.load(), offset_limit_v=figures["offset_worst_mv"] * 1e-3 * scale)
     failures, _ = sizing.check(NETLIST, folder=tmp_path / "run", spec=spec)
     assert any(f.startswith("offset:") for f in failures) is fails
 
 
 def test_currents_read_from_the_netlist_by_hand():
     # ibias 10 uA into M8 of 4 units: 2.5 uA a unit, tail 3 + 4 units, sink five times that
-    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.Spec())
+    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.specification.load())
     assert geometry.tail(4) == pytest.approx(17.5e-6)
     assert geometry.sink(4) == pytest.approx(87.5e-6)
     assert geometry.cascode_bias_a == pytest.approx(1.25e-6)
@@ -311,7 +313,7 @@ def signoff_offset(corner):
 def test_offset_estimate_against_100_samples_at_the_worst_corner(design):
     corner = design.figures["offset_worst_corner"]
     low, high, pair = signoff_offset(corner)
-    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.Spec())
+    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.specification.load())
     row = sizing.offset_row(geometry, corner)
     measured = max(abs(low), abs(high))
     # the row's estimate bounds the run, and a factor of 2 either way fails
@@ -358,7 +360,7 @@ def test_cells_are_drawn_as_the_ota(design):
     w1, l1 = design.sizes["M1"]
     assert spice_sizes("dp_centroid_n", "XM") == [(w1, l1)] * 2
     unit = design.sizes["Cc unit"]
-    assert spice_sizes("cmim_array_cc", "XC") == [unit] * design.choices.cc_units
+    assert spice_sizes("cmim_array_cc", "XC") == [unit] * design.cc_units
     strip = design.sizes["Rz strip"]
     assert spice_sizes("rppd_segment_rz", "XR") == [strip] * design.choices.rz_strips
 
@@ -383,7 +385,7 @@ def test_systematic_estimate_against_the_run_at_every_corner():
     found = re.findall(r"^offset (\w+): .*?code_tail=(\d+), code_sink=(\d+),.*?offset_mv=(\S+?),", result.stdout,
                        re.MULTILINE)
     assert len(found) == 7, result.stdout[-2000:]
-    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.Spec())
+    geometry = sizing.geometry_of(sizing.read_netlist(NETLIST), sizing.specification.load())
     for corner, tail, sink, measured in found:
         estimate = sizing.offset_at(geometry, corner, (int(tail), int(sink)))["systematic_v"] * 1e3
         assert 0.5 < estimate / float(measured) < 2, (corner, estimate, measured)

@@ -1,5 +1,5 @@
 # ============================================================================
-# make_ota.py    Types out ota.sch and ota.sym from camp.sizing
+# make_ota.py    Types out the OTA views from camp.sizing
 # ============================================================================
 
 import sys
@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parents[2]))
 from camp import sizing  # noqa: E402
+from camp import spec as specification  # noqa: E402
 
 HERE = Path(__file__).parent
 PINS = ["vdd", "vss", "inp", "inn", "out", "ibias",
@@ -128,7 +129,7 @@ def schematic(design):
     for k in range(strips):
         sheet.res(1000 + 120 * k, 500, f"Rz{k + 1}", nodes[k], nodes[k + 1], strip_w, strip_l)
     cc_w, cc_l = s["Cc unit"]
-    for k in range(design.choices.cc_units):
+    for k in range(design.cc_units):
         sheet.cap(1000 + 100 * (k % 8), 650 + 120 * (k // 8), f"Cc{k + 1}", "nc", "out", cc_w, cc_l)
 
     return HEADER % ("ota.sch", "Two-stage Miller OTA with trimmed tail and sink") + \
@@ -154,9 +155,22 @@ def symbol():
 
 
 def main(argv=None):
-    design = sizing.size()
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (0, 2):
+        print("usage: make_ota.py [SPEC LIMITS]", file=sys.stderr)
+        return 2
+    try:
+        spec = specification.load(*argv)
+    except specification.SpecError as error:
+        print(f"sizing FAIL {error}", file=sys.stderr)
+        return 1
+    design, failed = sizing.sized(spec)
+    if design is None or failed:
+        return 1
     (HERE / "ota.sch").write_text(schematic(design))
     (HERE / "ota.sym").write_text(symbol())
+    (HERE / "spec.inc").write_text(specification.include(design.spec))
+    sizing.REPORT.write_text(sizing.report(design))
     return 0
 
 

@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {Unity-gain buffer into 2 pF, loop gain by Tian's two injections at out.
+T {Unity-gain buffer into CL (cload of spec.inc), loop gain by Tian's two injections at out.
 Vtian and Itian carry AC only in the two loop-gain runs, Vinp only in the closed-buffer run.} -700 -900 0 0 0.3 0.3 {}
 C {ota.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -140 -140 0 0 {name=l1 sig_type=std_logic lab=inp}
@@ -38,7 +38,7 @@ C {lab_pin.sym} -240 -570 0 0 {name=l20 sig_type=std_logic lab=cm}
 C {bsource.sym} 180 -600 0 0 {name=Btemp VAR=V FUNC="temper"}
 C {lab_pin.sym} 180 -630 0 0 {name=l43 sig_type=std_logic lab=temp_probe}
 C {gnd.sym} 180 -570 0 0 {name=l44 lab=0}
-C {capa.sym} 300 -600 0 0 {name=CL value=2p}
+C {capa.sym} 300 -600 0 0 {name=CL value=\{cload\}}
 C {lab_pin.sym} 300 -630 0 0 {name=l21 sig_type=std_logic lab=out}
 C {gnd.sym} 300 -570 0 0 {name=l22 lab=0}
 C {vsource.sym} 420 -600 0 0 {name=Vtian value="dc 0 ac 0" savecurrent=false}
@@ -112,3 +112,4 @@ print gbw_mhz pm_deg
 .endc
 "}
 C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}
+C {code_shown.sym} 500 -860 0 0 {name=SPEC only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] spec.inc]])"}

@@ -10,7 +10,7 @@ S {}
 E {}
 T {Unity-gain buffer with the loop broken at inn for AC only.
 Lbreak keeps the DC path from out to inn, Cinj injects the AC test signal.
-Loop gain is |v(out)/v(inn)| at 10 Hz, 10 uA into ibias, 2 pF on out.
+Loop gain is |v(out)/v(inn)| at 10 Hz, 10 uA into ibias, CL (cload of spec.inc) on out.
 inp is v(vdd) times v(frac), so it stays at vdd/2 while the trim test moves vdd.
 Each trim bit is v(vdd) times one bit of its code source.} -600 -960 0 0 0.3 0.3 {}
 N -180 -140 -140 -140 {lab=inp}
@@ -83,7 +83,7 @@ C {lab_pin.sym} -480 -350 1 0 {name=p14 sig_type=std_logic lab=ibias}
 C {bsource.sym} -360 -400 0 0 {name=Bin VAR=V FUNC="v(vdd) * v(frac)" format="@name @pinlist @VAR = @FUNC"}
 C {lab_pin.sym} -360 -450 3 1 {name=p15 sig_type=std_logic lab=inp_drive}
 C {gnd.sym} -360 -350 0 0 {name=l3 lab=0}
-C {capa.sym} -240 -400 0 0 {name=CL value=2p m=1 device="ceramic capacitor"}
+C {capa.sym} -240 -400 0 0 {name=CL value=\{cload\} m=1 device="ceramic capacitor"}
 C {lab_pin.sym} -240 -450 3 1 {name=p16 sig_type=std_logic lab=out}
 C {gnd.sym} -240 -350 0 0 {name=l4 lab=0}
 C {ind.sym} -120 -400 0 0 {name=Lbreak value=1G m=1}
@@ -239,3 +239,4 @@ echo cm_points = $points
 .endc
 "}
 C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}
+C {code_shown.sym} 500 -860 0 0 {name=SPEC only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] spec.inc]])"}

@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {Unity-gain buffer into 2 pF, inp at vdd/2 from the vdd node through Vinp, the noise input.} -600 -900 0 0 0.3 0.3 {}
+T {Unity-gain buffer into CL (cload of spec.inc), inp at vdd/2 from the vdd node through Vinp, the noise input.} -600 -900 0 0 0.3 0.3 {}
 N -600 -450 -600 -430 {lab=vdd}
 N -600 -370 -600 -350 {lab=0}
 N -480 -450 -480 -430 {lab=vdd}
@@ -96,7 +96,7 @@ C {lab_pin.sym} -180 100 0 0 {name=p23 sig_type=std_logic lab=trim_sink2}
 C {lab_pin.sym} 0 -220 3 1 {name=p24 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 220 0 0 {name=l11 lab=0}
 C {lab_pin.sym} 180 0 0 1 {name=p25 sig_type=std_logic lab=out}
-C {capa.sym} 300 60 0 0 {name=CL m=1 value=2p}
+C {capa.sym} 300 60 0 0 {name=CL m=1 value=\{cload\}}
 C {lab_pin.sym} 300 10 3 1 {name=p26 sig_type=std_logic lab=out}
 C {gnd.sym} 300 110 0 0 {name=l12 lab=0}
 C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
@@ -139,3 +139,4 @@ print vn_1mhz_nv
 .endc
 "}
 C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}
+C {code_shown.sym} 500 -860 0 0 {name=SPEC only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] spec.inc]])"}

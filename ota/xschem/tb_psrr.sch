@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {Unity-gain buffer into 2 pF, AC 1 on vdd.
+T {Unity-gain buffer into CL (cload of spec.inc), AC 1 on vdd.
 Rcm and Ccm hold inp at the DC level of v(vdd)/2 and keep the ripple off it. Rcm is only
 1 Mohm because the input pair's gate leakage (about 12 pA) would shift inp by 12 mV through 1 Gohm.} -600 -900 0 0 0.3 0.3 {}
 N -600 -450 -600 -430 {lab=vdd}
@@ -103,7 +103,7 @@ C {lab_pin.sym} -180 100 0 0 {name=p24 sig_type=std_logic lab=trim_sink2}
 C {lab_pin.sym} 0 -220 3 1 {name=p25 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 220 0 0 {name=l12 lab=0}
 C {lab_pin.sym} 180 0 0 1 {name=p26 sig_type=std_logic lab=out}
-C {capa.sym} 300 60 0 0 {name=CL m=1 value=2p}
+C {capa.sym} 300 60 0 0 {name=CL m=1 value=\{cload\}}
 C {lab_pin.sym} 300 10 3 1 {name=p27 sig_type=std_logic lab=out}
 C {gnd.sym} 300 110 0 0 {name=l13 lab=0}
 C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
@@ -137,3 +137,4 @@ meas ac psrr_1khz_db find psrr_db at=1k
 .endc
 "}
 C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}
+C {code_shown.sym} 500 -860 0 0 {name=SPEC only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] spec.inc]])"}

@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {Unity-gain buffer into 2 pF, inp steps from 0.45 vdd to 0.55 vdd at 0.5 us and back at 1.5 us.
+T {Unity-gain buffer into CL (cload of spec.inc), inp steps from 0.45 vdd to 0.55 vdd at 0.5 us and back at 1.5 us.
 Vstep is a 0/1 pulse, and Binp scales it with v(vdd), so the levels follow the supply.
 Its DC value of 0.5 holds inp at vdd/2 for the trim procedure's op and ac, as a tester would;
 the transient starts from the pulse's first level.} -600 -900 0 0 0.3 0.3 {}
@@ -99,7 +99,7 @@ C {lab_pin.sym} -180 100 0 0 {name=p22 sig_type=std_logic lab=trim_sink2}
 C {lab_pin.sym} 0 -220 3 1 {name=p23 sig_type=std_logic lab=vdd}
 C {gnd.sym} 0 220 0 0 {name=l12 lab=0}
 C {lab_pin.sym} 180 0 0 1 {name=p24 sig_type=std_logic lab=out}
-C {capa.sym} 300 60 0 0 {name=CL m=1 value=2p}
+C {capa.sym} 300 60 0 0 {name=CL m=1 value=\{cload\}}
 C {lab_pin.sym} 300 10 3 1 {name=p25 sig_type=std_logic lab=out}
 C {gnd.sym} 300 110 0 0 {name=l13 lab=0}
 C {code_shown.sym} 500 -760 0 0 {name=CODE only_toplevel=true value="
@@ -148,3 +148,4 @@ meas tran vds1_high_v find vds1 at=1.45u
 .endc
 "}
 C {code_shown.sym} 500 -820 0 0 {name=NODESET only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] nodeset.inc]])"}
+C {code_shown.sym} 500 -860 0 0 {name=SPEC only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] spec.inc]])"}
