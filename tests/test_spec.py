@@ -122,7 +122,7 @@ def test_pick_takes_the_least_current_passing_pair_in_both_orders(cheap, dear):
     order = sorted(calibrate.PAIRS, key=calibrate.current_order)
     less, more = sorted((cheap, dear), key=order.index)
     pair, worst, passed = calibrate.pick(fake_judge({cheap: 0.01, dear: 0.2}))
-    assert passed and pair == less == (1, 1) if cheap == (1, 1) else pair == less
+    assert passed and pair == less
 
 
 @pytest.mark.parametrize("first, second", [(-0.02, -0.05), (-0.05, -0.02)])
