@@ -123,15 +123,15 @@ layout-figures: $(OTA_GDS) $(VENV)/.done
 # ----------------------------------------------------------------------------
 
 sizing-check: build/netlist/ota.spice $(VENV)/.done
-	$(PYTHON) -m camp.sizing check build/netlist/ota.spice
+	$(PYTHON) -m ota.sizing check build/netlist/ota.spice
 
 # The trim table is built outside CI (minutes of ngspice on every core) and
 # committed; trim-check fails when the netlist has moved since.
 calibrate: build/netlist/ota.spice $(VENV)/.done
-	$(PYTHON) -m camp.calibrate build
+	$(PYTHON) -m ota.calibrate build
 
 trim-check: build/netlist/ota.spice $(VENV)/.done
-	$(PYTHON) -m camp.calibrate check
+	$(PYTHON) -m ota.calibrate check
 
 centroid: $(PAIRS:%=build/gds/%.gds)
 	$(foreach cell,$(PAIRS),$(PYTHON) -m camp.centroid build/gds/$(cell).gds --pattern $(PATTERN_$(cell)) &&) true

@@ -60,7 +60,7 @@ design and the test or run that covers it.
        and I2 near 85 uA. Rz is placed over the rppd corners with the mirror
        pole and 1/(Rz C1) counted. The sizing check fails an estimated PM
        under 63 deg (the architecture, section 6.2).
-     - camp.sizing sizes M6 at 50/0.5 um, gm6 near 1 mS, I2 87.5 uA and
+     - ota.sizing sizes M6 at 50/0.5 um, gm6 near 1 mS, I2 87.5 uA and
        C1 near 0.23 pF with the gate overlaps (0.32 Cc). The PM model now
        solves the two stages on nodes y, nc and out and adds the input
        pair's right-half-plane zero gm1/Cdg1 (near 200 MHz), which the
@@ -202,7 +202,7 @@ design and the test or run that covers it.
      - The offset plays no part in the pick. The pair rule bounds the
        systematic part, and the offset_systematic row checks it at every
        corner without mismatch.
-     - The offset stays out of the pick in camp.calibrate. The offset bench
+     - The offset stays out of the pick in ota.calibrate. The offset bench
        with 100 samples prints gbw_test_mhz, code_tail and code_sink per
        sample. Because each sample trims itself (DR-18), the check is that
        its codes equal the table's lookup of its own gbw_test, which held
@@ -346,7 +346,7 @@ design and what in this repository covers it today.
        The table covers 45 dies with the rppd and cmim corners moved apart,
        and the builder fails when a die's gbw_test moves more than half the
        guard under small moves of Rz, CL, temperature and ibias.
-     - camp.calibrate takes gbw_test at 10 MHz (TEST_FREQUENCY) on the 45
+     - ota.calibrate takes gbw_test at 10 MHz (TEST_FREQUENCY) on the 45
        dies of DIES, and ota/trim/procedure.ctl takes it the same way in
        every bench but cmrange. The build fails a die whose gbw_test moves
        more than half the guard under Rz +/- 3 %, CL +/- 0.2 pF, +/- 3 C or
@@ -397,7 +397,7 @@ design and what in this repository covers it today.
      - The guard is set from a written test-error budget (27 +/- 1 C, ibias
        +/- 0.5 %, phase resolution and load) and is never under 5 %. A wider
        guard only makes each band's pair pass more dies.
-     - camp.calibrate holds the budget in BUDGET (1 C, 0.5 % of ibias,
+     - ota.calibrate holds the budget in BUDGET (1 C, 0.5 % of ibias,
        0.1 deg of lag and 0.1 pF of load), guard_from never returns less than
        5 %, and each band's pair must pass every die within the guard of the
        band. In tests/test_calibrate.py,
@@ -470,7 +470,7 @@ design and what in this repository covers it today.
        lengthened first and the pair is widened after. The sizing aims at
        0.9 of the limit, and the sizing check holds the same figure
        against the limit itself.
-     - camp.sizing keeps M6 at 50/0.5 um, lengthens the load to 7/0.7 um
+     - ota.sizing keeps M6 at 50/0.5 um, lengthens the load to 7/0.7 um
        and narrows the pair to 22/3 um (66 um2), for an estimate of 4.48 mV
        at ss_hot, the worst corner. ``make sizing-check`` holds it at all
        seven corners (test_offset_rule_just_past_and_inside_its_limit, and
@@ -497,7 +497,7 @@ design and what in this repository covers it today.
        slow-hot and fast-cold dies and holds gain, GBW, PM and current at the
        pairs picked there. A pair whose nominal current already exceeds the
        limit is never a candidate.
-     - Not built yet. camp.sizing estimates the supply current (supply_ua)
+     - Not built yet. ota.sizing estimates the supply current (supply_ua)
        at the nominal code 4/4, and test_design_holds_its_own_rules in
        tests/test_sizing.py keeps it under 150 uA (passing in the ``make test`` run of section 5).
        ``make sizing-check`` has no current rule and runs no pick. The
@@ -561,7 +561,7 @@ design and what in this repository covers it today.
        versions, and the check also holds the PM of the tt die at 4/4 and of
        the ff/bcs/bcs die at its pair within 0.3 deg.
      - The check here is not the gbw_test tolerance that the review faults.
-       camp.calibrate.check (``make trim-check`` in ``make test``) compares
+       ota.calibrate.check (``make trim-check`` in ``make test``) compares
        the sha256 of the netlist, without its comment lines, with the one in
        the header of ota/trim/trim_table.csv, so any change of the netlist
        text fails it. Its tests are those of DR-17, and

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parents[1]))
-from camp import calibrate  # noqa: E402
+from ota import calibrate  # noqa: E402
 
 # group, device model, gate net prefix, other channel net prefix, rail
 GROUPS = [

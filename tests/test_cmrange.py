@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from camp import calibrate, cmrange
+from ota import calibrate, cmrange
 from camp.mirrorbench import read_log, value
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))

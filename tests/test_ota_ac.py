@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from camp import calibrate
+from ota import calibrate
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "build" / "netlist" / "tb_ac.spice"

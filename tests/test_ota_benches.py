@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from camp import calibrate
+from ota import calibrate
 
 ROOT = Path(__file__).parents[1]
 NETLIST = ROOT / "build" / "netlist"

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from camp import sizing
+from ota import sizing
 
 ROOT = Path(__file__).parents[1]
 NETLIST = ROOT / "build" / "netlist" / "ota.spice"
@@ -161,7 +161,7 @@ def test_bad_netlist_cannot_be_checked(tmp_path, case):
         text = text.replace(".subckt ota ", ".subckt notota ")
     if case != "missing file":
         path.write_text(text)
-    result = subprocess.run([sys.executable, "-m", "camp.sizing", "check", str(path)], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "ota.sizing", "check", str(path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 2, result.stdout + result.stderr
     assert "sizing check ERROR" in result.stderr
@@ -170,7 +170,7 @@ def test_bad_netlist_cannot_be_checked(tmp_path, case):
 
 def test_command_names_the_failed_rule(tmp_path):
     path = netlist_with(tmp_path, [("XM6", "w", f"{balanced_w6() * 1.1:.4f}u")])
-    result = subprocess.run([sys.executable, "-m", "camp.sizing", "check", str(path)], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "ota.sizing", "check", str(path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "FAIL ratio" in result.stdout

@@ -168,7 +168,7 @@ set last_index = $&last
 
 * Each ac takes 1.5 to 3 s on the extracted netlist, so every eighth grid
 * point (40 mV) is run first, and the 5 mV points only inside the coarse
-* intervals where the loop gain crosses 63 dB (the limit of camp.cmrange).
+* intervals where the loop gain crosses 63 dB (the limit of ota.cmrange).
 * Results are kept in the const plot, because every ac opens a plot of its
 * own and a vector made there with let is out of reach after the next ac.
 * Each ac plot is destroyed once read: on the extracted netlist the kept

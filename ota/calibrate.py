@@ -23,7 +23,7 @@ SPEC = specification.load()
 NETLIST = ROOT / "build" / "netlist" / "ota.spice"
 TABLE = ROOT / "ota" / "trim"
 RUNS = ROOT / "build" / "calibrate"
-GENERATOR = "python3 -m camp.calibrate build"
+GENERATOR = "python3 -m ota.calibrate build"
 
 MOS = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE = ("typ", "wcs", "bcs")
@@ -479,7 +479,7 @@ def main(argv=None):
     except CalibrationError as error:
         print(f"trim table ERROR: {error}", file=sys.stderr)
         return 2
-    print("usage: python3 -m camp.calibrate build | check", file=sys.stderr)
+    print("usage: python3 -m ota.calibrate build | check", file=sys.stderr)
     return 2
 
 

@@ -147,7 +147,7 @@ def common_mode_range(vdd, points):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m camp.cmrange",
+    parser = argparse.ArgumentParser(prog="python3 -m ota.cmrange",
                                      description="Input common-mode range of the OTA buffer from the "
                                                  "tb_cmrange log: where the loop gain holds "
                                                  f"{GAIN_DB:g} dB or more.")

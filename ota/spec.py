@@ -146,7 +146,7 @@ def load(design=DESIGN, limits=LIMITS):
 
 
 def calibration_limits(design=DESIGN, limits=LIMITS):
-    """Row figure to (limit, calibration margin), as camp.calibrate judges a pair."""
+    """Row figure to (limit, calibration margin), as ota.calibrate judges a pair."""
     spec = load(design, limits)
     return {"gain_db": (spec.gain_db, spec.calibration["gain_db"]),
             "gbw_mhz": (spec.gbw_hz / 1e6, spec.calibration["gbw_mhz"]),

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The OTA is a two-stage Miller amplifier on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. An NMOS input pair M1, M2 with cascodes M1c, M2c drives a PMOS mirror load M3, M4, and a PMOS common-source stage M6 drives a cascoded NMOS sink M7. Cc and Rz compensate it. The reference M8 is fed by ibias and mirrors into the tail M5 and the sink M7. Both are split into a base leg of 3 units and trim legs of 1, 2 and 4 units, each with a series switch to vss, so a trim code c sets (3 + c) / 7 of the nominal current. The gate of the input cascodes is a diode above the tail node, so it follows the input common mode. The sizes come from camp.sizing (doc/ota_sizing.md) and live in ota/xschem/ota.sch.
+The OTA is a two-stage Miller amplifier on sg13_lv_nmos and sg13_lv_pmos at 1.2 V. An NMOS input pair M1, M2 with cascodes M1c, M2c drives a PMOS mirror load M3, M4, and a PMOS common-source stage M6 drives a cascoded NMOS sink M7. Cc and Rz compensate it. The reference M8 is fed by ibias and mirrors into the tail M5 and the sink M7. Both are split into a base leg of 3 units and trim legs of 1, 2 and 4 units, each with a series switch to vss, so a trim code c sets (3 + c) / 7 of the nominal current. The gate of the input cascodes is a diode above the tail node, so it follows the input common mode. The sizes come from ota.sizing (doc/ota_sizing.md) and live in ota/xschem/ota.sch.
 
 The main sizes are listed below, per device.
 
@@ -66,7 +66,7 @@ The worst end is -4.10 mV at ss_hot against the limit of 5 mV. The estimated sig
 
 ## 4. Input common-mode range
 
-The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench closes its loop break for the trim procedure, then steps inp on a 5 mV grid and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m camp.cmrange` finds both ends. The grid is run every 40 mV first and in full only inside the intervals where the loop gain crosses 63 dB, because each AC point solves its own operating point (1.5 to 3 s on the extracted netlist). The post script fails a step over 40 mV and an end whose neighbouring points stand more than 5 mV apart. On the schematic at all seven corners and on the extracted netlist at ss_hot, tt and ff_cold, both ends agreed exactly with a full 5 mV sweep. A dip under 63 dB narrower than 40 mV inside the range would go unseen, and none was seen in the full sweeps. The figures below are from the run of section 2, with each die at its trimmed pair.
+The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench closes its loop break for the trim procedure, then steps inp on a 5 mV grid and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m ota.cmrange` finds both ends. The grid is run every 40 mV first and in full only inside the intervals where the loop gain crosses 63 dB, because each AC point solves its own operating point (1.5 to 3 s on the extracted netlist). The post script fails a step over 40 mV and an end whose neighbouring points stand more than 5 mV apart. On the schematic at all seven corners and on the extracted netlist at ss_hot, tt and ff_cold, both ends agreed exactly with a full 5 mV sweep. A dip under 63 dB narrower than 40 mV inside the range would go unseen, and none was seen in the full sweeps. The figures below are from the run of section 2, with each die at its trimmed pair.
 
 | Corner | vdd (V) | Low end (V) | High end (V) | Low, high (fraction of vdd) |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ The sizing check's phase margin model solves the two stages on nodes y, nc and o
 
 A die is trimmed once, at test, from gbw_test, the closed buffer's phase lag read at ft = 10 MHz as gbw_test = ft / tan(lag). The test condition is code 4/4, 1.2 V, 27 C, 10 uA into ibias, inp at vdd/2 and the 2 pF load. Well below the crossing the closed buffer behaves as one pole at gm1/Cc, so the lag follows the quantity that the tail trim corrects. ft = 10 MHz puts the lag between 17.7 and 22.6 deg on all 45 dies of the table (the builder fails outside 10 to 30 deg), where one tenth of a degree of phase reading is 0.6 % of gbw_test.
 
-`make calibrate` (`python3 -m camp.calibrate build`, outside CI, 4.6 min on 8 cores) built the table below on the schematic netlist whose fingerprint its header holds. The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and moved at most 0.6 %, 0.8 %, 1.0 % and 0.8 %, under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C, 1485 runs. A pair passes a die when gain, GBW, PM and supply current clear their limits by 3 dB, 10 %, 3 deg and 5 % at all five points.
+`make calibrate` (`python3 -m ota.calibrate build`, outside CI, 4.6 min on 8 cores) built the table below on the schematic netlist whose fingerprint its header holds. The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and moved at most 0.6 %, 0.8 %, 1.0 % and 0.8 %, under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C, 1485 runs. A pair passes a die when gain, GBW, PM and supply current clear their limits by 3 dB, 10 %, 3 deg and 5 % at all five points.
 
 The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of load) adds to 1.7 % of gbw_test, so the guard stays at its least value of 5 %. Each band takes the least-current pair that passes every die within the band or within 5 % of it, and a higher gbw_test never takes a higher tail code. The bands are given below from the committed ota/trim/trim_table.csv.
 
@@ -206,7 +206,7 @@ Signoff simulates the netlist that it extracts from build/gds/ota.gds with paras
 
 The 28 points of the own rows over supply and temperature give at worst 71.9 dB (fs, 1.08 V, 125 C), 22.8 MHz (tt, 1.08 V, 125 C), 61.6 deg (ff, 1.32 V, -40 C) and 134.7 uA (fs, 1.32 V, 125 C). The worst phase margin falls from 63.2 deg on the schematic to 61.6 deg at ff_cold. With the 20 fF on y and 16 fF on x of section 7, the figures of DR-22 (about 0.65 deg per 10 fF on y and 0.6 deg per 10 fF on x) give about 2.3 deg. The systematic offset rises from 0.13 to 0.32 mV at ss_hot and ff_hot, where the die's pair 4/5 runs the sink one code above the tail. The stretch rows on noise (30.6 nV/rtHz at both hot corners) and PSRR (59.1 dB at ss_hot) are missed, as the noise row was on the schematic. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
 
-The low end of the input range at ss_cold reads 0.431 vdd in this run against 0.114 vdd before the supply wiring changed. The sweep's 52 points hold 79 dB or more from 0.12 V to 0.46 V except one, at 0.4616 V, whose loop gain reads -37.5 dB between neighbours of 79.3 and 78.8 dB, and camp.cmrange then keeps the part of the range that holds vdd/2. That point is an operating point that the bench found in another state, not a gain the circuit has, but the bench has no guard against it, so the figure stands as measured and the bench's robustness is an open miss.
+The low end of the input range at ss_cold reads 0.431 vdd in this run against 0.114 vdd before the supply wiring changed. The sweep's 52 points hold 79 dB or more from 0.12 V to 0.46 V except one, at 0.4616 V, whose loop gain reads -37.5 dB between neighbours of 79.3 and 78.8 dB, and ota.cmrange then keeps the part of the range that holds vdd/2. That point is an operating point that the bench found in another state, not a gain the circuit has, but the bench has no guard against it, so the figure stands as measured and the bench's robustness is an open miss.
 
 Every bench sets the KLU solver and a first Newton run of 300 steps in the trim procedure, and starts from the schematic's tt operating point (ota/xschem/nodeset.inc). On the extracted netlist an operating point took 13 s with Sparse 1.3 and gmin stepping and takes about 0.4 s so, with the same offset within 1 uV at tt. The noise bench returns to Sparse 1.3 for its noise analysis, which ngspice does not run with KLU.
 
