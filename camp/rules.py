@@ -1,11 +1,12 @@
 # ============================================================================
-# rules.py    Own layout rule check of guard rings and ties
+# rules.py    Own layout rule check of guard rings, ties, latch-up and wide metal
 # ============================================================================
 
 import argparse
 import collections
 import dataclasses
 import json
+import math
 import os
 import re
 import sys
@@ -53,6 +54,9 @@ KIT_ONLY = {
     "via3":          "via3_drw",
     "via4":          "via4_drw",
     "vmim":          "vmim_drw",
+    "pwell_block":   "pwell_block",
+    "digisub":       "digisub_drw",
+    "ind":           "ind_drw",
 }
 
 DECKS = Path("libs.tech", "klayout", "tech", "drc", "rule_decks")
@@ -98,7 +102,31 @@ NOUNS = {
     "metal5":    "Metal5 strap",
     "topmetal1": "TopMetal1 strap",
     "topmetal2": "TopMetal2 strap",
+    "nplus":     "N+ area",
+    "metal1_space":    "Metal1 space",
+    "metal2_space":    "Metal2 space",
+    "metal3_space":    "Metal3 space",
+    "metal4_space":    "Metal4 space",
+    "metal5_space":    "Metal5 space",
+    "topmetal2_space": "TopMetal2 space",
 }
+
+# lu_b, from the kit's deck feol/7_2_latchup.drc and the derivations in
+# ihp-sg13g2.drc (rule value LU_b)
+LU_B = "LU_b"
+CIRCLE = 512         # sides of the polygon that stands for a disc in lu_b
+SEARCH = 5.0         # wide_metal looks this many limits beside a wide line
+
+# wide_metal: (deck rule, layer, value, width, run), each a key of the rule
+# values; from beol/5_16_metal1.drc (M1.e, M1.f), beol/5_17_metaln.drc (Mn.e,
+# Mn.f on Metal2 to Metal5) and beol/5_25_topmetal2.drc (TM2.bR)
+WIDE = [("M1.e", "metal1", "M1_e", "M1_e_w", "M1_e_cr"),
+        ("M1.f", "metal1", "M1_f", "M1_f_w", "M1_f_cr")]
+WIDE += [(f"M{n}.{rule}", f"metal{n}", f"Mn_{rule}", f"Mn_{rule}_w", f"Mn_{rule}_cr")
+         for n in range(2, 6) for rule in ("e", "f")]
+WIDE += [("TM2.bR", "topmetal2", "TM2_bR", "TM2_bR_w", "TM2_bR_cr")]
+NAMES = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4", "metal5": "Metal5",
+         "topmetal2": "TopMetal2"}
 
 
 class LayoutError(Exception):
@@ -129,6 +157,8 @@ class Result:
     dummies: int = 0     # of which on the perimeter
     rings: int = 0       # tap rings checked for ties
     straps: int = 0      # supply straps checked for ties
+    lu_b: object = None  # Figure of the farthest N+, or None with no N+ outside a well
+    wide: list = dataclasses.field(default_factory=list)   # Figure of each wide-line class present
 
     @property
     def passed(self):
@@ -171,16 +201,60 @@ def layer_map():
     return numbers
 
 
+def _rule_values(names, what="width"):
+    """The named rule values in um, from the rule values the kit's deck reads."""
+    path, text = _kit_file(RULE_VALUES, "rule values")
+    values = {}
+    for name in names:
+        try:
+            value = json.loads(text)["drc_rules"][name]
+        except (ValueError, KeyError, TypeError):
+            raise LayoutError(f"{path}: rule {name} cannot be read") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise LayoutError(f"{path}: rule {name} = {value!r} is no {what}")
+        values[name] = float(value)
+    return values
+
+
 def tap_width():
     """Act.a in um, from the rule values the kit's deck reads."""
-    path, text = _kit_file(RULE_VALUES, "rule values")
-    try:
-        value = json.loads(text)["drc_rules"][TAP_WIDTH_RULE]
-    except (ValueError, KeyError, TypeError):
-        raise LayoutError(f"{path}: rule {TAP_WIDTH_RULE} cannot be read") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise LayoutError(f"{path}: rule {TAP_WIDTH_RULE} = {value!r} is no width")
-    return float(value)
+    return _rule_values([TAP_WIDTH_RULE])[TAP_WIDTH_RULE]
+
+
+@dataclasses.dataclass(frozen=True)
+class WideClass:
+    rule: str            # the deck's rule name, M1.e
+    metal: str           # camp layer name
+    space: float         # least space in um
+    width: float         # a line is wide when wider than this
+    run: float           # and the parallel run longer than this
+
+    @property
+    def reach(self):
+        return round(SEARCH * self.space, 4)
+
+    def __str__(self):
+        return f"{self.rule}, {NAMES[self.metal]} wider than {_num(self.width)} um over a run above {_num(self.run)} um"
+
+
+@dataclasses.dataclass(frozen=True)
+class Limits:
+    lu_b: float          # um from N+ to a substrate tie
+    wide: tuple          # WideClass for each wide-line rule
+
+
+def limits():
+    """LU.b and the wide-metal rules, from the rule values the kit's deck reads."""
+    names = [LU_B] + [name for _, _, *keys in WIDE for name in keys]
+    values = _rule_values(names, "length")
+    wide = tuple(WideClass(rule, metal, values[space], values[width], values[run])
+                 for rule, metal, space, width, run in WIDE)
+    return Limits(values[LU_B], wide)
+
+
+def _num(value):
+    """A limit as the kit writes it: 20, 0.22."""
+    return f"{value:g}"
 
 
 def _top(path):
@@ -604,22 +678,264 @@ def ties(regions, labels, dbu, taps):
 
 
 # ----------------------------------------------------------------------------
+# lu_b
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Figure:
+    """A measured value with its place, against its limit."""
+    rule: str
+    value: float         # um; None when nothing can be measured (no tie at all)
+    x: float
+    y: float
+    limit: float
+    width: float = None  # wide_metal: the wide line's width and the run at the least space
+    run: float = None
+    wide: WideClass = None
+
+    @property
+    def margin(self):
+        if self.value is None:
+            return -math.inf
+        return self.limit - self.value if self.rule == "lu_b" else self.value - self.limit
+
+
+def _disc(radius):
+    """A polygon of CIRCLE sides inscribed in a circle of radius dbu about the origin."""
+    points = [db.Point(round(radius * math.cos(2 * math.pi * index / CIRCLE)),
+                       round(radius * math.sin(2 * math.pi * index / CIRCLE))) for index in range(CIRCLE)]
+    return db.Polygon(points)
+
+
+def _grown(ties, radius):
+    """ties grown by the disc: their union with a disc swept along each of their edges."""
+    disc = _disc(radius)
+    grown = db.Region([disc.minkowski_sum(edge, False) for edge in ties.edges().each()])
+    return grown + ties
+
+
+def _farthest(area, ties, low, high):
+    """The largest distance in dbu from area to ties, between low and high, and a point there.
+
+    Bisection on ties grown by a disc: area lies within r of ties when it
+    lies inside their Minkowski sum with the disc. The disc is inscribed, so
+    the figure errs by at most r (1 - cos(pi / CIRCLE)) on the long side, under
+    a nanometre at 20 um, and by the grid's rounding.
+    """
+    beyond = area
+    while high - low > 1:
+        middle = (low + high) // 2
+        left = area - _grown(ties, middle)
+        if left.is_empty():
+            high = middle
+        else:
+            low, beyond = middle, left
+
+    # What lies past low holds the farthest point within a grid step. Its
+    # corners, and the centres of its pieces and of their edges where they
+    # lie on it, are measured to every tie edge, and the farthest gives the
+    # figure.
+    edges = list(ties.edges().each())
+    corners = []
+    for polygon in beyond.each():
+        corners += list(polygon.each_point_hull())
+        middles = [polygon.bbox().center()] + [edge.bbox().center() for edge in polygon.each_edge()]
+        corners += [point for point in middles if polygon.inside(point)]
+    return max((_to_edges(point, edges), (point.y, point.x), point) for point in corners)[0::2]
+
+
+def _to_edges(point, edges):
+    """The Euclidean distance in dbu from point to the nearest of edges."""
+    least = math.inf
+    for edge in edges:
+        dx, dy = edge.dx(), edge.dy()
+        square = dx * dx + dy * dy
+        t = 0.0 if not square else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / square))
+        least = min(least, math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy))
+    return least
+
+
+def lu_b(regions, dbu, limit):
+    """The worst N+ area's distance to a substrate tie, and a violation for every N+ area past limit.
+
+    Follows the kit's deck for LU.b (feol/7_2_latchup.drc, "Max. space from
+    any portion of N+Activ inside PWell to an pSD-PWell tie"), with its
+    derivations in ihp-sg13g2.drc:
+        pwell    = extent - pwell_block - nwell_drw - (digisub_drw - digisub_drw.sized(-1 nm))
+        nactiv   = activ_drw - (psd_drw + nsd_block)
+        nact_fet = nactiv & pwell          (N+ outside a well)
+        pactiv   = activ_drw & psd_drw
+        ptap     = pactiv & pwell          (substrate tie; no Cont is asked for)
+    The deck flags an nact_fet polygon that does not touch the ptap grown
+    40 times by 0.5 um with octagon corners, so a polygon of which only a part
+    lies past 20 um passes there. This check measures every part, the rule's
+    text, as the Euclidean distance from the farthest point of N+ to the
+    nearest ptap, which is the stricter of the two.
+    """
+    extent = db.Region(_extent(regions))
+    digisub = regions["digisub"]
+    pwell = extent - regions["pwell_block"] - regions["nwell"] - (digisub - digisub.sized(-1))
+    nplus = ((regions["activ"] - (regions["psd"] + regions["nsd_block"])) & pwell).merged()
+    ties = ((regions["activ"] & regions["psd"]) & pwell).merged()
+    if nplus.is_empty():
+        return [], None
+
+    reach = round(limit / dbu)
+    violations = []
+    if ties.is_empty():
+        for area in nplus.each():
+            violations.append(Violation("lu_b", *_place("nplus", area.bbox(), dbu),
+                                        "has no substrate tie in the layout (ptap: Activ under pSD outside NWell)"))
+        centre = nplus.bbox().center().to_dtype(dbu)
+        return violations, Figure("lu_b", None, round(centre.x, 4) + 0.0, round(centre.y, 4) + 0.0, limit)
+
+    # Every N+ area past the limit, each at its own farthest point
+    far = nplus.interacting(nplus - _grown(ties, reach))
+    both = nplus.bbox() + ties.bbox()
+    high = max(reach, math.ceil(math.hypot(both.width(), both.height()))) + 1
+    for area in far.each():
+        distance, point = _farthest(db.Region(area), ties, reach, high)
+        place = point.to_dtype(dbu)
+        violations.append(Violation("lu_b", "nplus", round(place.x, 4) + 0.0, round(place.y, 4) + 0.0,
+                                    f"lies {distance * dbu:.3f} um from the nearest substrate tie, "
+                                    f"past the {_num(limit)} um of LU.b"))
+
+    # The worst of all, within the limit unless a violation was found
+    distance, point = _farthest(nplus, ties, 0, high if violations else reach)
+    place = point.to_dtype(dbu)
+    return violations, Figure("lu_b", round(distance * dbu, 4), round(place.x, 4) + 0.0, round(place.y, 4) + 0.0, limit)
+
+
+def _extent(regions):
+    """The bounding box of every read layer, as the deck's extent."""
+    box = db.Box()
+    for region in regions.values():
+        box += region.bbox()
+    return box
+
+
+# ----------------------------------------------------------------------------
+# wide_metal
+# ----------------------------------------------------------------------------
+
+def _wide(metal, half):
+    """The deck's wide lines: metal less every part not wider than twice half, by sizing down and up."""
+    return metal.sized(-half).sized(half)
+
+
+def _unit(edge):
+    length = math.hypot(edge.dx(), edge.dy())
+    return (edge.dx() / length, edge.dy() / length) if length else (0.0, 0.0)
+
+
+def _measure(pair, wide, dbu):
+    """The parallel run of an edge pair, the middle of the space along it, and the wide line's width there.
+
+    The run is the overlap of both edges projected on the first, the
+    metal's. The width is measured from the second edge, the wide line's,
+    straight across into it at the middle of the run.
+    """
+    first, second = pair.first, pair.second
+    ux, uy = _unit(first)
+    vx, vy = _unit(second)
+
+    def along(point):
+        return (point.x - first.p1.x) * ux + (point.y - first.p1.y) * uy
+
+    a = sorted((0.0, along(first.p2)))
+    b = sorted((along(second.p1), along(second.p2)))
+    low, high = max(a[0], b[0]), min(a[1], b[1])
+    run = max(0.0, high - low)
+    middle = (low + high) / 2
+    x1, y1 = first.p1.x + ux * middle, first.p1.y + uy * middle
+    across = (x1 - second.p1.x) * vx + (y1 - second.p1.y) * vy
+    x2, y2 = second.p1.x + vx * across, second.p1.y + vy * across
+
+    # the inside of a polygon lies right of its edges
+    box = wide.bbox()
+    far = box.width() + box.height() + 1
+    start = db.Point(round(x2), round(y2))
+    probe = db.Edge(start, db.Point(round(x2 + vy * far), round(y2 - vx * far)))
+    pieces = sorted((piece for piece in (db.Edges([probe]) & wide).each()),
+                    key=lambda piece: min(piece.p1.distance(start), piece.p2.distance(start)))
+    width = pieces[0].length() if pieces and min(pieces[0].p1.distance(start), pieces[0].p2.distance(start)) <= 1 else 0
+    place = ((x1 + x2) / 2 * dbu, (y1 + y2) / 2 * dbu)
+    return run * dbu, place, width * dbu
+
+
+def wide_metal(regions, dbu, classes):
+    """The least space beside a wide line of each class present, and a violation for every space under its limit.
+
+    Follows the kit's deck (M1.e, M1.f in beol/5_16_metal1.drc, Mn.e, Mn.f
+    in beol/5_17_metaln.drc, TM2.bR in beol/5_25_topmetal2.drc):
+        wide  = metal.sized(-w / 2).sized(w / 2)      (TopMetal2 less ind_drw first)
+        fault = metal.sep(wide, space, projection_limits(run + 0.001 um, nil))
+    so a line is wide where it is more than w wide, and the run is the
+    projection of the two facing edges on each other, more than run. The
+    space is Euclidean. Spaces are looked for up to SEARCH times the limit.
+    """
+    violations, figures = [], []
+    for wide_class in classes:
+        metal = regions[wide_class.metal]
+        source = metal - regions["ind"] if wide_class.metal == "topmetal2" else metal
+        half = round(wide_class.width / 2 / dbu)
+        wide = _wide(source, half)
+        if wide.is_empty():
+            continue
+        least = round(wide_class.run / dbu) + round(0.001 / dbu)
+        pairs = metal.separation_check(wide, round(wide_class.reach / dbu), False, db.Metrics.Euclidian,
+                                       None, least, None)
+        found = {}
+        for pair in pairs.each():
+            box = pair.bbox()
+            key = (box.left, box.bottom, box.right, box.top)
+            space = pair.distance() * dbu
+            if key not in found or space < found[key][0]:
+                found[key] = (space, pair)
+        if not found:
+            figures.append(Figure("wide_metal", None, None, None, wide_class.space, wide=wide_class))
+            continue
+        kind = wide_class.metal + "_space"
+        measured = []
+        for space, pair in found.values():
+            run, (x, y), width = _measure(pair, wide, dbu)
+            measured.append(Figure("wide_metal", round(space, 4), round(x, 4) + 0.0, round(y, 4) + 0.0,
+                                   wide_class.space, round(width, 4), round(run, 4), wide_class))
+        # the same space seen from both its lines is one
+        measured = {(figure.value, figure.x, figure.y): figure for figure in measured}.values()
+        measured = sorted(measured, key=lambda figure: (figure.value, figure.y, figure.x))
+        for figure in measured:
+            if figure.value < wide_class.space:
+                violations.append(Violation("wide_metal", kind, figure.x, figure.y,
+                                            f"is {figure.value:.3f} um beside a line {figure.width:.3f} um wide over "
+                                            f"a run of {figure.run:.3f} um, under the {_num(wide_class.space)} um "
+                                            f"of {wide_class.rule}"))
+        figures.append(measured[0])
+    return violations, figures
+
+
+# ----------------------------------------------------------------------------
 # Check
 # ----------------------------------------------------------------------------
 
-def check(path, numbers=None, width=None):
+def check(path, numbers=None, width=None, bounds=None):
     """Every rule on one GDS; LayoutError when it cannot be checked."""
     numbers = layer_map() if numbers is None else numbers
     width = tap_width() if width is None else width
+    bounds = limits() if bounds is None else bounds
     layout, top = _top(path)
     regions, labels = _regions(layout, top, numbers)
     taps = _taps(regions, width, layout.dbu)
     violations, counts, untyped = guard_ring(regions, layout.dbu, width, taps)
     found, sites, dummies = cmim_sites(regions, labels, layout.dbu)
     loose, rings, straps = ties(regions, labels, layout.dbu, taps)
-    violations = sorted(violations + found + loose, key=lambda item: (item.y, item.x, item.rule, item.kind))
+    latch, farthest = lu_b(regions, layout.dbu, bounds.lu_b)
+    narrow, spaces = wide_metal(regions, layout.dbu, bounds.wide)
+    violations = sorted(violations + found + loose + latch + narrow,
+                        key=lambda item: (item.y, item.x, item.rule, item.kind))
     gates = {kind: counts[kind] for kind in ("nmos", "pmos")}
-    return Result(str(path), top.name, gates, violations, untyped, counts["rppd"], sites, dummies, rings, straps)
+    return Result(str(path), top.name, gates, violations, untyped, counts["rppd"], sites, dummies, rings, straps,
+                  farthest, spaces)
 
 
 def _plural(count, word, many=None):
@@ -643,11 +959,47 @@ def summary(result):
         line += f", {_plural(result.sites, 'cmim site')} checked ({_plural(result.dummies, 'dummy', 'dummies')})"
     if result.rings:
         line += f", {_plural(result.rings, 'tap ring')} and {_plural(result.straps, 'strap')} checked for ties"
+
+    # one figure for lu_b and one for wide_metal
+    near = result.lu_b
+    if near is None:
+        line += ", no N+ outside a well"
+    elif near.value is None:
+        line += f", N+ with no substrate tie (LU.b {_num(near.limit)} um)"
+    else:
+        line += f", N+ at most {near.value:.3f} um from a tie (LU.b {_num(near.limit)} um)"
+    spaced = [figure for figure in result.wide if figure.value is not None]
+    if not result.wide:
+        line += ", no wide lines"
+    elif not spaced:
+        line += ", no space beside a wide line within reach"
+    else:
+        worst = min(spaced, key=lambda figure: (figure.margin, figure.wide.rule))
+        line += (f", least wide-line space {worst.value:.3f} um on {NAMES[worst.wide.metal]} "
+                 f"({worst.wide.rule} {_num(worst.limit)} um)")
     return line
 
 
+def figures(result):
+    """The lines that give each rule's measured figure against its limit."""
+    lines = []
+    near = result.lu_b
+    if near is not None and near.value is not None:
+        lines.append(f"lu_b figure: largest distance from N+ outside a well to a substrate tie {near.value:.3f} um "
+                     f"at ({near.x:.3f}, {near.y:.3f}) um, limit {_num(near.limit)} um (LU.b)")
+    for figure in result.wide:
+        if figure.value is None:
+            lines.append(f"wide_metal figure: {figure.wide}: no space under {_num(figure.wide.reach)} um, "
+                         f"limit {_num(figure.limit)} um")
+        else:
+            lines.append(f"wide_metal figure: {figure.wide}: least space {figure.value:.3f} um at "
+                         f"({figure.x:.3f}, {figure.y:.3f}) um beside width {figure.width:.3f} um over run "
+                         f"{figure.run:.3f} um, limit {_num(figure.limit)} um")
+    return lines
+
+
 def report(result):
-    return "\n".join([str(violation) for violation in result.violations] + [summary(result)])
+    return "\n".join([str(violation) for violation in result.violations] + figures(result) + [summary(result)])
 
 
 # ----------------------------------------------------------------------------
@@ -658,13 +1010,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m camp.rules",
                                      description="Own layout rule check: every transistor and rppd body in a closed "
                                                  "tap ring of its own type, cmim arrays complete with dummies on vss, "
-                                                 "rings and supply straps tied to their pins by two cuts a step.")
+                                                 "rings and supply straps tied to their pins by two cuts a step, "
+                                                 "N+ within LU.b of a substrate tie and the space beside wide "
+                                                 "lines (M1.e to M5.f, TM2.bR), each measured against its limit.")
     parser.add_argument("gds", nargs="+")
     options = parser.parse_args(argv)
 
     try:
         numbers = layer_map()
         width = tap_width()
+        bounds = limits()
     except LayoutError as error:
         print(f"rules FAIL: {error}")
         return 2
@@ -672,7 +1027,7 @@ def main(argv=None):
     code = 0
     for path in options.gds:
         try:
-            result = check(path, numbers, width)
+            result = check(path, numbers, width, bounds)
         except LayoutError as error:
             print(f"rules FAIL: {error}")
             code = 2

@@ -21,9 +21,15 @@ SCRIPTS = sorted(CELLS.glob("*.py"))
 X, Y = cases.CENTRE
 
 
-def run(capsys, *paths):
+def run_all(capsys, *paths):
     code = rules.main([str(path) for path in paths])
     return code, capsys.readouterr().out.strip().splitlines()
+
+
+def run(capsys, *paths):
+    """The exit code and the violation and verdict lines, less the figure lines of lu_b and wide_metal."""
+    code, lines = run_all(capsys, *paths)
+    return code, [line for line in lines if " figure: " not in line.split(",")[0]]
 
 
 def places(result):
@@ -42,7 +48,8 @@ def test_closed_ptap_ring_passes(tmp_path, capsys):
     code, lines = run(capsys, path)
     assert code == 0
     assert lines == [f"rules PASS: {path}, cell rules, 0 violations, 1 gate checked (1 nmos, 0 pmos), "
-                     "1 tap ring and 0 straps checked for ties"]
+                     "1 tap ring and 0 straps checked for ties, N+ at most 4.000 um from a tie (LU.b 20 um), "
+                     "no space beside a wide line within reach"]
 
 
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
@@ -132,7 +139,8 @@ def test_nmos_in_nwell_fails(tmp_path, capsys):
     assert code == 1
     assert lines == ["gate_type: gate at (5.000, 4.000) um is in NWell without pSD",
                      f"rules FAIL: {path}, cell rules, 1 violation, 1 gate checked (0 nmos, 0 pmos, 1 of neither type)"
-                     ", 1 tap ring and 0 straps checked for ties"]
+                     ", 1 tap ring and 0 straps checked for ties, no N+ outside a well, "
+                     "no space beside a wide line within reach"]
 
 
 def test_pmos_outside_nwell_fails(tmp_path, capsys):
@@ -167,7 +175,8 @@ def test_nmos_in_ntap_ring_fails(tmp_path, capsys):
     path = cases.write(tmp_path / "nmos_ntap.gds", cases.ring("ntap", well="band"), cases.transistor("nmos", X, Y))
     result = rules.check(path)
     assert result.gates == {"nmos": 1, "pmos": 0}
-    assert places(result) == [("nmos", X, Y)]
+    # an ntap ties no N+ in the substrate, so LU.b fails too
+    assert places(result) == [("nmos", X, Y), ("nplus", X, Y)]
     assert run(capsys, path)[1][0] == "guard_ring: nmos gate at (5.000, 4.000) um is in no closed ptap ring"
 
 
@@ -233,7 +242,8 @@ def test_two_violations_in_either_order(tmp_path, capsys, order):
     assert lines[:2] == ["guard_ring: nmos gate at (-6.000, 2.500) um is in no closed ptap ring",
                          "guard_ring: nmos gate at (17.250, 11.750) um is in no closed ptap ring"]
     assert lines[2] == (f"rules FAIL: {path}, cell rules, 2 violations, 3 gates checked (3 nmos, 0 pmos), "
-                        "1 tap ring and 0 straps checked for ties")
+                        "1 tap ring and 0 straps checked for ties, N+ at most 7.853 um from a tie (LU.b 20 um), "
+                        "no space beside a wide line within reach")
 
 
 def test_position_by_hand(tmp_path, capsys):
@@ -258,7 +268,8 @@ def test_no_transistor_passes(tmp_path, capsys):
     code, lines = run(capsys, path)
     assert code == 0
     assert lines == [f"rules PASS: {path}, cell rules, 0 violations, 0 gates checked (0 nmos, 0 pmos), no transistors"
-                     ", 1 tap ring and 0 straps checked for ties"]
+                     ", 1 tap ring and 0 straps checked for ties, no N+ outside a well, "
+                     "no space beside a wide line within reach"]
 
 
 def test_transistor_without_taps_fails(tmp_path, capsys):
@@ -291,8 +302,12 @@ def test_real_row_in_own_ring_passes(tmp_path, device, tap):
 def test_real_row_without_own_ring_fails(tmp_path, device, tap):
     result = rules.check(cases.real_row(tmp_path / f"{device}_{tap}.gds", device, tap))
     assert result.gates[device] == 4
-    assert len(result.violations) == 4
-    assert {violation.kind for violation in result.violations} == {device}
+    rings = [violation for violation in result.violations if violation.rule == "guard_ring"]
+    assert len(rings) == 4
+    assert {violation.kind for violation in rings} == {device}
+    # with no ptap at all, the NMOS row's N+ has no substrate tie either
+    latch = {violation.rule for violation in result.violations if violation.rule != "guard_ring"}
+    assert latch == ({"lu_b"} if device == "nmos" else set())
 
 
 def test_real_passives_without_rings_fail(tmp_path):
@@ -328,7 +343,8 @@ def test_real_rppd_without_a_ring_side_fails(tmp_path, capsys, side):
     assert code == 1
     assert lines[0] == "guard_ring: rppd body at (-1.500, 2.450) um is in no closed ptap ring"
     assert lines[-1] == (f"rules FAIL: {path}, cell rppd, 6 violations, 0 gates checked (0 nmos, 0 pmos), "
-                         "no transistors, 6 rppd bodies checked")
+                         "no transistors, 6 rppd bodies checked, no N+ outside a well, "
+                         "no space beside a wide line within reach")
 
 
 def test_plain_rppd_body_needs_a_ring(tmp_path):
@@ -352,7 +368,8 @@ def test_real_cmim_passes(tmp_path, capsys):
     code, lines = run(capsys, path)
     assert code == 0
     assert lines == [f"rules PASS: {path}, cell cmim_array, 0 violations, 0 gates checked (0 nmos, 0 pmos), "
-                     "no transistors, 16 cmim sites checked (12 dummies)"]
+                     "no transistors, 16 cmim sites checked (12 dummies), no N+ outside a well, "
+                     "no space beside a wide line within reach"]
 
 
 # Site (1, 0) is an end of the dummy chain beside the top plate exit, so
@@ -490,7 +507,8 @@ def test_ring_tied_by_two_cuts_a_step_passes(tmp_path, capsys):
     code, lines = run(capsys, path)
     assert code == 0
     assert lines == [f"rules PASS: {path}, cell rules, 0 violations, 0 gates checked (0 nmos, 0 pmos), no transistors, "
-                     "1 tap ring and 1 strap checked for ties"]
+                     "1 tap ring and 1 strap checked for ties, no N+ outside a well, "
+                     "no space beside a wide line within reach"]
 
 
 # One cut short of two at each step in turn
@@ -583,7 +601,7 @@ def test_two_rings_name_the_bad_one(tmp_path, capsys, bad_first):
     assert result.rings == 2
     assert faults(result) == [("tie_cuts", "ptap", X + cases.SHIFT, Y,
                                "reaches vss only through a via step of one cut at (15.700, -0.500) um")]
-    assert run(capsys, path)[1][-1].endswith(", 2 tap rings and 1 strap checked for ties")
+    assert ", 2 tap rings and 1 strap checked for ties, " in run(capsys, path)[1][-1]
 
 
 # Via4 cuts over the labelled strap and over the loose one, in both orders.
@@ -632,7 +650,8 @@ def test_ties_by_hand(tmp_path, capsys):
     assert lines == ["tie_cuts: ptap ring at (5.000, 4.000) um reaches vss only through 3 via steps of one cut, "
                      "the first at (1.700, -0.500) um",
                      f"rules FAIL: {path}, cell rules, 1 violation, 0 gates checked (0 nmos, 0 pmos), no transistors, "
-                     "2 tap rings and 2 straps checked for ties"]
+                     "2 tap rings and 2 straps checked for ties, no N+ outside a well, "
+                     "no space beside a wide line within reach"]
 
 
 @pytest.mark.parametrize("keep", [0.3, 0.9])
@@ -650,6 +669,258 @@ def test_tie_without_layer_map(tmp_path, capsys, monkeypatch):
     code, lines = run(capsys, path)
     assert code == 2
     assert "layer via3_drw cannot be read" in lines[-1]
+
+
+# ----------------------------------------------------------------------------
+# lu_b
+# ----------------------------------------------------------------------------
+
+def lu_b_lines(lines):
+    return [line for line in lines if line.startswith("lu_b")]
+
+
+# Just past LU.b's 20 um and just inside it: the N+ bar's far edge lies
+# level with the tie, so the distance is the edge's x less the tie's right side.
+@pytest.mark.parametrize("distance, passes", [(20.01, False), (19.99, True), (20.0, True)])
+def test_lu_b_limit(tmp_path, capsys, distance, passes):
+    path = cases.write(tmp_path / "lu_b.gds", cases.tie(), cases.nplus_right(distance))
+    result = rules.check(path)
+    assert result.passed is passes, result.violations
+    assert result.lu_b.value == pytest.approx(distance, abs=1e-6)
+    code, lines = run_all(capsys, path)
+    assert code == (0 if passes else 1)
+    far = round(1.0 + distance, 4)
+    figure = (f"lu_b figure: largest distance from N+ outside a well to a substrate tie {distance:.3f} um "
+              f"at ({far:.3f}, 0.750) um, limit 20 um (LU.b)")
+    if passes:
+        assert lu_b_lines(lines) == [figure]
+    else:
+        assert lu_b_lines(lines) == [f"lu_b: N+ area at ({far:.3f}, 0.750) um lies {distance:.3f} um from the "
+                                     "nearest substrate tie, past the 20 um of LU.b", figure]
+    assert lines[-1].endswith(f", N+ at most {distance:.3f} um from a tie (LU.b 20 um), no wide lines")
+
+
+def test_lu_b_by_hand(tmp_path, capsys):
+    # Tie Activ x 0 to 1, y 0 to 1; N+ Activ x 4 to 7, y 5 to 9. The N+
+    # corner farthest from the tie is (7, 9), and the tie's nearest point to
+    # it is its corner (1, 1): sqrt((7 - 1)^2 + (9 - 1)^2) = sqrt(36 + 64) = 10.000 um.
+    path = cases.write(tmp_path / "hand.gds", cases.tie(), cases.nplus((4.0, 5.0, 7.0, 9.0)))
+    code, lines = run_all(capsys, path)
+    assert code == 0
+    assert lines == ["lu_b figure: largest distance from N+ outside a well to a substrate tie 10.000 um "
+                     "at (7.000, 9.000) um, limit 20 um (LU.b)",
+                     f"rules PASS: {path}, cell rules, 0 violations, 0 gates checked (0 nmos, 0 pmos), no transistors, "
+                     "N+ at most 10.000 um from a tie (LU.b 20 um), no wide lines"]
+
+
+# Two N+ bars at unequal distances, drawn in either order: the farther one is the figure.
+@pytest.mark.parametrize("right, above", [(12.0, 15.0), (15.0, 12.0)])
+@pytest.mark.parametrize("flip", [False, True])
+def test_lu_b_worst_of_two(tmp_path, right, above, flip):
+    bars = [cases.nplus_right(right), cases.nplus_above(above)]
+    path = cases.write(tmp_path / "two.gds", cases.tie(), *(bars[::-1] if flip else bars))
+    result = rules.check(path)
+    assert result.passed
+    assert result.lu_b.value == pytest.approx(15.0, abs=1e-6)
+    assert (result.lu_b.x, result.lu_b.y) == ((16.0, 0.75) if right > above else (0.75, 16.0))
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_lu_b_two_violations(tmp_path, capsys, flip):
+    bars = [cases.nplus_right(21.0), cases.nplus_above(25.0)]
+    path = cases.write(tmp_path / "two.gds", cases.tie(), *(bars[::-1] if flip else bars))
+    code, lines = run_all(capsys, path)
+    assert code == 1
+    assert lu_b_lines(lines) == [
+        "lu_b: N+ area at (22.000, 0.750) um lies 21.000 um from the nearest substrate tie, past the 20 um of LU.b",
+        "lu_b: N+ area at (0.750, 26.000) um lies 25.000 um from the nearest substrate tie, past the 20 um of LU.b",
+        "lu_b figure: largest distance from N+ outside a well to a substrate tie 25.000 um at (0.750, 26.000) um, "
+        "limit 20 um (LU.b)"]
+    assert ", 2 violations, " in lines[-1]
+
+
+def test_lu_b_without_a_tie(tmp_path, capsys):
+    path = cases.write(tmp_path / "untied.gds", cases.nplus((0.0, 0.0, 2.0, 1.0)))
+    code, lines = run_all(capsys, path)
+    assert code == 1
+    assert lines[0] == ("lu_b: N+ area at (1.000, 0.500) um has no substrate tie in the layout "
+                        "(ptap: Activ under pSD outside NWell)")
+    assert lines[-1].endswith(", N+ with no substrate tie (LU.b 20 um), no wide lines")
+
+
+def test_lu_b_n_plus_in_nwell_is_no_case(tmp_path, capsys):
+    # Activ with no pSD inside NWell is an ntap, not N+ in the substrate.
+    well = [("nwell", (29.0, -1.0, 33.0, 3.0))]
+    path = cases.write(tmp_path / "ntap.gds", cases.tie(), cases.nplus((30.0, 0.0, 32.0, 2.0)), well)
+    code, lines = run_all(capsys, path)
+    assert code == 0
+    assert lines[-1].endswith(", no N+ outside a well, no wide lines")
+
+
+def test_lu_b_tie_needs_psd(tmp_path):
+    # Activ with no pSD is N+ itself, so it ties nothing.
+    path = cases.write(tmp_path / "no_psd.gds", cases.nplus(cases.TIE), cases.nplus_right(5.0))
+    result = rules.check(path)
+    assert [violation.rule for violation in result.violations] == ["lu_b", "lu_b"]
+
+
+# ----------------------------------------------------------------------------
+# wide_metal
+# ----------------------------------------------------------------------------
+
+def wide_lines(lines):
+    return [line for line in lines if line.startswith("wide_metal")]
+
+
+METALS_1_TO_5 = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+NAME = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4", "metal5": "Metal5",
+        "topmetal2": "TopMetal2"}
+E_RULE = {"metal1": "M1.e", "metal2": "M2.e", "metal3": "M3.e", "metal4": "M4.e", "metal5": "M5.e"}
+F_RULE = {metal: rule[:-1] + "f" for metal, rule in E_RULE.items()}
+
+
+def _space_case(tmp_path, metal, width, space, run, passes, rule, limit):
+    path = cases.write(tmp_path / f"{metal}.gds", cases.wide_pair(metal, width, space, run))
+    result = rules.check(path)
+    assert result.passed is passes, result.violations
+    figures = {figure.wide.rule: figure for figure in result.wide}
+    assert (figures[rule].value, figures[rule].width, figures[rule].run) == (space, width, run)
+    assert [violation.rule for violation in result.violations] == ([] if passes else ["wide_metal"])
+    if not passes:
+        fault = (f"is {space:.3f} um beside a line {width:.3f} um wide over a run of {run:.3f} um, "
+                 f"under the {limit} um of {rule}")
+        assert result.violations[0].fault == fault
+        assert str(result.violations[0]).startswith(f"wide_metal: {NAME[metal]} space at (")
+    return result
+
+
+@pytest.mark.parametrize("space, passes", [(0.215, False), (0.22, True)])
+def test_metal1_wide(tmp_path, space, passes):
+    _space_case(tmp_path, "metal1", 0.5, space, 2.0, passes, "M1.e", "0.22")
+
+
+@pytest.mark.parametrize("metal", METALS_1_TO_5[1:])
+@pytest.mark.parametrize("space, passes", [(0.235, False), (0.24, True)])
+def test_metal2_to_5_wide(tmp_path, metal, space, passes):
+    _space_case(tmp_path, metal, 0.5, space, 2.0, passes, E_RULE[metal], "0.24")
+
+
+@pytest.mark.parametrize("metal", METALS_1_TO_5)
+@pytest.mark.parametrize("space, passes", [(0.595, False), (0.6, True)])
+def test_ten_um_class(tmp_path, metal, space, passes):
+    result = _space_case(tmp_path, metal, 10.5, space, 12.0, passes, F_RULE[metal], "0.6")
+    # the narrower class holds the same space, well inside its limit
+    assert {figure.wide.rule: figure.value for figure in result.wide}[E_RULE[metal]] == space
+
+
+@pytest.mark.parametrize("space, passes", [(4.995, False), (5.0, True)])
+def test_topmetal2_wide(tmp_path, space, passes):
+    _space_case(tmp_path, "topmetal2", 5.5, space, 52.0, passes, "TM2.bR", "5")
+
+
+# A 0.2 um space beside a wide Metal1 line: a run of 0.995 um is no parallel
+# run of the rule, one of 1.005 um is.
+@pytest.mark.parametrize("run, passes", [(0.995, True), (1.0, True), (1.005, False)])
+def test_run_just_under_one_um(tmp_path, run, passes):
+    path = cases.write(tmp_path / "run.gds", cases.wide_pair("metal1", 0.5, 0.2, run))
+    result = rules.check(path)
+    assert result.passed is passes, result.violations
+
+
+# A 0.22 um space beside a line just under and just over the wide width
+@pytest.mark.parametrize("metal, width, passes", [("metal1", 0.3, True), ("metal1", 0.305, False),
+                                                  ("metal3", 0.39, True), ("metal3", 0.395, False)])
+def test_line_just_under_wide_width(tmp_path, capsys, metal, width, passes):
+    space = 0.2
+    path = cases.write(tmp_path / "narrow.gds", cases.wide_pair(metal, width, space, 2.0))
+    result = rules.check(path)
+    assert result.passed is passes, result.violations
+    code, lines = run_all(capsys, path)
+    assert code == (0 if passes else 1)
+    if passes:
+        assert lines[-1].endswith(", no N+ outside a well, no wide lines")
+
+
+def test_wide_metal_by_hand(tmp_path, capsys):
+    # Metal2 x 0 to 5, y 0 to 0.6, is 0.6 um wide (over 0.39). A Metal2 line
+    # x 1.0 to 3.5, y 0.9 to 1.1 stands above it: space 0.9 - 0.6 = 0.300 um,
+    # run 3.5 - 1.0 = 2.500 um, placed at the middle of the run and of the
+    # space, ((1.0 + 3.5) / 2, (0.6 + 0.9) / 2) = (2.250, 0.750).
+    shapes = [("metal2", (0.0, 0.0, 5.0, 0.6)), ("metal2", (1.0, 0.9, 3.5, 1.1))]
+    path = cases.write(tmp_path / "hand.gds", shapes)
+    code, lines = run_all(capsys, path)
+    assert code == 0
+    assert lines == ["wide_metal figure: M2.e, Metal2 wider than 0.39 um over a run above 1 um: least space 0.300 um "
+                     "at (2.250, 0.750) um beside width 0.600 um over run 2.500 um, limit 0.24 um",
+                     f"rules PASS: {path}, cell rules, 0 violations, 0 gates checked (0 nmos, 0 pmos), no transistors, "
+                     "no N+ outside a well, least wide-line space 0.300 um on Metal2 (M2.e 0.24 um)"]
+
+
+# Two lines beside one wide line at unequal spaces, drawn in either order
+@pytest.mark.parametrize("spaces", [(0.3, 0.26), (0.26, 0.3)])
+def test_wide_metal_least_of_two(tmp_path, spaces):
+    lines = [cases.beside("metal2", 0.5, space, 2.0, x) for space, x in zip(spaces, (1.0, 5.0))]
+    path = cases.write(tmp_path / "two.gds", lines[0], [("metal2", (0.0, 0.0, 8.0, 0.5))], lines[1])
+    result = rules.check(path)
+    assert result.passed
+    (figure,) = result.wide
+    assert (figure.value, figure.x) == (0.26, 2.0 if spaces[0] == 0.26 else 6.0)
+
+
+# Unequal margins on two layers, in either order: the summary names the smaller margin.
+@pytest.mark.parametrize("flip", [False, True])
+def test_wide_metal_summary_names_least_margin(tmp_path, capsys, flip):
+    one = cases.wide_pair("metal1", 0.5, 0.25, 2.0)                # 0.03 um over 0.22
+    two = cases.shifted(cases.wide_pair("metal2", 0.5, 0.3, 2.0), 10.0)   # 0.06 um over 0.24
+    path = cases.write(tmp_path / "margins.gds", *([two, one] if flip else [one, two]))
+    code, lines = run_all(capsys, path)
+    assert code == 0
+    assert len(wide_lines(lines)) == 2
+    assert lines[-1].endswith(", least wide-line space 0.250 um on Metal1 (M1.e 0.22 um)")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_wide_metal_two_violations(tmp_path, capsys, flip):
+    lines = [cases.beside("metal4", 0.5, space, 2.0, x) for space, x in ((0.23, 1.0), (0.2, 5.0))]
+    path = cases.write(tmp_path / "two.gds", [("metal4", (0.0, 0.0, 8.0, 0.5))], *(lines[::-1] if flip else lines))
+    code, printed = run_all(capsys, path)
+    assert code == 1
+    # violations stand in order of place, lowest first: the 0.2 um space lies lower
+    assert [line.split(" um is ")[1][:5] for line in wide_lines(printed) if "figure" not in line] == ["0.200", "0.230"]
+    assert ", 2 violations, " in printed[-1]
+
+
+def test_limits_from_the_kit():
+    bounds = rules.limits()
+    assert bounds.lu_b == 20.0
+    assert [(wide.rule, wide.space, wide.width, wide.run) for wide in bounds.wide] == [
+        ("M1.e", 0.22, 0.3, 1.0), ("M1.f", 0.6, 10.0, 10.0),
+        ("M2.e", 0.24, 0.39, 1.0), ("M2.f", 0.6, 10.0, 10.0), ("M3.e", 0.24, 0.39, 1.0), ("M3.f", 0.6, 10.0, 10.0),
+        ("M4.e", 0.24, 0.39, 1.0), ("M4.f", 0.6, 10.0, 10.0), ("M5.e", 0.24, 0.39, 1.0), ("M5.f", 0.6, 10.0, 10.0),
+        ("TM2.bR", 5.0, 5.0, 50.0)]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('"LU_b": 20.0,', ""), "rule LU_b cannot be read"),
+    (lambda text: text.replace('"Mn_e": 0.24,', '"Mn_e": -0.24,'), "rule Mn_e = -0.24 is no length"),
+])
+def test_rule_value_fault(tmp_path, capsys, monkeypatch, edit, message):
+    path = cases.write(tmp_path / "lu_b.gds", cases.tie(), cases.nplus_right(5.0))
+    monkeypatch.setenv("PDK_ROOT", str(_fake_kit(tmp_path, edit, rules.RULE_VALUES)))
+    code, lines = run_all(capsys, path)
+    assert code == 2
+    assert message in lines[-1]
+
+
+@pytest.mark.parametrize("make", ["missing", "garbled"])
+def test_lu_b_and_wide_metal_unreadable(tmp_path, capsys, make):
+    path = tmp_path / "absent.gds" if make == "missing" else cases.garbled(tmp_path / "garbled.gds")
+    clean = cases.write(tmp_path / "clean.gds", cases.tie(), cases.nplus_right(5.0),
+                        cases.wide_pair("metal2", 0.5, 0.3, 2.0))
+    code, lines = run_all(capsys, clean, path)
+    assert code == 2
+    assert lines[-1].startswith(f"rules FAIL: {path}: ")
+    assert lines[-2].startswith("rules PASS: ") and "N+ at most 5.000 um" in lines[-2]
 
 
 # ----------------------------------------------------------------------------
@@ -732,7 +1003,8 @@ def test_kit_only_layers(tmp_path):
     numbers = rules.layer_map()
     assert {name: numbers[name] for name in rules.KIT_ONLY} == {
         "nsd": (7, 0), "nsd_block": (7, 21), "salblock": (28, 0), "polyres": (128, 0),
-        "via3": (49, 0), "via4": (66, 0), "vmim": (129, 0)}
+        "via3": (49, 0), "via4": (66, 0), "vmim": (129, 0), "pwell_block": (46, 21), "digisub": (60, 0),
+        "ind": (27, 0)}
 
     # The rppd PCell draws its body on these numbers.
     path, _ = cases.real_rppd(tmp_path / "rppd.gds")
@@ -843,7 +1115,8 @@ def test_built_passive_is_counted(built, capsys, name):
     code, lines = run(capsys, path)
     assert code == 0
     assert lines == [f"rules PASS: {path}, cell {name}, 0 violations, 0 gates checked (0 nmos, 0 pmos), "
-                     f"no transistors{PASSIVES[name]}"]
+                     f"no transistors{PASSIVES[name]}, no N+ outside a well, "
+                     "no space beside a wide line within reach"]
 
 
 def test_command_line(built):
@@ -851,8 +1124,10 @@ def test_command_line(built):
     done = subprocess.run([sys.executable, "-m", "camp.rules", *map(str, paths)], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     lines = done.stdout.strip().splitlines()
-    assert len(lines) == len(paths)
-    assert all(line.startswith("rules PASS: ") for line in lines)
+    verdicts = [line for line in lines if line.startswith("rules ")]
+    assert len(verdicts) == len(paths)
+    assert all(line.startswith("rules PASS: ") for line in verdicts)
+    assert all(line.startswith(("lu_b figure: ", "wide_metal figure: ")) for line in lines if line not in verdicts)
 
 
 # ----------------------------------------------------------------------------

@@ -373,3 +373,46 @@ def truncated(path, source, keep=0.5):
     data = Path(source).read_bytes()
     path.write_bytes(data[:int(len(data) * keep)])
     return path
+
+
+# ----------------------------------------------------------------------------
+# lu_b and wide_metal
+# ----------------------------------------------------------------------------
+
+TIE = (0.0, 0.0, 1.0, 1.0)      # a ptap: Activ under pSD, outside NWell
+
+
+def tie(box=TIE):
+    return [("activ", box), ("psd", _grown(box, PSD_OVER, PSD_OVER))]
+
+
+def nplus(box):
+    """Activ with no pSD outside NWell: N+ in the substrate."""
+    return [("activ", box)]
+
+
+def nplus_right(distance):
+    """An N+ bar right of TIE whose far edge lies distance um from it, level with it."""
+    return nplus((1.5, 0.25, round(TIE[2] + distance, 4), 0.75))
+
+
+def nplus_above(distance):
+    """An N+ bar above TIE whose top edge lies distance um from it, level with it."""
+    return nplus((0.25, 1.5, 0.75, round(TIE[3] + distance, 4)))
+
+
+NEIGHBOUR = {"topmetal2": 2.0}  # width of the narrow line beside the wide one; 0.2 um elsewhere
+
+
+def wide_pair(metal, width, space, run, x=1.0, length=None):
+    """A line of width um along x from 0, and a narrow line above it at space um over a run of run um from x."""
+    length = length or round(x + run + 1.0, 4)
+    narrow = NEIGHBOUR.get(metal, 0.2)
+    bottom = round(width + space, 4)
+    return [(metal, (0.0, 0.0, length, width)), (metal, (x, bottom, round(x + run, 4), round(bottom + narrow, 4)))]
+
+
+def beside(metal, width, space, run, x):
+    """One more narrow line above the wide line of wide_pair, at space over run from x."""
+    bottom = round(width + space, 4)
+    return [(metal, (x, bottom, round(x + run, 4), round(bottom + NEIGHBOUR.get(metal, 0.2), 4)))]
