@@ -17,9 +17,16 @@ def _checked(device, w, l, fingers, units, centroid):
     w = kit.finger_width("w", w)
     l = kit.on_grid("l", l, 0.13, 10.0)
     fingers = kit.count("fingers", fingers, 1, 2)
-    units = kit.count("units", units, 2, 32, even=True)
-    if centroid and units % 4:
-        raise ValueError(f"units = {units}: the ABBA over BAAB pattern needs a multiple of 4 from 4 to 32")
+    if centroid:
+        # The multiple of 4 is the whole rule, so it comes first: an odd count
+        # is not told to be even only to be refused again at 6.
+        units = kit.count("units", units, 4, 32)
+        if units % 4:
+            below, above = units // 4 * 4, min(units // 4 * 4 + 4, 32)
+            raise ValueError(f"units = {units}: the ABBA over BAAB pattern needs a multiple of 4 from 4 to 32, "
+                             f"nearest {below} or {above}")
+    else:
+        units = kit.count("units", units, 2, 32, even=True)
     return w, l, fingers, units
 
 

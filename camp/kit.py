@@ -136,17 +136,31 @@ def on_grid(name, value, low=None, high=None):
         raise ValueError(f"{name} = {value!r}: must be a number in um, legal range {legal}")
     steps = round(value / GRID)
     if abs(steps * GRID - value) > 1e-9:
-        raise ValueError(f"{name} = {value} um: off the grid, legal range {legal}")
+        nearest = _nearest(value, GRID, low, high)
+        raise ValueError(f"{name} = {value} um: off the grid, nearest legal {nearest}; legal range {legal}")
     if low is not None and value < low - 1e-9 or high is not None and value > high + 1e-9:
         raise ValueError(f"{name} = {value} um: out of range, legal range {legal}")
     return round(steps * GRID, 4)
+
+
+def _nearest(value, step, low=None, high=None):
+    """The legal values on the step's grid next below and above value, within low and high, as words."""
+    below = round(math.floor(value / step + 1e-9) * step, 4)
+    above = round(math.ceil(value / step - 1e-9) * step, 4)
+    found = [candidate for candidate in (below, above)
+             if (low is None or candidate >= low - 1e-9) and (high is None or candidate <= high + 1e-9)]
+    if len(found) == 2:
+        return f"values {found[0]:g} um below and {found[1]:g} um above"
+    return f"value {found[0]:g} um {'above' if found[0] > value else 'below'}" if found else "value none"
 
 
 def finger_width(name, value):
     """Widths under 0.3 um must be a multiple of 10 nm, or the PCell draws no contacts."""
     value = on_grid(name, value, 0.15, 100.0)
     if value < 0.3 and round(value * 1000) % 10:
-        raise ValueError(f"{name} = {value} um: below 0.3 um a finger must be a multiple of 10 nm (0.15 um to 0.3 um)")
+        nearest = _nearest(value, 0.01, 0.15, 100.0)
+        raise ValueError(f"{name} = {value} um: below 0.3 um a finger must be a multiple of 10 nm (0.15 um to 0.3 um), "
+                         f"nearest legal {nearest}")
     return value
 
 

@@ -47,6 +47,8 @@ BAD = [
 @pytest.mark.parametrize("name, value, legal", BAD)
 def test_bad_parameter_raises_and_writes_nothing(tmp_path, style, name, value, legal):
     path = tmp_path / "pair.gds"
+    if style == "centroid":
+        legal = legal.replace("2 to 32", "4 to 32")     # the ABBA over BAAB pattern needs 4 at least
     with pytest.raises(ValueError) as error:
         build(path, style, **{name: value})
     text = str(error.value)
@@ -66,6 +68,44 @@ def test_odd_units_refused_by_interdigitated_row(tmp_path, units):
 def test_centroid_needs_multiple_of_four(tmp_path, units):
     with pytest.raises(ValueError, match=rf"units = {units}: "):
         build(tmp_path / "pair.gds", "centroid", units=units)
+
+
+# The rule is a multiple of 4, and the first message says so: an odd count is
+# not told to be even only to be refused again at 6.
+@pytest.mark.parametrize("units, nearest", [(5, "4 or 8"), (6, "4 or 8"), (7, "4 or 8"), (10, "8 or 12"),
+                                            (31, "28 or 32")])
+def test_centroid_message_gives_multiple_of_four_first(tmp_path, units, nearest):
+    with pytest.raises(ValueError) as raised:
+        build(tmp_path / "pair.gds", "centroid", units=units)
+    message = str(raised.value)
+    assert message == (f"units = {units}: the ABBA over BAAB pattern needs a multiple of 4 from 4 to 32, "
+                       f"nearest {nearest}")
+    assert "even" not in message
+
+
+@pytest.mark.parametrize("units", [2, 3, 33])
+def test_centroid_range_is_four_to_32(tmp_path, units):
+    with pytest.raises(ValueError, match=rf"units = {units}: legal range is 4 to 32"):
+        build(tmp_path / "pair.gds", "centroid", units=units)
+
+
+@pytest.mark.parametrize("args, nearest", [
+    (("l", 0.132, 0.13, 10.0), "nearest legal values 0.13 um below and 0.135 um above"),
+    (("l", 0.5001, 0.13, 10.0), "nearest legal values 0.5 um below and 0.505 um above"),
+    (("l", 0.127, 0.13, 10.0), "nearest legal value 0.13 um above"),
+    (("l", 10.002, 0.13, 10.0), "nearest legal value 10 um below"),
+    (("x", 3.0021), "nearest legal values 3 um below and 3.005 um above"),
+    (("x", -0.001), "nearest legal values -0.005 um below and 0 um above"),
+])
+def test_off_grid_names_nearest_legal_values(args, nearest):
+    with pytest.raises(ValueError) as raised:
+        kit.on_grid(*args)
+    assert f"{args[0]} = {args[1]} um: off the grid, {nearest}; legal range " in str(raised.value)
+
+
+def test_finger_width_names_nearest_multiples_of_10_nm():
+    with pytest.raises(ValueError, match="nearest legal values 0.25 um below and 0.26 um above"):
+        kit.finger_width("w", 0.255)
 
 
 def test_finger_width_edges():
