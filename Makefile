@@ -7,10 +7,14 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-PAIRS   := dp_interdigitated_n dp_interdigitated_p dp_centroid_n dp_centroid_p
-MIRRORS := mirror_trim mirror_cascode mirror_load_p
-PASSIVES := cmim_array_cc cmim_array_small rppd_segment_rz rppd_segment_small
-CELLS   := $(PAIRS) $(MIRRORS) $(PASSIVES)
+# Every script in cells/ is a test cell, built to build/gds/CELL.gds and
+# checked by camp.rules. A script declares the further checks it needs in a
+# comment line of its own, read here:
+#   # check centroid: PATTERN ...   the pair's interdigitation pattern, bottom row first
+CELL_SCRIPTS := $(sort $(wildcard cells/*.py))
+CELLS   := $(notdir $(CELL_SCRIPTS:.py=))
+declared = $(shell sed -n 's/^\# check $(1): *//p' cells/$(2).py)
+PAIRS   := $(foreach cell,$(CELLS),$(if $(call declared,centroid,$(cell)),$(cell)))
 GDS     := $(CELLS:%=build/gds/%.gds)
 OTA_GDS := build/gds/ota.gds
 CONFIGS := camp ota
@@ -20,13 +24,7 @@ OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
 NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
 
-# Interdigitation pattern of each pair, bottom row first
-PATTERN_dp_interdigitated_n := DABBAABBAD
-PATTERN_dp_interdigitated_p := DABBAD
-PATTERN_dp_centroid_n       := DBAABD DABBAD
-PATTERN_dp_centroid_p       := DBAABD DABBAD
-
-.PHONY: layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
+.PHONY: cells layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -134,7 +132,11 @@ trim-check: build/netlist/ota.spice $(VENV)/.done
 	$(PYTHON) -m ota.calibrate check
 
 centroid: $(PAIRS:%=build/gds/%.gds)
-	$(foreach cell,$(PAIRS),$(PYTHON) -m camp.centroid build/gds/$(cell).gds --pattern $(PATTERN_$(cell)) &&) true
+	$(foreach cell,$(PAIRS),$(PYTHON) -m camp.centroid build/gds/$(cell).gds --pattern $(call declared,centroid,$(cell)) &&) true
+
+# The cells found in cells/ and the checks each declares
+cells:
+	@$(foreach cell,$(CELLS),echo "$(cell): rules$(if $(call declared,centroid,$(cell)), centroid $(call declared,centroid,$(cell)))";) true
 
 rules: $(GDS) $(OTA_GDS)
 	$(PYTHON) -m camp.rules $(GDS) $(OTA_GDS)

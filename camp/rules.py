@@ -115,7 +115,7 @@ NOUNS = {
 # ihp-sg13g2.drc (rule value LU_b)
 LU_B = "LU_b"
 CIRCLE = 512         # sides of the polygon that stands for a disc in lu_b
-SEARCH = 5.0         # wide_metal looks this many limits beside a wide line
+SEARCH = 20.0        # wide_metal looks this many limits beside a wide line
 
 # wide_metal: (deck rule, layer, value, width, run), each a key of the rule
 # values; from beol/5_16_metal1.drc (M1.e, M1.f), beol/5_17_metaln.drc (Mn.e,

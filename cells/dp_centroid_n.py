@@ -1,6 +1,8 @@
 # ============================================================================
 # dp_centroid_n.py    Common-centroid NMOS pair test cell
 # ============================================================================
+#
+# check centroid: DBAABD DABBAD
 
 import sys
 

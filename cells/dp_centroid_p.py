@@ -1,6 +1,8 @@
 # ============================================================================
 # dp_centroid_p.py    Common-centroid PMOS pair test cell
 # ============================================================================
+#
+# check centroid: DBAABD DABBAD
 
 import sys
 

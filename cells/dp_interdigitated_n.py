@@ -1,6 +1,8 @@
 # ============================================================================
 # dp_interdigitated_n.py    Interdigitated NMOS pair test cell
 # ============================================================================
+#
+# check centroid: DABBAABBAD
 
 import sys
 

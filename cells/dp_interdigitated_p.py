@@ -1,6 +1,8 @@
 # ============================================================================
 # dp_interdigitated_p.py    Interdigitated PMOS pair test cell
 # ============================================================================
+#
+# check centroid: DABBAD
 
 import sys
 

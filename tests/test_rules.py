@@ -344,7 +344,7 @@ def test_real_rppd_without_a_ring_side_fails(tmp_path, capsys, side):
     assert lines[0] == "guard_ring: rppd body at (-1.500, 2.450) um is in no closed ptap ring"
     assert lines[-1] == (f"rules FAIL: {path}, cell rppd, 6 violations, 0 gates checked (0 nmos, 0 pmos), "
                          "no transistors, 6 rppd bodies checked, no N+ outside a well, "
-                         "no space beside a wide line within reach")
+                         "least wide-line space 1.270 um on Metal1 (M1.e 0.22 um)")
 
 
 def test_plain_rppd_body_needs_a_ring(tmp_path):
@@ -1108,6 +1108,14 @@ PASSIVES = {
     "rppd_segment_small": ", 5 rppd bodies checked, 1 tap ring and 0 straps checked for ties",
 }
 
+# The lu_b and wide_metal figures of each
+PASSIVE_FIGURES = {
+    "cmim_array_cc":      ", no N+ outside a well, no space beside a wide line within reach",
+    "cmim_array_small":   ", no N+ outside a well, no space beside a wide line within reach",
+    "rppd_segment_rz":    ", no N+ outside a well, least wide-line space 1.270 um on Metal1 (M1.e 0.22 um)",
+    "rppd_segment_small": ", no N+ outside a well, least wide-line space 1.270 um on Metal1 (M1.e 0.22 um)",
+}
+
 
 @pytest.mark.parametrize("name", sorted(PASSIVES))
 def test_built_passive_is_counted(built, capsys, name):
@@ -1115,8 +1123,7 @@ def test_built_passive_is_counted(built, capsys, name):
     code, lines = run(capsys, path)
     assert code == 0
     assert lines == [f"rules PASS: {path}, cell {name}, 0 violations, 0 gates checked (0 nmos, 0 pmos), "
-                     f"no transistors{PASSIVES[name]}, no N+ outside a well, "
-                     "no space beside a wide line within reach"]
+                     f"no transistors{PASSIVES[name]}{PASSIVE_FIGURES[name]}"]
 
 
 def test_command_line(built):
