@@ -16,7 +16,7 @@ The primitives built so far are listed below. Each draws its own dummies and gua
 | cap_cmim array | camp.capacitor | cmim units in a grid inside a ring of dummies on vss, active units in parallel, top plate out on TopMetal2 and bottom plate on Metal4 |
 | rppd segment | camp.resistor | rppd strips in series with a dummy strip at each side on vss, in a ptap ring |
 
-Sizes are in um on the 5 nm grid. A size off the grid, a finger under 0.3 um that is no multiple of 10 nm, a unit count that the pattern cannot take, a trim other than 3 bits, a mirror ratio that is no whole number of units, a cascode without its size and an unknown device or kit raise ValueError naming the parameter, its value and the legal range, and no file is written.
+Sizes are in um on the 5 nm grid. A size off the grid, a finger under 0.3 um that is no multiple of 10 nm, a unit count that the pattern cannot take, a trim other than 3 bits, a mirror ratio that is no whole number of units, a cascode without its size and an unknown device or kit raise ValueError naming the parameter, its value and the legal range (for a size off the grid also the nearest legal values below and above), and no file is written.
 
 ## 2. Test cells
 
@@ -73,7 +73,7 @@ The project needs the tools below on the machine. `make` installs only the Pytho
 | signoff | DRC, LVS, extraction and the specification table |
 | Magic, Netgen, KLayout, ngspice | run by signoff; ngspice also by the tests of the bench scripts |
 
-The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row, and `python3 -m camp.rules GDS ...`, which fails any transistor or rppd body that lies in no closed tap ring of its type, a tap ring or supply strap that reaches its pin only through the substrate, a well or a via step of one cut, and a cmim array with a site or a dummy plate off vss. `make test` runs the centroid check on every pair cell and the ring check on every built cell and the OTA. The kit's latch-up and wide-metal rules are left to the kit's deck, which signoff runs.
+The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row, and `python3 -m camp.rules GDS ...`, which fails any transistor or rppd body that lies in no closed tap ring of its type, a tap ring or supply strap that reaches its pin only through the substrate, a well or a via step of one cut, a cmim array with a site or a dummy plate off vss, N+ outside a well farther than 20 um from a substrate tie (LU.b), and a space beside a wide line under its limit (M1.e, M1.f, M2.e to M5.f, TM2.bR). For the last two it prints, for every GDS, the largest distance from N+ to a tie and the least space beside each class of wide line with the line's width and run, each against its limit, so doc/camp.md and the datasheet can give the margins; the kit's deck, which signoff runs, stays the sign-off of both. `make test` runs the centroid check on every pair cell that declares its pattern (a `# check centroid: PATTERN` line in its script) and camp.rules on every built cell and the OTA. Every script in cells/ is a test cell to the Makefile, and `make cells` lists each with its checks.
 
 ## 6. Sign-off
 

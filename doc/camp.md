@@ -4,7 +4,7 @@
 
 CAMP draws analog layouts for IHP SG13G2 with klayout.db. Every device is an instance of the kit's SG13_dev PCell (nmos, pmos, cmim, rppd, ptap1, ntap1, via_stack), placed with its parameters as strings, so LVS sees the kit's own device and parameters. A primitive is a function that draws into a Component, a klayout.db cell with named ports. A port holds a net name, a metal layer and a box in um. A block places primitives, joins their ports with route calls and labels its top-level ports on the metal's pin purpose.
 
-Sizes are in um and must lie on the 5 nm grid. A finger under 0.3 um must also be a multiple of 10 nm, because the PCell otherwise draws a device without contacts. Every parameter is checked before anything is drawn, and a bad one raises ValueError with the parameter, its value and the legal range.
+Sizes are in um and must lie on the 5 nm grid. A finger under 0.3 um must also be a multiple of 10 nm, because the PCell otherwise draws a device without contacts. Every parameter is checked before anything is drawn, and a bad one raises ValueError with the parameter, its value and the legal range. A size off the grid, or a finger under 0.3 um off the 10 nm step, also names the nearest legal values below and above (`l = 0.132 um: off the grid, nearest legal values 0.13 um below and 0.135 um above; ...`), and a common-centroid pair's unit count is refused at once as no multiple of 4 with the nearest counts (`units = 6: ... needs a multiple of 4 from 4 to 32, nearest 4 or 8`).
 
 ## 2. Kit
 
@@ -162,9 +162,43 @@ The ports are a and b on metal1 and vss on the ring's Metal1.
 
 `python3 -m camp.centroid GDS` reads a built pair, finds the gate net of each channel by connectivity from the labelled ga and gb tracks, and prints the channel centroid of A and of B, their offset and the pattern of each row. It fails when the offset exceeds its tolerance (0.01 um by default), when a given pattern differs, and when the GDS is missing or unreadable. `make centroid` runs it on every pair cell with the pattern that the cell must show.
 
-`python3 -m camp.rules GDS ...` checks that every transistor and every rppd body lies inside a closed tap ring. A gate's type is read from NWell and pSD together: outside NWell without pSD it is an NMOS and must lie in a hole of the merged ptap region, inside NWell under pSD it is a PMOS and must lie in a hole of the merged ntap region, and any other gate is a gate_type violation. An rppd body (GatPoly or PolyRes under pSD and SalBlock, away from nSD, as the kit's deck finds it) must lie in a ptap ring like an NMOS gate. A gap of one grid step opens a ring. Before the hole test the taps are opened by half of the kit's least Activ width (Act.a, 0.15 um, read from the kit's rule values), so a sliver narrower than that does not close a ring. The cmim array's dummy ring is no tap ring, because its units stand 1.8 um apart, so it is checked by site: the MIM units must have one size and fill every site of one grid and its perimeter, and each perimeter unit must have both plates on the net labelled vss. Each violation is printed with its position in um. The exit code is 0 when clean, 1 on a violation, and 2 when a GDS is missing or unreadable, has no single top cell, or when the kit's layer map cannot be read. `make rules` runs it on every built layout. The kit's deck, which signoff runs in its drc check, already holds LU.b and the wide-metal spacing rules, so camp.rules has no check of its own for them.
+`python3 -m camp.rules GDS ...` checks that every transistor and every rppd body lies inside a closed tap ring. A gate's type is read from NWell and pSD together: outside NWell without pSD it is an NMOS and must lie in a hole of the merged ptap region, inside NWell under pSD it is a PMOS and must lie in a hole of the merged ntap region, and any other gate is a gate_type violation. An rppd body (GatPoly or PolyRes under pSD and SalBlock, away from nSD, as the kit's deck finds it) must lie in a ptap ring like an NMOS gate. A gap of one grid step opens a ring. Before the hole test the taps are opened by half of the kit's least Activ width (Act.a, 0.15 um, read from the kit's rule values), so a sliver narrower than that does not close a ring. The cmim array's dummy ring is no tap ring, because its units stand 1.8 um apart, so it is checked by site: the MIM units must have one size and fill every site of one grid and its perimeter, and each perimeter unit must have both plates on the net labelled vss. Each violation is printed with its position in um. The exit code is 0 when clean, 1 on a violation, and 2 when a GDS is missing or unreadable, has no single top cell, or when the kit's layer map cannot be read. `make rules` runs it on every built layout.
 
 The tie check of `camp.rules` follows each closed tap ring from the Metal1 on its contacts, and each Metal4 to TopMetal2 strap on vdd or vss, through Metal1 to TopMetal2 and their vias alone (never the substrate, a well or a MIM plate) to a pin labelled with its rail, vss for a ptap ring and vdd for an ntap ring, and reports tie when no such way exists and tie_cuts when every way has a via step of a single cut, where a MIM plate and a via pad reaching no more than 1 um beyond its cuts count as no strap.
+
+`camp.rules` also measures two of the kit's rules that its DRC deck holds, so the margin of each is printed where the deck gives only pass or fail. The deck, which signoff runs in its drc check, stays the sign-off of both. Each rule's limits are read from the kit's rule values (LU_b, M1_e, M1_f, Mn_e, Mn_f and TM2_bR with their _w and _cr keys), and a value past a limit is a violation, so `make test` fails on it.
+
+- lu_b follows LU.b of feol/7_2_latchup.drc with the derivations of ihp-sg13g2.drc. N+ outside a well is Activ less pSD and nSD:block, inside pwell, where pwell is the layout's extent less PWell:block, NWell and the edge of DigiSub. A substrate tie is Activ under pSD inside pwell, with or without Cont, as the deck has it. The check gives the Euclidean distance from the farthest point of N+ to the nearest tie, found by growing the ties by a disc of 512 sides until they cover the N+ and then measuring the last uncovered corners exactly, so the figure is good to 1 nm. The deck flags only an N+ polygon that lies wholly beyond 20 um of every tie, so camp.rules is the stricter, in line with the rule's text ("any portion of N+Activ").
+- wide_metal follows M1.e and M1.f (beol/5_16_metal1.drc), Mn.e and Mn.f on Metal2 to Metal5 (beol/5_17_metaln.drc) and TM2.bR (beol/5_25_topmetal2.drc). A wide line is the metal sized down and up by half the class's width, so it must be wider than that width (0.3 um, 0.39 um, 10 um or 5 um). The space is the Euclidean distance from any metal edge to a wide line's edge, over a parallel run that is the two edges' projection on each other and must be more than the class's run (1, 10 or 50 um). TopMetal2 under the inductor layer is left out, as in the deck. Spaces are looked for up to 20 times the limit, and a class with a wide line but no space within that reach prints "no space under" the reach.
+
+For every GDS it prints a figure line for lu_b with the largest distance and its place, and one for every class that holds a wide line with its least space, its place, the wide line's width there and the run, each against its limit. The verdict line then adds one figure per rule: the largest N+ to tie distance, and the wide-line space with the least margin over its limit.
+
+The margins of the built cells are given below, from `make rules` (`python3 -m camp.rules` on every GDS in build/gds) on the layouts built from this commit. Only the classes M1.e and M2.e to M5.e hold wide lines in these cells. A dash means the cell holds no N+ outside a well or no wide line.
+
+| Cell | Largest N+ to tie (um), at (um) | LU.b margin (um) | Least space beside a wide line (um) | Wide line width / run (um) | Margin (um) |
+|---|---|---|---|---|---|
+| dp_interdigitated_n | 3.180 at (21.900, 0.380) | 16.820 | M1.e 3.690 | 0.500 / 1.245 | 3.470 |
+| dp_interdigitated_p | - | - | M1.e 3.320 | 0.840 / 1.245 | 3.100 |
+| dp_centroid_n | 8.060 at (17.210, 8.100) | 11.940 | M1.e 2.290 | 0.600 / 1.690 | 2.070 |
+| dp_centroid_p | - | - | M1.e 2.230 | 0.940 / 1.380 | 2.010 |
+| mirror_trim | 10.620 at (37.380, 13.860) | 9.380 | M1.e 1.210 | 0.500 / 1.180 | 0.990 |
+| mirror_cascode | 3.960 at (10.780, 6.660) | 16.040 | M1.e 1.210 | 0.500 / 1.180 | 0.990 |
+| mirror_load_p | - | - | M1.e 1.460 | 0.840 / 2.180 | 1.240 |
+| cmim_array_cc | - | - | M4.e, M5.e: none under 4.8 | - | over 4.56 |
+| cmim_array_small | - | - | M4.e, M5.e: none under 4.8 | - | over 4.56 |
+| rppd_segment_rz | - | - | M1.e 1.270 | 0.600 / 2.960 | 1.050 |
+| rppd_segment_small | - | - | M1.e 1.270 | 0.600 / 1.960 | 1.050 |
+| ota | 8.660 at (145.650, 13.870) | 11.340 | M2.e 0.400 (M1.e 1.210; M3.e to M5.e none under 4.8) | 0.500 / 28.050 | 0.160 |
+
+Each figure of the two rules is compared with a hand measurement of a small drawn case in tests/test_rules.py, and each rule has cases just past and just inside its limit (20.01 and 19.99 um; 0.215 and 0.22 um; 0.235 and 0.24 um; 0.595 and 0.6 um; 4.995 and 5.0 um), a run just under 1 um, a line just under the wide width and a missing or garbled GDS.
+
+A cell script in cells/ declares the further checks it needs in a comment line that the Makefile reads, so a new cell is one script and one schematic, plus its name in the cells list of signoff/camp.toml, which signoff reads and tests/test_makefile.py holds to the scripts. Every script is built by `make layouts` and checked by `make rules`, and a pair cell names its pattern for `make centroid`:
+
+```
+# check centroid: DBAABD DABBAD
+```
+
+`make cells` lists every cell with its checks.
 
 ## 10. Mirror test cells
 

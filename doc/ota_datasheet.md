@@ -184,6 +184,8 @@ The ac bench gives the effect on the loop. Before the change (the .ci/run of com
 
 The guard_ring fault (tests/faults/guard_ring.patch) removes the ptap ring of the input pair from the layout script. `python3 -m camp.rules build/gds/ota.gds` then reports the 12 gates of the pair, its dummies included, in no closed ptap ring, and signoff's fault check takes that as the catch. The kit's DRC deck passes the faulty layout, because the rings of the cascode row and the tail mirror hold every N+ of the pair within 20 um of a tie (LU.b), and LVS matches it, because the substrate stays on vss through those rings. The fault is therefore caught by the own check alone.
 
+By `make rules` (camp.rules, beside the kit's deck that signs them off), every N+ outside a well in the OTA lies within 8.660 um of a substrate tie, at most at (145.650, 13.870) um in the sink's band, which leaves 11.340 um to LU.b's 20 um. The least space beside a wide line is 0.400 um on Metal2, beside a 0.5 um line over a 28.05 um run, 0.160 um over the 0.24 um of M2.e, while Metal1's least is 1.210 um against 0.22 um and no wide line on Metal3 to Metal5 has a neighbour within 4.8 um.
+
 ## 8. Figures after extraction
 
 Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (about 2700 resistors of wiring, each transistor finger a device of its own). The figures below come from the `signoff run signoff/ota.toml` of one .ci/run on a clean clone of commit 47557dd (signoff 1.6c, 8 cores), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Extraction lowers gbw_test by about 2.4 % at every die, so the ss die takes 7/4 and the ff die 4/5 where the schematic took 6/5 and 4/4.
