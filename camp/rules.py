@@ -795,6 +795,8 @@ def lu_b(regions, dbu, limit):
     high = max(reach, math.ceil(math.hypot(both.width(), both.height()))) + 1
     for area in far.each():
         distance, point = _farthest(db.Region(area), ties, reach, high)
+        if distance <= reach:
+            continue     # left uncovered only by the disc's sides, and exactly within the limit
         place = point.to_dtype(dbu)
         violations.append(Violation("lu_b", "nplus", round(place.x, 4) + 0.0, round(place.y, 4) + 0.0,
                                     f"lies {distance * dbu:.3f} um from the nearest substrate tie, "

@@ -764,6 +764,19 @@ def test_lu_b_tie_needs_psd(tmp_path):
     assert [violation.rule for violation in result.violations] == ["lu_b", "lu_b"]
 
 
+# A corner of N+ exactly 20 um from a corner of the tie along a diagonal
+# (12, 16), where the disc's sides fall short of the circle, passes; one grid
+# step further along x fails.
+@pytest.mark.parametrize("dx, passes", [(12.0, True), (12.005, False)])
+def test_lu_b_diagonal_limit(tmp_path, dx, passes):
+    corner = (round(1.0 + dx, 4), 17.0)
+    path = cases.write(tmp_path / "diagonal.gds", cases.tie(), cases.nplus((corner[0] - 1.0, 16.0, *corner)))
+    result = rules.check(path)
+    assert result.passed is passes, result.violations
+    assert result.lu_b.value == pytest.approx(((dx ** 2 + 16.0 ** 2) ** 0.5), abs=1e-4)
+    assert (result.lu_b.x, result.lu_b.y) == corner
+
+
 # ----------------------------------------------------------------------------
 # wide_metal
 # ----------------------------------------------------------------------------
@@ -1206,3 +1219,4 @@ def test_ota_cascode_ring_with_one_via3_fails(ota, tmp_path):
     path, box = without_via3(ota, tmp_path / "ota_one_via3.gds", keep=1)
     result = rules.check(path)
     assert cascode_faults(result, box) in (["tie"], ["tie_cuts"])
+
