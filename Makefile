@@ -26,7 +26,7 @@ PATTERN_dp_interdigitated_p := DABBAD
 PATTERN_dp_centroid_n       := DBAABD DABBAD
 PATTERN_dp_centroid_p       := DBAABD DABBAD
 
-.PHONY: layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
+.PHONY: cace cace-inputs cace-short cace-compare datasheet-check layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -119,6 +119,57 @@ layout-figures: $(OTA_GDS) $(VENV)/.done
 	mv doc/ota_layout_figures.txt.new doc/ota_layout_figures.txt
 
 # ----------------------------------------------------------------------------
+# CACE datasheet
+# ----------------------------------------------------------------------------
+
+# ota/cace/ota.yaml is generated from the sign-off tables and committed; a
+# test compares it with its generator.
+CACE         := $(VENV)/bin/cace
+CACE_DECKS   := tb_ac tb_step tb_psrr tb_noise tb_offset
+CACE_NETLIST := build/cace/netlist
+CACE_FLAGS   := ota/cace/ota.yaml -j 2 --parallel-parameters 1 --no-progress-bar
+CACE_SHORT   := '*_tt'
+CACE_SKIP    := 'offset_mc_*'
+
+build/extracted/ota.spice: $(OTA_GDS)
+	$(SIGNOFF) extract signoff/ota.toml ota
+
+build/cace/decks/%.spice: build/netlist/%.spice $(VENV)/.done
+	$(PYTHON) -m ota.cace.deck $< $@
+
+# CACE netlists the schematic and extracts the layout only when its copies are
+# older than their sources, so the netlists that signoff simulates are placed
+# there instead. The layout netlist is unused with -s rcx but would otherwise
+# be extracted again by CACE's own Magic run.
+$(CACE_NETLIST)/schematic/ota.spice: build/netlist/ota.spice
+	@mkdir -p $(@D) && cp $< $@
+
+$(CACE_NETLIST)/rcx/ota.spice $(CACE_NETLIST)/layout/ota.spice: build/extracted/ota.spice
+	@mkdir -p $(@D) && cp $< $@
+
+cace-inputs: $(CACE_DECKS:%=build/cace/decks/%.spice) $(CACE_NETLIST)/schematic/ota.spice \
+             $(CACE_NETLIST)/rcx/ota.spice $(CACE_NETLIST)/layout/ota.spice
+	@mkdir -p $(HOME)/.xschem
+
+# Every parameter on the schematic and on the extracted netlist, outside CI
+cace: cace-inputs
+	rm -rf build/cace/schematic build/cace/rcx
+	for source in schematic rcx; do \
+	  $(CACE) $(CACE_FLAGS) -s $$source --run-path build/cace/$$source || exit 1; \
+	  $(PYTHON) -m ota.cace.figures build/cace/$$source ota/cace/ota.yaml '*' || exit 1; \
+	done
+
+# The CI form: every bench at tt on the extracted netlist, without Monte Carlo
+cace-short: cace-inputs
+	rm -rf build/cace/short
+	$(CACE) $(CACE_FLAGS) -s rcx --run-path build/cace/short -p $(CACE_SHORT) -sp $(CACE_SKIP)
+	$(PYTHON) -m ota.cace.figures build/cace/short ota/cace/ota.yaml $(CACE_SHORT) --skip $(CACE_SKIP)
+
+# Reads build/cace/short and signoff's table of values, so it runs after both.
+cace-compare: $(VENV)/.done
+	$(PYTHON) -m pytest -q -m cace
+
+# ----------------------------------------------------------------------------
 # Own checks and tests
 # ----------------------------------------------------------------------------
 
@@ -154,7 +205,7 @@ signoff: $(GDS) $(OTA_GDS) netlists
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 
-test: pytest centroid rules sizing-check trim-check signoff
+test: pytest centroid rules sizing-check trim-check cace-short signoff cace-compare
 
 clean:
 	rm -rf build

@@ -47,7 +47,7 @@ Four testbenches in cells/xschem are netlisted by xschem into build/netlist. The
 
 ## 3. OTA
 
-The two-stage Miller OTA is sized by ota.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`) and the offset limit of the locked table, and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt and the offset estimate at all seven corners. ota/layout.py draws the whole OTA in one top cell ota on the primitives (`make build/gds/ota.gds`). It reads every device size and count from the schematic's netlist, so a new sizing gives a new layout with no edit. Six testbenches in ota/xschem (ac, step, psrr, noise, offset, cmrange) measure it, and signoff/ota.toml signs off the layout in DRC and LVS and simulates the netlist that signoff extracts from it with parasitics "rc". doc/ota_datasheet.md gives the figures after trim on the schematic and after extraction, the offset at every corner, the input range per corner and the layout's area and node capacitances (`make layout-figures` renders doc/ota_layout.png and writes doc/ota_layout_figures.txt). `make calibrate` builds the trim table ota/trim/trim_table.csv (and an ngspice include) over 45 dies outside CI, and `make test` fails when the netlist differs from the one the table was built from. Every bench runs the trim procedure ota/trim/procedure.ctl first, which xschem inlines at netlist time, so each die is trimmed once at 1.2 V and 27 C with inp at vdd/2 and keeps its pair at the corner.
+The two-stage Miller OTA is sized by ota.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`) and the offset limit of the locked table, and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt and the offset estimate at all seven corners. ota/layout.py draws the whole OTA in one top cell ota on the primitives (`make build/gds/ota.gds`). It reads every device size and count from the schematic's netlist, so a new sizing gives a new layout with no edit. Six testbenches in ota/xschem (ac, step, psrr, noise, offset, cmrange) measure it, and signoff/ota.toml signs off the layout in DRC and LVS and simulates the netlist that signoff extracts from it with parasitics "rc". doc/ota_datasheet.md gives the figures after trim on the schematic and after extraction, the offset at every corner, the input range per corner and the layout's area and node capacitances (`make layout-figures` renders doc/ota_layout.png and writes doc/ota_layout_figures.txt). `make calibrate` builds the trim table ota/trim/trim_table.csv (and an ngspice include) over 45 dies outside CI, and `make test` fails when the netlist differs from the one the table was built from. ota/cace/ota.yaml is the OTA's CACE datasheet, generated from the sign-off tables by ota/cace/make_datasheet.py and run on the same benches. Every bench runs the trim procedure ota/trim/procedure.ctl first, which xschem inlines at netlist time, so each die is trimmed once at 1.2 V and 27 C with inp at vdd/2 and keeps its pair at the corner.
 
 ## 4. Use
 
@@ -56,9 +56,12 @@ Two commands serve a fresh machine, run from the top of a clone.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages into .venv, builds every layout from source and runs `signoff run` on every configuration |
-| `make test` | builds from source, runs the pytest suite, the own checks and the sizing check, and runs `signoff run` whole on every configuration (camp and ota); it fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make test` | builds from source, runs the pytest suite, the own checks, the sizing check and the short CACE run, and runs `signoff run` whole on every configuration (camp and ota); it fails on SIGNOFF FAIL or SIGNOFF ERROR, and when CACE and signoff disagree at tt |
+| `make cace` | runs the whole CACE datasheet of the OTA on the schematic and on the extracted netlist (outside CI), with CACE's summary and plots in build/cace |
 
 CI runs `.ci/run`, which calls `make test` and then prints signoff/pending.
+
+One CACE parameter is rerun by name after `make cace-inputs`, which netlists the benches and places the schematic and extracted netlists where CACE reads them. For example, the ac bench at ss_hot on the extracted netlist is rerun with `.venv/bin/cace ota/cace/ota.yaml -s rcx -j 2 -p ac_ss_hot`, and `-s schematic` runs it on the schematic. The parameter names are listed in section 9 of doc/ota_datasheet.md, and `-p` also takes a pattern such as `'*_ss_hot'`.
 
 ## 5. Tools
 
@@ -71,6 +74,7 @@ The project needs the tools below on the machine. `make` installs only the Pytho
 | klayout (from PyPI) | drawing and reading GDS |
 | IHP SG13G2 kit under $PDK_ROOT | PCells, DRC and LVS decks, ngspice models |
 | signoff | DRC, LVS, extraction and the specification table |
+| CACE 2.13.0 (from PyPI) | the OTA's characterisation datasheet, run by `make cace` and `make cace-short` |
 | Magic, Netgen, KLayout, ngspice | run by signoff; ngspice also by the tests of the bench scripts |
 
 The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and reports the channel centroid of each device and the interdigitation pattern of each row, and `python3 -m camp.rules GDS ...`, which fails any transistor or rppd body that lies in no closed tap ring of its type, a tap ring or supply strap that reaches its pin only through the substrate, a well or a via step of one cut, and a cmim array with a site or a dummy plate off vss. `make test` runs the centroid check on every pair cell and the ring check on every built cell and the OTA. The kit's latch-up and wide-metal rules are left to the kit's deck, which signoff runs.
