@@ -242,4 +242,4 @@ Every bench therefore runs in plain ngspice under CACE's ngspice tool, because C
 | input_noise (nV/rtHz) | 22.734 | 22.734 | below 0.001 % |
 | psrr (dB) | 75.519 | 75.519 | 0.0001 dB |
 
-The CACE figures are read from CACE's own simulation summaries, which round to three decimals, so the offset differs by its rounding only. The same run gave 73.7 dB, 22.8 MHz, 65.2 deg and 134.0 uA as the worst gain, GBW, phase margin and current of ac_range_tt, against 22.793 MHz at 125 C and 1.08 V in section 8. `make cace` runs every parameter on both netlists outside CI and writes CACE's summary and plots into build/cace. It has not been run in full yet.
+The CACE figures are read from CACE's own simulation summaries, which round to three decimals, so the offset differs by its rounding only. The same run gave 73.7 dB, 22.8 MHz, 65.2 deg and 134.0 uA as the worst gain, GBW, phase margin and current of ac_range_tt, against 22.793 MHz at 125 C and 1.08 V in section 8. One run of offset_mc_tt on the schematic netlist (`cace ota/cace/ota.yaml -s schematic -p offset_mc_tt`, 26 s of CPU) gave -3.80 and 3.37 mV, the figures of section 3. `make cace` runs every parameter on both netlists outside CI and writes CACE's summary and plots into build/cace. It has not been run in full yet.
