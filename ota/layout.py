@@ -29,6 +29,7 @@ TIE_PITCH = 1.2          # via stacks along a ring side or a rail track
 TIE_CUTS = 2             # cuts at every step of a tie
 CLEAR = 0.25             # space kept from other metal by a tie's pads
 PIN_PITCH = 1.2
+LOAD_UNITS = 4           # per device, ABBA over BAAB
 
 # supply net, its strap metal
 SUPPLY = {"vss": "metal4", "vdd": "metal5"}
@@ -136,10 +137,13 @@ def blocks(layout, devices):
         ("cascode", same("cascode finger", d["M1c"].finger, d["M2c"].finger), same("cascode length", d["M1c"].um("l"), d["M2c"].um("l")),
          ("AB" * per)[:per] + ("BA" * per)[:per], {"A": ("vcn", "x", "n1"), "B": ("vcn", "y", "n2")})])
 
-    # load, two units per device about one centroid
+    # load, four units per device in a two-row common centroid
     w3 = same("load width", d["M3"].um("w"), d["M4"].um("w"))
-    built["load"] = mirror.mirror(layout, "load_mirror", "pmos", w=kit.on_grid("load unit", w3 / 2), l=same("load length", d["M3"].um("l"), d["M4"].um("l")),
-                                  fingers=1, reference=2, ratios=(1,))
+    l3 = same("load length", d["M3"].um("l"), d["M4"].um("l"))
+    unit3 = kit.on_grid("load unit", w3 / LOAD_UNITS)
+    nets3 = {"A": ("x", "x", "vdd"), "B": ("x", "y", "vdd")}
+    built["load"] = mirror.stack(layout, "load_mirror", "pmos", [
+        ("load", unit3, l3, "ABBA", nets3), ("load", unit3, l3, "BAAB", nets3)])
 
     # second stage, two fingers per unit where the count allows
     pairs = 2 if d["M6"].fingers % 2 == 0 else 1
@@ -347,11 +351,11 @@ def draw(layout, devices):
     # first stage, mirrored: n1 and n2, x and y
     trunk(top, left[0], [top.port("pair", "da"), top.port("cascode", "n1")])
     trunk(top, right[0], [top.port("pair", "db"), top.port("cascode", "n2")])
-    trunk(top, left[1], [top.port("cascode", "x"), top.track("load", "iref", 0)])
+    trunk(top, left[1], [top.port("cascode", "x"), top.port("load", "x")])
     rz_a = top.port("rz", "a")
     stacked_via(c, rz_a.center().x, rz_a.center().y, "metal1", "metal2")
     rz_track = route.hwire(c, "metal2", right[1], rz_a.center().x + 0.15, rz_a.center().y, 0.3)
-    trunk(top, right[1], [top.port("cascode", "y"), top.port("load", "out"), top.port("m6", "y"), rz_track])
+    trunk(top, right[1], [top.port("cascode", "y"), top.port("load", "y"), top.port("m6", "y"), rz_track])
 
     # tail node from the tail mirror and the cascode bias diode
     trunk(top, left[2], [top.port("pair", "s"), top.port("tail", "out1")])

@@ -459,7 +459,7 @@ def _size(spec, c, corner, cc_units):
                 worst_systematic_mv=worst_row["systematic_v"] * 1e3, worst_sigma_mv=worst_row["sigma_v"] * 1e3,
                 worst_gm3_gm1=worst_row["gm3_gm1"], target_mv=spec.offset_margin * spec.offset_limit_v * 1e3,
                 limit_mv=spec.offset_limit_v * 1e3,
-                holds=worst_row["figure_v"] <= spec.offset_limit_v)
+                holds=worst_row["figure_v"] <= spec.offset_margin * spec.offset_limit_v)
 
     p1 = point("nmos", corner, c.l_pair, w1, drain1)
     gm1 = p1["gm_s"]

@@ -10,13 +10,13 @@ The main sizes are listed below, per device.
 |---|---|---|---|
 | M1, M2 | 22 / 3 | 4 | 66 um2, sized for the offset row |
 | M1c, M2c | 8 / 0.5 | 2 | |
-| M3, M4 | 7 / 0.7 | 1 | lengthened for the offset row |
+| M3, M4 | 7 / 0.7 | 4 | lengthened for the offset row, four units of 1.75 um each, ABBA over BAAB |
 | M6 | 50 / 0.5 | 10 | shorter than M4, so node y stays light |
 | M7 unit, M5 unit | 5 / 2, 1 / 2 | 5, 1 | base leg 3 units, trim legs 1, 2, 4 |
 | Cc | 16 cmim units of 5.5 x 5.5 um | | 0.740 pF |
 | Rz | 4 rppd strips of 1 x 4.9 um | | 5.38 kohm |
 
-Rule 6 of the sizing, (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, is a ratio of W/L and holds exactly (10 against 10) although L6 = 0.5 um and L4 = 0.7 um. The load's length sets most of the random offset, while the gate of M6 loads node y with a capacitance that grows with the square of its length, so only the load was lengthened. The offset_systematic row measures what the unequal lengths leave (section 3).
+Rule 6 of the sizing, (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5, is a ratio of W/L and holds exactly (10 against 10) although L6 = 0.5 um and L4 = 0.7 um. The load's length sets most of the random offset, while the gate of M6 loads node y with a capacitance that grows with the square of its length, so only the load was lengthened. The sizing holds the offset row's estimate within the design margin of ota/spec.toml, 0.9 of the 5 mV limit (4.48 mV estimated at ss_hot). The margin of 0.85 (4.25 mV) that the next sizing must reach is not met yet, and section 3 gives the attempts. The offset_systematic row measures what the unequal lengths leave (section 3).
 
 The pins are listed below in the order of the subcircuit.
 
@@ -137,6 +137,18 @@ ota/layout.py draws the whole OTA in one top cell, ota, from the primitives of t
 
 The floorplan departs from section 6.4 of the architecture in one point. The sink holds 50 fingers of L = 2 um with their cascodes and switches, about 160 um in one row, so it takes the bottom band alone instead of sharing row 1 with the tail mirror. M8 is the tail mirror's reference leg, and the sink is drawn as a mirror without a reference leg whose gates join M8's at ibias. The tail mirror and the bias rows form the second band. The input pair, its cascodes and the load stand in one column above the tail mirror, M6 right of the load with Rz under it, and Cc right of them. The nets n1 and n2, and x and y, rise on Metal3 trunks placed at equal distances left and right of the column's centre line, so the first stage is wired mirror-symmetric. Metal2 runs horizontally and Metal3 vertically. The vss rail is a 2 um Metal4 strap along the bottom and the vdd rail a 2 um Metal5 strap along the top, and both reach the left and right edges. Every tap ring is tied along both of its vertical sides (the sink's along its bottom side too) by via stacks of two cuts at every step, one every 1.2 um wherever the side is free of crossing tracks, under a 1 um strap that runs on to its rail, Metal4 for the ptap rings and Metal5 for the ntap rings, so the two supplies cross without touching. The rail track of every mirror and stack (the sources of M6, of the load and of the sink's switches) is taken up to a strap of its own over its whole length the same way, and that strap joins the ring's side straps. camp.rules checks that every ring and supply strap reaches its pin by metal and cuts alone, with two cuts or more at every step (tie and tie_cuts). No nofill markers are drawn. With the kit's metal nofill layers (datatype 23) over the first-stage column, Cc and Rz, signoff's Magic extraction gave node x 2.0 fF of wiring instead of 15.9 fF, y 8.9 instead of 20.0 and nc 9.1 instead of 30.8 (signoff extract on this layout with and without the markers), which would sign off a phase margin that the silicon does not have. With Activ and GatPoly nofill as well, LVS lost the rppd and split the transistors. The item stays open in signoff/pending, and the markers must be added at chip level over the same regions.
 
+The cell is not smaller than the 19,211 um2 of the first layout, which the next floorplan must cut to at most 12,800 um2. The two-row load added 2.2 % to it. Measured on the present GDS, the area is set by the parts below, and a compact floorplan needs two things the library does not draw yet.
+
+| Part | Size (um) | Area (um2) | Share of the cell |
+|---|---|---|---|
+| cell | 181.0 x 108.5 | 19,641 | 100 % |
+| sink, one row of 50 fingers of L = 2 um with its cascode and switch rows | 160.1 x 23.3 | 3,738 | 19.0 % |
+| region left of the pair above the bias band, trunks only | 73 x 66 | about 4,800 | 24 % |
+| Cc array, 16 active units of 5.5 um in a 6 x 6 grid with 20 dummies | 46.6 x 46.2 | 2,153 | 11.0 % |
+| bias band (bias_n, bias_p, tail mirror) | 114.6 x 19.4 | 2,223 | 11.3 % |
+
+Larger Cc units do not shrink the array, because every site of the grid and of its ring must hold a unit of the active size (DR-21): for 484 um2 of active MIM the sites cover 1,918 um2 with 4 x 4 units of 5.5 um, 2,087 um2 with 3 x 3 units of 7.33 um and 2,621 um2 with 2 x 2 units of 11 um, counting the 1.8 um gap. The width is set by the sink's single row, which needs a mirror folded into two rows with every leg about one centroid, and the empty region can only be filled by moving M6, Rz and Cc into it, which the floorplan must do with nc and out kept short. Both stay open.
+
 The picture below is rendered from build/gds/ota.gds by `make layout-figures` (camp.layoutfigures render, with the kit's layer colours).
 
 ![OTA layout](ota_layout.png)
@@ -145,18 +157,18 @@ The layout figures below come from doc/ota_layout_figures.txt, which `make layou
 
 | Figure | Value |
 |---|---|
-| cell size | 181.0 x 106.1 um, 19211 um2 |
-| Cc array (with its dummy ring) | 2153 um2, 11.2 % of the cell |
-| gate area, all transistors with dummies | 499 um2 (265 fingers), 2.6 % of the cell |
+| cell size | 181.0 x 108.5 um, 19641 um2 |
+| Cc array (with its dummy ring) | 2153 um2, 11.0 % of the cell |
+| gate area, all transistors with dummies | 499 um2, 2.5 % of the cell |
 | gate area of the input pair with its 4 dummies | 198 um2, 39.7 % of all gate area |
 | gate area of the load M3, M4 with its dummies | 14.7 um2, 2.9 % of all gate area |
-| node x | 15.9 fF |
-| node y | 20.0 fF |
+| node x | 22.4 fF |
+| node y | 24.3 fF |
 | node nc | 30.8 fF |
 | node out | 101.9 fF |
-| x less y | -4.1 fF (-23 % of their mean) |
+| x less y | -1.9 fF (-8 % of their mean) |
 
-Between the cascodes and the load, x and y see equal wiring. Node y also reaches the gate of M6 and the end of Rz, which adds the 4.1 fF. The sizing's model puts about 0.65 deg of PM at ff_cold on each 10 fF of y. Node out runs from the sink at the bottom to M6, to the Cc array and to its pin on the right edge, 102 fF against the 2 pF load.
+Between the cascodes and the load, x and y see equal wiring. Node y also reaches the gate of M6 and the end of Rz, which adds the 1.9 fF. The load is drawn as a two-row common centroid (ABBA over BAAB, four units of 1.75 / 0.7 um per device, with dummies), whose gate and drain tracks and risers added 6.5 fF to x and 4.3 fF to y against the one-row load (RAAR) of the layout before. The sizing's model puts about 0.65 deg of PM at ff_cold on each 10 fF of y. Node out runs from the sink at the bottom to M6, to the Cc array and to its pin on the right edge, 102 fF against the 2 pF load.
 
 The pins are listed below, in the cell's own coordinates (the cell spans -4.00 to 177.01 um in x and -4.15 to 101.98 um in y). Every label sits within 1 um of its edge, which tests/test_ota_layout.py checks on the built GDS. inp, inn and out lie side by side on the right edge, so a buffer's feedback from out to inn is 2 um long outside the cell.
 
