@@ -73,7 +73,7 @@ def quantity(text, unit, where):
     return float(f"{float(number)!r}e{PREFIXES[prefix]}") if "e" not in number.lower() else float(number) * 10.0 ** PREFIXES[prefix]
 
 
-def _toml(path):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"{path}: missing")
@@ -86,7 +86,7 @@ def _toml(path):
 
 def design_inputs(path=DESIGN):
     """Every key of spec.toml in SI units, as table.key."""
-    found = _toml(path)
+    found = read_toml(path)
     out = {}
     for table, keys in KEYS.items():
         entries = found.get(table)
@@ -110,7 +110,7 @@ def design_inputs(path=DESIGN):
 
 def locked_rows(path=LIMITS):
     """Locked rows by name."""
-    rows = _toml(path).get("spec")
+    rows = read_toml(path).get("spec")
     if not isinstance(rows, list):
         raise SpecError(f"{path}: no [[spec]] rows")
     return {row.get("name"): row for row in rows}

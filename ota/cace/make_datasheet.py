@@ -4,10 +4,12 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import yaml
+
+sys.path.insert(0, str(Path(__file__).parents[2]))
+from ota import spec as specification  # noqa: E402
 
 ROOT = Path(__file__).parents[2]
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
@@ -49,14 +51,10 @@ class DatasheetError(ValueError):
 # ----------------------------------------------------------------------------
 
 def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: not TOML ({error})") from None
+        return specification.read_toml(path)
+    except specification.SpecError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def bench_rows(rows, where):
