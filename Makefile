@@ -8,14 +8,14 @@ PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
 PAIRS   := dp_interdigitated_n dp_interdigitated_p dp_centroid_n dp_centroid_p
-MIRRORS := mirror_trim mirror_cascode mirror_load_p
+MIRRORS := mirror_trim mirror_trim6 mirror_cascode mirror_load_p
 PASSIVES := cmim_array_cc cmim_array_small rppd_segment_rz rppd_segment_small
-CELLS   := $(PAIRS) $(MIRRORS) $(PASSIVES)
+CELLS   := $(PAIRS) $(MIRRORS) $(PASSIVES) inv nand2
 GDS     := $(CELLS:%=build/gds/%.gds)
 OTA_GDS := build/gds/ota.gds
 CONFIGS := camp ota
 
-BENCHES  := tb_trim tb_mirror tb_cap tb_res
+BENCHES  := tb_trim tb_trim6 tb_mirror tb_cap tb_res tb_logic
 OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
 NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc

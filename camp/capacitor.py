@@ -29,8 +29,28 @@ def _active_places(rows, columns, active):
     """Inner places nearest the centre, as (column, row) with the ring at 0 and n + 1."""
     centre = ((columns + 1) / 2, (rows + 1) / 2)
     places = [(i, j) for j in range(1, rows + 1) for i in range(1, columns + 1)]
-    places.sort(key=lambda p: ((p[0] - centre[0]) ** 2 + (p[1] - centre[1]) ** 2, p[1], p[0]))
-    chosen = set(places[:active])
+    def distance(place):
+        return (place[0] - centre[0]) ** 2 + (place[1] - centre[1]) ** 2
+
+    places.sort(key=lambda p: (distance(p), p[1], p[0]))
+
+    # Take whole rings of equal distance; where a ring does not fit, take
+    # pairs of sites point-symmetric about the centre, so the centroid stays put.
+    chosen = set()
+    for ring_distance in sorted({distance(place) for place in places}):
+        room = active - len(chosen)
+        if room <= 0:
+            break
+        group = [place for place in places if distance(place) == ring_distance]
+        if len(group) <= room:
+            chosen.update(group)
+            continue
+        for place in group:
+            image = (2 * centre[0] - place[0], 2 * centre[1] - place[1])
+            if room - len(chosen & set(group)) >= 2 and place not in chosen and image not in chosen:
+                chosen.update((place, image))
+        if active - len(chosen) == 1:
+            chosen.add(next(place for place in group if place not in chosen))
 
     # one block, or the plates cannot be joined
     start = min(chosen)
@@ -52,13 +72,34 @@ def _ring(rows, columns):
             if i in (0, columns + 1) or j in (0, rows + 1)}
 
 
+def _sites(rows, columns):
+    return {(i, j) for j in range(rows + 2) for i in range(columns + 2)}
+
+
+def _reach_ring(dummies, ring, name, value):
+    """Every dummy joins the ring through dummy neighbours, or it cannot reach vss."""
+    reached, queue = set(ring), list(ring)
+    while queue:
+        i, j = queue.pop()
+        for step in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            near = (i + step[0], j + step[1])
+            if near in dummies and near not in reached:
+                reached.add(near)
+                queue.append(near)
+    cut_off = sorted(dummies - reached)
+    if cut_off:
+        raise ValueError(f"{name} = {value!r}: the dummies at {cut_off} are enclosed by active units "
+                         f"and cannot reach vss")
+
+
 def cmim_array(layout, name, unit, rows, columns, active=None):
     """Square cap_cmim units of side unit in a rows x columns grid, inside one ring of dummies.
 
     The active units nearest the centre are joined in parallel: bottom plates
     on Metal5 straps and top plates through TopVia2 on TopMetal2, because
     TopMetal1 may not leave a MIM (MIM.e). The top plate leaves on TopMetal2
-    and the bottom plate on Metal4, both below the ring. Every dummy has both
+    and the bottom plate on Metal4, both below the ring. Every inner site
+    that is not active holds a dummy as well, and every dummy has both
     plates on vss.
     """
     unit = kit.on_grid("unit", unit, SMALLEST_UNIT, LARGEST_UNIT)
@@ -67,6 +108,8 @@ def cmim_array(layout, name, unit, rows, columns, active=None):
     active = kit.count("active", rows * columns if active is None else active, 2, rows * columns)
     chosen = _active_places(rows, columns, active)
     ring = _ring(rows, columns)
+    sites = _sites(rows, columns)
+    _reach_ring(sites - chosen, ring, "active", active)
     pitch = round(unit + GAP, 4)
 
     # top plate exit between the two middle units of the lowest active row
@@ -81,27 +124,28 @@ def cmim_array(layout, name, unit, rows, columns, active=None):
 
     component = Component(layout, name)
     cell = kit.pcell(layout, "cmim", w=unit, l=unit)
-    for i, j in sorted(chosen | ring):
+    for i, j in sorted(sites):
         component.place(cell, i * pitch, j * pitch)
 
-    # dummy pads beside the exit move away from it (TM2.b)
-    shift = {(left, 0): -1, (left + 1, 0): +1}
+    # dummy pads beside the exit move away from it (TM2.b), in every row below the lowest active one
+    beside = {(left, j) for j in range(lowest)} | {(left + 1, j) for j in range(lowest)}
+    shift = {place: -1 if place[0] == left else +1 for place in beside}
     move = max(0.0, TOP_SPACE + TOP_STRAP - (exit_x - left * pitch - unit / 2))
     if move > (unit - TOP_VIA) / 2:
         raise ValueError(f"unit = {unit} um: too small to clear the top plate exit, legal range from {SMALLEST_UNIT} um")
     pads = {}
-    for place in sorted(chosen | ring):
+    for place in sorted(sites):
         x = place[0] * pitch + unit / 2 + shift.get(place, 0) * move
         pads[place] = (round(x, 4), place[1] * pitch + unit / 2)
         route.via(component, *pads[place], "topmetal1", "topmetal2")
 
     # straps between neighbours of one net
     def joined(a, b):
-        return (a in chosen) == (b in chosen) and {a, b} != {(left, 0), (left + 1, 0)}
+        return (a in chosen) == (b in chosen) and not {a, b} <= beside
 
-    for i, j in sorted(chosen | ring):
+    for i, j in sorted(sites):
         for near in ((i + 1, j), (i, j + 1)):
-            if near not in chosen | ring or not joined((i, j), near):
+            if near not in sites or not joined((i, j), near):
                 continue
             (x0, y0), (x1, y1) = pads[(i, j)], pads[near]
             if near[0] > i:
@@ -130,5 +174,6 @@ def cmim_array(layout, name, unit, rows, columns, active=None):
                        db.DBox(exit_x - BOTTOM_EXIT / 2, low, exit_x + BOTTOM_EXIT / 2, low + BOTTOM_EXIT))
     component.add_port("vss", "vss", "topmetal2", db.DBox(tie_x - TOP_STRAP / 2, tie_y - TOP_STRAP / 2,
                                                           tie_x + TOP_STRAP / 2, tie_y + TOP_STRAP / 2))
-    component.info.update(unit=unit, rows=rows, columns=columns, active=sorted(chosen), pitch=pitch)
+    component.info.update(unit=unit, rows=rows, columns=columns, active=sorted(chosen), pitch=pitch,
+                          dummies=sorted(sites - chosen))
     return component

@@ -80,3 +80,22 @@ def ring(component, kind, inner, width=None, rows=None):
         component.box("nwell", well.left, well.bottom, well.right, well.top)
     component.info["ring"] = {"kind": kind, "inner": inner, "outer": outer, "width": width, "rows": rows}
     return outer
+
+
+def bar(component, kind, y, gap=0.3):
+    """A tap strip across the ring's inner box at y (its bottom edge), joined to the ring on Metal1.
+
+    The strip's Activ stops gap short of the ring's sides, so its contacts
+    never meet the side pieces' (Cnt.b), and its Metal1 runs on into the ring.
+    """
+    ring = component.info["ring"]
+    if ring["kind"] != kind:
+        raise ValueError(f"kind = {kind!r}: the component's ring is {ring['kind']}")
+    name, _, inset, _ = KINDS[kind]
+    inner, width = ring["inner"], ring["width"]
+    y = kit.on_grid("y", y, inner.bottom, round(inner.top - width, 4))
+    length = round(inner.width() - 2 * gap, 4)
+    strip = kit.pcell(component.layout, name, w=length, l=width)
+    component.place(strip, inner.left + gap, y)
+    component.box("metal1", inner.left - inset, y + inset, inner.right + inset, y + width - inset)
+    component.info.setdefault("bars", []).append(db.DBox(inner.left + gap, y, inner.right - gap, y + width))

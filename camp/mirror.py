@@ -1,5 +1,5 @@
 # ============================================================================
-# mirror.py    Current mirrors, cascodes and the 3-bit trim array
+# mirror.py    Current mirrors, cascodes and the binary trim array
 # ============================================================================
 
 import dataclasses
@@ -13,9 +13,8 @@ from .component import Component
 # ring kind, rail, gate level of an always-on switch
 RAILS = {"nmos": ("ptap", "vss", "vdd"), "pmos": ("ntap", "vdd", "vss")}
 
-TRIM_BITS = 3
-TRIM_UNITS = (1, 2, 4)
-TRIM_LABELS = ("1", "2", "4")
+TRIM_BITS = (1, 6)
+TRIM_LABELS = "1248ST"      # legs of 1, 2, 4, 8, 16 and 32 units
 OUTPUT_LABELS = "ABCEFGHJ"
 
 RING_MARGIN = 1.0
@@ -23,8 +22,9 @@ BLOCK_GAP = 0.5
 RISER_MARGIN = 1.0
 RISER_PITCH = 0.6
 RISER_WIDTH = 0.3
-MOST_UNITS = 64
+MOST_UNITS = 192
 MOST_FINGERS = 8
+MOST_ROWS = 8
 
 
 @dataclasses.dataclass
@@ -77,12 +77,13 @@ def _legs(device, reference, ratios, trim_bits):
         legs.append(Leg(OUTPUT_LABELS[index], round(units), net, on))
 
     if trim_bits is not None:
-        if isinstance(trim_bits, bool) or trim_bits != TRIM_BITS:
-            raise ValueError(f"trim_bits = {trim_bits!r}: the binary-weighted array has legs of 1, 2 and 4 units, "
-                             f"so it takes exactly {TRIM_BITS} bits (or None for no trim)")
+        low, high = TRIM_BITS
+        if isinstance(trim_bits, bool) or not isinstance(trim_bits, int) or not low <= trim_bits <= high:
+            raise ValueError(f"trim_bits = {trim_bits!r}: the binary-weighted array takes {low} to {high} bits "
+                             f"(legs of 1 to {2 ** (high - 1)} units), or None for no trim")
         base = legs[1 if reference else 0]
-        for bit, (label, units) in enumerate(zip(TRIM_LABELS, TRIM_UNITS)):
-            legs.append(Leg(label, units, base.top, f"b{bit}"))
+        for bit in range(trim_bits):
+            legs.append(Leg(TRIM_LABELS[bit], 2 ** bit, base.top, f"b{bit}"))
 
     total = sum(leg.units for leg in legs)
     if total < 2 or total > MOST_UNITS:
@@ -112,6 +113,43 @@ def _pattern(legs, pattern):
     return half + "".join(odd) + half[::-1]
 
 
+def _split(legs, rows):
+    """Units of each leg per row, rows r and rows - 1 - r alike wherever the count allows."""
+    shares = {leg.label: [leg.units // rows] * rows for leg in legs}
+    totals = [sum(share[index] for share in shares.values()) for index in range(rows)]
+    pairs = [(index, rows - 1 - index) for index in range(rows // 2)]
+    for leg in legs:
+        extra = leg.units % rows
+        share = shares[leg.label]
+        while extra >= 2 and pairs:
+            first, second = min(pairs, key=lambda pair: (totals[pair[0]], pair))
+            for index in (first, second):
+                share[index] += 1
+                totals[index] += 1
+            extra -= 2
+        if extra:
+            # the unit left over goes to the middle row, or the lighter of the two middle rows
+            middle = [rows // 2] if rows % 2 else [rows // 2 - 1, rows // 2]
+            index = min(middle, key=lambda row: (totals[row], row))
+            share[index] += 1
+            totals[index] += 1
+    return [[dataclasses.replace(leg, units=shares[leg.label][index]) for leg in legs
+             if shares[leg.label][index]] for index in range(rows)]
+
+
+def _patterns(legs, pattern, rows):
+    """One pattern per mirror row, given or mirror-symmetric."""
+    if pattern is None:
+        # upper rows read right to left, so a pair of rows shares its centroid in x as well
+        found = [_pattern(part, None) for part in _split(legs, rows)]
+        return [text[::-1] if index >= (rows + 1) // 2 else text for index, text in enumerate(found)]
+    given = [pattern] if isinstance(pattern, str) else list(pattern)
+    if len(given) != rows or not all(isinstance(text, str) and text for text in given):
+        raise ValueError(f"pattern = {pattern!r}: give one string per row, {rows} in all")
+    _pattern(legs, "".join(given))
+    return given
+
+
 def _checked_size(prefix, w, l):
     return kit.finger_width(prefix + "w", w), kit.on_grid(prefix + "l", l, 0.13, 10.0)
 
@@ -125,17 +163,19 @@ def _unique(items):
 # ----------------------------------------------------------------------------
 
 def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), cascode=False,
-           cascode_w=None, cascode_l=None, trim_bits=None, switch_w=None, switch_l=0.13, pattern=None):
+           cascode_w=None, cascode_l=None, trim_bits=None, switch_w=None, switch_l=0.13, pattern=None,
+           rows=1, report=False):
     """A mirror of one unit size: reference leg R (diode at iref) and output legs A, B, ...
 
     Rows from the bottom: series switches (trim only), mirror devices,
-    cascodes. Each row has its source and drain tracks below it and its gate
-    tracks above; Metal3 risers on the right join a net's tracks. With
-    trim_bits = 3 the base leg A gets trim legs 1, 2 and 4 switched by b0 to
-    b2, and R and A get always-on switches of the same unit size. Trim legs
-    join the first output leg, and further output legs stay untrimmed. With
-    reference = 0 the diode is drawn elsewhere, iref is only a gate port, and
-    each ratio counts units.
+    cascodes, repeated for each of the given rows. Each row has its source
+    and drain tracks below it and its gate tracks above; Metal3 risers on the
+    right join a net's tracks. With trim_bits = n the base leg A gets trim
+    legs of 1, 2, ... 2**(n-1) units switched by b0 to b(n-1), and R and A
+    get always-on switches of the same unit size. Trim legs join the first
+    output leg, and further output legs stay untrimmed. With reference = 0
+    the diode is drawn elsewhere, iref is only a gate port, and each ratio
+    counts units.
     """
     kit.device("device", device)
     w, l = _checked_size("", w, l)
@@ -150,7 +190,8 @@ def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), casc
         cascode_w, cascode_l = _checked_size("cascode_", cascode_w, cascode_l)
     if trim:
         switch_w, switch_l = _checked_size("switch_", w if switch_w is None else switch_w, switch_l)
-    pattern = _pattern(legs, pattern)
+    rows = kit.count("rows", rows, 1, MOST_ROWS)
+    patterns = _patterns(legs, pattern, rows)
     kind, rail, _ = RAILS[device]
 
     # rows from the bottom
@@ -164,7 +205,11 @@ def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), casc
         specs.append(("cascode", cascode_w, cascode_l, {k: ("vcas", g.top, f"m{k}") for k, g in by_label.items()}))
 
     component = Component(layout, name)
-    rows, tracks = _draw(component, device, fingers, [(kind_, w_, l_, pattern, nets) for kind_, w_, l_, nets in specs])
+    # A tap bar between row groups keeps every device of a tall array within
+    # 20 um of a tie (LU.a for PMOS in NWell, LU.b for NMOS).
+    drawn = [(kind_, w_, l_, text, nets) for text in patterns for kind_, w_, l_, nets in specs]
+    breaks = range(len(specs), len(drawn), len(specs))
+    rows, tracks = _draw(component, device, fingers, drawn, breaks)
 
     # ports on the top channel block and the gate blocks
     for leg in legs:
@@ -176,13 +221,35 @@ def mirror(layout, name, device, w, l, fingers=1, reference=1, ratios=(1,), casc
                 component.add_port(net, net, "metal2", tracks[net][0][2])
     _rail_port(component, device)
 
+    # centroid of each leg over its mirror units
     centres = {}
-    for unit in next(row for row in rows if row.kind == "mirror").units:
-        if unit.label != "D":
-            centres.setdefault(unit.label, []).append(unit.center)
-    component.info.update(device=device, legs=legs, pattern=pattern, rows=[row.kind for row in rows],
-                          centroids={k: sum(v) / len(v) for k, v in centres.items()})
+    for row in rows:
+        if row.kind == "mirror":
+            for unit in row.units:
+                if unit.label != "D":
+                    centres.setdefault(unit.label, []).append((unit.center, row.edge + unit.height / 2))
+    centroids = {k: (sum(x for x, _ in v) / len(v), sum(y for _, y in v) / len(v)) for k, v in centres.items()}
+    if "R" in centroids:
+        centre = centroids["R"]
+    else:
+        points = [point for found in centres.values() for point in found]
+        centre = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+    offsets = {k: (round(x - centre[0], 4) + 0.0, round(y - centre[1], 4) + 0.0) for k, (x, y) in centroids.items()}
+    component.info.update(device=device, legs=legs, pattern=patterns[0] if len(patterns) == 1 else patterns,
+                          rows=[row.kind for row in rows], centroids=centroids, centroid_offsets=offsets)
+    if report:
+        print(centroid_report(component))
     return component
+
+
+def centroid_report(component):
+    """One line per leg: its units and its centroid offset from the reference leg, or the array centre."""
+    lines = [f"{component.name}: leg centroid offsets from the "
+             f"{'reference leg' if 'R' in component.info['centroid_offsets'] else 'centre of the mirror units'}"]
+    units = {leg.label: leg.units for leg in component.info["legs"]}
+    for label, (dx, dy) in component.info["centroid_offsets"].items():
+        lines.append(f"  {label}  {units[label]:4d} units  dx {dx:+8.3f} um  dy {dy:+8.3f} um")
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -221,12 +288,19 @@ def stack(layout, name, device, rows, fingers=1):
     return component
 
 
-def _draw(component, device, fingers, specs):
-    """Rows, their tracks, risers, ring and dummy ties; returns the rows and {net: [(kind, side, box)]}."""
+def _draw(component, device, fingers, specs, breaks=()):
+    """Rows, their tracks, risers, ring and dummy ties; returns the rows and {net: [(kind, side, box)]}.
+
+    A tap bar across the ring stands below each row whose index is in breaks.
+    """
     kind, rail, _ = RAILS[device]
     rows = []
+    bars = []
     y = 0.0
-    for row_kind, unit_w, unit_l, pattern, nets in specs:
+    for index, (row_kind, unit_w, unit_l, pattern, nets) in enumerate(specs):
+        if index in breaks:
+            bars.append(round(y - BLOCK_GAP + RING_MARGIN, 4))
+            y = round(bars[-1] + guardring.KINDS[kind][1] + RING_MARGIN, 4)
         labels = [label for label in nets if label in pattern]
         channel = _unique([nets[label][2] for label in labels] + [nets[label][1] for label in labels])
         gates = _unique([nets[label][0] for label in labels])
@@ -269,6 +343,8 @@ def _draw(component, device, fingers, specs):
     content = component.bbox()
     inner = kit.snap_out(content.enlarged(RING_MARGIN, RING_MARGIN))
     guardring.ring(component, kind, inner)
+    for y_bar in bars:
+        guardring.bar(component, kind, y_bar)
     width = component.info["ring"]["width"]
     ring_x = (inner.left - width / 2, inner.right + width / 2)
     for _, side, box in tracks.get(rail, []):

@@ -1,5 +1,5 @@
 # ============================================================================
-# mirrorbench.py    Trim DNL and mirror ratio from bench logs
+# mirrorbench.py    Trim DNL, INL and mirror ratio from bench logs
 # ============================================================================
 
 import argparse
@@ -8,7 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-CODES = range(8)
+BITS = 3
+MOST_BITS = 6
 SWEEPS = ("down", "up")
 RATIO = 4.0
 
@@ -59,36 +60,61 @@ def value(printed, name, source="log"):
 # Trim DNL
 # ----------------------------------------------------------------------------
 
-def sweeps(printed, source="log"):
+def sweeps(printed, source="log", bits=BITS):
     """Output currents of both sweeps, code 0 first."""
-    return {sweep: [value(printed, f"iout_{sweep}_{code}", source) for code in CODES] for sweep in SWEEPS}
+    bits = _bits(bits)
+    return {sweep: [value(printed, f"iout_{sweep}_{code}", source) for code in range(2 ** bits)] for sweep in SWEEPS}
 
 
 def dnl(currents):
-    """Step DNL of both sweeps, the worst step and the down/up gap.
+    """Step DNL and endpoint INL of both sweeps, the worst step and the down/up gap.
 
-    currents maps each sweep name to its 8 output currents, code 0 first.
+    currents maps each sweep name to its 2**bits output currents, code 0 first.
     """
     steps = []           # (dnl in LSB, sweep, lower code)
+    levels = []          # (inl in LSB, sweep, code)
     lsbs = {}
     for sweep, points in currents.items():
-        lsb = (points[-1] - points[0]) / (len(points) - 1)
+        top = len(points) - 1
+        if top < 1 or top & (top + 1):
+            raise BenchError(f"{sweep} sweep: {len(points)} codes, must be a power of 2 from 2 up")
+        lsb = (points[-1] - points[0]) / top
         if not lsb > 0:
-            raise BenchError(f"{sweep} sweep: LSB is {lsb:g} A, code 7 must sink more than code 0")
+            raise BenchError(f"{sweep} sweep: LSB is {lsb:g} A, code {top} must sink more than code 0")
         lsbs[sweep] = lsb
-        for code in range(len(points) - 1):
+        for code in range(top):
             steps.append(((points[code + 1] - points[code]) / lsb - 1, sweep, code))
+        for code in range(top + 1):
+            levels.append(((points[code] - points[0]) / lsb - code, sweep, code))
 
     worst = max(steps, key=lambda step: abs(step[0]))
+    worst_inl = max(levels, key=lambda level: abs(level[0]))
     lsb = sum(lsbs.values()) / len(lsbs)
     gap = max(abs(down - up) for down, up in zip(*currents.values()))
+
+    # the MSB step, from code 2**(n-1) - 1 to 2**(n-1), averaged over the sweeps
+    msb = (len(next(iter(currents.values()))) - 1) // 2
+    msb_steps = [step[0] for step in steps if step[2] == msb]
     return {
         "dnl_abs_lsb": abs(worst[0]),
         "dnl_max_lsb": max(step[0] for step in steps),
         "dnl_min_lsb": min(step[0] for step in steps),
         "dnl_worst_step": worst[2],
+        "dnl_msb_lsb": sum(msb_steps) / len(msb_steps),
+        "inl_abs_lsb": abs(worst_inl[0]),
+        "inl_worst_code": worst_inl[2],
         "hysteresis_pct_lsb": 100 * gap / lsb,
     }, worst
+
+
+def _bits(text):
+    try:
+        bits = int(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"bits = {text!r}: must be a whole number from 1 to {MOST_BITS}") from None
+    if isinstance(text, bool) or str(bits) != str(text).strip() or not 1 <= bits <= MOST_BITS:
+        raise BenchError(f"bits = {text!r}: must be a whole number from 1 to {MOST_BITS}")
+    return bits
 
 
 # ----------------------------------------------------------------------------
@@ -120,8 +146,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m camp.mirrorbench",
                                      description="Figures of the trim and mirror benches from an ngspice log.")
     commands = parser.add_subparsers(dest="command", required=True)
-    trim = commands.add_parser("dnl", help="trim DNL from iout_down_K and iout_up_K, K 0 to 7")
+    trim = commands.add_parser("dnl", help="trim DNL and INL from iout_down_K and iout_up_K, K 0 to 2**bits - 1")
     trim.add_argument("log")
+    trim.add_argument("--bits", default=str(BITS), help=f"trim bits, 1 to {MOST_BITS} (default {BITS})")
     mirror = commands.add_parser("ratio", help="ratio error from iout and iref")
     mirror.add_argument("log")
     mirror.add_argument("--ratio", type=_ratio, default=RATIO, help="nominal output-to-reference ratio (default 4)")
@@ -131,7 +158,7 @@ def main(argv=None):
     try:
         printed = read_log(options.log)
         if options.command == "dnl":
-            figures, (worst, sweep, code) = dnl(sweeps(printed, options.log))
+            figures, (worst, sweep, code) = dnl(sweeps(printed, options.log, options.bits))
         else:
             figures = ratio_error(printed, options.ratio, options.log)
     except BenchError as error:

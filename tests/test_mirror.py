@@ -41,21 +41,32 @@ def texts(path):
 # ----------------------------------------------------------------------------
 
 BAD = [
-    ({"trim_bits": 2}, "trim_bits = 2: ", "exactly 3 bits"),
-    ({"trim_bits": 4}, "trim_bits = 4: ", "exactly 3 bits"),
-    ({"trim_bits": 0}, "trim_bits = 0: ", "exactly 3 bits"),
-    ({"trim_bits": True}, "trim_bits = True: ", "exactly 3 bits"),
+    ({"trim_bits": 0}, "trim_bits = 0: ", "1 to 6 bits"),
+    ({"trim_bits": 7}, "trim_bits = 7: ", "1 to 6 bits"),
+    ({"trim_bits": -1}, "trim_bits = -1: ", "1 to 6 bits"),
+    ({"trim_bits": 2.5}, "trim_bits = 2.5: ", "1 to 6 bits"),
+    ({"trim_bits": "3"}, "trim_bits = '3': ", "1 to 6 bits"),
+    ({"trim_bits": True}, "trim_bits = True: ", "1 to 6 bits"),
+    ({"reference": 2, "ratios": (49,), "trim_bits": 6, "cascode": False, "switch_w": 0.295},
+     "switch_w = 0.295 um: ", "10 nm"),
+    ({"reference": 2, "ratios": (49,), "trim_bits": 6, "cascode": False, "w": 2.002}, "w = 2.002 um: ", "grid"),
+    ({"reference": 4, "ratios": (49,), "trim_bits": 6, "cascode": False}, "ratios = (49,): ", "2 to 192"),
+    ({"rows": 0}, "rows = 0: ", "1 to 8"),
+    ({"rows": 9}, "rows = 9: ", "1 to 8"),
+    ({"rows": 2.0}, "rows = 2.0: ", "1 to 8"),
+    ({"rows": 2, "pattern": "RAAA122444"}, "pattern = 'RAAA122444': ", "2 in all"),
+    ({"rows": 2, "pattern": ("RA1A", "AA22444")}, "pattern = 'RA1AAA22444': ", "exactly"),
     ({"ratios": (2.5,)}, "ratios = 2.5: ", "whole number of units"),
     ({"reference": 2, "ratios": (1.25,)}, "ratios = 1.25: ", "2.5 units"),
     ({"ratios": (0,)}, "ratios = 0: ", "whole number of units"),
     ({"ratios": ("4",)}, "ratios = '4': ", "positive number"),
-    ({"ratios": (40, 30), "trim_bits": None}, "ratios = (40, 30): ", "2 to 64"),
+    ({"ratios": (100, 93), "trim_bits": None}, "ratios = (100, 93): ", "2 to 192"),
     ({"cascode_w": None}, "cascode_w = None: ", "headroom"),
     ({"cascode_l": None}, "cascode_l = None: ", "headroom"),
     ({"cascode_l": 0.502}, "cascode_l = 0.502 um: ", "grid"),
     ({"switch_w": 0.255}, "switch_w = 0.255 um: ", "10 nm"),
     ({"reference": 17}, "reference = 17: ", "0 to 16"),
-    ({"reference": 0, "ratios": (1,), "trim_bits": None}, "ratios = (1,): ", "2 to 64"),
+    ({"reference": 0, "ratios": (1,), "trim_bits": None}, "ratios = (1,): ", "2 to 192"),
     ({"fingers": 9}, "fingers = 9: ", "1 to 8"),
     ({"device": "nokit_nmos"}, "device = 'nokit_nmos': ", "nmos, pmos"),
     ({"pattern": "RAAAA122444"}, "pattern = 'RAAAA122444': ", "R x1, A x3, 1 x1, 2 x2, 4 x4"),
@@ -133,6 +144,68 @@ def test_even_legs_share_the_centroid(tmp_path):
     cell = build(tmp_path / "mirror.gds", reference=2, ratios=(2,), trim_bits=None)
     centroids = cell.info["centroids"]
     assert centroids["R"] == pytest.approx(centroids["A"], abs=1e-6)
+    assert cell.info["centroid_offsets"] == {"R": (0.0, 0.0), "A": (0.0, 0.0)}
+
+
+def test_asymmetric_counts_build_and_report_offsets(tmp_path, capsys):
+    cell = build(tmp_path / "mirror.gds", reference=1, ratios=(3,), trim_bits=None, cascode=False, report=True)
+    assert cell.info["pattern"] == "ARAA"
+    pitch = cell.info["centroids"]["A"][0] - cell.info["centroids"]["R"][0]
+    offsets = cell.info["centroid_offsets"]
+    assert offsets["R"] == (0.0, 0.0)
+    assert offsets["A"][0] == pytest.approx(pitch, abs=1e-4) and pitch > 1.0
+    printed = capsys.readouterr().out
+    assert "reference leg" in printed
+    assert f"A     3 units  dx {pitch:+8.3f} um" in printed
+
+
+def test_offsets_without_reference_are_from_the_centre(tmp_path):
+    cell = build(tmp_path / "mirror.gds", reference=0, ratios=(4,), trim_bits=None, cascode=False)
+    assert cell.info["centroid_offsets"] == {"A": (0.0, 0.0)}
+
+
+def test_report_is_quiet_unless_asked(tmp_path, capsys):
+    build(tmp_path / "mirror.gds", reference=1, ratios=(3,), trim_bits=None, cascode=False)
+    assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Trim widths and folded rows
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bits", [1, 2, 3, 4, 5, 6])
+def test_every_trim_width_builds(tmp_path, bits):
+    cell = build(tmp_path / "mirror.gds", reference=2, ratios=(4,), cascode=False, trim_bits=bits)
+    trim = [(leg.units, leg.gate) for leg in cell.info["legs"] if leg.gate.startswith("b")]
+    assert trim == [(2 ** bit, f"b{bit}") for bit in range(bits)]
+    assert {f"b{bit}" for bit in range(bits)} <= set(cell.ports)
+    assert f"b{bits}" not in cell.ports
+
+
+def test_folded_rows_hold_every_unit(tmp_path):
+    cell = build(tmp_path / "mirror.gds", device="pmos", reference=2, ratios=(49,), cascode=False,
+                 trim_bits=6, rows=4)
+    patterns = cell.info["pattern"]
+    assert len(patterns) == 4
+    counts = {leg.label: leg.units for leg in cell.info["legs"]}
+    assert {label: "".join(patterns).count(label) for label in counts} == counts
+    assert cell.info["rows"] == ["switch", "mirror"] * 4
+    # rows 0 and 3 (1 and 2) hold the same units, but for the 1-unit leg in a middle row
+    assert sorted(patterns[0]) == sorted(patterns[3])
+    assert sorted(patterns[1].replace("1", "")) == sorted(patterns[2].replace("1", ""))
+    assert "".join(patterns[1:3]).count("1") == 1
+
+
+def test_folded_even_legs_share_the_centroid(tmp_path):
+    cell = build(tmp_path / "mirror.gds", reference=4, ratios=(2,), cascode=False, trim_bits=None, rows=2)
+    dx, dy = cell.info["centroid_offsets"]["A"]
+    assert dx == pytest.approx(0, abs=1e-6) and dy == pytest.approx(0, abs=1e-6)
+
+
+def test_given_row_patterns_are_kept(tmp_path):
+    cell = build(tmp_path / "mirror.gds", reference=2, ratios=(1,), cascode=False, trim_bits=None, rows=2,
+                 pattern=("RA", "AR"))
+    assert cell.info["pattern"] == ["RA", "AR"]
 
 
 def test_given_pattern_is_kept(tmp_path):
@@ -178,6 +251,7 @@ def test_stack_bad_rows_raise(rows, starts, legal):
 
 @pytest.mark.parametrize("cell, labels", [
     ("mirror_trim", {"iref", "out", "vcas", "b0", "b1", "b2", "vdd", "vss"}),
+    ("mirror_trim6", {"iref", "out", "b0", "b1", "b2", "b3", "b4", "b5", "vdd", "vss"}),
     ("mirror_cascode", {"iref", "out", "vcas", "vss"}),
     ("mirror_load_p", {"iref", "out", "vdd"}),
 ])

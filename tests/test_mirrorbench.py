@@ -19,6 +19,8 @@ import ideal_trim as cases  # noqa: E402
 ROOT = Path(__file__).parents[1]
 LIMITS = tomllib.loads((ROOT / "signoff" / "camp.limits.toml").read_text())
 DNL_LIMIT = next(row["max"] for row in LIMITS["spec"] if row["name"] == "trim_dnl")
+CONFIG = tomllib.loads((ROOT / "signoff" / "camp.toml").read_text())
+DNL6_LIMIT = next(row["max"] for row in CONFIG["spec"] if row["name"] == "trim6_dnl")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
@@ -167,16 +169,94 @@ def test_ratio_without_figure_fails(tmp_path, capsys, iout, iref, message):
 
 
 # ----------------------------------------------------------------------------
+# Six bits and INL
+# ----------------------------------------------------------------------------
+
+def msb_steps(dnl, bits=6):
+    """Steps with the MSB step dnl LSB wide of the ideal, the others giving it back evenly."""
+    top = 2 ** bits - 1
+    steps = [1 - dnl / (top - 1)] * top
+    steps[top // 2] = 1 + dnl
+    return steps
+
+
+def test_six_bit_ideal_steps_give_zero(tmp_path, capsys):
+    code, found, _ = post(capsys, "dnl", "--bits", 6, trim_log(tmp_path, [1] * 63))
+    assert code == 0
+    assert found["dnl_abs_lsb"] == pytest.approx(0, abs=1e-9)
+    assert found["inl_abs_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("dnl, passes", [(0.501, False), (0.499, True), (-0.501, False), (-0.499, True)])
+def test_six_bit_msb_step_against_limit(tmp_path, capsys, dnl, passes):
+    code, found, captured = post(capsys, "dnl", "--bits", 6, trim_log(tmp_path, msb_steps(dnl)))
+    assert code == 0
+    assert found["dnl_abs_lsb"] == pytest.approx(abs(dnl), abs=1e-6)
+    assert found["dnl_msb_lsb"] == pytest.approx(dnl, abs=1e-6)
+    assert found["dnl_worst_step"] == 31
+    assert "code 31 to 32" in captured.out
+    assert (found["dnl_abs_lsb"] <= DNL6_LIMIT) is passes
+
+
+@pytest.mark.parametrize("rise, fall, worst, code", [(0.06, 0.08, -0.8, 40), (0.08, 0.06, 0.8, 10)])
+def test_inl_picks_the_larger_bow_in_both_orders(tmp_path, capsys, rise, fall, worst, code):
+    # a bow up to code 10 and back by code 20, and a bow down to code 40 and back by code 50
+    steps = [1.0] * 63
+    steps[0:10] = [1 + rise] * 10
+    steps[10:20] = [1 - rise] * 10
+    steps[30:40] = [1 - fall] * 10
+    steps[40:50] = [1 + fall] * 10
+    status, found, _ = post(capsys, "dnl", "--bits", 6, trim_log(tmp_path, steps))
+    assert status == 0
+    # by hand: 10 rise LSB at code 10, -10 fall LSB at code 40
+    assert {10: 10 * rise, 40: -10 * fall}[code] == pytest.approx(worst)
+    assert found["inl_worst_code"] == code
+    assert found["inl_abs_lsb"] == pytest.approx(abs(worst), abs=1e-6)
+
+
+def test_inl_of_a_three_bit_log(tmp_path, capsys):
+    # the 3 to 4 step 0.5 LSB wide, steps 0 to 2 giving it back: code 3 is 0.5 LSB low
+    code, found, _ = post(capsys, "dnl", trim_log(tmp_path, [5 / 6, 5 / 6, 5 / 6, 1.5, 1, 1, 1]))
+    assert code == 0
+    assert found["inl_abs_lsb"] == pytest.approx(0.5, abs=1e-6)
+    assert found["inl_worst_code"] == 3
+
+
+@pytest.mark.parametrize("bits", ["0", "7", "x", "2.5", ""])
+def test_bad_bits_fail(tmp_path, capsys, bits):
+    code, found, captured = post(capsys, "dnl", "--bits", bits, trim_log(tmp_path, [1] * 63))
+    assert code == 2
+    assert found == {}
+    assert f"bits = {bits!r}: must be a whole number from 1 to 6" in captured.err
+
+
+def test_six_bits_on_a_three_bit_log_fail(tmp_path, capsys):
+    code, found, captured = post(capsys, "dnl", "--bits", 6, trim_log(tmp_path, [1] * 7))
+    assert code == 2
+    assert found == {}
+    assert "iout_down_8 is not printed" in captured.err
+
+
+def test_missing_six_bit_code_fails(tmp_path, capsys):
+    code, found, captured = post(capsys, "dnl", "--bits", 6, trim_log(tmp_path, [1] * 63, drop=("iout_up_40",)))
+    assert code == 2
+    assert found == {}
+    assert "iout_up_40 is not printed" in captured.err
+
+
+# ----------------------------------------------------------------------------
 # Post commands of signoff/camp.toml
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench, figure", [("trim", "dnl_abs_lsb"), ("mirror", "ratio_error_pct")])
+@pytest.mark.parametrize("bench, figure", [("trim", "dnl_abs_lsb"), ("trim6", "inl_abs_lsb"),
+                                           ("mirror", "ratio_error_pct")])
 def test_post_command_of_config(tmp_path, bench, figure):
     # signoff runs the post with bash from the project's root, SIGNOFF_DIR naming the run folder.
-    config = tomllib.loads((ROOT / "signoff" / "camp.toml").read_text())
-    command = next(entry["post"] for entry in config["bench"] if entry["name"] == bench)
+    command = next(entry["post"] for entry in CONFIG["bench"] if entry["name"] == bench)
     if bench == "trim":
         trim_log(tmp_path, [1] * 7)
+    elif bench == "trim6":
+        trim_log(tmp_path, [1] * 63)
     else:
         ratio_log(tmp_path)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))

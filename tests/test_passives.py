@@ -92,6 +92,36 @@ def test_active_units_nearest_the_centre(rows, columns, active, places):
     assert cell.info["active"] == places
 
 
+@pytest.mark.parametrize("rows, columns, active", [(3, 4, 2), (4, 4, 4), (5, 5, 9), (4, 6, 8)])
+def test_every_site_holds_a_unit(tmp_path, rows, columns, active):
+    path = tmp_path / "cap.gds"
+    cell = capacitor.cmim_array(kit.new_layout(), "cap", unit=5.0, rows=rows, columns=columns, active=active)
+    cell.label_ports()
+    cell.write(path)
+    sites = (rows + 2) * (columns + 2)
+    assert count_cells(path, "cmim") == sites
+    assert len(cell.info["dummies"]) == sites - active
+    assert not set(cell.info["dummies"]) & set(cell.info["active"])
+    result = subprocess.run([sys.executable, "-m", "camp.rules", str(path)], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"{sites} cmim sites checked" in result.stdout
+
+
+@pytest.mark.parametrize("rows, columns, active", [(3, 4, 2), (4, 4, 4), (5, 5, 9), (4, 6, 8), (6, 6, 16)])
+def test_active_units_share_the_grid_centre(rows, columns, active):
+    cell = capacitor.cmim_array(kit.new_layout(), "cap", unit=5.0, rows=rows, columns=columns, active=active)
+    places = cell.info["active"]
+    centre = (sum(i for i, _ in places) / active, sum(j for _, j in places) / active)
+    assert centre == pytest.approx(((columns + 1) / 2, (rows + 1) / 2))
+
+
+def test_enclosed_dummy_is_refused():
+    ring = capacitor._ring(3, 3)
+    with pytest.raises(ValueError, match=r"active = 8: the dummies at \[\(2, 2\)\] are enclosed"):
+        capacitor._reach_ring(ring | {(2, 2)}, ring, "active", 8)
+    capacitor._reach_ring(ring | {(1, 2), (2, 2)}, ring, "active", 7)
+
+
 @pytest.mark.parametrize("segments, end", [(1, "top"), (2, "bottom"), (3, "top"), (4, "bottom")])
 def test_chain_ends_on_the_right_pad(segments, end):
     cell = resistor.rppd_segment(kit.new_layout(), "res", w=1.0, l=6.5, segments=segments)

@@ -87,7 +87,7 @@ def run(text, folder):
 # ----------------------------------------------------------------------------
 
 def currents(steps, base=30e-6, lsb=10e-6):
-    """Output currents of codes 0 to 7 from 7 step sizes in LSB."""
+    """Output currents of codes 0 to n from n step sizes in LSB."""
     points = [base]
     for step in steps:
         points.append(points[-1] + step * lsb)
@@ -100,8 +100,8 @@ def log_text(down, up, iref=10e-6, drop=(), extra=()):
     drop leaves out the named values, and extra lines are added at the end.
     """
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
-    values = [(f"iout_down_{code}", down[code]) for code in range(7, -1, -1)]
-    values += [("iref", iref)] + [(f"iout_up_{code}", up[code]) for code in range(8)]
+    values = [(f"iout_down_{code}", down[code]) for code in range(len(down) - 1, -1, -1)]
+    values += [("iref", iref)] + [(f"iout_up_{code}", up[code]) for code in range(len(up))]
     for name, number in values:
         if name not in drop:
             lines.append(f"{name} = {number:.10e}")

@@ -12,11 +12,12 @@ The primitives built so far are listed below. Each draws its own dummies and gua
 | guard ring | camp.guardring | closed ring of ptap1 on vss, or of ntap1 in NWell on vdd (1 um wide at least) |
 | interdigitated pair | camp.diffpair | one row D ABBA ... ABBA D, gates above, source and drains on Metal2 tracks below |
 | common-centroid pair | camp.diffpair | ABBA over BAAB, one shared source and drain block, gate blocks joined on Metal3 |
-| mirror | camp.mirror | reference and output legs of one unit size, optional cascode on every leg, optional 3-bit binary-weighted trim with a series switch per leg |
-| cap_cmim array | camp.capacitor | cmim units in a grid inside a ring of dummies on vss, active units in parallel, top plate out on TopMetal2 and bottom plate on Metal4 |
+| mirror | camp.mirror | reference and output legs of one unit size, optional cascode on every leg, optional binary-weighted trim of 1 to 6 bits with a series switch per leg, rows folded into groups with tap bars between them, centroid offset of every leg |
+| cap_cmim array | camp.capacitor | cmim units filling a grid inside a ring of dummies on vss, active units in parallel about the centre, top plate out on TopMetal2 and bottom plate on Metal4 |
 | rppd segment | camp.resistor | rppd strips in series with a dummy strip at each side on vss, in a ptap ring |
+| inverter, NAND2 | camp.logic | kit nmos and pmos PCells, NMOS in a ptap ring below PMOS in an ntap ring, a, b and y on Metal2 |
 
-Sizes are in um on the 5 nm grid. A size off the grid, a finger under 0.3 um that is no multiple of 10 nm, a unit count that the pattern cannot take, a trim other than 3 bits, a mirror ratio that is no whole number of units, a cascode without its size and an unknown device or kit raise ValueError naming the parameter, its value and the legal range, and no file is written.
+Sizes are in um on the 5 nm grid. A size off the grid, a finger under 0.3 um that is no multiple of 10 nm, a unit count that the pattern cannot take, a trim outside 1 to 6 bits, a mirror ratio that is no whole number of units, a cascode without its size and an unknown device or kit raise ValueError naming the parameter, its value and the legal range, and no file is written.
 
 ## 2. Test cells
 
@@ -29,8 +30,11 @@ The test cells below are built by the scripts in cells/, each beside a hand-writ
 | dp_centroid_n | sg13_lv_nmos | 5.5 / 3.0 | 1 | 4 | ptap, vss |
 | dp_centroid_p | sg13_lv_pmos | 1.5 / 1.0 | 2 | 4 | ntap, vdd |
 | mirror_trim | sg13_lv_nmos | 1.0 / 2.0, cascode 2.0 / 0.5, switch 1.0 / 0.13 | 1 | R 1, base 3, trim 1, 2, 4 | ptap, vss |
+| mirror_trim6 | sg13_lv_pmos | 2.0 / 5.0, switch 2.0 / 0.13 | 1 | R 2, base 98, trim 1 to 32, in 4 groups | ntap, vdd |
 | mirror_cascode | sg13_lv_nmos | 1.0 / 2.0, cascode 2.0 / 0.5 | 1 | R 1, out 4 | ptap, vss |
 | mirror_load_p | sg13_lv_pmos | 2.0 / 0.7 | 2 | R 2, out 2 | ntap, vdd |
+| inv | sg13_lv_nmos, sg13_lv_pmos | 0.5 / 0.13, 1.0 / 0.13 | 1 | one device each | ptap, vss and ntap, vdd |
+| nand2 | sg13_lv_nmos, sg13_lv_pmos | 1.0 / 0.13, 1.0 / 0.13 | 1 | two devices each | ptap, vss and ntap, vdd |
 
 The passive test cells are listed below, each beside its schematic.
 
@@ -41,9 +45,9 @@ The passive test cells are listed below, each beside its schematic.
 | rppd_segment_rz | rppd | 4 strips of 1 x 4.9 um in series, about 5.4 kohm | dummy strips and ptap on vss |
 | rppd_segment_small | rppd | 3 strips of 0.5 x 2 um in series, about 3.5 kohm | dummy strips and ptap on vss |
 
-dp_centroid_n is sized like the OTA input pair (22/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink, and mirror_load_p has the length of its first-stage load (0.7 um). cmim_array_cc and rppd_segment_rz are drawn as the OTA's Cc (0.740 pF) and Rz (5.376 kohm by hand), and own rows of signoff/camp.toml hold each within 15 % of that value at every corner. tests/test_sizing.py fails when these cells or rows no longer follow the sizing.
+dp_centroid_n is sized like the OTA input pair (22/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink, mirror_trim6 like the oscillator's 6-bit charging mirror, and mirror_load_p has the length of its first-stage load (0.7 um). cmim_array_cc and rppd_segment_rz are drawn as the OTA's Cc (0.740 pF) and Rz (5.376 kohm by hand), and own rows of signoff/camp.toml hold each within 15 % of that value at every corner. tests/test_sizing.py fails when these cells or rows no longer follow the sizing.
 
-Four testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
+Six testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb and inl_abs_lsb. The trim6 bench does the same for mirror_trim6 over all 64 codes (`dnl --bits 6`), and an own row holds its DNL at 0.5 LSB. The logic bench gives the switching threshold of inv and nand2 and their delays into 20 fF. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
 
 ## 3. OTA
 
@@ -77,4 +81,4 @@ The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and 
 
 ## 6. Sign-off
 
-signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OTA. camp.toml includes the locked table signoff/camp.limits.toml and adds two own rows on the Cc and Rz test cells. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
+signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OTA. camp.toml includes the locked table signoff/camp.limits.toml and adds own rows on the Cc and Rz test cells and on the DNL of mirror_trim6. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
