@@ -5,6 +5,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -208,6 +209,21 @@ def test_wider_pmos_moves_the_edges_apart(tmp_path):
     assert wide["tplh_inv_ps"] < 0.6 * plain["tplh_inv_ps"]
     assert wide["tphl_inv_ps"] > plain["tphl_inv_ps"]
     assert wide["vm_inv"] > plain["vm_inv"] + 0.05
+
+
+@pytest.mark.parametrize("wp, slowest", [(0.3, "tplh_inv_ps"), (3.0, "tphl_inv_ps")])
+def test_slowest_edge_in_both_orders(tmp_path, wp, slowest):
+    figures = bench(tmp_path, wp)
+    edges = {name: figures[name] for name in ("tphl_inv_ps", "tplh_inv_ps", "tphl_nand2_ps", "tplh_nand2_ps")}
+    assert max(edges, key=edges.get) == slowest
+    assert figures["delay_max_ps"] == pytest.approx(edges[slowest], rel=1e-9)
+
+
+def test_delay_row_against_schematic(tmp_path):
+    config = tomllib.loads((ROOT / "signoff" / "camp.toml").read_text())
+    limit = next(row["max"] for row in config["spec"] if row["name"] == "logic_delay")
+    figures = bench(tmp_path)
+    assert figures["delay_max_ps"] <= limit
 
 
 def test_missing_bench_netlist_fails(tmp_path, monkeypatch):

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from camp import kit, mirror
+from camp import guardring, kit, mirror
 
 ROOT = Path(__file__).parents[1]
 GOOD = {"device": "nmos", "w": 1.0, "l": 2.0, "reference": 1, "ratios": (3,), "cascode": True,
@@ -264,3 +264,35 @@ def test_cell_script_labels_its_pins(tmp_path, cell, labels):
     schematic = (ROOT / "cells" / f"{cell}.spice").read_text()
     pins = next(line.split()[2:] for line in schematic.splitlines() if line.startswith(".subckt"))
     assert set(pins) == labels
+
+
+# ----------------------------------------------------------------------------
+# Tap bars
+# ----------------------------------------------------------------------------
+
+def test_tap_bars_stand_between_groups(tmp_path):
+    cell = build(tmp_path / "mirror.gds", device="pmos", reference=2, ratios=(8,), cascode=False, trim_bits=None,
+                 rows=3)
+    bars = cell.info["bars"]
+    assert len(bars) == 2
+    assert all(cell.info["ring"]["inner"].contains(bar.p1) and cell.info["ring"]["inner"].contains(bar.p2)
+               for bar in bars)
+    assert bars[0].top < bars[1].bottom
+    # iref tracks stand below, between and above the bars, none on them
+    levels = [box.center().y for box in cell.info["tracks"]["iref"]]
+    edges = [float("-inf"), bars[0].bottom, bars[0].top, bars[1].bottom, bars[1].top, float("inf")]
+    assert [sum(low < y < high for y in levels) > 0 for low, high in zip(edges, edges[1:])] == [True, False] * 2 + [True]
+
+
+def test_one_group_has_no_bar(tmp_path):
+    cell = build(tmp_path / "mirror.gds")
+    assert "bars" not in cell.info
+
+
+@pytest.mark.parametrize("kind, y, starts", [("ptap", 2.0, "kind = 'ptap': "), ("ntap", -5.0, "y = -5.0 um: ")])
+def test_bar_refuses_a_wrong_kind_or_place(kind, y, starts):
+    layout = kit.new_layout()
+    cell = mirror.mirror(layout, "mirror", "pmos", w=1.0, l=1.0, reference=1, ratios=(1,))
+    with pytest.raises(ValueError) as error:
+        guardring.bar(cell, kind, y)
+    assert str(error.value).startswith(starts), str(error.value)

@@ -91,5 +91,18 @@ print tphl_inv_ps
 print tplh_inv_ps
 print tphl_nand2_ps
 print tplh_nand2_ps
+
+* slowest of the four edges
+let delay_max_ps = tphl_inv_ps
+if tplh_inv_ps > delay_max_ps
+  let delay_max_ps = tplh_inv_ps
+end
+if tphl_nand2_ps > delay_max_ps
+  let delay_max_ps = tphl_nand2_ps
+end
+if tplh_nand2_ps > delay_max_ps
+  let delay_max_ps = tplh_nand2_ps
+end
+print delay_max_ps
 .endc
 "}
