@@ -84,7 +84,7 @@ In the interdigitated pair the gate tracks lie above the row and the source and 
 
 ## 6. Mirror and trim array
 
-camp.mirror.mirror draws a current mirror of one unit size with a reference leg R, whose drain is tied to the mirror gates at iref, and one or more output legs A, B and so on. Each leg is a number of units, and every unit is one PCell instance. The rows are stacked from the bottom in the order series switches (trim only), mirror devices and cascodes, and every row holds every leg in one pattern with a dummy at each end. Each row has its source and drain tracks below it and its gate tracks above it, on Metal2. A net that reaches more than one track block is joined by a Metal3 riser on the right of the rows. One guard ring of the device's type surrounds all rows, and the rail tracks and dummies are tied into it.
+camp.mirror.mirror draws a current mirror of one unit size with a reference leg R, whose drain is tied to the mirror gates at iref, and one or more output legs A, B and so on. Each leg is a number of units, and every unit is one PCell instance. The rows are stacked from the bottom in the order series switches (trim only), mirror devices and cascodes, and every row holds every leg in one pattern with a dummy at each end. A large mirror can be folded into several such groups of rows, each holding a share of every leg. Each row has its source and drain tracks below it and its gate tracks above it, on Metal2. A net that reaches more than one track block is joined by a Metal3 riser on the right of the rows. One guard ring of the device's type surrounds all rows, and the rail tracks and dummies are tied into it.
 
 The parameters are listed below.
 
@@ -97,17 +97,31 @@ The parameters are listed below.
 | ratios | | output current over reference current for each output leg, 1 to 8 legs; ratio times reference must be a whole number of units |
 | cascode | | True stacks a cascode unit on every leg, all gates on vcas |
 | cascode_w, cascode_l | um | size of the cascode unit, required with cascode because it sets the overdrive and so the headroom of every leg |
-| trim_bits | | None, or 3 for the binary-weighted trim array |
+| trim_bits | | None, or 1 to 6 for the binary-weighted trim array |
 | switch_w, switch_l | um | size of the switch unit, by default w and 0.13 um |
-| pattern | | the row's letters without dummies, by default mirror-symmetric |
+| rows | | groups of rows, 1 to 8 |
+| pattern | | the row's letters without dummies, one string per group, by default mirror-symmetric |
+| report | | True prints the centroid offset of every leg |
 
-All legs together hold 2 to 64 units. A trim width other than 3 bits, a ratio that gives a fraction of a unit and a cascode without its size raise ValueError naming the parameter.
+All legs together hold 2 to 192 units. A trim width outside 1 to 6 bits, a ratio that gives a fraction of a unit, a group count outside 1 to 8, a pattern that does not hold exactly the legs' units and a cascode without its size raise ValueError naming the parameter, its value and the legal range.
 
 With reference = 0 the mirror has no reference leg. Its diode is drawn in another block, iref is only the gate port, and each ratio counts units. The OTA's sink is drawn so, with M8 in the tail mirror as its diode.
 
-With trim_bits = 3 the first output leg A is the base leg, and three trim legs 1, 2 and 4 of that many units join its output. Further output legs stay untrimmed and carry an always-on switch. Each trim leg has a series switch between its mirror source and the rail, gated directly by its bit, so a clear bit turns the leg off and no gate is left floating. The reference and base legs carry an always-on switch of the same unit size, so every leg sees the same source drop. An NMOS mirror's bits are active high and its always-on switches are gated by vdd. A PMOS mirror's bits are active low and its always-on switches are gated by vss. The output current at code c is (A + c) / R times the reference current.
+With trim_bits = n the first output leg A is the base leg, and n trim legs of 1, 2, 4 ... 2^(n-1) units join its output. They are labelled 1, 2, 4, 8, S (16) and T (32) in the pattern, and bit k (port bk) switches the leg of 2^k units. Further output legs stay untrimmed and carry an always-on switch. Each trim leg has a series switch between its mirror source and the rail, gated directly by its bit, so a clear bit turns the leg off and no gate is left floating. The reference and base legs carry an always-on switch of the same unit size, so every leg sees the same source drop. An NMOS mirror's bits are active high and its always-on switches are gated by vdd. A PMOS mirror's bits are active low and its always-on switches are gated by vss. The output current at code c is (A + c) / R times the reference current.
 
-The default pattern puts half of each leg's units on the left in an evenly spread order, the odd units in the middle with the reference at the centre, and the mirror image of the left half on the right. Every leg with an even number of units then has its centroid at the row's centre. The pattern of mirror_trim is 4A24AR142A4, in which the centroid of the base leg A lies 1.03 um and that of the 1-unit leg 3.10 um (one unit pitch) from the centre, because three legs have an odd number of units.
+The default pattern puts half of each leg's units on the left in an evenly spread order, the odd units in the middle with the reference at the centre, and the mirror image of the left half on the right. Every leg with an even number of units then has its centroid at the row's centre. A leg with an odd number of units keeps one unit in the middle block, so it is centred only when it is the reference and the other odd legs stand in equal numbers on both sides of it. Every other odd leg is off the centre. Such a mirror still builds, and component.info["centroid_offsets"] holds each leg's offset (dx, dy) in um from the reference leg's centroid, or from the centre of all mirror units when there is no reference leg. With report = True the offsets are printed, one line per leg.
+
+The offsets of some single-row mirrors of 1/2 um units (pitch 3.10 um) are given below, as the primitive reports them.
+
+| Reference | Outputs | Pattern | Offset of the output legs |
+|---|---|---|---|
+| 2 | 2 | RAAR | A 0 |
+| 1 | 4 | AARAA | A 0 |
+| 2 | 6 | ARAAAARA | A 0 |
+| 1 | 3 | ARAA | A +2.067 um (2/3 pitch) |
+| 1 | 3, trim 1, 2, 4 (mirror_trim) | 4A24AR142A4 | A -1.033 um, 1 +3.100 um, 2 and 4 0 |
+
+With rows = n the units of each leg are shared out over n groups, with groups k and n - 1 - k given equal shares wherever the count allows. A unit left over goes to the middle group, or to the lighter of the two middle groups. Each group gets the default pattern of its share, and the upper half of the groups read it right to left, so a pair of groups shares one centroid in x. Between two groups a tap bar of the ring's kind runs across the ring and joins it on Metal1, so that no device stands more than 20 um from a tie (LU.a and LU.b). The offsets in y that remain come from groups with unequal numbers of tracks.
 
 The ports are given below.
 
@@ -116,7 +130,7 @@ The ports are given below.
 | iref | metal2 | reference input, drain of the reference leg and mirror gates |
 | out, or out1, out2, ... | metal2 | outputs, one per output leg |
 | vcas | metal2 | cascode gates (cascode only) |
-| b0, b1, b2 | metal2 | trim bits of the 1, 2 and 4 unit legs (trim only) |
+| b0, b1, ... | metal2 | trim bits, bk for the leg of 2^k units (trim only) |
 | vdd (NMOS) or vss (PMOS) | metal2 | gates of the always-on switches (trim only) |
 | vss (NMOS) or vdd (PMOS) | metal1 | rail, ring, dummies and body |
 
@@ -124,9 +138,9 @@ camp.mirror.stack draws any rows of units in one ring with the same tracks, rise
 
 ## 7. Capacitor array
 
-camp.capacitor.cmim_array places square cap_cmim units in a grid of rows by columns with one ring of dummy units around it. The active units are those nearest the centre of the grid, and they must form one block whose lowest row holds two neighbours. Units stand 1.8 um apart, so the Metal5 bottom plates, which reach 0.6 um beyond each MIM, keep 0.6 um between them.
+camp.capacitor.cmim_array places square cap_cmim units in a grid of rows by columns with one ring of dummy units around it. Every site holds a unit, and an inner site that is not active holds a dummy like those of the ring, so every active unit sees the same neighbours. The active units are taken about the centre of the grid, nearest first. Where only part of a set of sites at one distance is needed, the sites are taken in pairs that are point-symmetric about the centre, so the active units' centroid is the centre of the grid whenever the count allows it. They must form one block whose lowest row holds two neighbours, and every dummy must reach the ring through other dummies. Units stand 1.8 um apart, so the Metal5 bottom plates, which reach 0.6 um beyond each MIM, keep 0.6 um between them.
 
-The kit's TopMetal1 plate must stay inside its MIM, because TopMetal1 beside a MIM must keep 0.6 um from it (MIM.e). The top plates are therefore joined one level up. Every unit carries a TopVia2 stack on its plate, and TopMetal2 straps join the active units and, apart, the dummies. The bottom plates are joined by Metal5 straps across the gaps. The top plate leaves on TopMetal2 and the bottom plate on Metal4, both from the gap between the two middle units of the lowest active row, straight down through the gap between two dummies. The TopVia2 stacks of those two dummies are moved away from the exit to keep TM2.b, and their TopMetal2 link is left out. The dummy top and bottom plates meet in a Metal5 to TopMetal2 stack 3 um left of the ring.
+The kit's TopMetal1 plate must stay inside its MIM, because TopMetal1 beside a MIM must keep 0.6 um from it (MIM.e). The top plates are therefore joined one level up. Every unit carries a TopVia2 stack on its plate, and TopMetal2 straps join the active units and, apart, the dummies. The bottom plates are joined by Metal5 straps across the gaps. The top plate leaves on TopMetal2 and the bottom plate on Metal4, both from the gap between the two middle units of the lowest active row, straight down through the gap between two dummies of every row below the lowest active one. The TopVia2 stacks of those dummies are moved away from the exit to keep TM2.b, and their TopMetal2 link is left out. The dummy top and bottom plates meet in a Metal5 to TopMetal2 stack 3 um left of the ring.
 
 The parameters are listed below.
 
@@ -134,7 +148,7 @@ The parameters are listed below.
 |---|---|---|
 | unit | um | side of a unit, 5 to 75 on the 5 nm grid |
 | rows, columns | | inner grid, 1 to 16 each |
-| active | | active units, 2 to rows x columns, by default all |
+| active | | active units, 2 to rows x columns, by default all; the other inner sites hold dummies |
 
 The ports are given below, in the order of the schematic.
 
@@ -143,6 +157,8 @@ The ports are given below, in the order of the schematic.
 | top | topmetal2 | top plates of the active units |
 | bottom | metal4 | bottom plates of the active units |
 | vss | topmetal2 | both plates of every dummy |
+
+Arrays of 3 x 4 sites with 2 active units, 4 x 6 with 8 and 5 x 5 with 9, built by tests/test_passives.py, pass `python3 -m camp.rules`, and the same arrays passed the kit's KLayout DRC deck (ihp-sg13g2.drc) run on them directly. No test cell with inner dummies is signed off yet.
 
 ## 8. Resistor segment
 
@@ -190,6 +206,20 @@ The ratio of mirror_cascode is given below from the same run. The limit of ratio
 
 Mismatch is not part of the locked rows. It was run once at tt with 100 samples by `signoff sim signoff/camp.toml trim --corner tt --samples 100` and the same for the mirror bench, which is not a sign-off. The trim DNL stayed between 0.004 and 0.120 LSB (sigma 0.024 LSB). The 1:4 ratio had a sigma of 1.6 % and its error reached 4.1 % in the worst sample, because the reference is one unit of 1/2 um. A mirror that must hold its ratio under mismatch needs a larger reference leg.
 
+mirror_trim6 is the oscillator's 6-bit charging mirror: a PMOS mirror with a reference leg of 2 units, a base leg of 98 units and trim legs of 1 to 32 units, each unit 2/5 um with a 2/0.13 um switch, in 4 groups of rows. It measures 277.0 x 86.6 um (23975 um2). The unit is sized for DR-28 (a 3-sigma DNL of at most 0.5 LSB at the MSB step, code 31 to 32), where 63 units change sides, so the unit's current mismatch must stay near 0.5 / (3 x sqrt(63)) = 2.1 %. A first unit of 2/4 um gave a 3-sigma of 0.466 LSB about a sample mean of +0.044 LSB (0.510 LSB in all) in the mismatch run described below, so the length was raised to 5 um. The 4 groups keep the cell at about 3:1 instead of one row over 800 um long, and the tap bars between them keep every PMOS within 20 um of an ntap (LU.a), which failed with no bars.
+
+The trim6 bench feeds 55 nA out of iref, about the unit current of the oscillator's charging mirror (3.6 uA over 130 units), holds out at vdd/2 and steps the code from 63 down to 0 and back. The figures below are from the extracted netlist of `signoff run signoff/camp.toml` (signoff 1.6c, run on commit d79e5aa). The up sweep gave the same currents at every code.
+
+| Corner | Code 0 (uA) | Code 63 (uA) | LSB (nA) | dnl_abs_lsb | inl_abs_lsb | Worst step |
+|---|---|---|---|---|---|---|
+| tt | 2.7198 | 4.4644 | 27.69 | 0.017 | 0.024 | 31 to 32 |
+| ss_cold | 2.7075 | 4.4496 | 27.65 | 0.020 | 0.019 | 31 to 32 |
+| ff_hot | 3.2391 | 4.5065 | 20.12 | 0.018 | 0.037 | 31 to 32 |
+
+The own row trim6_dnl holds dnl_abs_lsb at 0.5 LSB, the limit of the locked 3-bit row. INL is taken from the line through codes 0 and 63. As a hand check, the tt currents give an LSB of (4.46439 - 2.71978) / 63 = 27.692 nA, and code 31 at 3.57889 uA lies (3.57889 - 2.71978) / 0.027692 - 31 = +0.024 LSB off that line, as the post script printed. At ff_hot code 0 carries 3.24 uA against 49 x 55 nA = 2.70 uA and the LSB falls by 27 %, because the 63 units of open switches (2/0.13 um each) leak about 0.54 uA at 125 C. The DNL stays small because every leg leaks in proportion to its width, but the oscillator's trim span at hot is that much smaller.
+
+Mismatch was run at tt with 30 fixed-seed samples on the schematic by `signoff sim signoff/camp.toml trim6 --schematic --corner tt --samples 30` on commit d79e5aa, which is not a sign-off. The DNL at the MSB step had a mean of +0.039 LSB and a sigma of 0.134 LSB, so its 3-sigma is 0.401 LSB (0.440 LSB with the mean), within the 0.5 LSB of DR-28. The samples ranged from -0.180 to +0.360 LSB. The largest DNL of any step in a sample was 0.360 LSB and the largest INL 0.199 LSB.
+
 ## 11. Passive test cells
 
 The passive test cells are measured on their extracted netlists (parasitics = "rc") by two benches. The cap bench drives both top plates with 1 V AC at 1 MHz and reads each bottom plate current through a sense source, so the capacitance is the imaginary part of that current over 2 pi f. The res bench holds 0.1 V across each segment and reads the current at b. The hand values below use the kit's figures. A cap_cmim unit gives 1.5 fF/um2 of area plus 0.04 fF/um of perimeter (the kit model's CJSW). An rppd strip gives 260 ohm/sq plus 35 ohm um / w at each contact end.
@@ -204,3 +234,50 @@ The figures at tt are given below, from `signoff run signoff/camp.toml` (signoff
 | rppd_segment_small | 3 strips of 0.5 x 2 um | 3.54 kohm | 3.47 kohm | 3.50 kohm | 3.80 kohm | 3.22 kohm |
 
 Each cmim hand value is the area term 16 x 30.25 um2 x 1.5 fF/um2 = 0.726 pF (or 4 x 25 um2 x 1.5 fF/um2 = 150 fF) plus the perimeter term. Each rppd hand value is segments x (260 ohm x l / w + 2 x 35 ohm um / w). The schematic matches the hand value of the arrays to 0.1 %, and the extracted arrays read 1 to 2 % above it, from the wiring and straps over the plates. The rppd schematic reads 1 to 2 % under the hand value, which leaves out the model's width correction. The ss_cold and ff_hot columns hold the wcs and bcs passive corners with temperature. cmim_array_cc and rppd_segment_rz are drawn as the OTA's Cc and Rz, and the own rows of signoff/camp.toml hold each within 15 % of the sizing's hand value at every corner (0.629 to 0.851 pF and 4.57 to 6.18 kohm). All four cells pass drc, lvs and pex with parasitics = "rc", so none needed "c".
+
+## 12. Logic cells
+
+camp.logic draws static CMOS gates from the kit's nmos and pmos PCells, for the oscillator's latch and clk driver. No kit standard cell is used. The NMOS devices stand in one row inside a ptap ring on vss, and the PMOS devices in one row inside an ntap ring on vdd, 1 um above the NMOS ring. Both rows are drawn by camp.mirror.stack, so each unit has a dummy at each row end with every terminal on the rail, and its drain, source and gate tracks on Metal2. Both rows start at the same x and have units of one width, so their columns line up. The inputs and y leave each row on a Metal2 track and are joined on Metal3 risers right of both rings. Each tap ring is its own rail port, so it reaches its labelled pin on Metal1 with no via.
+
+The gates are listed below.
+
+| Gate | Function | Pull-down | Pull-up |
+|---|---|---|---|
+| logic.inverter | y = not a | one NMOS | one PMOS |
+| logic.nand2 | y = not (a and b) | NMOS a (at y) in series with NMOS b (at vss), joined by net x | PMOS a and b in parallel |
+
+The parameters are listed below. Both gates take the same ones.
+
+| Parameter | Unit | Legal range |
+|---|---|---|
+| wn, wp | um | finger width of every NMOS and every PMOS, 0.15 to 100 on the 5 nm grid, a multiple of 10 nm below 0.3 |
+| l | um | 0.13 to 10 |
+| fingers | | 1 to 8 per device |
+
+The ports are given below.
+
+| Port | Layer | Net |
+|---|---|---|
+| a, b | metal2 | inputs (b on nand2 only), on the NMOS row's gate track |
+| y | metal2 | output, on the NMOS row's drain track |
+| vss | metal1 | ptap ring, NMOS body and dummies |
+| vdd | metal1 | ntap ring, PMOS body and dummies |
+
+The test cells below are built by cells/inv.py and cells/nand2.py, each beside a hand-written SPICE schematic.
+
+| Cell | NMOS w / l (um) | PMOS w / l (um) | Area (um2) |
+|---|---|---|---|
+| inv | 0.5 / 0.13 | 1.0 / 0.13 | 145.0 (9.72 x 14.92 um) |
+| nand2 | 1.0 / 0.13, two in series | 1.0 / 0.13, two in parallel | 199.4 (11.55 x 17.26 um) |
+
+The logic bench (cells/xschem/tb_logic.sch) drives a of both cells from v(vdd) times a 0/1 selector, holds b of nand2 at vdd and loads each output with 20 fF. A dc sweep gives the switching threshold (vm, where y meets a), and a transient with 10 ps input edges gives the delays from a to y at half the supply. The figures below are from the extracted netlists of `signoff run signoff/camp.toml` (signoff 1.6c, run on commit d79e5aa). Delays are in ps.
+
+| Corner | vm inv (V) | vm nand2 (V) | inv t_phl | inv t_plh | nand2 t_phl | nand2 t_plh | delay_max_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 0.6214 | 0.5890 | 97.3 | 89.3 | 89.7 | 94.4 | 97.3 |
+| ss_cold | 0.5498 | 0.5313 | 153.3 | 132.9 | 140.2 | 140.2 | 153.3 |
+| ff_hot | 0.6917 | 0.6510 | 77.7 | 63.5 | 73.8 | 67.4 | 77.7 |
+
+The own row logic_delay holds delay_max_ps, the slowest of the four edges, at 250 ps at every corner. Each half period of the oscillator holds two gate delays of its latch, and 2 x 250 ps stays within the 0.5 ns by which the comparator's delay may change (DR-24). The extracted delays read about 21 % above the schematic (80.3, 126.3 and 64.4 ps for inv t_phl at tt, ss_cold and ff_hot), from the parasitics that extraction adds.
+
+tests/test_logic.py holds the inverter at tt on its schematic against a hand estimate and a second simulation. The delay to half swing is estimated as t = C_L (vdd / 2) / I, where I is the mean of the device's drain current with its gate at vdd and its drain at vdd and at vdd / 2, each from an ngspice operating point of the device alone. For the NMOS (0.5/0.13 um) these are 191.4 and 165.4 uA, so t_phl = 20 fF x 0.6 V / 178.4 uA = 67.3 ps against 80.3 ps on the schematic bench. For the PMOS (1.0/0.13 um) they are 211.5 and 173.1 uA, so t_plh = 62.4 ps against 73.4 ps. The estimate leaves out the gate's own drain and Miller charge and the input edge, and the test holds the bench to 0.9 to 1.5 times the estimate. The same test with the PMOS widened to 3 um gives t_plh 30.4 ps against 21.3 ps, so a swapped edge would miss by a factor of 3. The switching threshold is compared with the crossing of the NMOS and PMOS currents, each with its gate tied to its drain at v, which is the same point without feedback (0.6213 V in both, to 5 mV).
