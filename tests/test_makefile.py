@@ -63,6 +63,9 @@ def test_pairs_declare_their_pattern():
         "mirror_cascode": "rules",
         "mirror_load_p": "rules",
         "mirror_trim": "rules",
+        "mirror_trim6": "rules",
+        "inv": "rules",
+        "nand2": "rules",
         "rppd_segment_rz": "rules",
         "rppd_segment_small": "rules",
     }
