@@ -1,6 +1,6 @@
 # OTA, second specification
 
-The two-stage Miller OTA of doc/ota_datasheet.md was sized, drawn, trimmed and signed off a second time from a second specification, to show that a new OTA is a new specification and not a code edit. The inputs are tests/cases/ota_second/spec.toml and tests/cases/ota_second/ota.limits.toml. They differ from ota/spec.toml and signoff/ota.limits.toml in the load, the GBW limit and the supply-current limit only, and tests/test_second_ota.py sizes them and checks that. The flow was run in a scratch copy of branch second-ota at 468cf28, a git repository of its own whose commits are named below.
+The two-stage Miller OTA of doc/ota_datasheet.md was sized, drawn, trimmed and simulated after extraction a second time, from a second specification, to show that a new OTA is a new specification and not a code edit. The inputs are tests/cases/ota_second/spec.toml and tests/cases/ota_second/ota.limits.toml. They differ from ota/spec.toml and signoff/ota.limits.toml in the load, the GBW limit and the supply-current limit only, and tests/test_second_ota.py sizes them and checks that. The flow was run in a scratch copy of branch second-ota at 468cf28, a git repository of its own whose commits are named below.
 
 ## 1. Specification
 
