@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from camp import sizing, spec as specification
+from ota import sizing, spec as specification
 
 ROOT = Path(__file__).parents[1]
 CASE = ROOT / "tests" / "cases" / "ota_second"

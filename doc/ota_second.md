@@ -65,7 +65,7 @@ Four files outside the two specification files had to be edited. Each edit is gi
 |---|---|---|---|
 | 1 | ota/layout.py | When the Rz port a lies within 1 um of the pair's gate tracks, the end is taken up on Metal3 to 1 um above them before its Metal2 track runs to the y trunk. | The 13.75 um strips make Rz reach down beside the pair, and its Metal2 track at port a overlapped the gate track of ga on its way to the inn pin. LVS found y and inn as one net. The first design's layout is unchanged by this edit (the GDS of the first netlist compares equal). |
 | 2 | signoff/ota.toml | gbw_over_range min 20 to 13, supply_current_over_range max 150 to 60. | The own rows over supply and temperature hold their own copies of the two limits, so without the edit the 28 points would be judged against the first specification. |
-| 3 | camp/calibrate.py | TEST_FREQUENCY 10e6 to 6e6. | The load move of the calibration (0.2 pF, from a test budget of 0.1 pF) is 20 % of a 1 pF load and moved gbw_test by up to 2.76 % at 10 MHz, over half the 5 % guard, on 13 of the 45 dies. The error of gbw_test from p2 grows with the test frequency, so the frequency was lowered and the budget and its check left as they were. |
+| 3 | camp/calibrate.py (ota/calibrate.py since the move) | TEST_FREQUENCY 10e6 to 6e6. | The load move of the calibration (0.2 pF, from a test budget of 0.1 pF) is 20 % of a 1 pF load and moved gbw_test by up to 2.76 % at 10 MHz, over half the 5 % guard, on 13 of the 45 dies. The error of gbw_test from p2 grows with the test frequency, so the frequency was lowered and the budget and its check left as they were. |
 | 4 | ota/trim/procedure.ctl | `ac lin 1 10meg 10meg` to `ac lin 1 6meg 6meg`, and `10 / tan` to `6 / tan`. | The benches read gbw_test at the same frequency as the table. |
 
 Note that the cache of the calibration (build/calibrate/results.json) is keyed by the netlist alone, so it was removed before run 6. Otherwise the test results taken at 10 MHz would have been read again.
