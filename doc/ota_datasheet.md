@@ -64,6 +64,19 @@ The offset row holds both ends of mean plus and minus 3 sigma over 100 mismatch 
 
 The worst end is -4.10 mV at ss_hot against the limit of 5 mV. The estimated sigma lies within 6 % of the run at every corner, and the row's estimate lies 9 % above the run's worst end at ss_hot, the corner that the sizing names as worst (tests/test_sizing.py runs that comparison). The estimated systematic offset has the sign of the run at every corner, but reads 0.05 to 0.07 mV low at ss_cold and ss_hot, so a small term that the Vsg model leaves out is missing (a listed miss in tests/test_sizing.py). It plays little part in the row, where sigma dominates. The previous sizing (load 5.1/0.5 um, pair 26.5/3 um, L6 = L4) read 5.20 mV at ss_hot and -5.11 mV at ff_hot on the same bench.
 
+### 3.1 Design margin of 4.25 mV
+
+The next sizing must hold the row's estimate within 4.25 mV at every corner, 15 % inside the limit, to leave room for gradients, package stress and fill, which the Monte Carlo does not hold. Three sizings were tried, each on the schematic with `make calibrate` over the 45 dies (the same 33 candidate pairs at the five supply and temperature points, calibration margins 3 dB, 10 % of GBW, 3 deg and 5 % of current). The table below gives each against the committed design. The margin column is the builder's worst margin against a row's limit plus its calibration margin, in percent of the limit, for the band that misses most.
+
+| Sizing | Pair (um) | Load (um) | Row estimate at ss_hot (mV) | Bands | Worst band |
+|---|---|---|---|---|---|
+| committed | 22 / 3 | 7 / 0.7 | 4.48 | 9, two miss a margin | PM -1.45 %, GBW -1.37 % |
+| 1, load lengthened before the pair grows | 13 / 3 | 10.2 / 1 | 4.22 | 3, all miss | GBW -18.7 % at 7/7, the slowest dies |
+| 2, pair widened at L4 = 0.7 um | 26.5 / 3 | 7 / 0.7 | 4.24 | 5, four miss | PM -5.8 % at 4/5 (28.35 to 32.27 MHz) |
+| 3, pair kept, load lengthened | 22 / 3 | 10 / 1 | 3.51 | 4, all miss | PM -5.6 % at 5/5 (25.93 to 28.01 MHz) |
+
+A shorter pair loses gm at the slow and hot dies, which the sizing's gm/Id estimate at tt does not see, a wider pair adds its gate capacitance to node x and to the first stage's output, and a longer load moves the mirror pole down, so every attempt that reaches 4.25 mV gives up phase margin or GBW that the trim cannot restore. The committed design therefore keeps the margin of 0.9 (4.5 mV) in ota/spec.toml, and the 4.25 mV margin stays open until the floorplan and the phase margin budget change (for example a lower Rz corner spread or a smaller C1).
+
 ## 4. Input common-mode range
 
 The input range is the span of inp over which the loop gain of the unity-gain buffer stays at 63 dB or more. The cmrange bench closes its loop break for the trim procedure, then steps inp on a 5 mV grid and takes the loop gain from a 10 Hz AC run with the loop broken at inn, and `python3 -m ota.cmrange` finds both ends. The grid is run every 40 mV first and in full only inside the intervals where the loop gain crosses 63 dB, because each AC point solves its own operating point (1.5 to 3 s on the extracted netlist). The post script fails a step over 40 mV and an end whose neighbouring points stand more than 5 mV apart. On the schematic at all seven corners and on the extracted netlist at ss_hot, tt and ff_cold, both ends agreed exactly with a full 5 mV sweep. A dip under 63 dB narrower than 40 mV inside the range would go unseen, and none was seen in the full sweeps. The figures below are from the run of section 2, with each die at its trimmed pair.
