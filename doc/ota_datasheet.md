@@ -213,27 +213,27 @@ By `make rules` (camp.rules, beside the kit's deck that signs them off), every N
 
 ## 8. Figures after extraction
 
-Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (about 2700 resistors of wiring, each transistor finger a device of its own). The figures below come from the `signoff run signoff/ota.toml` of one .ci/run on a clean clone of commit 47557dd (signoff 1.6c, 8 cores), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Extraction lowers gbw_test by about 2.4 % at every die, so the ss die takes 7/4 and the ff die 4/5 where the schematic took 6/5 and 4/4.
+Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (about 2700 resistors of wiring, each transistor finger a device of its own). The figures below come from the `signoff run signoff/ota.toml` of one .ci/run on a clean clone of commit eea4d96 (signoff 1.6c, 8 cores shared with other runs, 26.6 min of wall time for the whole .ci/run), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Extraction lowers gbw_test by about 2.4 % at every die, so the ss die takes 7/4 and the ff die 4/5 where the schematic took 6/5 and 4/4.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gbw_test_mhz (MHz) | | 26.56 | 24.03 | 24.03 | 29.87 | 29.87 | 26.17 | 26.95 |
+| gbw_test_mhz (MHz) | | 26.54 | 24.01 | 24.01 | 29.86 | 29.86 | 26.16 | 26.93 |
 | code tail / sink | | 5/5 | 7/4 | 7/4 | 4/5 | 4/5 | 6/4 | 5/5 |
-| gain_db (dB) | >= 60 | 78.4 | 75.9 | 73.1 | 80.5 | 77.2 | 77.9 | 78.4 |
-| gbw_mhz (MHz) | >= 20 | 32.7 | 43.7 | 23.3 | 41.9 | 23.8 | 33.9 | 33.2 |
-| pm_deg (deg) | >= 60 | 68.2 | 65.8 | 70.4 | 61.6 | 63.8 | 64.9 | 67.8 |
+| gain_db (dB) | >= 60 | 78.5 | 76.0 | 73.3 | 80.7 | 77.4 | 78.0 | 78.6 |
+| gbw_mhz (MHz) | >= 20 | 32.7 | 43.5 | 23.3 | 41.7 | 23.8 | 33.9 | 33.1 |
+| pm_deg (deg) | >= 60 | 67.5 | 65.0 | 69.8 | 60.9 | 63.1 | 64.2 | 67.1 |
 | idd_ua (uA) | <= 150 | 128.4 | 114.6 | 123.0 | 124.8 | 133.2 | 118.1 | 129.2 |
-| offset, mean - 3 sigma (mV) | >= -5 | -4.06 | -3.92 | -4.12 | -3.77 | -4.30 | -4.02 | -4.01 |
-| offset, mean + 3 sigma (mV) | <= 5 | 3.79 | 4.05 | 4.47 | 3.37 | 3.61 | 3.87 | 3.67 |
-| offset_abs_mv (mV) | <= 1 | 0.120 | 0.159 | 0.315 | 0.156 | 0.315 | 0.102 | 0.112 |
-| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.122, 0.705 | 0.431, 0.701 | 0.227, 0.607 | 0.076, 0.782 | 0.192, 0.704 | 0.110, 0.744 | 0.131, 0.673 |
-| slew_vus (V/us), stretch | >= 10 | 16.9 | 17.9 | 12.4 | 18.8 | 14.1 | 16.3 | 17.1 |
-| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.7 | 19.0 | 30.6 | 17.9 | 30.6 | 22.4 | 22.7 |
-| psrr_1khz_db (dB), stretch | >= 60 | 75.5 | 72.6 | 59.1 | 78.1 | 74.5 | 89.8 | 75.0 |
+| offset, mean - 3 sigma (mV) | >= -5 | -3.82 | -3.66 | -3.92 | -3.62 | -4.24 | -3.79 | -3.79 |
+| offset, mean + 3 sigma (mV) | <= 5 | 3.67 | 3.94 | 4.38 | 3.29 | 3.58 | 3.73 | 3.57 |
+| offset_abs_mv (mV) | <= 1 | 0.157 | 0.120 | 0.246 | 0.192 | 0.381 | 0.050 | 0.146 |
+| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.120, 0.705 | 0.113, 0.701 | 0.226, 0.607 | 0.075, 0.782 | 0.190, 0.705 | 0.108, 0.745 | 0.129, 0.674 |
+| slew_vus (V/us), stretch | >= 10 | 16.8 | 17.9 | 12.4 | 18.7 | 14.0 | 16.3 | 17.0 |
+| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.9 | 19.1 | 30.8 | 18.0 | 30.8 | 22.5 | 22.8 |
+| psrr_1khz_db (dB), stretch | >= 60 | 74.3 | 76.1 | 62.1 | 77.2 | 73.7 | 86.1 | 73.7 |
 
-The 28 points of the own rows over supply and temperature give at worst 71.9 dB (fs, 1.08 V, 125 C), 22.8 MHz (tt, 1.08 V, 125 C), 61.6 deg (ff, 1.32 V, -40 C) and 134.7 uA (fs, 1.32 V, 125 C). The worst phase margin falls from 63.2 deg on the schematic to 61.6 deg at ff_cold. With the 20 fF on y and 16 fF on x of section 7, the figures of DR-22 (about 0.65 deg per 10 fF on y and 0.6 deg per 10 fF on x) give about 2.3 deg. The systematic offset rises from 0.13 to 0.32 mV at ss_hot and ff_hot, where the die's pair 4/5 runs the sink one code above the tail. The stretch rows on noise (30.6 nV/rtHz at both hot corners) and PSRR (59.1 dB at ss_hot) are missed, as the noise row was on the schematic. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
+The 28 points of the own rows over supply and temperature give at worst 72.0 dB (fs, 1.08 V, 125 C), 22.8 MHz (tt, 1.08 V, 125 C), 60.9 deg (ff, 1.32 V, -40 C) and 134.7 uA (fs, 1.32 V, 125 C). The worst phase margin falls from 63.2 deg on the schematic to 60.9 deg at ff_cold, 0.7 deg below the 61.6 deg of the one-row load (the .ci/run of commit 47557dd), because the two-row load added 6.5 fF to x and 4.3 fF to y. The 62 deg that the next floorplan must reach at ff_cold is therefore missed by 1.1 deg. The two-row load narrowed the offset from -4.30 to 4.47 mV to -4.24 to 4.38 mV. The systematic offset rises from 0.13 to 0.38 mV at ff_hot, where the die's pair 4/5 runs the sink one code above the tail. The stretch row on noise (30.8 nV/rtHz at both hot corners) is missed, and PSRR (62.1 dB at ss_hot) is now met, as the noise row was on the schematic. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
 
-The low end of the input range at ss_cold reads 0.431 vdd in this run against 0.114 vdd before the supply wiring changed. The sweep's 52 points hold 79 dB or more from 0.12 V to 0.46 V except one, at 0.4616 V, whose loop gain reads -37.5 dB between neighbours of 79.3 and 78.8 dB, and ota.cmrange then keeps the part of the range that holds vdd/2. That point is an operating point that the bench found in another state, not a gain the circuit has, but the bench has no guard against it, so the figure stands as measured and the bench's robustness is an open miss.
+In the .ci/run of commit 47557dd the low end of the input range at ss_cold read 0.431 vdd, because one of the sweep's 52 points (0.4616 V) gave a loop gain of -37.5 dB between neighbours of 79.3 and 78.8 dB, an operating point that the bench found in another state, and ota.cmrange kept the part of the range that holds vdd/2. In the run above the same corner reads 0.113 vdd. The bench has no guard against such a point, so its robustness stays an open miss.
 
 Every bench sets the KLU solver and a first Newton run of 300 steps in the trim procedure, and starts from the schematic's tt operating point (ota/xschem/nodeset.inc). On the extracted netlist an operating point took 13 s with Sparse 1.3 and gmin stepping and takes about 0.4 s so, with the same offset within 1 uV at tt. The noise bench returns to Sparse 1.3 for its noise analysis, which ngspice does not run with KLU.
 
