@@ -13,11 +13,13 @@ PASSIVES := cmim_array_cc cmim_array_small rppd_segment_rz rppd_segment_small
 CELLS   := $(PAIRS) $(MIRRORS) $(PASSIVES)
 GDS     := $(CELLS:%=build/gds/%.gds)
 OTA_GDS := build/gds/ota.gds
-CONFIGS := camp ota
+CONFIGS := camp ota relosc
 
 BENCHES  := tb_trim tb_mirror tb_cap tb_res
 OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
-NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice)
+RELOSC_BENCHES := tb_freq tb_range tb_start
+NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice) \
+            $(RELOSC_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
 
 # Interdigitation pattern of each pair, bottom row first
@@ -66,7 +68,7 @@ $(OTA_GDS): ota/layout.py camp/*.py build/netlist/ota.spice $(VENV)/.done
 # only a comment in the netlist, which is checked with the title line.
 .NOTPARALLEL: netlists
 
-netlists: $(NETLISTS) build/netlist/ota.spice
+netlists: $(NETLISTS) build/netlist/ota.spice build/netlist/relosc.spice
 
 build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
@@ -76,6 +78,13 @@ build/netlist/%.spice: cells/xschem/%.sch $(wildcard cells/xschem/*.sym) $(XSCHE
 	@if ! head -n 1 $@ | grep -q '^\*'; then echo "$@: first line is no title line" >&2; rm -f $@; exit 1; fi
 
 build/netlist/%.spice: ota/xschem/%.sch ota/xschem/ota.sym ota/xschem/ota.sch ota/trim/procedure.ctl ota/trim/trim_table.inc ota/xschem/nodeset.inc ota/xschem/spec.inc $(XSCHEMRC)
+	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	@if [ ! -s $@ ]; then echo "$@: xschem wrote no netlist" >&2; exit 1; fi
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@ >&2; rm -f $@; exit 1; fi
+	@if ! head -n 1 $@ | grep -q '^\*'; then echo "$@: first line is no title line" >&2; rm -f $@; exit 1; fi
+
+build/netlist/%.spice: relosc/xschem/%.sch relosc/xschem/relosc.sym relosc/xschem/relosc.sch relosc/xschem/spec.inc relosc/trim/trim.ctl $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
 	@if [ ! -s $@ ]; then echo "$@: xschem wrote no netlist" >&2; exit 1; fi
@@ -98,6 +107,22 @@ build/netlist/ota.spice: ota/xschem/ota.sch ota/xschem/ota.sym $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N ota.spice $<
 	@if [ ! -s $@ ] || ! grep -q '^\.subckt ota ' $@; then echo "$@: xschem wrote no subcircuit ota" >&2; rm -f $@; exit 1; fi
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@ >&2; rm -f $@; exit 1; fi
+
+# ----------------------------------------------------------------------------
+# Oscillator schematic and netlist
+# ----------------------------------------------------------------------------
+
+# relosc.sch, relosc.sym, spec.inc, trim/spec.ctl and trim/trim.ctl are
+# committed. The sizing fails its delay rules, so the schematic is typed out
+# with --with-failing, which names the failing rules in its header.
+schematic-relosc: $(VENV)/.done
+	$(PYTHON) relosc/xschem/make_relosc.py --with-failing
+
+build/netlist/relosc.spice: relosc/xschem/relosc.sch relosc/xschem/relosc.sym $(XSCHEMRC)
+	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N relosc.spice $<
+	@if [ ! -s $@ ] || ! grep -q '^\.subckt relosc ' $@; then echo "$@: xschem wrote no subcircuit relosc" >&2; rm -f $@; exit 1; fi
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@ >&2; rm -f $@; exit 1; fi
 
 # ----------------------------------------------------------------------------

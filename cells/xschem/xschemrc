@@ -12,3 +12,6 @@ append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
 
 # OTA symbols and testbenches
 append XSCHEM_LIBRARY_PATH :[file normalize [file join [file dirname [file normalize [info script]]] .. .. ota xschem]]
+
+# oscillator symbols and testbenches
+append XSCHEM_LIBRARY_PATH :[file normalize [file join [file dirname [file normalize [info script]]] .. .. relosc xschem]]

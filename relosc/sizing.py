@@ -1,0 +1,297 @@
+# ============================================================================
+# sizing.py    Relaxation oscillator sizing from its specification
+# ============================================================================
+
+import dataclasses
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from ota.spec import SpecError, quantity
+
+ROOT = Path(__file__).parents[1]
+DESIGN = ROOT / "relosc" / "spec.toml"
+LIMITS = ROOT / "signoff" / "relosc.limits.toml"
+
+# table, key: unit ("" for a plain number)
+KEYS = {
+    "bias":   {"current": "A"},
+    "load":   {"clk": "F"},
+    "target": {"frequency": "Hz"},
+    "supply": {"nominal": "V", "low": "V", "high": "V"},
+    "design": {"threshold": "V", "reference_units": "", "base_units": "", "trim_bits": "", "unit_w": "m",
+               "unit_l": "m", "tail": "A", "second_stage": "A", "trip_node": "F", "trip_swing": "V",
+               "slope_factor": "", "logic_cap": "F", "clm_high": ""},
+    "margin": {"step": "%", "delay_change": "s", "range": "%", "extraction": "%"},
+}
+
+# kit values: rppd sheet and head resistance, its first-order TC, cmim density
+RSH = 260.0
+RHEAD = 35e-6
+RPPD_TC1 = 170e-6
+RPPD_W = 0.5e-6
+CMIM_DENSITY = 1.5e-3
+PASSIVE_SPREAD = {"tt": 1.0, "wcs": 1.1, "bcs": 0.9}
+
+BOLTZMANN_Q = 8.617333e-5
+TEMPERATURES = (-40.0, 125.0)
+TRIM_TEMP = 27.0
+
+
+class SizingError(ValueError):
+    """The specification cannot be sized."""
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def _toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: missing")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not TOML ({error})") from None
+
+
+def design_inputs(path=DESIGN):
+    found = _toml(path)
+    out = {}
+    for table in sorted(set(found) - set(KEYS)):
+        raise SpecError(f"{path}: unknown table [{table}]")
+    for table, keys in KEYS.items():
+        entries = found.get(table)
+        if not isinstance(entries, dict):
+            raise SpecError(f"{path}: no table [{table}]")
+        for key in sorted(set(entries) - set(keys)):
+            raise SpecError(f"{path}: unknown key {table}.{key}")
+        for key, unit in keys.items():
+            if key not in entries:
+                raise SpecError(f"{path}: no key {table}.{key}")
+            value = quantity(entries[key], unit, f"{path}: {table}.{key}") if unit not in ("Hz", "s") \
+                else _time_or_frequency(entries[key], unit, f"{path}: {table}.{key}")
+            if not value > 0:
+                raise SpecError(f"{path}: {table}.{key} = {entries[key]!r} is out of range")
+            out[f"{table}.{key}"] = value
+    for key in ("design.reference_units", "design.base_units", "design.trim_bits"):
+        if out[key] != int(out[key]):
+            raise SpecError(f"{path}: {key} must be a whole number")
+    if not out["supply.low"] <= out["supply.nominal"] <= out["supply.high"]:
+        raise SpecError(f"{path}: supply.nominal must lie between supply.low and supply.high")
+    return out
+
+
+def _time_or_frequency(text, unit, where):
+    # ota.spec reads SI prefixes on any unit; "MHz" and "ns" need the same
+    return quantity(text, unit, where)
+
+
+def locked(path=LIMITS):
+    rows = _toml(path).get("spec")
+    if not isinstance(rows, list):
+        raise SpecError(f"{path}: no [[spec]] rows")
+    rows = {row.get("name"): row for row in rows}
+    wanted = {"frequency_trim": ("min", "max"), "frequency": ("min", "max"), "frequency_3sigma": ("min", "max"),
+              "trim_low": ("max",), "trim_high": ("min",), "duty_cycle": ("min", "max"),
+              "supply_current": ("max",)}
+    out = {}
+    for name, ends in wanted.items():
+        for end in ends:
+            value = rows.get(name, {}).get(end)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SpecError(f"{path}: row {name} has no numeric {end}")
+            out[f"{name}.{end}"] = float(value)
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Design:
+    inputs: dict
+    limits: dict
+    r_th: float = 0.0
+    r_length: float = 0.0
+    c: float = 0.0
+    c_side: float = 0.0
+    rules: list = dataclasses.field(default_factory=list)
+    budget: list = dataclasses.field(default_factory=list)
+    dies: dict = dataclasses.field(default_factory=dict)
+    currents: dict = dataclasses.field(default_factory=dict)
+
+
+def charge_current(d, code):
+    i = d.inputs
+    return i["bias.current"] * (i["design.base_units"] + code) / i["design.reference_units"]
+
+
+def delay(d, code, temp=TRIM_TEMP, c_factor=1.0, r_factor=1.0):
+    """First stage as an integrator: the ramp's overdrive times gm charges the trip node."""
+    i = d.inputs
+    thermal = BOLTZMANN_Q * (temp + 273.15)
+    gm = i["design.tail"] / 2 / (i["design.slope_factor"] * thermal)
+    slope = charge_current(d, code) / (d.c * c_factor)
+    return math.sqrt(2 * i["design.trip_node"] * i["design.trip_swing"] / (gm * slope))
+
+
+def frequency(d, code, process="tt", temp=TRIM_TEMP, passive="tt"):
+    r_factor = PASSIVE_SPREAD[passive] * (1 + RPPD_TC1 * (temp - TRIM_TEMP))
+    c_factor = PASSIVE_SPREAD[passive]
+    v_th = d.inputs["bias.current"] * d.r_th * r_factor
+    ramp = d.c * c_factor * v_th / charge_current(d, code)
+    return 1 / (2 * (ramp + delay(d, code, temp, c_factor)))
+
+
+def mid(d):
+    return 2 ** int(d.inputs["design.trim_bits"]) // 2
+
+
+def top(d):
+    return 2 ** int(d.inputs["design.trim_bits"]) - 1
+
+
+def pick_code(f_mid, target, base, mid_code, top_code):
+    """Code from f proportional to base + code, clipped to the trim's range."""
+    code = round((base + mid_code) * target / f_mid - base)
+    return min(max(code, 0), top_code)
+
+
+def size(inputs, limits):
+    d = Design(inputs, limits)
+    i = inputs
+    target = i["target.frequency"]
+    d.r_th = i["design.threshold"] / i["bias.current"]
+    d.r_length = RPPD_W * (d.r_th - 2 * RHEAD / RPPD_W) / RSH
+
+    # C from half a period less the delay, which depends on C through the slope
+    d.c = charge_current(d, mid(d)) / (2 * target * i["design.threshold"])
+    for _ in range(50):
+        d.c = charge_current(d, mid(d)) * (1 / (2 * target) - delay(d, mid(d))) / i["design.threshold"]
+    d.c_side = math.sqrt(d.c / CMIM_DENSITY)
+    return d
+
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+
+DIES = {"tt": "tt", "ss": "wcs", "ff": "bcs"}
+
+
+def check(d):
+    i, lim = d.inputs, d.limits
+    target, base = i["target.frequency"], i["design.base_units"]
+    rules = d.rules = []
+
+    def rule(name, value, limit, held, unit, scale=1.0):
+        rules.append((name, value * scale, limit * scale, held, unit))
+
+    for process, passive in DIES.items():
+        f_mid = frequency(d, mid(d), process, TRIM_TEMP, passive)
+        code = pick_code(f_mid, target, base, mid(d), top(d))
+        f_code = frequency(d, code, process, TRIM_TEMP, passive)
+        step = frequency(d, min(code + 1, top(d)), process, TRIM_TEMP, passive) / f_code - 1 if code < top(d) \
+            else f_code / frequency(d, code - 1, process, TRIM_TEMP, passive) - 1
+        t_trim = delay(d, code, TRIM_TEMP, PASSIVE_SPREAD[passive])
+        change = max(abs(delay(d, code, temp, PASSIVE_SPREAD[passive]) - t_trim) for temp in TEMPERATURES)
+        drift = [frequency(d, code, process, temp, passive) / f_code - 1 for temp in TEMPERATURES]
+        d.dies[process] = {"f_mid": f_mid, "code": code, "f_code": f_code, "step": step, "delay": t_trim,
+                           "delay_change": change, "drift": drift,
+                           "f_low": frequency(d, 0, process, TRIM_TEMP, passive),
+                           "f_high": frequency(d, top(d), process, TRIM_TEMP, passive)}
+        rule(f"step_{process}", step, i["margin.step"], step <= i["margin.step"], "%", 100)
+        rule(f"delay_change_{process}", change, i["margin.delay_change"], change <= i["margin.delay_change"], "ns", 1e9)
+        rule(f"frequency_trim_{process}", f_code, lim["frequency_trim.min"] * 1e6,
+             lim["frequency_trim.min"] * 1e6 <= f_code <= lim["frequency_trim.max"] * 1e6, "MHz", 1e-6)
+
+    low = d.dies["ff"]["f_low"]
+    high = d.dies["ss"]["f_high"]
+    low_limit = lim["trim_low.max"] * 1e6 * (1 - i["margin.range"])
+    high_limit = lim["trim_high.min"] * 1e6 * (1 + i["margin.range"])
+    rule("trim_low_ff", low, low_limit, low <= low_limit, "MHz", 1e-6)
+    rule("trim_high_ss", high, high_limit, high >= high_limit, "MHz", 1e-6)
+    rule("threshold", i["design.threshold"], 0.4, i["design.threshold"] <= 0.4, "V")
+
+    # error budget per row, from the worst die (DR-24)
+    allowed = min(lim["frequency.max"] * 1e6 / target - 1, 1 - lim["frequency.min"] * 1e6 / target)
+    step = max(die["step"] for die in d.dies.values())
+    resistor = RPPD_TC1 * max(abs(t - TRIM_TEMP) for t in TEMPERATURES)
+    delay_part = 2 * target * max(die["delay_change"] for die in d.dies.values())
+    extraction = i["margin.extraction"]
+    d.budget = [("frequency", 0.5 * step, resistor, delay_part, extraction),
+                ("frequency_3sigma", 0.87 * step, resistor, delay_part, extraction)]
+    for name, *parts in d.budget:
+        rule(f"budget_{name}", sum(parts), allowed, sum(parts) <= allowed, "%", 100)
+
+    # current at the ff die, 125 C and the high supply, branch by branch (DR-27)
+    vdd = i["supply.high"]
+    ff = d.dies["ff"]
+    hot = frequency(d, ff["code"], "ff", TEMPERATURES[1], "bcs")
+    clm = i["design.clm_high"]
+    tripped = 2 * hot * (delay(d, ff["code"], TEMPERATURES[1], 0.9) + 2e-9)
+    d.currents = {"bias input": i["bias.current"], "bias diode": i["bias.current"] * clm,
+                  "reference": i["bias.current"] * clm, "charging": charge_current(d, ff["code"]) * clm,
+                  "comparator 1": (i["design.tail"] + i["design.second_stage"] * tripped / 2) * clm,
+                  "comparator 2": (i["design.tail"] + i["design.second_stage"] * tripped / 2) * clm,
+                  "logic and clk": (i["design.logic_cap"] + i["load.clk"]) * vdd * hot}
+    total = sum(d.currents.values())
+    rule("supply_current_ff_hot", total, lim["supply_current.max"] * 1e-6,
+         total <= lim["supply_current.max"] * 1e-6, "uA", 1e6)
+    return [r for r in rules if not r[3]]
+
+
+def sized(design=DESIGN, limits=LIMITS):
+    d = size(design_inputs(design), locked(limits))
+    return d, check(d)
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def report(d):
+    i = d.inputs
+    lines = ["relosc sizing",
+             f"  R_th          {d.r_th / 1e3:8.2f} kohm  rppd {RPPD_W * 1e6:.2f} x {d.r_length * 1e6:.2f} um",
+             f"  C1, C2        {d.c * 1e12:8.4f} pF    cmim {d.c_side * 1e6:.2f} x {d.c_side * 1e6:.2f} um",
+             f"  I_c mid       {charge_current(d, mid(d)) * 1e6:8.3f} uA    base {int(i['design.base_units'])}"
+             f" + code, reference {int(i['design.reference_units'])} units",
+             "", "  die  f_mid MHz  code  f MHz    step %  t_d ns  change ns  f(0) MHz  f(top) MHz"]
+    for process, die in d.dies.items():
+        lines.append(f"  {process:3}  {die['f_mid'] / 1e6:9.3f}  {die['code']:4d}  {die['f_code'] / 1e6:7.3f}"
+                     f"  {100 * die['step']:6.3f}  {die['delay'] * 1e9:6.2f}  {die['delay_change'] * 1e9:9.2f}"
+                     f"  {die['f_low'] / 1e6:8.3f}  {die['f_high'] / 1e6:10.3f}")
+    lines += ["", "  error budget    trim step %  rppd %  delay %  extraction %  total %"]
+    for name, step, resistor, delay_part, extraction in d.budget:
+        lines.append(f"  {name:16} {100 * step:10.2f}  {100 * resistor:6.2f}  {100 * delay_part:7.2f}"
+                     f"  {100 * extraction:12.2f}  {100 * (step + resistor + delay_part + extraction):7.2f}")
+    lines += ["", "  current at ff, 125 C, high supply"]
+    for name, value in d.currents.items():
+        lines.append(f"  {name:16} {value * 1e6:7.2f} uA")
+    lines += ["", "  rule                        value      limit"]
+    for name, value, limit, held, unit in d.rules:
+        lines.append(f"  {'pass' if held else 'FAIL'} {name:22} {value:9.3f}  {limit:9.3f} {unit}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        d, failed = sized(*argv)
+    except (SpecError, SizingError) as error:
+        print(f"sizing FAIL {error}", file=sys.stderr)
+        return 1
+    print(report(d), end="")
+    for name, *_ in failed:
+        print(f"sizing FAIL {name}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

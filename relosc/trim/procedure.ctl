@@ -1,0 +1,80 @@
+* ============================================================================
+* procedure.ctl    Trim at test run first by every oscillator bench
+* ============================================================================
+* Inlined into each bench's control block by xschem at netlist time after
+* make_relosc.py has typed pick.ctl, closer.ctl and measure.ctl in at
+* each codeblock line, giving trim.ctl. The
+* bench provides Vdd, Vcode (the code as a voltage, decoded by B sources into
+* the active-low bits) and Btemp (V = temper on node temp_probe).
+
+* corner as signoff set it; ngspice has no $temp, so temper is read back
+op
+let corner_temp = v(temp_probe)
+let corner_vdd = v(vdd)
+set corner_temp = $&corner_temp
+set corner_vdd = $&corner_vdd
+set trim_plot = $curplot
+setplot const
+destroy $trim_plot
+
+* trim point
+option temp=27
+alter vdd dc=$&trim_vdd
+let trim_half = trim_vdd / 2
+
+* mid code, then the computed code and its neighbour towards the target
+let trim_code = trim_mid
+let trim_expect = 0.75 * trim_target
+codeblock_measure
+let freq_mid = freq_meas
+codeblock_pick
+let trim_code = code_pick
+let trim_expect = 0.8 * trim_target
+codeblock_measure
+let code_a = code_pick
+let freq_a = freq_meas
+let code_b = code_pick + 1
+if freq_a > trim_target
+  let code_b = code_pick - 1
+end
+let code_keep = code_a
+let freq_keep = freq_a
+let code_in = (code_b ge 0) * (code_b le trim_top)
+if code_in > 0.5
+  let trim_code = code_b
+  codeblock_measure
+  let freq_b = freq_meas
+  codeblock_closer
+end
+let code = code_keep
+let freq_trim_mhz = freq_keep / 1e6
+let freq_mid_mhz = freq_mid / 1e6
+echo "freq_mid_mhz = $&freq_mid_mhz"
+echo "freq_trim_mhz = $&freq_trim_mhz"
+echo "code = $&code"
+
+* both end codes at the trim point
+let trim_code = 0
+let trim_expect = 0.55 * trim_target
+codeblock_measure
+let freq_code_low_mhz = freq_meas / 1e6
+let trim_code = trim_top
+let trim_expect = 0.9 * trim_target
+codeblock_measure
+let freq_code_high_mhz = freq_meas / 1e6
+echo "freq_code_low_mhz = $&freq_code_low_mhz"
+echo "freq_code_high_mhz = $&freq_code_high_mhz"
+
+* trimmed code, back to the corner
+alter vcode dc=$&code
+option temp=$corner_temp
+alter vdd dc=$corner_vdd
+op
+let temp_c = v(temp_probe)
+let vdd_v = v(vdd)
+let temp_restore_c = abs(temp_c - $corner_temp)
+let vdd_restore_mv = 1000 * abs(vdd_v - $corner_vdd)
+echo "temp_c = $&temp_c"
+echo "vdd_v = $&vdd_v"
+echo "temp_restore_c = $&temp_restore_c"
+echo "vdd_restore_mv = $&vdd_restore_mv"
