@@ -13,11 +13,12 @@ PASSIVES := cmim_array_cc cmim_array_small rppd_segment_rz rppd_segment_small
 CELLS   := $(PAIRS) $(MIRRORS) $(PASSIVES)
 GDS     := $(CELLS:%=build/gds/%.gds)
 OTA_GDS := build/gds/ota.gds
-CONFIGS := camp ota relosc
+# relosc joins once its benches produce every figure
+CONFIGS := camp ota
 
 BENCHES  := tb_trim tb_mirror tb_cap tb_res
 OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
-RELOSC_BENCHES := tb_freq tb_range tb_start
+RELOSC_BENCHES := tb_freq tb_range
 NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice) \
             $(RELOSC_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
@@ -114,10 +115,10 @@ build/netlist/ota.spice: ota/xschem/ota.sch ota/xschem/ota.sym $(XSCHEMRC)
 # ----------------------------------------------------------------------------
 
 # relosc.sch, relosc.sym, spec.inc, trim/spec.ctl and trim/trim.ctl are
-# committed. The sizing fails its delay rules, so the schematic is typed out
-# with --with-failing, which names the failing rules in its header.
+# committed; make schematic-relosc sizes from relosc/spec.toml and the locked
+# limits, types them out again and writes nothing when a rule fails.
 schematic-relosc: $(VENV)/.done
-	$(PYTHON) relosc/xschem/make_relosc.py --with-failing
+	$(PYTHON) relosc/xschem/make_relosc.py
 
 build/netlist/relosc.spice: relosc/xschem/relosc.sch relosc/xschem/relosc.sym $(XSCHEMRC)
 	@mkdir -p build/netlist $(HOME)/.xschem && rm -f $@

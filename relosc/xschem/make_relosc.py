@@ -113,11 +113,7 @@ def schematic(design):
     inverter(sheet, 2200, 300, "O1", "q", "qn")
     inverter(sheet, 2400, 300, "O2", "qn", "clk", DRIVER_N, DRIVER_P)
 
-    note = ""
-    failed = [rule[0] for rule in design.rules if not rule[3]]
-    if failed:
-        note = "\n* Drawn with these sizing rules failing: " + ", ".join(failed) + "."
-    return HEADER % ("relosc.sch", "Trimmed relaxation oscillator", note) + \
+    return HEADER % ("relosc.sch", "Trimmed relaxation oscillator", "") + \
         "G {}\nK {}\nV {}\nS {}\nE {}\n" + "\n".join(sheet.lines) + "\n"
 
 
@@ -168,16 +164,13 @@ def expand():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    # --with-failing draws the schematic while rules fail; the header lists them
-    drafting = "--with-failing" in argv
-    argv = [arg for arg in argv if arg != "--with-failing"]
     try:
         design, failed = sizing.sized(*argv)
     except sizing.SpecError as error:
         print(f"sizing FAIL {error}", file=sys.stderr)
         return 1
     print(sizing.report(design), end="")
-    if failed and not drafting:
+    if failed:
         for name, *_ in failed:
             print(f"sizing FAIL {name}", file=sys.stderr)
         return 1
