@@ -9,10 +9,12 @@ import tomllib
 from pathlib import Path
 
 from ota.spec import SpecError, quantity
+from relosc.comparator import CHOSEN
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "relosc" / "spec.toml"
 LIMITS = ROOT / "signoff" / "relosc.limits.toml"
+COMPARATOR = ROOT / "relosc" / "comparator.toml"
 
 # table, key: unit ("" for a plain number)
 KEYS = {
@@ -20,9 +22,8 @@ KEYS = {
     "load":   {"clk": "F"},
     "target": {"frequency": "Hz"},
     "supply": {"nominal": "V", "low": "V", "high": "V"},
-    "design": {"threshold": "V", "reference_units": "", "base_units": "", "trim_bits": "", "unit_w": "m",
-               "unit_l": "m", "tail": "A", "second_stage": "A", "trip_node": "F", "trip_swing": "V",
-               "slope_factor": "", "logic_cap": "F", "clm_high": ""},
+    "design": {"threshold": "V", "reference_units": "", "base_units": "", "centre_code": "", "trim_bits": "", "unit_w": "m",
+               "unit_l": "m", "latch_time": "s", "logic_cap": "F", "clm_high": ""},
     "margin": {"step": "%", "delay_change": "s", "range": "%", "extraction": "%"},
 }
 
@@ -33,10 +34,10 @@ RPPD_TC1 = 170e-6
 RPPD_W = 0.5e-6
 CMIM_DENSITY = 1.5e-3
 PASSIVE_SPREAD = {"tt": 1.0, "wcs": 1.1, "bcs": 0.9}
+DIES = {"tt": "tt", "ss": "wcs", "ff": "bcs"}
 
-BOLTZMANN_Q = 8.617333e-5
-TEMPERATURES = (-40.0, 125.0)
 TRIM_TEMP = 27.0
+EXTREMES = ((1.08, -40.0), (1.08, 125.0), (1.32, -40.0), (1.32, 125.0))
 
 
 class SizingError(ValueError):
@@ -77,9 +78,11 @@ def design_inputs(path=DESIGN):
             if not value > 0:
                 raise SpecError(f"{path}: {table}.{key} = {entries[key]!r} is out of range")
             out[f"{table}.{key}"] = value
-    for key in ("design.reference_units", "design.base_units", "design.trim_bits"):
+    for key in ("design.reference_units", "design.centre_code", "design.trim_bits"):
         if out[key] != int(out[key]):
             raise SpecError(f"{path}: {key} must be a whole number")
+    if 2 * out["design.base_units"] != int(2 * out["design.base_units"]):
+        raise SpecError(f"{path}: design.base_units must be a whole number of half units")
     if not out["supply.low"] <= out["supply.nominal"] <= out["supply.high"]:
         raise SpecError(f"{path}: supply.nominal must lie between supply.low and supply.high")
     return out
@@ -108,6 +111,33 @@ def locked(path=LIMITS):
     return out
 
 
+def comparator(path=COMPARATOR):
+    """Simulated delay and current per die, supply and temperature, at the ramp of ramp_ns."""
+    found = _toml(path)
+    if found.get("variant") != CHOSEN:
+        raise SpecError(f"{path}: made from variant {found.get('variant')!r}, the schematic draws {CHOSEN!r}")
+    ramp, threshold = found.get("ramp_ns"), found.get("threshold")
+    points = found.get("point")
+    if not all(isinstance(value, (int, float)) and value > 0 for value in (ramp, threshold)) \
+            or not isinstance(points, list):
+        raise SpecError(f"{path}: needs ramp_ns, threshold and [[point]] rows")
+    table = {"ramp": ramp * 1e-9, "threshold": threshold, "points": {}}
+    for point in points:
+        try:
+            key = (point["die"], float(point["vdd"]), float(point["temp"]))
+            values = tuple(float(point[name]) for name in ("delay_ns", "idle_ua", "busy_ua"))
+        except (KeyError, TypeError, ValueError):
+            raise SpecError(f"{path}: garbled point {point!r}") from None
+        if not all(value > 0 for value in values):
+            raise SpecError(f"{path}: point {point!r} out of range")
+        table["points"][key] = (values[0] * 1e-9, values[1] * 1e-6, values[2] * 1e-6)
+    for die in DIES:
+        for vdd, temp in ((1.2, TRIM_TEMP),) + EXTREMES:
+            if (die, vdd, temp) not in table["points"]:
+                raise SpecError(f"{path}: no point for die {die} at {vdd} V, {temp:g} C")
+    return table
+
+
 # ----------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------
@@ -116,6 +146,7 @@ def locked(path=LIMITS):
 class Design:
     inputs: dict
     limits: dict
+    comparator: dict
     r_th: float = 0.0
     r_length: float = 0.0
     c: float = 0.0
@@ -131,21 +162,24 @@ def charge_current(d, code):
     return i["bias.current"] * (i["design.base_units"] + code) / i["design.reference_units"]
 
 
-def delay(d, code, temp=TRIM_TEMP, c_factor=1.0, r_factor=1.0):
-    """First stage as an integrator: the ramp's overdrive times gm charges the trip node."""
-    i = d.inputs
-    thermal = BOLTZMANN_Q * (temp + 273.15)
-    gm = i["design.tail"] / 2 / (i["design.slope_factor"] * thermal)
-    slope = charge_current(d, code) / (d.c * c_factor)
-    return math.sqrt(2 * i["design.trip_node"] * i["design.trip_swing"] / (gm * slope))
+def delay(d, code, die="tt", vdd=1.2, temp=TRIM_TEMP):
+    """Simulated delay at the table's ramp, scaled by the square root of the ramp's slope.
+
+    The first stage integrates gm times the overdrive on its trip node, so the delay goes
+    as one over the square root of the slope.
+    """
+    simulated = d.comparator["points"][(die, vdd, temp)][0]
+    passive = PASSIVE_SPREAD[DIES[die]]
+    reference = d.comparator["threshold"] * passive / d.comparator["ramp"]
+    slope = charge_current(d, code) / (d.c * passive)
+    return simulated * math.sqrt(reference / slope)
 
 
-def frequency(d, code, process="tt", temp=TRIM_TEMP, passive="tt"):
-    r_factor = PASSIVE_SPREAD[passive] * (1 + RPPD_TC1 * (temp - TRIM_TEMP))
-    c_factor = PASSIVE_SPREAD[passive]
-    v_th = d.inputs["bias.current"] * d.r_th * r_factor
-    ramp = d.c * c_factor * v_th / charge_current(d, code)
-    return 1 / (2 * (ramp + delay(d, code, temp, c_factor)))
+def frequency(d, code, die="tt", vdd=1.2, temp=TRIM_TEMP):
+    passive = PASSIVE_SPREAD[DIES[die]]
+    v_th = d.inputs["bias.current"] * d.r_th * passive * (1 + RPPD_TC1 * (temp - TRIM_TEMP))
+    ramp = d.c * passive * v_th / charge_current(d, code)
+    return 1 / (2 * (ramp + delay(d, code, die, vdd, temp)))
 
 
 def mid(d):
@@ -162,17 +196,28 @@ def pick_code(f_mid, target, base, mid_code, top_code):
     return min(max(code, 0), top_code)
 
 
-def size(inputs, limits):
-    d = Design(inputs, limits)
+def closer_code(code, f_code, target, top_code, measure):
+    """The code or its neighbour on the target's side, whichever lands closer."""
+    other = code + 1 if f_code < target else code - 1
+    if not 0 <= other <= top_code:
+        return code
+    return other if abs(measure(other) - target) < abs(f_code - target) else code
+
+
+def size(inputs, limits, table):
+    d = Design(inputs, limits, table)
     i = inputs
     target = i["target.frequency"]
     d.r_th = i["design.threshold"] / i["bias.current"]
     d.r_length = RPPD_W * (d.r_th - 2 * RHEAD / RPPD_W) / RSH
 
-    # C from half a period less the delay, which depends on C through the slope
-    d.c = charge_current(d, mid(d)) / (2 * target * i["design.threshold"])
-    for _ in range(50):
-        d.c = charge_current(d, mid(d)) * (1 / (2 * target) - delay(d, mid(d))) / i["design.threshold"]
+    # C from half a period less the delay, which depends on C through the slope;
+    # the typical die sits at centre_code, below mid, because the dies spread
+    # further up than down in a law that is linear in the code
+    centre = int(i["design.centre_code"])
+    d.c = charge_current(d, centre) / (2 * target * i["design.threshold"])
+    for _ in range(100):
+        d.c = charge_current(d, centre) * (1 / (2 * target) - delay(d, centre)) / i["design.threshold"]
     d.c_side = math.sqrt(d.c / CMIM_DENSITY)
     return d
 
@@ -180,8 +225,6 @@ def size(inputs, limits):
 # ----------------------------------------------------------------------------
 # Rules
 # ----------------------------------------------------------------------------
-
-DIES = {"tt": "tt", "ss": "wcs", "ff": "bcs"}
 
 
 def check(d):
@@ -192,22 +235,22 @@ def check(d):
     def rule(name, value, limit, held, unit, scale=1.0):
         rules.append((name, value * scale, limit * scale, held, unit))
 
-    for process, passive in DIES.items():
-        f_mid = frequency(d, mid(d), process, TRIM_TEMP, passive)
+    for die in DIES:
+        f_mid = frequency(d, mid(d), die)
         code = pick_code(f_mid, target, base, mid(d), top(d))
-        f_code = frequency(d, code, process, TRIM_TEMP, passive)
-        step = frequency(d, min(code + 1, top(d)), process, TRIM_TEMP, passive) / f_code - 1 if code < top(d) \
-            else f_code / frequency(d, code - 1, process, TRIM_TEMP, passive) - 1
-        t_trim = delay(d, code, TRIM_TEMP, PASSIVE_SPREAD[passive])
-        change = max(abs(delay(d, code, temp, PASSIVE_SPREAD[passive]) - t_trim) for temp in TEMPERATURES)
-        drift = [frequency(d, code, process, temp, passive) / f_code - 1 for temp in TEMPERATURES]
-        d.dies[process] = {"f_mid": f_mid, "code": code, "f_code": f_code, "step": step, "delay": t_trim,
-                           "delay_change": change, "drift": drift,
-                           "f_low": frequency(d, 0, process, TRIM_TEMP, passive),
-                           "f_high": frequency(d, top(d), process, TRIM_TEMP, passive)}
-        rule(f"step_{process}", step, i["margin.step"], step <= i["margin.step"], "%", 100)
-        rule(f"delay_change_{process}", change, i["margin.delay_change"], change <= i["margin.delay_change"], "ns", 1e9)
-        rule(f"frequency_trim_{process}", f_code, lim["frequency_trim.min"] * 1e6,
+        code = closer_code(code, frequency(d, code, die), target, top(d), lambda other: frequency(d, other, die))
+        f_code = frequency(d, code, die)
+        step = frequency(d, code + 1, die) / f_code - 1 if code < top(d) \
+            else f_code / frequency(d, code - 1, die) - 1
+        t_trim = delay(d, code, die)
+        change = max(abs(delay(d, code, die, vdd, temp) - t_trim) for vdd, temp in EXTREMES)
+        drift = [frequency(d, code, die, vdd, temp) / f_code - 1 for vdd, temp in EXTREMES]
+        d.dies[die] = {"f_mid": f_mid, "code": code, "f_code": f_code, "step": step, "delay": t_trim,
+                       "delay_change": change, "drift": drift,
+                       "f_low": frequency(d, 0, die), "f_high": frequency(d, top(d), die)}
+        rule(f"step_{die}", step, i["margin.step"], step <= i["margin.step"], "%", 100)
+        rule(f"delay_change_{die}", change, i["margin.delay_change"], change <= i["margin.delay_change"], "ns", 1e9)
+        rule(f"frequency_trim_{die}", f_code, lim["frequency_trim.min"] * 1e6,
              lim["frequency_trim.min"] * 1e6 <= f_code <= lim["frequency_trim.max"] * 1e6, "MHz", 1e-6)
 
     low = d.dies["ff"]["f_low"]
@@ -221,7 +264,7 @@ def check(d):
     # error budget per row, from the worst die (DR-24)
     allowed = min(lim["frequency.max"] * 1e6 / target - 1, 1 - lim["frequency.min"] * 1e6 / target)
     step = max(die["step"] for die in d.dies.values())
-    resistor = RPPD_TC1 * max(abs(t - TRIM_TEMP) for t in TEMPERATURES)
+    resistor = RPPD_TC1 * max(abs(temp - TRIM_TEMP) for _, temp in EXTREMES)
     delay_part = 2 * target * max(die["delay_change"] for die in d.dies.values())
     extraction = i["margin.extraction"]
     d.budget = [("frequency", 0.5 * step, resistor, delay_part, extraction),
@@ -230,24 +273,25 @@ def check(d):
         rule(f"budget_{name}", sum(parts), allowed, sum(parts) <= allowed, "%", 100)
 
     # current at the ff die, 125 C and the high supply, branch by branch (DR-27)
-    vdd = i["supply.high"]
+    vdd, hot = EXTREMES[-1]
     ff = d.dies["ff"]
-    hot = frequency(d, ff["code"], "ff", TEMPERATURES[1], "bcs")
+    f_hot = frequency(d, ff["code"], "ff", vdd, hot)
     clm = i["design.clm_high"]
-    tripped = 2 * hot * (delay(d, ff["code"], TEMPERATURES[1], 0.9) + 2e-9)
+    _, idle, busy = d.comparator["points"][("ff", vdd, hot)]
+    tripped = f_hot * (delay(d, ff["code"], "ff", vdd, hot) + i["design.latch_time"])
+    each = idle + (busy - idle) * tripped
     d.currents = {"bias input": i["bias.current"], "bias diode": i["bias.current"] * clm,
                   "reference": i["bias.current"] * clm, "charging": charge_current(d, ff["code"]) * clm,
-                  "comparator 1": (i["design.tail"] + i["design.second_stage"] * tripped / 2) * clm,
-                  "comparator 2": (i["design.tail"] + i["design.second_stage"] * tripped / 2) * clm,
-                  "logic and clk": (i["design.logic_cap"] + i["load.clk"]) * vdd * hot}
+                  "comparator 1": each, "comparator 2": each,
+                  "logic and clk": (i["design.logic_cap"] + i["load.clk"]) * vdd * f_hot}
     total = sum(d.currents.values())
     rule("supply_current_ff_hot", total, lim["supply_current.max"] * 1e-6,
          total <= lim["supply_current.max"] * 1e-6, "uA", 1e6)
     return [r for r in rules if not r[3]]
 
 
-def sized(design=DESIGN, limits=LIMITS):
-    d = size(design_inputs(design), locked(limits))
+def sized(design=DESIGN, limits=LIMITS, table=COMPARATOR):
+    d = size(design_inputs(design), locked(limits), comparator(table))
     return d, check(d)
 
 
@@ -260,11 +304,12 @@ def report(d):
     lines = ["relosc sizing",
              f"  R_th          {d.r_th / 1e3:8.2f} kohm  rppd {RPPD_W * 1e6:.2f} x {d.r_length * 1e6:.2f} um",
              f"  C1, C2        {d.c * 1e12:8.4f} pF    cmim {d.c_side * 1e6:.2f} x {d.c_side * 1e6:.2f} um",
-             f"  I_c mid       {charge_current(d, mid(d)) * 1e6:8.3f} uA    base {int(i['design.base_units'])}"
-             f" + code, reference {int(i['design.reference_units'])} units",
+             f"  I_c mid       {charge_current(d, mid(d)) * 1e6:8.3f} uA    base {i['design.base_units']:g}"
+             f" + code, reference {int(i['design.reference_units'])} units, typical die at code"
+             f" {int(i['design.centre_code'])}",
              "", "  die  f_mid MHz  code  f MHz    step %  t_d ns  change ns  f(0) MHz  f(top) MHz"]
-    for process, die in d.dies.items():
-        lines.append(f"  {process:3}  {die['f_mid'] / 1e6:9.3f}  {die['code']:4d}  {die['f_code'] / 1e6:7.3f}"
+    for name, die in d.dies.items():
+        lines.append(f"  {name:3}  {die['f_mid'] / 1e6:9.3f}  {die['code']:4d}  {die['f_code'] / 1e6:7.3f}"
                      f"  {100 * die['step']:6.3f}  {die['delay'] * 1e9:6.2f}  {die['delay_change'] * 1e9:9.2f}"
                      f"  {die['f_low'] / 1e6:8.3f}  {die['f_high'] / 1e6:10.3f}")
     lines += ["", "  error budget    trim step %  rppd %  delay %  extraction %  total %"]

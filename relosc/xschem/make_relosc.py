@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parents[2]))
 from ota.xschem.make_ota import Sheet, um  # noqa: E402
 from relosc import sizing  # noqa: E402
+from relosc.comparator import CHOSEN, DEVICES, VARIANTS  # noqa: E402
 
 HERE = Path(__file__).parent
 PINS = ["vdd", "vss", "ibias", "en", "clk", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
@@ -19,11 +20,7 @@ HEADER = """v {xschem version=3.4.5 file_version=1.2
 }
 """
 
-# comparator and logic sizes in um: w, l
-PAIR = (4.0, 0.3)
-LOAD = (0.5, 0.5)
-SECOND = (1.0, 0.5)
-TAIL = (24.0, 1.0)
+# switch and logic sizes in um: w, l
 SWITCH_P = (4.0, 0.13)
 SWITCH_N = (1.0, 0.13)
 GATE_N = (1.0, 0.13)
@@ -35,15 +32,15 @@ BIAS_N = (4.0, 2.0)
 
 
 def comparator(sheet, x, y, index, plus, out):
-    sheet.text(x - 100, y - 120, f"Comparator A{index}: PMOS pair, NMOS mirror, trip stage on the mirror level")
-    tail, d1, o1 = f"tail{index}", f"d{index}", f"o{index}"
-    sheet.mos(x, y, "pmos", f"Mt{index}", tail, "vbp", "vdd", *TAIL, 12)
-    sheet.mos(x, y + 150, "pmos", f"Mi{index}", d1, plus, tail, *PAIR, 2)
-    sheet.mos(x + 200, y + 150, "pmos", f"Mv{index}", o1, "vth", tail, *PAIR, 2)
-    sheet.mos(x, y + 300, "nmos", f"Ml{index}", d1, d1, "vss", *LOAD, 1)
-    sheet.mos(x + 200, y + 300, "nmos", f"Mm{index}", o1, d1, "vss", *LOAD, 1)
-    sheet.mos(x + 400, y + 300, "nmos", f"Ms{index}", out, o1, "vss", *SECOND, 1)
-    sheet.mos(x + 400, y, "pmos", f"Mk{index}", out, "vbp", "vdd", *TAIL, 12)
+    sheet.text(x - 100, y - 120, f"Comparator A{index} ({CHOSEN}): PMOS pair, NMOS mirror, trip stage on the mirror level")
+    nets = {"tail": f"tail{index}", "d": f"d{index}", "o": f"o{index}", "inp": plus, "outb": out}
+    places = {"Mt": (0, 0), "Mi": (0, 150), "Mv": (200, 150), "Ml": (0, 300), "Mm": (200, 300), "Ms": (400, 300),
+              "Mk": (400, 0)}
+    for name, kind, drain, gate, source, size in DEVICES:
+        w, l, fingers = VARIANTS[CHOSEN][size]
+        dx, dy = places[name]
+        sheet.mos(x + dx, y + dy, kind, f"{name}{index}", nets.get(drain, drain), nets.get(gate, gate),
+                  nets.get(source, source), w, l, fingers)
 
 
 def inverter(sheet, x, y, name, a, out, n=INV_N, p=GATE_P):
@@ -62,7 +59,7 @@ def schematic(design):
     i = design.inputs
     unit_w, unit_l = i["design.unit_w"] * 1e6, i["design.unit_l"] * 1e6
     reference = int(i["design.reference_units"])
-    base = int(i["design.base_units"])
+    base = i["design.base_units"]
     bits = int(i["design.trim_bits"])
     sheet = Sheet()
 
@@ -73,21 +70,23 @@ def schematic(design):
     sheet.text(-200, -700, "Bias Mb, Mn, diode Mp, reference Mr into R_th, filter Cf")
     sheet.mos(0, -600, "nmos", "Mb", "ibias", "ibias", "vss", *BIAS_N, 4)
     sheet.mos(200, -600, "nmos", "Mn", "vbp", "ibias", "vss", *BIAS_N, 4)
-    sheet.mos(400, -600, "pmos", "Mp", "vbp", "vbp", "sp", reference * unit_w, unit_l, reference)
-    sheet.mos(400, -450, "pmos", "Sp", "sp", "vss", "vdd", reference * unit_w, SWITCH_P[1], reference)
-    sheet.mos(600, -600, "pmos", "Mr", "vth", "vbp", "sr", reference * unit_w, unit_l, reference)
-    sheet.mos(600, -450, "pmos", "Sr", "sr", "vss", "vdd", reference * unit_w, SWITCH_P[1], reference)
+    sheet.mos(400, -600, "pmos", "Mp", "vbp", "vbp", "sp", reference * unit_w, unit_l, 2 * reference)
+    sheet.mos(400, -450, "pmos", "Sp", "sp", "vss", "vdd", reference * unit_w, SWITCH_P[1], 2 * reference)
+    sheet.mos(600, -600, "pmos", "Mr", "vth", "vbp", "sr", reference * unit_w, unit_l, 2 * reference)
+    sheet.mos(600, -450, "pmos", "Sr", "sr", "vss", "vdd", reference * unit_w, SWITCH_P[1], 2 * reference)
     sheet.res(800, -600, "Rth", "vth", "vss", sizing.RPPD_W * 1e6, design.r_length * 1e6)
     sheet.cap(900, -600, "Cf", "vth", "vss", design.c_side * 1e6, design.c_side * 1e6)
 
     # charging mirror: base leg and binary trim legs, bit active low
-    sheet.text(-200, -300, f"Charging mirror Mc: base leg of {base} units, trim legs 1 to {2 ** (bits - 1)}")
+    sheet.text(-200, -300, f"Charging mirror Mc: base leg of {base:g} units, trim legs 1 to {2 ** (bits - 1)}")
     legs = [("A", base, "vss")] + [(str(bit), 2 ** bit, f"trim{bit}") for bit in range(bits)]
     for index, (leg, units, gate) in enumerate(legs):
         x = 200 * index
-        sheet.mos(x, -200, "pmos", f"Mc{leg}", "cm", "vbp", f"sc{leg.lower()}", units * unit_w, unit_l, units)
+        # every finger is half a unit wide, so a base of half units keeps the finger
+        fingers = round(2 * units)
+        sheet.mos(x, -200, "pmos", f"Mc{leg}", "cm", "vbp", f"sc{leg.lower()}", units * unit_w, unit_l, fingers)
         sheet.mos(x, -50, "pmos", f"Sc{leg}", f"sc{leg.lower()}", gate, "vdd", units * SWITCH_N[0],
-                  SWITCH_P[1], units)
+                  SWITCH_P[1], fingers)
 
     # timing capacitors with their switches
     sheet.text(-200, 120, "S1, S2 charge, D1, D2 discharge, E1, E2 hold while en is low")
@@ -139,7 +138,7 @@ def symbol():
 def include(design):
     i = design.inputs
     return ("* Generated by relosc/xschem/make_relosc.py from relosc/spec.toml; do not edit.\n"
-            f".param cclk={i['load.clk']:.6g} ibias={i['bias.current']:.6g} base={int(i['design.base_units'])}"
+            f".param cclk={i['load.clk']:.6g} ibias={i['bias.current']:.6g} base={i['design.base_units']:g}"
             f" top={2 ** int(i['design.trim_bits']) - 1} ftarget={i['target.frequency']:.6g}\n")
 
 
@@ -148,7 +147,7 @@ def control(design):
     bits = int(i["design.trim_bits"])
     return ("* Generated by relosc/xschem/make_relosc.py from relosc/spec.toml; do not edit.\n"
             "setplot const\n"
-            f"let trim_base = {int(i['design.base_units'])}\nlet trim_mid = {2 ** (bits - 1)}\n"
+            f"let trim_base = {i['design.base_units']:g}\nlet trim_mid = {2 ** (bits - 1)}\n"
             f"let trim_top = {2 ** bits - 1}\nlet trim_target = {i['target.frequency']:.6g}\n"
             f"let trim_vdd = {i['supply.nominal']:.6g}\nlet ibias_a = {i['bias.current']:.6g}\n")
 
