@@ -18,7 +18,7 @@ CONFIGS := camp ota
 
 BENCHES  := tb_trim tb_mirror tb_cap tb_res
 OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
-RELOSC_BENCHES := tb_freq tb_range
+RELOSC_BENCHES := tb_freq tb_range tb_start
 NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice) \
             $(RELOSC_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc

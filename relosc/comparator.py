@@ -92,7 +92,7 @@ Ibias vdd ibias 5u
 XMb ibias ibias 0 0 sg13_lv_nmos w=4u l=2u ng=4
 XMn vbp ibias 0 0 sg13_lv_nmos w=4u l=2u ng=4
 XMp vbp vbp sp vdd sg13_lv_pmos w=180u l=4u ng=360
-XSp sp 0 vdd vdd sg13_lv_pmos w=180u l=0.13u ng=360
+XSp sp 0 vdd vdd sg13_lv_pmos w=180u l=1u ng=360
 Vth vth 0 {threshold:.5f}
 Vin inp 0 pwl(0 0 {STOP} {slope * STOP:.5f})
 

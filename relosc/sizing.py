@@ -23,7 +23,7 @@ KEYS = {
     "target": {"frequency": "Hz"},
     "supply": {"nominal": "V", "low": "V", "high": "V"},
     "design": {"threshold": "V", "reference_units": "", "base_units": "", "centre_code": "", "trim_bits": "", "unit_w": "m",
-               "unit_l": "m", "latch_time": "s", "logic_cap": "F", "clm_high": ""},
+               "unit_l": "m", "reference_gain": "", "node_cap": "F", "latch_delay": "s", "latch_time": "s", "logic_cap": "F", "clm_high": ""},
     "margin": {"step": "%", "delay_change": "s", "range": "%", "extraction": "%"},
 }
 
@@ -33,6 +33,7 @@ RHEAD = 35e-6
 RPPD_TC1 = 170e-6
 RPPD_W = 0.5e-6
 CMIM_DENSITY = 1.5e-3
+CMIM_PERIMETER = 40e-12
 PASSIVE_SPREAD = {"tt": 1.0, "wcs": 1.1, "bcs": 0.9}
 DIES = {"tt": "tt", "ss": "wcs", "ff": "bcs"}
 
@@ -157,9 +158,20 @@ class Design:
     currents: dict = dataclasses.field(default_factory=dict)
 
 
+def reference_current(d):
+    return d.inputs["bias.current"] * d.inputs["design.reference_gain"]
+
+
 def charge_current(d, code):
     i = d.inputs
-    return i["bias.current"] * (i["design.base_units"] + code) / i["design.reference_units"]
+    return reference_current(d) * (i["design.base_units"] + code) / i["design.reference_units"]
+
+
+def node_capacitance(d, passive=1.0, c=None):
+    """Timing capacitor with its cmim perimeter, scaled by the die, plus the devices on the node."""
+    c = d.c if c is None else c
+    side = math.sqrt(c / CMIM_DENSITY)
+    return (c + CMIM_PERIMETER * 4 * side) * passive + d.inputs["design.node_cap"]
 
 
 def delay(d, code, die="tt", vdd=1.2, temp=TRIM_TEMP):
@@ -171,15 +183,15 @@ def delay(d, code, die="tt", vdd=1.2, temp=TRIM_TEMP):
     simulated = d.comparator["points"][(die, vdd, temp)][0]
     passive = PASSIVE_SPREAD[DIES[die]]
     reference = d.comparator["threshold"] * passive / d.comparator["ramp"]
-    slope = charge_current(d, code) / (d.c * passive)
+    slope = charge_current(d, code) / node_capacitance(d, passive)
     return simulated * math.sqrt(reference / slope)
 
 
 def frequency(d, code, die="tt", vdd=1.2, temp=TRIM_TEMP):
     passive = PASSIVE_SPREAD[DIES[die]]
-    v_th = d.inputs["bias.current"] * d.r_th * passive * (1 + RPPD_TC1 * (temp - TRIM_TEMP))
-    ramp = d.c * passive * v_th / charge_current(d, code)
-    return 1 / (2 * (ramp + delay(d, code, die, vdd, temp)))
+    v_th = reference_current(d) * d.r_th * passive * (1 + RPPD_TC1 * (temp - TRIM_TEMP))
+    ramp = node_capacitance(d, passive) * v_th / charge_current(d, code)
+    return 1 / (2 * (ramp + delay(d, code, die, vdd, temp) + d.inputs["design.latch_delay"]))
 
 
 def mid(d):
@@ -192,7 +204,7 @@ def top(d):
 
 def pick_code(f_mid, target, base, mid_code, top_code):
     """Code from f proportional to base + code, clipped to the trim's range."""
-    code = round((base + mid_code) * target / f_mid - base)
+    code = math.floor((base + mid_code) * target / f_mid - base + 0.5)
     return min(max(code, 0), top_code)
 
 
@@ -208,7 +220,7 @@ def size(inputs, limits, table):
     d = Design(inputs, limits, table)
     i = inputs
     target = i["target.frequency"]
-    d.r_th = i["design.threshold"] / i["bias.current"]
+    d.r_th = i["design.threshold"] / reference_current(d)
     d.r_length = RPPD_W * (d.r_th - 2 * RHEAD / RPPD_W) / RSH
 
     # C from half a period less the delay, which depends on C through the slope;
@@ -217,7 +229,10 @@ def size(inputs, limits, table):
     centre = int(i["design.centre_code"])
     d.c = charge_current(d, centre) / (2 * target * i["design.threshold"])
     for _ in range(100):
-        d.c = charge_current(d, centre) * (1 / (2 * target) - delay(d, centre)) / i["design.threshold"]
+        half = 1 / (2 * target) - delay(d, centre) - i["design.latch_delay"]
+        d.c += charge_current(d, centre) * half / i["design.threshold"] - node_capacitance(d)
+    if not d.c > 0:
+        raise SizingError("no timing capacitor fits half a period")
     d.c_side = math.sqrt(d.c / CMIM_DENSITY)
     return d
 
@@ -280,8 +295,8 @@ def check(d):
     _, idle, busy = d.comparator["points"][("ff", vdd, hot)]
     tripped = f_hot * (delay(d, ff["code"], "ff", vdd, hot) + i["design.latch_time"])
     each = idle + (busy - idle) * tripped
-    d.currents = {"bias input": i["bias.current"], "bias diode": i["bias.current"] * clm,
-                  "reference": i["bias.current"] * clm, "charging": charge_current(d, ff["code"]) * clm,
+    d.currents = {"bias input": i["bias.current"], "bias diode": reference_current(d) * clm,
+                  "reference": reference_current(d) * clm, "charging": charge_current(d, ff["code"]) * clm,
                   "comparator 1": each, "comparator 2": each,
                   "logic and clk": (i["design.logic_cap"] + i["load.clk"]) * vdd * f_hot}
     total = sum(d.currents.values())

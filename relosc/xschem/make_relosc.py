@@ -21,6 +21,9 @@ HEADER = """v {xschem version=3.4.5 file_version=1.2
 """
 
 # switch and logic sizes in um: w, l
+# The mirror legs' switches are 1 um long because at 0.13 um the off legs
+# leaked into cm and raised f by 7 % on the ff die at 125 C.
+LEG_SWITCH_L = 1.0
 SWITCH_P = (4.0, 0.13)
 SWITCH_N = (1.0, 0.13)
 GATE_N = (1.0, 0.13)
@@ -71,9 +74,9 @@ def schematic(design):
     sheet.mos(0, -600, "nmos", "Mb", "ibias", "ibias", "vss", *BIAS_N, 4)
     sheet.mos(200, -600, "nmos", "Mn", "vbp", "ibias", "vss", *BIAS_N, 4)
     sheet.mos(400, -600, "pmos", "Mp", "vbp", "vbp", "sp", reference * unit_w, unit_l, 2 * reference)
-    sheet.mos(400, -450, "pmos", "Sp", "sp", "vss", "vdd", reference * unit_w, SWITCH_P[1], 2 * reference)
+    sheet.mos(400, -450, "pmos", "Sp", "sp", "vss", "vdd", reference * unit_w, LEG_SWITCH_L, 2 * reference)
     sheet.mos(600, -600, "pmos", "Mr", "vth", "vbp", "sr", reference * unit_w, unit_l, 2 * reference)
-    sheet.mos(600, -450, "pmos", "Sr", "sr", "vss", "vdd", reference * unit_w, SWITCH_P[1], 2 * reference)
+    sheet.mos(600, -450, "pmos", "Sr", "sr", "vss", "vdd", reference * unit_w, LEG_SWITCH_L, 2 * reference)
     sheet.res(800, -600, "Rth", "vth", "vss", sizing.RPPD_W * 1e6, design.r_length * 1e6)
     sheet.cap(900, -600, "Cf", "vth", "vss", design.c_side * 1e6, design.c_side * 1e6)
 
@@ -86,7 +89,7 @@ def schematic(design):
         fingers = round(2 * units)
         sheet.mos(x, -200, "pmos", f"Mc{leg}", "cm", "vbp", f"sc{leg.lower()}", units * unit_w, unit_l, fingers)
         sheet.mos(x, -50, "pmos", f"Sc{leg}", f"sc{leg.lower()}", gate, "vdd", units * SWITCH_N[0],
-                  SWITCH_P[1], fingers)
+                  LEG_SWITCH_L, fingers)
 
     # timing capacitors with their switches
     sheet.text(-200, 120, "S1, S2 charge, D1, D2 discharge, E1, E2 hold while en is low")

@@ -67,18 +67,22 @@ C {gnd.sym} -360 -570 0 0 {name=l51 lab=0}
 C {code_shown.sym} 700 -700 0 0 {name=CONTROL only_toplevel=true value="
 * the corner over eight periods from the third rising edge
 let half = $corner_vdd / 2
+set half = $&half
 let stop = 11.6 / (0.8 * freq_trim_mhz * 1e6)
 let step = 1e-3 / trim_target
 set stop = $&stop
 set step = $&step
 alter ven dc=$corner_vdd
 tran $step $stop
-meas tran r3 when v(clk)=half rise=3
-meas tran r11 when v(clk)=half rise=11
-meas tran f3 when v(clk)=half fall=1 td=r3
-meas tran supply avg i(vdd) from=r3 to=r11
+meas tran r3 when v(clk)=$half rise=3
+meas tran r11 when v(clk)=$half rise=11
+set r3 = $&r3
+set r11 = $&r11
+meas tran f3 when v(clk)=$half fall=1 td=$r3
+meas tran supply avg i(vdd) from=$r3 to=$r11
 meas tran cross when v(x1.c1)=v(x1.vth) rise=3
-meas tran flip when v(x1.q)=half rise=1 td=cross
+set cross = $&cross
+meas tran flip when v(x1.q)=$half rise=1 td=$cross
 let freq_mhz = 8 / (r11 - r3) / 1e6
 let duty_pct = 100 * (f3 - r3) * 8 / (r11 - r3)
 let idd_ua = -supply * 1e6

@@ -76,13 +76,17 @@ option temp=-40
 alter vdd dc=1.08
 alter ven dc=1.08
 let half = 1.08 / 2
+set half = $&half
 tran $step $stop
-meas tran r3 when v(clk)=half rise=3
-meas tran r11 when v(clk)=half rise=11
-meas tran f3 when v(clk)=half fall=1 td=r3
-meas tran supply avg i(vdd) from=r3 to=r11
+meas tran r3 when v(clk)=$half rise=3
+meas tran r11 when v(clk)=$half rise=11
+set r3 = $&r3
+set r11 = $&r11
+meas tran f3 when v(clk)=$half fall=1 td=$r3
+meas tran supply avg i(vdd) from=$r3 to=$r11
 meas tran cross when v(x1.c1)=v(x1.vth) rise=3
-meas tran flip when v(x1.q)=half rise=1 td=cross
+set cross = $&cross
+meas tran flip when v(x1.q)=$half rise=1 td=$cross
 let freq_range_mhz = 8 / (r11 - r3) / 1e6
 let duty_range_pct = 100 * (f3 - r3) * 8 / (r11 - r3)
 let idd_range_ua = -supply * 1e6
@@ -94,13 +98,17 @@ option temp=-40
 alter vdd dc=1.32
 alter ven dc=1.32
 let half = 1.32 / 2
+set half = $&half
 tran $step $stop
-meas tran r3 when v(clk)=half rise=3
-meas tran r11 when v(clk)=half rise=11
-meas tran f3 when v(clk)=half fall=1 td=r3
-meas tran supply avg i(vdd) from=r3 to=r11
+meas tran r3 when v(clk)=$half rise=3
+meas tran r11 when v(clk)=$half rise=11
+set r3 = $&r3
+set r11 = $&r11
+meas tran f3 when v(clk)=$half fall=1 td=$r3
+meas tran supply avg i(vdd) from=$r3 to=$r11
 meas tran cross when v(x1.c1)=v(x1.vth) rise=3
-meas tran flip when v(x1.q)=half rise=1 td=cross
+set cross = $&cross
+meas tran flip when v(x1.q)=$half rise=1 td=$cross
 let freq_range_mhz = 8 / (r11 - r3) / 1e6
 let duty_range_pct = 100 * (f3 - r3) * 8 / (r11 - r3)
 let idd_range_ua = -supply * 1e6
@@ -112,13 +120,17 @@ option temp=125
 alter vdd dc=1.08
 alter ven dc=1.08
 let half = 1.08 / 2
+set half = $&half
 tran $step $stop
-meas tran r3 when v(clk)=half rise=3
-meas tran r11 when v(clk)=half rise=11
-meas tran f3 when v(clk)=half fall=1 td=r3
-meas tran supply avg i(vdd) from=r3 to=r11
+meas tran r3 when v(clk)=$half rise=3
+meas tran r11 when v(clk)=$half rise=11
+set r3 = $&r3
+set r11 = $&r11
+meas tran f3 when v(clk)=$half fall=1 td=$r3
+meas tran supply avg i(vdd) from=$r3 to=$r11
 meas tran cross when v(x1.c1)=v(x1.vth) rise=3
-meas tran flip when v(x1.q)=half rise=1 td=cross
+set cross = $&cross
+meas tran flip when v(x1.q)=$half rise=1 td=$cross
 let freq_range_mhz = 8 / (r11 - r3) / 1e6
 let duty_range_pct = 100 * (f3 - r3) * 8 / (r11 - r3)
 let idd_range_ua = -supply * 1e6
@@ -130,13 +142,17 @@ option temp=125
 alter vdd dc=1.32
 alter ven dc=1.32
 let half = 1.32 / 2
+set half = $&half
 tran $step $stop
-meas tran r3 when v(clk)=half rise=3
-meas tran r11 when v(clk)=half rise=11
-meas tran f3 when v(clk)=half fall=1 td=r3
-meas tran supply avg i(vdd) from=r3 to=r11
+meas tran r3 when v(clk)=$half rise=3
+meas tran r11 when v(clk)=$half rise=11
+set r3 = $&r3
+set r11 = $&r11
+meas tran f3 when v(clk)=$half fall=1 td=$r3
+meas tran supply avg i(vdd) from=$r3 to=$r11
 meas tran cross when v(x1.c1)=v(x1.vth) rise=3
-meas tran flip when v(x1.q)=half rise=1 td=cross
+set cross = $&cross
+meas tran flip when v(x1.q)=$half rise=1 td=$cross
 let freq_range_mhz = 8 / (r11 - r3) / 1e6
 let duty_range_pct = 100 * (f3 - r3) * 8 / (r11 - r3)
 let idd_range_ua = -supply * 1e6
