@@ -29,7 +29,7 @@ codeblock_measure
 let freq_mid = freq_meas
 codeblock_pick
 let trim_code = code_pick
-let trim_expect = 0.8 * trim_target
+let trim_expect = 0.9 * trim_target
 codeblock_measure
 let code_a = code_pick
 let freq_a = freq_meas

@@ -38,21 +38,22 @@ let trim_expect = 0.75 * trim_target
 * measure.ctl    Frequency of clk over three periods at code trim_code
 * ============================================================================
 * Reads trim_code and trim_expect (a frequency that sets the run's length),
-* writes freq_meas. Edges from the third rising edge on.
+* writes freq_meas. Edges from the second rising edge on, because every run
+* starts with en rising and its first period already has its full length.
 alter vcode dc=$&trim_code
-let trim_stop = 6.6 / trim_expect
+let trim_stop = 5.6 / trim_expect
 let trim_step = 1e-3 / trim_target
 set trim_stop = $&trim_stop
 set trim_step = $&trim_step
 tran $trim_step $trim_stop
-meas tran trim_r3 when v(clk)=trim_half rise=3
-meas tran trim_r6 when v(clk)=trim_half rise=6
-set trim_t3 = $&trim_r3
-set trim_t6 = $&trim_r6
+meas tran trim_r2 when v(clk)=trim_half rise=2
+meas tran trim_r5 when v(clk)=trim_half rise=5
+set trim_t2 = $&trim_r2
+set trim_t5 = $&trim_r5
 set trim_plot = $curplot
 setplot const
 destroy $trim_plot
-let freq_meas = 3 / ($trim_t6 - $trim_t3)
+let freq_meas = 3 / ($trim_t5 - $trim_t2)
 let freq_mid = freq_meas
 * ============================================================================
 * pick.ctl    Trim code from the frequency at the mid code
@@ -67,26 +68,27 @@ if code_pick > trim_top
   let code_pick = trim_top
 end
 let trim_code = code_pick
-let trim_expect = 0.8 * trim_target
+let trim_expect = 0.9 * trim_target
 * ============================================================================
 * measure.ctl    Frequency of clk over three periods at code trim_code
 * ============================================================================
 * Reads trim_code and trim_expect (a frequency that sets the run's length),
-* writes freq_meas. Edges from the third rising edge on.
+* writes freq_meas. Edges from the second rising edge on, because every run
+* starts with en rising and its first period already has its full length.
 alter vcode dc=$&trim_code
-let trim_stop = 6.6 / trim_expect
+let trim_stop = 5.6 / trim_expect
 let trim_step = 1e-3 / trim_target
 set trim_stop = $&trim_stop
 set trim_step = $&trim_step
 tran $trim_step $trim_stop
-meas tran trim_r3 when v(clk)=trim_half rise=3
-meas tran trim_r6 when v(clk)=trim_half rise=6
-set trim_t3 = $&trim_r3
-set trim_t6 = $&trim_r6
+meas tran trim_r2 when v(clk)=trim_half rise=2
+meas tran trim_r5 when v(clk)=trim_half rise=5
+set trim_t2 = $&trim_r2
+set trim_t5 = $&trim_r5
 set trim_plot = $curplot
 setplot const
 destroy $trim_plot
-let freq_meas = 3 / ($trim_t6 - $trim_t3)
+let freq_meas = 3 / ($trim_t5 - $trim_t2)
 let code_a = code_pick
 let freq_a = freq_meas
 let code_b = code_pick + 1
@@ -102,21 +104,22 @@ if code_in > 0.5
 * measure.ctl    Frequency of clk over three periods at code trim_code
 * ============================================================================
 * Reads trim_code and trim_expect (a frequency that sets the run's length),
-* writes freq_meas. Edges from the third rising edge on.
+* writes freq_meas. Edges from the second rising edge on, because every run
+* starts with en rising and its first period already has its full length.
 alter vcode dc=$&trim_code
-let trim_stop = 6.6 / trim_expect
+let trim_stop = 5.6 / trim_expect
 let trim_step = 1e-3 / trim_target
 set trim_stop = $&trim_stop
 set trim_step = $&trim_step
 tran $trim_step $trim_stop
-meas tran trim_r3 when v(clk)=trim_half rise=3
-meas tran trim_r6 when v(clk)=trim_half rise=6
-set trim_t3 = $&trim_r3
-set trim_t6 = $&trim_r6
+meas tran trim_r2 when v(clk)=trim_half rise=2
+meas tran trim_r5 when v(clk)=trim_half rise=5
+set trim_t2 = $&trim_r2
+set trim_t5 = $&trim_r5
 set trim_plot = $curplot
 setplot const
 destroy $trim_plot
-let freq_meas = 3 / ($trim_t6 - $trim_t3)
+let freq_meas = 3 / ($trim_t5 - $trim_t2)
   let freq_b = freq_meas
   * ============================================================================
 * closer.ctl    Keeps whichever of two measured codes is nearer the target
@@ -144,21 +147,22 @@ let trim_expect = 0.55 * trim_target
 * measure.ctl    Frequency of clk over three periods at code trim_code
 * ============================================================================
 * Reads trim_code and trim_expect (a frequency that sets the run's length),
-* writes freq_meas. Edges from the third rising edge on.
+* writes freq_meas. Edges from the second rising edge on, because every run
+* starts with en rising and its first period already has its full length.
 alter vcode dc=$&trim_code
-let trim_stop = 6.6 / trim_expect
+let trim_stop = 5.6 / trim_expect
 let trim_step = 1e-3 / trim_target
 set trim_stop = $&trim_stop
 set trim_step = $&trim_step
 tran $trim_step $trim_stop
-meas tran trim_r3 when v(clk)=trim_half rise=3
-meas tran trim_r6 when v(clk)=trim_half rise=6
-set trim_t3 = $&trim_r3
-set trim_t6 = $&trim_r6
+meas tran trim_r2 when v(clk)=trim_half rise=2
+meas tran trim_r5 when v(clk)=trim_half rise=5
+set trim_t2 = $&trim_r2
+set trim_t5 = $&trim_r5
 set trim_plot = $curplot
 setplot const
 destroy $trim_plot
-let freq_meas = 3 / ($trim_t6 - $trim_t3)
+let freq_meas = 3 / ($trim_t5 - $trim_t2)
 let freq_code_low_mhz = freq_meas / 1e6
 let trim_code = trim_top
 let trim_expect = 0.9 * trim_target
@@ -166,21 +170,22 @@ let trim_expect = 0.9 * trim_target
 * measure.ctl    Frequency of clk over three periods at code trim_code
 * ============================================================================
 * Reads trim_code and trim_expect (a frequency that sets the run's length),
-* writes freq_meas. Edges from the third rising edge on.
+* writes freq_meas. Edges from the second rising edge on, because every run
+* starts with en rising and its first period already has its full length.
 alter vcode dc=$&trim_code
-let trim_stop = 6.6 / trim_expect
+let trim_stop = 5.6 / trim_expect
 let trim_step = 1e-3 / trim_target
 set trim_stop = $&trim_stop
 set trim_step = $&trim_step
 tran $trim_step $trim_stop
-meas tran trim_r3 when v(clk)=trim_half rise=3
-meas tran trim_r6 when v(clk)=trim_half rise=6
-set trim_t3 = $&trim_r3
-set trim_t6 = $&trim_r6
+meas tran trim_r2 when v(clk)=trim_half rise=2
+meas tran trim_r5 when v(clk)=trim_half rise=5
+set trim_t2 = $&trim_r2
+set trim_t5 = $&trim_r5
 set trim_plot = $curplot
 setplot const
 destroy $trim_plot
-let freq_meas = 3 / ($trim_t6 - $trim_t3)
+let freq_meas = 3 / ($trim_t5 - $trim_t2)
 let freq_code_high_mhz = freq_meas / 1e6
 echo "freq_code_low_mhz = $&freq_code_low_mhz"
 echo "freq_code_high_mhz = $&freq_code_high_mhz"
