@@ -13,8 +13,7 @@ PASSIVES := cmim_array_cc cmim_array_small rppd_segment_rz rppd_segment_small
 CELLS   := $(PAIRS) $(MIRRORS) $(PASSIVES)
 GDS     := $(CELLS:%=build/gds/%.gds)
 OTA_GDS := build/gds/ota.gds
-# relosc joins once its benches produce every figure
-CONFIGS := camp ota
+CONFIGS := camp ota relosc
 
 BENCHES  := tb_trim tb_mirror tb_cap tb_res
 OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange

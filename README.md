@@ -56,7 +56,7 @@ Two commands serve a fresh machine, run from the top of a clone.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages into .venv, builds every layout from source and runs `signoff run` on every configuration |
-| `make test` | builds from source, runs the pytest suite, the own checks and the sizing check, and runs `signoff run` whole on every configuration (camp and ota); it fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make test` | builds from source, runs the pytest suite, the own checks and the sizing check, and runs `signoff run` whole on every configuration (camp, ota and relosc); it fails on SIGNOFF FAIL or SIGNOFF ERROR |
 
 CI runs `.ci/run`, which calls `make test` and then prints signoff/pending.
 
@@ -78,3 +78,9 @@ The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and 
 ## 6. Sign-off
 
 signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OTA. camp.toml includes the locked table signoff/camp.limits.toml and adds two own rows on the Cc and Rz test cells. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
+
+## 7. Relaxation oscillator
+
+The trimmed relaxation oscillator relosc is designed on the schematic, and its layout is not drawn yet. relosc.sizing sizes it from relosc/spec.toml, the locked table and the comparator's simulated delay table relosc/comparator.toml (`python3 -m relosc.sizing`). `make schematic-relosc` types the schematic, its symbol and the trim procedure's constants out again from the sizing and writes nothing when a rule fails. `python3 -m relosc.comparator VARIANT` measures a comparator variant on its own at every die and supply and temperature extreme, and `--write` rewrites the table for the drawn variant. Three testbenches in relosc/xschem are netlisted into build/netlist. The freq and range benches trim each die with relosc/trim/trim.ctl first, and the start bench writes its waveforms for relosc/start.py, which prints enable_ns and supply_ns. doc/relosc_datasheet.md gives the design, the comparator's attempts and the figures.
+
+`signoff run signoff/relosc.toml` on the schematic of commit 40ccc42 (freq at 7 corners and 90 samples, range and start at 7 corners) took 56.6 CPU-minutes (3366 s user and 31 s system time from `/usr/bin/time -v`) and 19 minutes of wall time on 8 cores shared with other runs. That is over the 17 CPU-minutes allowed on the schematic. The trim and corner measurements already start at the second rising edge and the picked code's run is sized for 0.9 of the target. On the freq deck of commit df24016 at tt, a time step of 250 ps (a quarter of a percent of the period) in place of 100 ps halved the run (16.9 s against 35.2 s of CPU) but moved the trimmed frequency by 0.17 %, more than the 0.1 % of a period that the measurement must hold, so the step was kept.

@@ -1,0 +1,151 @@
+# Trimmed relaxation oscillator datasheet
+
+## 1. Design
+
+relosc is a 10 MHz relaxation oscillator on sg13_lv_nmos, sg13_lv_pmos, rppd and cmim at 1.2 V. Two timing capacitors C1 and C2 are charged in turn by one trimmed PMOS mirror Mc, while the other is held at vss. Comparators A1 and A2 compare each capacitor with the threshold vth, and an SR latch of two NAND2 gates swaps the capacitors at each crossing and drives clk. The threshold is the reference current in an rppd segment (V_th = I_ref R_th), and the charging current is k I_ref, where k is set by the trim code, so the frequency follows k / (R_th C) and not the bias current or the supply. While en is low, both capacitors are held at vss and the latch is held in one state, so the first half period after en rises has its full length.
+
+The sizes come from relosc.sizing (section 3) and are typed into relosc/xschem/relosc.sch by relosc/xschem/make_relosc.py, which writes nothing while a sizing rule fails. The main devices are listed below.
+
+| Device | W / L (um) | Fingers | Role |
+|---|---|---|---|
+| Mb, Mn | 4 / 2 | 4 | NMOS diode on ibias and its mirror |
+| Mp, Mr | 180 / 4 | 360 | PMOS diode giving vbp, reference leg into R_th |
+| Mc base leg | 89.5 / 4 | 179 | charging mirror, 89.5 units |
+| Mc trim legs | 1, 2, 4, 8, 16, 32 / 4 | 2 per unit | binary-weighted, trim0 to trim5 |
+| Sp, Sr, Sc | as their legs / 1 | as their legs | series switches of every mirror leg |
+| S1, S2 | 4 / 0.13 | 2 | charge switches |
+| D1, D2, E1, E2 | 1 / 0.13 | 1 | discharge and enable hold switches |
+| C1, C2, Cf | cmim 17.62 x 17.62 | | 0.466 pF each, Cf filters vth |
+| R_th | rppd 0.5 x 122.4 | | 63.8 kohm |
+| A1, A2 | section 2 | | comparators |
+
+The mirror legs' switches are 1 um long. With 0.13 um switches the off legs leaked into the charging node, and a freq bench run at ff_hot gave 10.783 MHz against 10.045 MHz at the trim point (7.3 %). With 1 um switches, a transient of the oscillator alone at code 8 on the ff die moved by 0.12 % from 27 C and 1.2 V to 125 C and 1.32 V.
+
+The pins are listed below in the order of the subcircuit.
+
+| Pin | Function |
+|---|---|
+| vdd, vss | supply, 1.08 V to 1.32 V |
+| ibias | bias input, 5 uA sunk |
+| en | enable, active high, logic level at vdd and vss |
+| clk | clock output, 50 fF load |
+| trim0 to trim5 | trim code, bit 0 first, active low (a bit at vss adds its leg) |
+
+## 2. Comparator
+
+Each comparator is a PMOS input pair Mi, Mv on a tail Mt from vbp, with an NMOS mirror load Ml, Mm, followed by an NMOS trip stage Ms loaded by a PMOS source Mk from vbp. Ms is twice Mm, so the second stage trips near the first stage's own mirror level and follows it over process and temperature. In the drawn variant a3 the tail is twice Mk's current, so the trip lies a little below the balance point.
+
+The comparator was worked on small decks of the comparator alone (relosc/comparator.py). Each deck holds the bias chain Mb, Mn, Mp with its switch, an input ramp that reaches the die's V_th in 45 ns at 27 C (the slope of I_c / C after trim), a threshold that follows the rppd's first-order TC over temperature and two NAND2 inputs as load. The delay is taken from the ramp crossing V_th to the output falling through vdd/2. Each die is measured at its trim point (1.2 V, 27 C) and at the four supply and temperature extremes, and the change is taken from the die's own trim point, because the trim removes the rest. Every attempt is listed below with its delay table, from relosc/comparator.py at commit df24016. The current is the first stage's mean current while the input is below V_th.
+
+The first attempt, a0, is the circuit as first drawn: tail 24/1 um (12 fingers), pair 4/0.3 um, mirror 0.5/0.5 um, trip stage 1/0.5 um, source 24/1 um.
+
+| Die | 1.2 V, 27 C (ns) | 1.08 V, -40 C | 1.08 V, 125 C | 1.32 V, -40 C | 1.32 V, 125 C | Change (ns) | Current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.18 | 5.04 (-0.14) | 5.49 (+0.31) | 4.91 (-0.27) | 5.47 (+0.29) | 0.31 | 2.43 |
+| ss | 4.98 | 4.79 (-0.19) | 5.39 (+0.41) | 4.64 (-0.34) | 5.34 (+0.36) | 0.41 | 2.54 |
+| ff | 5.56 | 5.52 (-0.03) | 5.71 (+0.16) | 5.39 (-0.17) | 5.71 (+0.16) | 0.17 | 2.23 |
+
+Attempt a0 already holds the 0.5 ns limit in simulation (0.41 ns on the ss die), where the earlier analytic model of the sizing had estimated 0.65 to 0.71 ns. Its margin is small, so a1 doubles the tail (48/1 um, 24 fingers) for more gm in the first stage.
+
+| Die | 1.2 V, 27 C (ns) | 1.08 V, -40 C | 1.08 V, 125 C | 1.32 V, -40 C | 1.32 V, 125 C | Change (ns) | Current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.76 | 3.67 (-0.09) | 3.90 (+0.14) | 3.60 (-0.16) | 3.90 (+0.14) | 0.16 | 4.85 |
+| ss | 3.62 | 3.50 (-0.12) | 3.85 (+0.23) | 3.40 (-0.22) | 3.84 (+0.22) | 0.23 | 5.09 |
+| ff | 4.03 | 4.02 (-0.01) | 4.02 (-0.01) | 3.95 (-0.08) | 4.05 (+0.02) | 0.08 | 4.42 |
+
+Attempt a2 keeps the tail of a0 and puts the pair deeper in weak inversion (8/0.3 um, 4 fingers) with a smaller trip node (mirror 0.3/0.3 um, trip stage 0.6/0.3 um).
+
+| Die | 1.2 V, 27 C (ns) | 1.08 V, -40 C | 1.08 V, 125 C | 1.32 V, -40 C | 1.32 V, 125 C | Change (ns) | Current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.25 | 5.23 (-0.02) | 5.48 (+0.23) | 5.02 (-0.23) | 5.39 (+0.14) | 0.23 | 2.41 |
+| ss | 5.08 | 4.99 (-0.08) | 5.41 (+0.33) | 4.76 (-0.31) | 5.30 (+0.22) | 0.33 | 2.52 |
+| ff | 5.61 | 5.71 (+0.10) | 5.69 (+0.08) | 5.51 (-0.10) | 5.62 (+0.01) | 0.10 | 2.19 |
+
+Attempt a3 combines the tail of a1 with the pair and trip node of a2, and it is the comparator drawn in the schematic.
+
+| Die | 1.2 V, 27 C (ns) | 1.08 V, -40 C | 1.08 V, 125 C | 1.32 V, -40 C | 1.32 V, 125 C | Change (ns) | Current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.68 | 3.68 (-0.01) | 3.78 (+0.09) | 3.55 (-0.13) | 3.73 (+0.05) | 0.13 | 4.84 |
+| ss | 3.56 | 3.51 (-0.05) | 3.74 (+0.18) | 3.37 (-0.20) | 3.68 (+0.12) | 0.20 | 5.10 |
+| ff | 3.94 | 4.03 (+0.08) | 3.90 (-0.04) | 3.90 (-0.04) | 3.88 (-0.06) | 0.08 | 4.39 |
+
+The worst change of a3 is 0.20 ns against 0.5 ns (DR-24). Over all fifteen points, dies included, the delay spans 3.37 to 4.03 ns. While tripped, the comparator draws at most 7.99 uA (tt, 1.32 V, 125 C), within the 8 uA per comparator of DR-27. `python3 -m relosc.comparator a3 --write` rewrites relosc/comparator.toml, the delay and current table that the sizing reads.
+
+## 3. Sizing
+
+relosc.sizing reads relosc/spec.toml, the locked limits and relosc/comparator.toml, and prints its figures and rules (`python3 -m relosc.sizing`). The comparator delay is the simulated table, scaled with one over the square root of the ramp's slope, because the first stage integrates the input overdrive on its trip node. The reference current is 1.16 times ibias, as the Mn and Mr mirrors run at other drain voltages than their diodes, and R_th is sized for 0.37 V at that current. The timing node carries the cmim perimeter capacitance and 6 fF of device junctions and gates, and 0.3 ns of latch and switch delay is added to each half period. These three inputs were read off a transient of the oscillator at tt (V_th 0.43 V and a ramp 2 % slower than estimated before they were added).
+
+The dies spread by a ratio of 1.46 in frequency at the mid code, and the code's law is linear, so the typical die is placed at code 29 rather than at the mid code. With the delay's compression of the span, a base of 98 units could not give both the end codes with 1 % to spare and a step of at most 1.0 %. A search over the base in half units and the typical code found one pass, a base of 89.5 units with the typical die at code 29. The base leg is drawn in fingers of half a unit, as are every other Mc leg and Mp and Mr.
+
+The figures of the sizing at commit 40ccc42 are given below per die.
+
+| Die | f at code 32 (MHz) | Code | f trimmed (MHz) | Step (%) | t_d (ns) | Change (ns) | f at code 0 (MHz) | f at code 63 (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.242 | 29 | 10.000 | 0.807 | 3.72 | 0.13 | 7.638 | 12.720 |
+| ss/wcs | 8.561 | 53 | 9.976 | 0.672 | 3.61 | 0.20 | 6.375 | 10.645 |
+| ff/bcs | 12.433 | 7 | 9.986 | 0.989 | 3.98 | 0.08 | 9.293 | 15.412 |
+
+Every rule passes, as listed below. The trim end codes are held with 1 % to spare beyond trim_low and trim_high.
+
+| Rule | Value | Limit |
+|---|---|---|
+| step, worst die (ff) | 0.989 % | 1.0 % |
+| delay change, worst die (ss) | 0.199 ns | 0.5 ns |
+| frequency after trim, worst die (ss) | 9.976 MHz | 9.9 to 10.1 MHz |
+| trim_low on the ff die | 9.293 MHz | 9.405 MHz |
+| trim_high on the ss die | 10.645 MHz | 10.605 MHz |
+| threshold | 0.37 V | 0.4 V |
+| frequency budget | 2.86 % | 4 % |
+| frequency_3sigma budget | 3.22 % | 4 % |
+| supply current at ff, 125 C, 1.32 V | 30.54 uA | 40 uA |
+
+The budgets are kept per row (DR-24). The frequency row takes half a step (0.49 %), the rppd (1.67 %), the delay change at 2 % per ns (0.40 %) and 0.3 % for extraction. The 3-sigma row takes 0.87 of a step (0.86 %) in place of the half step. The current is summed branch by branch at the ff die, 125 C and 1.32 V: bias input 5.00 uA, bias diode 6.09 uA, reference 6.09 uA, charging 3.26 uA, each comparator 4.53 uA, logic and clk 1.04 uA.
+
+The step on the ff die (0.989 %) and trim_high on the ss die (10.645 against 10.605 MHz) are passed with almost no margin.
+
+## 4. Trim at test
+
+Every freq and range run trims its die once at 1.2 V and 27 C as a tester would. It measures clk at code 32, computes the code from f proportional to 89.5 + code, measures that code and its neighbour on the target's side, and keeps whichever measured code is closer (DR-28). Each trim measurement spans three periods from the second rising edge, and every transient starts with en rising 1 ns in, so its operating point is found with the latch held. The bench then returns to its corner and reads the temperature and supply back.
+
+## 5. Figures on the schematic
+
+Every figure in this section comes from one `signoff run signoff/relosc.toml` (signoff 1.6c) on the xschem netlist of the schematic at commit 40ccc42, with 5 uA into ibias, 50 fF on clk and en high. Every binding row and every own row is met on the schematic at every corner. The rows stand open in signoff/pending only because relosc has no layout yet. The trim and the corner are given below per corner.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| code | | 30 | 54 | 54 | 8 | 8 | 31 | 29 |
+| freq_trim_mhz (MHz) | 9.9 to 10.1 | 10.017 | 9.981 | 9.981 | 10.014 | 10.014 | 10.030 | 9.985 |
+| freq_code_low_mhz (MHz) | <= 9.5 | 7.613 | 6.366 | 6.366 | 9.238 | 9.238 | 7.566 | 7.642 |
+| freq_code_high_mhz (MHz) | >= 10.5 | 12.600 | 10.571 | 10.571 | 15.213 | 15.213 | 12.504 | 12.666 |
+| freq_mhz (MHz) | 9.6 to 10.4 | 10.019 | 10.016 | 9.757 | 10.110 | 10.030 | 10.028 | 9.984 |
+| duty_pct (%) | 45 to 55 | 49.99 | 50.06 | 50.01 | 49.98 | 49.90 | 50.02 | 49.96 |
+| idd_ua (uA) | <= 40 | 31.68 | 30.42 | 32.39 | 31.21 | 34.33 | 31.03 | 32.14 |
+| enable_ns (ns) | <= 500 | 147.8 | 175.8 | 180.2 | 121.0 | 123.2 | 148.8 | 147.1 |
+| supply_ns (ns) | <= 5000 | 186.5 | 281.6 | 254.7 | 110.9 | 120.5 | 98.6 | 207.1 |
+
+The ss and ff corners share their die, so their trim figures are equal. The range bench trims once and visits the four supply and temperature extremes of each corner's die in the same run. Over its 28 points the frequency lies between 9.757 MHz (ss die, 125 C, 1.08 V) and 10.151 MHz, the duty cycle between 49.90 and 50.06 % and the current between 28.34 and 34.59 uA (fs die). The trim hands every corner back its own temperature and supply (temp_restore_c and vdd_restore_mv are 0).
+
+The 30 fixed-seed samples at tt, ss_hot and ff_hot, each trimmed, give a mean minus 3 sigma of 9.685 MHz at ss_hot and a mean plus 3 sigma of 10.148 MHz at ff_hot, within 9.6 to 10.4 MHz.
+
+The start bench holds two copies of relosc at the mid code. In one, vdd is settled and en rises at 100 ns. In the other, vdd and the bias current ramp in 1 us with en on vdd. relosc/start.py takes the settled period as the mean of the last four periods and gives the end of the first period from which every later period stays within 3 % of it. A waveform whose last four periods do not agree within 3 % fails.
+
+The sizing's estimate was compared with one transient of the oscillator at tt, code 29 (tests/test_relosc.py), and holds f within 1 % and the delay from the crossing of V_th to the latch within 0.4 ns. At the trim point the simulated dies run about 0.6 % below the sizing, so each picks one code more than the sizing (30, 54 and 8 against 29, 53 and 7), and trim_high on the ss die is 10.571 MHz against the sizing's 10.645 MHz.
+
+## 6. Misses and open items
+
+The misses and open items are listed below.
+
+| Item | State |
+|---|---|
+| layout | not drawn, so every row stands open on the schematic |
+| frequency_tight (stretch) | missed, 9.757 MHz at ss_hot against 9.8 MHz |
+| supply_current_low (stretch) | missed, 30.42 to 34.33 uA against 25 uA |
+| trim_high margin | 10.571 MHz on the ss die, 0.7 % above the row, where the sizing books 1 % |
+| step on the ff die | 0.989 % in the sizing against 1.0 %, almost no margin |
+| sizing inputs | the reference gain (1.16), node capacitance (6 fF) and latch delay (0.3 ns) were read off a transient at tt, not derived |
+| netlist check | no check of the netlist against the sizing is written, as make sizing-check does for the OTA |
+| unit DNL | the sizing holds no rule for the 3-sigma DNL at the MSB step (DR-28) |
+| start bench trim | the start bench runs at code 32 without the trim procedure |
+| faults | the open MSB leg and the removed comparator ring are not planted |
+| CI time | 56.6 CPU-minutes for the whole run on the schematic, against 17 allowed |
+| limits written twice | the own rows of signoff/relosc.toml and the range deck repeat the locked limits and the supply and temperature extremes |
