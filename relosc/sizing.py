@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from ota.spec import SpecError, quantity
-from relosc.comparator import CHOSEN
+from relosc.comparator import CHOSEN, RPPD_TC1
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "relosc" / "spec.toml"
@@ -30,7 +30,6 @@ KEYS = {
 # kit values: rppd sheet and head resistance, its first-order TC, cmim density
 RSH = 260.0
 RHEAD = 35e-6
-RPPD_TC1 = 170e-6
 RPPD_W = 0.5e-6
 CMIM_DENSITY = 1.5e-3
 CMIM_PERIMETER = 40e-12
