@@ -19,7 +19,7 @@ The sizes come from relosc.sizing (section 3) and are typed into relosc/xschem/r
 | R_th | rppd 0.5 x 122.4 | | 63.8 kohm |
 | A1, A2 | section 2 | | comparators |
 
-The mirror legs' switches are 1 um long. With 0.13 um switches the off legs leaked into the charging node, and a freq bench run at ff_hot gave 10.783 MHz against 10.045 MHz at the trim point (7.3 %). With 1 um switches, a transient of the oscillator alone at code 8 on the ff die moved by 0.12 % from 27 C and 1.2 V to 125 C and 1.32 V.
+The mirror legs' switches are 1 um long. With 0.13 um switches the off legs leaked into the charging node, and a freq bench run at ff_hot on the netlist made between commits 22af0b1 and df24016 gave 10.783 MHz against 10.045 MHz at the trim point (7.3 %). With 1 um switches, a transient of the oscillator alone at code 8 on the ff die moved by 0.12 % from 27 C and 1.2 V to 125 C and 1.32 V.
 
 The pins are listed below in the order of the subcircuit.
 
@@ -73,7 +73,7 @@ The worst change of a3 is 0.20 ns against 0.5 ns (DR-24). Over all fifteen point
 
 ## 3. Sizing
 
-relosc.sizing reads relosc/spec.toml, the locked limits and relosc/comparator.toml, and prints its figures and rules (`python3 -m relosc.sizing`). The comparator delay is the simulated table, scaled with one over the square root of the ramp's slope, because the first stage integrates the input overdrive on its trip node. The reference current is 1.16 times ibias, as the Mn and Mr mirrors run at other drain voltages than their diodes, and R_th is sized for 0.37 V at that current. The timing node carries the cmim perimeter capacitance and 6 fF of device junctions and gates, and 0.3 ns of latch and switch delay is added to each half period. These three inputs were read off a transient of the oscillator at tt (V_th 0.43 V and a ramp 2 % slower than estimated before they were added).
+relosc.sizing reads relosc/spec.toml, the locked limits and relosc/comparator.toml, and prints its figures and rules (`python3 -m relosc.sizing`). The comparator delay is the simulated table, scaled with one over the square root of the ramp's slope, because the first stage integrates the input overdrive on its trip node. The reference current is 1.16 times ibias, as the Mn and Mr mirrors run at other drain voltages than their diodes, and R_th is sized for 0.37 V at that current. The timing node carries the cmim perimeter capacitance and 6 fF of device junctions and gates, and 0.3 ns of latch and switch delay is added to each half period. These three inputs were read off a transient of the oscillator at tt on the netlist of commit 22af0b1, which showed V_th at 0.43 V and a ramp 2 % slower than the sizing then estimated.
 
 The dies spread by a ratio of 1.46 in frequency at the mid code, and the code's law is linear, so the typical die is placed at code 29 rather than at the mid code. With the delay's compression of the span, a base of 98 units could not give both the end codes with 1 % to spare and a step of at most 1.0 %. A search over the base in half units and the typical code found one pass, a base of 89.5 units with the typical die at code 29. The base leg is drawn in fingers of half a unit, as are every other Mc leg and Mp and Mr.
 
