@@ -24,7 +24,7 @@ OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
 NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
 
-.PHONY: cells cace cace-inputs cace-short cace-compare layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
+.PHONY: crossings cells cace cace-inputs cace-short cace-compare layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -166,6 +166,18 @@ cace-short: cace-inputs
 # Reads build/cace/short and signoff's table of values, so it runs after both.
 cace-compare: $(VENV)/.done
 	$(PYTHON) -m pytest -q -m cace
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+# The ac bench with its trim at every crossing of the MOS, rppd and cmim
+# corners, supply and temperature, on the extracted netlist (outside CI).
+# It writes doc/crossings.csv and doc/crossings.md and fails on a failing case.
+CROSSING_CORES ?= 2
+
+crossings: build/netlist/tb_ac.spice build/extracted/ota.spice $(VENV)/.done
+	PDK=ihp-sg13g2 $(PYTHON) -m ota.crossings run --workers $(CROSSING_CORES)
 
 # ----------------------------------------------------------------------------
 # Own checks and tests
