@@ -24,7 +24,7 @@ OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
 NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
 
-.PHONY: crossings cells cace cace-inputs cace-short cace-compare layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
+.PHONY: crossings crossings-offset cells cace cace-inputs cace-short cace-compare layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -178,6 +178,10 @@ CROSSING_CORES ?= 2
 
 crossings: build/netlist/tb_ac.spice build/extracted/ota.spice $(VENV)/.done
 	PDK=ihp-sg13g2 $(PYTHON) -m ota.crossings run --workers $(CROSSING_CORES)
+
+# The offset over mismatch at the two crossings of least margin in doc/crossings.csv
+crossings-offset: build/netlist/tb_offset.spice build/extracted/ota.spice $(VENV)/.done
+	PDK=ihp-sg13g2 $(PYTHON) -m ota.crossings offset --workers $(CROSSING_CORES)
 
 # ----------------------------------------------------------------------------
 # Own checks and tests

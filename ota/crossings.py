@@ -20,10 +20,12 @@ from .cace.deck import DeckError, cut
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "build" / "netlist" / "tb_ac.spice"
+OFFSET_BENCH = ROOT / "build" / "netlist" / "tb_offset.spice"
 NETLIST = ROOT / "build" / "extracted" / "ota.spice"
 SIGNOFF = ROOT / "signoff" / "ota.toml"
 RUNS = ROOT / "build" / "crossings"
 SUMMARY = ROOT / "doc" / "crossings.csv"
+OFFSET_SUMMARY = ROOT / "doc" / "crossings_offset.csv"
 DOCUMENT = ROOT / "doc" / "crossings.md"
 GENERATOR = "python3 -m ota.crossings"
 
@@ -36,6 +38,10 @@ DIODE = {"ss": "ss", "ff": "ff"}
 PRINTED = ("gbw_test_mhz", "code_tail", "code_sink", "test_in_range", "temp_c", "vdd_v",
            "idd_ua", "gain_db", "gbw_mhz", "pm_deg")
 COLUMNS = ("case", "mos", "res", "cap", "vdd", "temp", "status", "reason", *PRINTED, "cpu_s")
+OFFSET_PRINTED = ("gbw_test_mhz", "code_tail", "code_sink", "test_in_range", "temp_c", "vdd_v",
+                  "offset_mv", "offset_abs_mv")
+OFFSET_COLUMNS = ("case", "seed", "status", "reason", *OFFSET_PRINTED, "cpu_s")
+OFFSET_ROW = "offset_3sigma"
 
 
 class CrossingError(Exception):
@@ -114,18 +120,19 @@ def restore_limits(config=SIGNOFF):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(case, body, netlist):
+def deck(case, body, netlist, seed=1, mismatch=False):
     """The bench under the corner's conditions, written as signoff writes its run decks."""
     mos, models = case["mos"], MODELS / "models"
+    spread = "_mismatch" if mismatch else ""
     conditions = f"""* crossing {case['case']}: {mos}, {case['vdd']:g} V, {case['temp']:g} C, res {case['res']}, cap {case['cap']}
-.lib {models}/cornerMOSlv.lib mos_{mos}
-.lib {models}/cornerMOShv.lib mos_{mos}
-.lib {models}/cornerRES.lib res_{case['res']}
-.lib {models}/cornerCAP.lib cap_{case['cap']}
-.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerMOSlv.lib mos_{mos}{spread}
+.lib {models}/cornerMOShv.lib mos_{mos}{spread}
+.lib {models}/cornerRES.lib res_{case['res']}{spread}
+.lib {models}/cornerCAP.lib cap_{case['cap']}{spread}
+.lib {models}/cornerHBT.lib hbt_typ{spread}
 .lib {models}/cornerDIO.lib dio_{DIODE.get(mos, 'tt')}
 .include {models}/sg13g2_bondpad.lib
-.option seed=1
+.option seed={seed}
 .temp {case['temp']:g}
 .param vdd={case['vdd']:g}
 .include {netlist}
@@ -148,11 +155,14 @@ def bench_body(bench=BENCH):
 # Judging one case
 # ----------------------------------------------------------------------------
 
-def read_output(text):
+def read_output(text, names=PRINTED):
     """Figures printed by the bench, or the reason they cannot be read."""
+    error = re.search(r"^\s*Error\b.*$", text, re.MULTILINE)
+    if error:
+        return None, error[0].strip()
     found = {}
     for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
-        if name not in PRINTED:
+        if name not in names:
             continue
         try:
             number = float(value)
@@ -163,7 +173,7 @@ def read_output(text):
         if name in found and found[name] != number:
             return None, f"{name} printed twice"
         found[name] = number
-    missing = [name for name in PRINTED if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         return None, "no " + ", ".join(missing)
     return found, ""
@@ -203,15 +213,53 @@ def worst(results, limits):
     return out
 
 
+def least_margin(result, limits):
+    """Least margin of a case over the rows, as a fraction of each limit (negative misses)."""
+    margins = []
+    for name, (low, high) in limits.items():
+        value = float(result[name])
+        margins.append((value - low) / abs(low) if low is not None else (high - value) / abs(high))
+    return min(margins)
+
+
+def worst_cases(results, limits, count=2):
+    """The cases with the least margin over the rows, among those that printed figures."""
+    judged = [result for result in results if result["status"] != "error"]
+    return sorted(judged, key=lambda result: least_margin(result, limits))[:count]
+
+
+def offset_row(limits=specification.LIMITS):
+    """Limits and sample count of the locked offset row."""
+    row = specification.locked_rows(limits).get(OFFSET_ROW)
+    try:
+        return float(row["min"]), float(row["max"]), int(row["samples"])
+    except (KeyError, TypeError, ValueError):
+        raise CrossingError(f"{limits}: row {OFFSET_ROW} needs min, max and samples") from None
+
+
+def spread(samples, low, high):
+    """Mean and sample sigma of the offset, and whether mean -/+ 3 sigma lies within the limits.
+
+    A sample without figures fails the statistic rather than being left out.
+    """
+    values = [float(sample["offset_mv"]) for sample in samples if sample["status"] == "pass"]
+    if len(values) < 2:
+        return None, None, False
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    holds = len(values) == len(samples) and low <= mean - 3 * sigma and mean + 3 * sigma <= high
+    return mean, sigma, holds
+
+
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------
 
-def run_case(case, body, netlist, folder, limits, restore):
-    folder = Path(folder) / case["case"]
+def simulate(folder, text, names):
+    """One ngspice run in its own folder: the figures or the reason there are none, and the CPU time."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck(case, body, netlist))
+    (folder / "run.sp").write_text(text)
 
     # wait4 gives this child's own CPU time, which a pool of threads cannot read from getrusage
     with open(folder / "run.out", "w") as output:
@@ -219,13 +267,17 @@ def run_case(case, body, netlist, folder, limits, restore):
                                    stderr=subprocess.STDOUT, env={**os.environ, "PDK": KIT})
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "run.out").read_text(errors="replace")
 
-    figures, reason = read_output(text)
+    figures, reason = read_output((folder / "run.out").read_text(errors="replace"), names)
     if process.returncode != 0:
         figures, reason = None, f"ngspice exit {process.returncode}" + (f", {reason}" if reason else "")
+    return figures, reason, round(usage.ru_utime + usage.ru_stime, 2)
+
+
+def run_case(case, body, netlist, folder, limits, restore):
+    figures, reason, cpu = simulate(Path(folder) / case["case"], deck(case, body, netlist), PRINTED)
     status, reason = judge(case, figures, reason, limits, restore)
-    result = {**case, "status": status, "reason": reason, "cpu_s": round(usage.ru_utime + usage.ru_stime, 2)}
+    result = {**case, "status": status, "reason": reason, "cpu_s": cpu}
     result.update({name: "" for name in PRINTED})
     result.update(figures or {})
     return result
@@ -255,6 +307,35 @@ def run(points="all", workers=2, bench=BENCH, netlist=NETLIST, folder=RUNS, log=
     return [results[case["case"]] for case in todo]
 
 
+def run_sample(case, seed, body, netlist, folder):
+    figures, reason, cpu = simulate(Path(folder) / f"{case['case']}_sample_{seed}",
+                                    deck(case, body, netlist, seed, mismatch=True), OFFSET_PRINTED)
+    result = {"case": case["case"], "seed": seed, "status": "error" if figures is None else "pass",
+              "reason": reason, "cpu_s": cpu}
+    result.update({name: "" for name in OFFSET_PRINTED})
+    result.update(figures or {})
+    return result
+
+
+def run_offset(chosen, workers=2, bench=OFFSET_BENCH, netlist=NETLIST, folder=RUNS / "offset", log=print):
+    """The offset bench over mismatch at each chosen case, seeds 1 to the locked sample count."""
+    if not Path(netlist).is_file():
+        raise CrossingError(f"{netlist}: missing (signoff extract signoff/ota.toml ota)")
+    body, (_, _, count) = bench_body(bench), offset_row()
+    todo = [(case, seed) for case in chosen for seed in range(1, count + 1)]
+    shutil.rmtree(folder, ignore_errors=True)
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_sample, case, seed, body, Path(netlist).resolve(), folder) for case, seed in todo]
+        for future in concurrent.futures.as_completed(futures):
+            result = future.result()
+            results[(result["case"], result["seed"])] = result
+            log(f"crossings offset: {len(results)} of {len(todo)} done, {result['case']} seed {result['seed']} "
+                f"{result['status']}" + (f" ({result['reason']})" if result["reason"] else ""), flush=True)
+    return [results[(case["case"], seed)] for case, seed in todo]
+
+
 # ----------------------------------------------------------------------------
 # Summary and document
 # ----------------------------------------------------------------------------
@@ -264,23 +345,23 @@ def commit():
     if done.returncode != 0:
         raise CrossingError("git rev-parse failed: " + done.stderr.strip())
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                            ":!doc/crossings.csv", ":!doc/crossings.md"],
+                            ":!doc/crossings.csv", ":!doc/crossings_offset.csv", ":!doc/crossings.md"],
                            cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return done.stdout.strip() + (" with uncommitted edits" if dirty else "")
 
 
-def write_summary(results, record, path=SUMMARY):
+def write_summary(results, record, path=SUMMARY, columns=COLUMNS):
     buffer = io.StringIO()
-    buffer.write(f"# generated by {GENERATOR} run; commit {record['commit']}; command {record['command']}; "
+    buffer.write(f"# generated by {GENERATOR}; commit {record['commit']}; command {record['command']}; "
                  f"do not edit\n")
-    writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
+    writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
     writer.writeheader()
     for result in results:
-        writer.writerow({key: result[key] for key in COLUMNS})
+        writer.writerow({key: result[key] for key in columns})
     Path(path).write_text(buffer.getvalue())
 
 
-def read_summary(path=SUMMARY):
+def read_summary(path=SUMMARY, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"{path}: missing (make crossings)")
@@ -289,8 +370,8 @@ def read_summary(path=SUMMARY):
     if not match:
         raise CrossingError(f"{path}: first line is no run record")
     rows = list(csv.DictReader(lines[1:]))
-    if not rows or tuple(rows[0]) != COLUMNS:
-        raise CrossingError(f"{path}: columns differ from {', '.join(COLUMNS)}")
+    if not rows or tuple(rows[0]) != columns:
+        raise CrossingError(f"{path}: columns differ from {', '.join(columns)}")
     for row in rows:
         if row["status"] not in ("pass", "miss", "error"):
             raise CrossingError(f"{path}: case {row['case']} has status {row['status']!r}")
@@ -301,7 +382,37 @@ def _limit_text(low, high, unit):
     return f">= {low:g} {unit}" if low is not None else f"<= {high:g} {unit}"
 
 
-def document(record, rows, limits=None):
+def offset_section(offset, limits):
+    """Section 5 from the offset summary, or a statement that it was not run."""
+    lines = ["## 5. Offset over mismatch", ""]
+    if offset is None:
+        return lines + ["The offset over mismatch was not run at any crossing.", ""]
+    record, samples = offset
+    low, high, count = offset_row()
+    lines += [
+        f"The offset bench (build/netlist/tb_offset.spice) was run over mismatch at the two crossings with the "
+        f"least margin over the ac rows, with the kit's mismatch libraries and seeds 1 to {count}, by "
+        f"`{record['command']}` at commit {record['commit']}. Every sample is trimmed at test with its own "
+        f"mismatch. The row {OFFSET_ROW} holds mean -/+ 3 sigma (sample sigma) within {low:g} and {high:g} mV, "
+        "and a sample without figures fails it.",
+        "",
+        "| Case | Samples read | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Pairs used | Holds |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for case in _unique(sample["case"] for sample in samples):
+        mine = [sample for sample in samples if sample["case"] == case]
+        mean, sigma, holds = spread(mine, low, high)
+        read = sum(sample["status"] == "pass" for sample in mine)
+        pairs = sorted(_unique(f"{float(sample['code_tail']):g}/{float(sample['code_sink']):g}"
+                               for sample in mine if sample["status"] == "pass"))
+        figures = ("none", "none", "none", "none") if mean is None else \
+            (f"{mean:.3f}", f"{sigma:.3f}", f"{mean - 3 * sigma:.2f}", f"{mean + 3 * sigma:.2f}")
+        lines.append(f"| {case} | {read} of {len(mine)} | {' | '.join(figures)} | {', '.join(pairs)} | "
+                     f"{'yes' if holds else 'no'} |")
+    return lines + [""]
+
+
+def document(record, rows, limits=None, offset=None):
     limits = limits or row_limits()
     units = {name: row.get("unit", "") for name, row in
              ((str(row.get("figure", "")).split(".", 1)[-1], row) for row in specification.locked_rows().values())}
@@ -377,9 +488,13 @@ def document(record, rows, limits=None):
 
     lines += ["## 4. Failing cases", ""]
     if failing:
+        missed = _unique(reason.split()[0] for row in failing for reason in row["reason"].split("; ") if reason)
+        temps = _unique(f"{float(row['temp']):g} C" for row in failing)
+        supplies = _unique(f"{float(row['vdd']):g} V" for row in failing)
         lines += [
             "Every case that missed a row, left the trim table or printed no figures is listed below. None of "
-            "them has been mended in the design.",
+            f"them has been mended in the design. They miss {', '.join(missed)}, at {' and '.join(temps)} and "
+            f"{' and '.join(supplies)}.",
             "",
             "| Case | Status | gbw_test (MHz) | Pair | Reason |",
             "|---|---|---|---|---|",
@@ -391,6 +506,7 @@ def document(record, rows, limits=None):
     else:
         lines.append("Every case that was run passed.")
     lines.append("")
+    lines += offset_section(offset, limits)
     return "\n".join(lines)
 
 
@@ -405,24 +521,37 @@ def main(argv=None):
     running.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     running.add_argument("--points", choices=("all", "extremes"), default="all",
                          help="all supply and temperature points, or the four extremes only")
-    commands.add_parser("doc", help="write the document from the committed summary")
+    mismatch = commands.add_parser("offset", help="run the offset over mismatch at the two worst crossings")
+    mismatch.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    commands.add_parser("doc", help="write the document from the committed summaries")
     arguments = parser.parse_args(argv)
 
     try:
+        if getattr(arguments, "workers", 1) < 1:
+            raise CrossingError("--workers must be 1 or more")
         if arguments.command == "run":
-            if arguments.workers < 1:
-                raise CrossingError("--workers must be 1 or more")
             command = f"{GENERATOR} run --workers {arguments.workers}" + \
                 (f" --points {arguments.points}" if arguments.points != "all" else "")
             record = {"commit": commit(), "command": command}
-            results = run(arguments.points, arguments.workers)
-            write_summary(results, record)
+            write_summary(run(arguments.points, arguments.workers), record)
         record, rows = read_summary()
-        DOCUMENT.write_text(document(record, rows))
+        if arguments.command == "offset":
+            chosen = [{**row, "vdd": float(row["vdd"]), "temp": float(row["temp"])}
+                      for row in worst_cases(rows, row_limits())]
+            command = f"{GENERATOR} offset --workers {arguments.workers}"
+            samples = run_offset(chosen, arguments.workers)
+            write_summary(samples, {"commit": commit(), "command": command}, OFFSET_SUMMARY, OFFSET_COLUMNS)
+        offset = read_summary(OFFSET_SUMMARY, OFFSET_COLUMNS) if OFFSET_SUMMARY.is_file() else None
+        DOCUMENT.write_text(document(record, rows, offset=offset))
     except (CrossingError, specification.SpecError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
     failing = [row["case"] for row in rows if row["status"] != "pass"]
+    if offset is not None:
+        low, high, _ = offset_row()
+        for case in _unique(sample["case"] for sample in offset[1]):
+            if not spread([sample for sample in offset[1] if sample["case"] == case], low, high)[2]:
+                failing.append(f"{case} offset")
     print(f"crossings: {len(rows) - len(failing)} of {len(rows)} cases pass; {SUMMARY.relative_to(ROOT)} and "
           f"{DOCUMENT.relative_to(ROOT)} written")
     return 1 if failing else 0
