@@ -394,7 +394,8 @@ def offset_section(offset, limits):
         f"least margin over the ac rows, with the kit's mismatch libraries and seeds 1 to {count}, by "
         f"`{record['command']}` at commit {record['commit']}. Every sample is trimmed at test with its own "
         f"mismatch. The row {OFFSET_ROW} holds mean -/+ 3 sigma (sample sigma) within {low:g} and {high:g} mV, "
-        "and a sample without figures fails it.",
+        f"and a sample without figures fails it. The {len(samples)} samples took "
+        f"{sum(float(sample['cpu_s'] or 0) for sample in samples) / 60:.1f} min of ngspice CPU time.",
         "",
         "| Case | Samples read | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Pairs used | Holds |",
         "|---|---|---|---|---|---|---|---|",

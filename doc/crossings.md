@@ -20,7 +20,7 @@ This gives 270 cases. Each deck is written as signoff writes its run decks (the 
 
 ## 2. Run
 
-The figures below come from `python3 -m ota.crossings run --workers 3` at commit ada46db, one thread per ngspice run.
+The figures below come from `python3 -m ota.crossings run --workers 3` at commit 2e834d8, one thread per ngspice run.
 
 | Item | Value |
 |---|---|
@@ -28,7 +28,7 @@ The figures below come from `python3 -m ota.crossings run --workers 3` at commit
 | passed | 263 |
 | missed a row or a trim check | 7 |
 | no figures | 0 |
-| ngspice CPU time | 27.7 min |
+| ngspice CPU time | 28.6 min |
 
 ## 3. Worst figures
 
@@ -57,4 +57,9 @@ Every case that missed a row, left the trim table or printed no figures is liste
 
 ## 5. Offset over mismatch
 
-The offset over mismatch was not run at any crossing.
+The offset bench (build/netlist/tb_offset.spice) was run over mismatch at the two crossings with the least margin over the ac rows, with the kit's mismatch libraries and seeds 1 to 100, by `python3 -m ota.crossings offset --workers 3` at commit 2e834d8. Every sample is trimmed at test with its own mismatch. The row offset_3sigma holds mean -/+ 3 sigma (sample sigma) within -5 and 5 mV, and a sample without figures fails it. The 200 samples took 4.1 min of ngspice CPU time.
+
+| Case | Samples read | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Pairs used | Holds |
+|---|---|---|---|---|---|---|---|
+| ff_wcs_bcs_1.32V_-40C | 100 of 100 | -0.128 | 1.151 | -3.58 | 3.32 | 4/4, 4/5 | yes |
+| tt_bcs_bcs_1.32V_-40C | 100 of 100 | -0.132 | 1.175 | -3.66 | 3.39 | 4/5, 5/5 | yes |
