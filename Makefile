@@ -26,7 +26,7 @@ NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.s
             $(RELOSC_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
 
-.PHONY: cells cace cace-inputs cace-short cace-compare layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
+.PHONY: crossings crossings-offset cells cace cace-inputs cace-short cace-compare layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -191,6 +191,22 @@ cace-short: cace-inputs
 # Reads build/cace/short and signoff's table of values, so it runs after both.
 cace-compare: $(VENV)/.done
 	$(PYTHON) -m pytest -q -m cace
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+# The ac bench with its trim at every crossing of the MOS, rppd and cmim
+# corners, supply and temperature, on the extracted netlist (outside CI).
+# It writes doc/crossings.csv and doc/crossings.md and fails on a failing case.
+CROSSING_CORES ?= 2
+
+crossings: build/netlist/tb_ac.spice build/extracted/ota.spice $(VENV)/.done
+	PDK=ihp-sg13g2 $(PYTHON) -m ota.crossings run --workers $(CROSSING_CORES)
+
+# The offset over mismatch at the two crossings of least margin in doc/crossings.csv
+crossings-offset: build/netlist/tb_offset.spice build/extracted/ota.spice $(VENV)/.done
+	PDK=ihp-sg13g2 $(PYTHON) -m ota.crossings offset --workers $(CROSSING_CORES)
 
 # ----------------------------------------------------------------------------
 # Own checks and tests
