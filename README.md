@@ -86,7 +86,7 @@ The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and 
 
 ## 6. Sign-off
 
-signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OTA. camp.toml includes the locked table signoff/camp.limits.toml and adds own rows on the Cc and Rz test cells and on the DNL of mirror_trim6. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
+signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OTA. camp.toml includes the locked table signoff/camp.limits.toml and adds own rows on the Cc and Rz test cells and on the delay of the logic cells. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
 
 ## 7. Relaxation oscillator
 
