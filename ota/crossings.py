@@ -30,7 +30,7 @@ DOCUMENT = ROOT / "doc" / "crossings.md"
 GENERATOR = "python3 -m ota.crossings"
 
 KIT = "ihp-sg13g2"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice"
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice"
 
 # the kit has diode corners tt, ss and ff only; signoff takes dio_tt for sf and fs
 DIODE = {"ss": "ss", "ff": "ff"}

@@ -4,6 +4,7 @@
 
 import copy
 import re
+import os
 import sys
 from pathlib import Path
 
@@ -19,7 +20,7 @@ from relosc import sizing, start  # noqa: E402
 
 TRIM = ROOT / "relosc" / "trim"
 NETLIST = ROOT / "build" / "netlist" / "relosc.spice"
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 
 sys.path.insert(0, str(ROOT / "relosc" / "xschem"))
 import make_relosc  # noqa: E402
