@@ -47,7 +47,7 @@ The passive test cells are listed below, each beside its schematic.
 
 dp_centroid_n is sized like the OTA input pair (22/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink, mirror_trim6 like the oscillator's 6-bit charging mirror, and mirror_load_p has the length of its first-stage load (0.7 um). cmim_array_cc and rppd_segment_rz are drawn as the OTA's Cc (0.740 pF) and Rz (5.376 kohm by hand), and own rows of signoff/camp.toml hold each within 15 % of that value at every corner. tests/test_sizing.py fails when these cells or rows no longer follow the sizing.
 
-Six testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb and inl_abs_lsb. The trim6 bench does the same for mirror_trim6 over all 64 codes (`dnl --bits 6`), and an own row holds its DNL at 0.5 LSB. The logic bench gives the switching threshold of inv and nand2 and their delays into 20 fF. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
+Six testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb and inl_abs_lsb. The trim6 bench does the same for mirror_trim6 over all 64 codes (`dnl --bits 6`). It is not run by signoff yet, because its up sweep kept a state at the off legs' floating source nodes in one CI run (signoff/pending, unbuilt:cell:mirror_trim_bits). The logic bench gives the switching threshold of inv and nand2 and their delays into 20 fF. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
 
 ## 3. OTA
 
