@@ -253,7 +253,7 @@ The trim6 bench feeds 55 nA out of iref, about the unit current of the oscillato
 | ss_cold | 2.7075 | 4.4496 | 27.65 | 0.020 | 0.019 | 31 to 32 |
 | ff_hot | 3.2391 | 4.5065 | 20.12 | 0.018 | 0.037 | 31 to 32 |
 
-The 6-bit DNL is not signed off yet. In the run of d79e5aa the bench gave at most 0.020 LSB, but in the .ci/run of commit 69014b0 it gave 0.588 LSB at ss_cold on the same layout, because its up sweep read 16 nA above the down sweep at codes 34 to 37. The operating point kept a state from the previous code at the off legs' floating source nodes, and a run with reltol 1e-5 showed the same, so the bench and its own row were taken out of signoff/camp.toml until the bench defines those nodes, and the row unbuilt:cell:mirror_trim_bits holds the item. The figures below are those of the run of d79e5aa. INL is taken from the line through codes 0 and 63. As a hand check, the tt currents give an LSB of (4.46439 - 2.71978) / 63 = 27.692 nA, and code 31 at 3.57889 uA lies (3.57889 - 2.71978) / 0.027692 - 31 = +0.024 LSB off that line, as the post script printed. At ff_hot code 0 carries 3.24 uA against 49 x 55 nA = 2.70 uA and the LSB falls by 27 %, because the 63 units of open switches (2/0.13 um each) leak about 0.54 uA at 125 C. The DNL stays small because every leg leaks in proportion to its width, but the oscillator's trim span at hot is that much smaller.
+The 6-bit DNL is not signed off yet. In the run of d79e5aa the bench gave at most 0.020 LSB, but in the .ci/run of commit 69014b0 it gave 0.588 LSB at ss_cold on the same layout, because its up sweep read 16 nA above the down sweep at codes 34 to 37. The operating point kept a state from the previous code at the off legs' floating source nodes, a run with reltol 1e-5 showed the same, and rshunt of 10 Gohm in place of 1 Tohm removed the difference but moved code 0 from 2.71 to 3.86 uA, because every node of the extracted gate net then leaks against a reference of 55 nA per unit, so the bench and its own row were taken out of signoff/camp.toml until the bench defines those nodes, and the row unbuilt:cell:mirror_trim_bits holds the item. The figures below are those of the run of d79e5aa. INL is taken from the line through codes 0 and 63. As a hand check, the tt currents give an LSB of (4.46439 - 2.71978) / 63 = 27.692 nA, and code 31 at 3.57889 uA lies (3.57889 - 2.71978) / 0.027692 - 31 = +0.024 LSB off that line, as the post script printed. At ff_hot code 0 carries 3.24 uA against 49 x 55 nA = 2.70 uA and the LSB falls by 27 %, because the 63 units of open switches (2/0.13 um each) leak about 0.54 uA at 125 C. The DNL stays small because every leg leaks in proportion to its width, but the oscillator's trim span at hot is that much smaller.
 
 Mismatch was run at tt with 30 fixed-seed samples on the schematic by `signoff sim signoff/camp.toml trim6 --schematic --corner tt --samples 30` on commit d79e5aa, which is not a sign-off. The DNL at the MSB step had a mean of +0.039 LSB and a sigma of 0.134 LSB, so its 3-sigma is 0.401 LSB (0.440 LSB with the mean), within the 0.5 LSB of DR-28. The samples ranged from -0.180 to +0.360 LSB. The largest DNL of any step in a sample was 0.360 LSB and the largest INL 0.199 LSB.
 
