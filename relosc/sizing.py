@@ -5,10 +5,9 @@
 import dataclasses
 import math
 import sys
-import tomllib
 from pathlib import Path
 
-from ota.spec import SpecError, quantity
+from ota.spec import SpecError, quantity, read_toml
 from relosc.comparator import CHOSEN, RPPD_TC1
 
 ROOT = Path(__file__).parents[1]
@@ -48,19 +47,8 @@ class SizingError(ValueError):
 # Reading
 # ----------------------------------------------------------------------------
 
-def _toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path}: missing")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not TOML ({error})") from None
-
-
 def design_inputs(path=DESIGN):
-    found = _toml(path)
+    found = read_toml(path)
     out = {}
     for table in sorted(set(found) - set(KEYS)):
         raise SpecError(f"{path}: unknown table [{table}]")
@@ -94,7 +82,7 @@ def _time_or_frequency(text, unit, where):
 
 
 def locked(path=LIMITS):
-    rows = _toml(path).get("spec")
+    rows = read_toml(path).get("spec")
     if not isinstance(rows, list):
         raise SpecError(f"{path}: no [[spec]] rows")
     rows = {row.get("name"): row for row in rows}
@@ -113,7 +101,7 @@ def locked(path=LIMITS):
 
 def comparator(path=COMPARATOR):
     """Simulated delay and current per die, supply and temperature, at the ramp of ramp_ns."""
-    found = _toml(path)
+    found = read_toml(path)
     if found.get("variant") != CHOSEN:
         raise SpecError(f"{path}: made from variant {found.get('variant')!r}, the schematic draws {CHOSEN!r}")
     ramp, threshold = found.get("ramp_ns"), found.get("threshold")
