@@ -98,4 +98,9 @@ def bar(component, kind, y, gap=0.3):
     strip = kit.pcell(component.layout, name, w=length, l=width)
     component.place(strip, inner.left + gap, y)
     component.box("metal1", inner.left - inset, y + inset, inner.right + inset, y + width - inset)
+
+    # The strip's pSD would stand a notch short of the ring's (pSD.b), so it runs on into the ring.
+    implant = db.Region(strip.begin_shapes_rec(kit.layer(component.layout, "psd"))).bbox().to_dtype(component.layout.dbu)
+    if not implant.empty():
+        component.box("psd", inner.left, y + implant.bottom, inner.right, y + implant.top)
     component.info.setdefault("bars", []).append(db.DBox(inner.left + gap, y, inner.right - gap, y + width))

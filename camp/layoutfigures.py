@@ -17,6 +17,8 @@ from .kit import KIT, LAYERS
 ACTIV = LAYERS["activ"]
 GATPOLY = LAYERS["gatpoly"]
 WIDTH = 800              # px of a rendered layout
+LABEL_FONT = 8           # KLayout's default-font-size
+LABEL_CHARACTER = 0.016  # width of one character at that size, share of the picture's width
 TALLEST = 1600           # px, so a thin cell still makes a small image
 SCOPE = "wiring only, the extracted netlist holds no device capacitance"
 
@@ -282,14 +284,24 @@ def kit_layer_properties():
     return found[0] if found else None
 
 
-def render(gds, png, width=WIDTH, cell=None, dark=True):
-    """A PNG of every hierarchy level of gds, width px wide; returns (width, height, .lyp or None)."""
+def render(gds, png, width=WIDTH, cell=None, dark=True, labels=()):
+    """A PNG of every hierarchy level of gds, width px wide; returns (width, height, .lyp or None).
+
+    labels holds (subcell, text) pairs; each text is written inside the left
+    end of every instance of that subcell in the top cell.
+    """
     import klayout.lay as lay
 
     layout, top = read_top(gds, cell)
     box = top.dbbox()
     if box.empty() or box.width() == 0:
         raise FigureError(f"{gds}: cell {top.name} is empty")
+    places = []
+    for name, text in labels:
+        found = [inst.dbbox() for inst in top.each_inst() if inst.cell.name == name]
+        if not found:
+            raise FigureError(f"{gds}: cell {top.name} places no cell {name!r} to label")
+        places += [(text, place) for place in found]
     height = max(1, min(TALLEST, round(width * box.height() / box.width())))
 
     view = lay.LayoutView()
@@ -303,6 +315,19 @@ def render(gds, png, width=WIDTH, cell=None, dark=True):
         view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
+
+    # block names
+    view.set_config("ruler-color", "#ffffff" if dark else "#000000")
+    view.set_config("default-font-size", str(LABEL_FONT))
+    for text, place in places:
+        note = lay.Annotation()
+        # KLayout ends the text at p1, so p1 lies half the text's width right of the centre
+        x = min(place.right, place.center().x + 0.5 * len(text) * LABEL_CHARACTER * box.width())
+        note.p1, note.p2 = db.DPoint(x, place.center().y), db.DPoint(x + 0.02 * box.width(), place.center().y)
+        note.style = lay.Annotation.StyleLine
+        note.outline = lay.Annotation.OutlineDiag
+        note.fmt = text
+        view.insert_annotation(note)
 
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(png), width, height, 1, 1, 0, db.DBox(), False)
@@ -361,6 +386,8 @@ def main(argv=None):
     command.add_argument("--cell")
     command.add_argument("--width", type=int, default=WIDTH, help=f"px (default {WIDTH})")
     command.add_argument("--light", action="store_true", help="white background instead of black")
+    command.add_argument("--label", action="append", default=[], metavar="CELL=TEXT",
+                         help="write TEXT on every instance of subcell CELL (repeatable)")
 
     options = parser.parse_args(argv)
     try:
@@ -382,7 +409,8 @@ def main(argv=None):
                     f"{pair}_difference_fF": delta * 1e15, f"{pair}_difference_pct": percent,
                     f"{pair}_scope": SCOPE})
         else:
-            width, height, properties = render(options.gds, options.png, options.width, options.cell, not options.light)
+            width, height, properties = render(options.gds, options.png, options.width, options.cell, not options.light,
+                                               [_named(text) for text in options.label])
             _print({"image": options.png, "width_px": width, "height_px": height,
                     "size_kB": Path(options.png).stat().st_size / 1000,
                     "colours": properties or "KLayout default, no .lyp found under $PDK_ROOT"})

@@ -137,8 +137,56 @@ def _split(legs, rows):
              if shares[leg.label][index]] for index in range(rows)]
 
 
+def _symmetric(legs, rows):
+    """Rows from the bottom, each leg's units in pairs of sites point-symmetric about the grid's centre.
+
+    The one unit left over of each odd leg takes the centre site or shares
+    the most central pair with another leg's, and the pairs further out go
+    to the leg with the most units still to place, so the legs interleave.
+    """
+    total = sum(leg.units for leg in legs)
+    if total % rows:
+        raise ValueError(f"pattern = 'symmetric': {total} units do not fill {rows} rows alike")
+    columns = total // rows
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+
+    def image(site):
+        return columns - 1 - site[0], rows - 1 - site[1]
+
+    sites = sorted(((i, j) for j in range(rows) for i in range(columns)),
+                   key=lambda site: ((site[0] - centre[0]) ** 2 + (site[1] - centre[1]) ** 2, site[1], site[0]))
+    pairs, singles, seen = [], [], set()
+    for site in sites:
+        if site not in seen:
+            seen.update((site, image(site)))
+            (singles if image(site) == site else pairs).append((site, image(site)))
+
+    # odd units on the centre site, then two to a central pair
+    placed = {}
+    need = {leg.label: leg.units for leg in legs}
+    odd = [leg.label for leg in legs if leg.units % 2]
+    for site, _ in singles:
+        placed[site] = odd.pop(0)
+        need[placed[site]] -= 1
+    while odd:
+        first, second = pairs.pop(0)
+        placed[first], placed[second] = odd.pop(0), odd.pop(0)
+        need[placed[first]] -= 1
+        need[placed[second]] -= 1
+
+    # pairs outwards, to the leg with the most units left
+    order = [leg.label for leg in legs]
+    for first, second in pairs:
+        label = max(order, key=lambda name: (need[name], -order.index(name)))
+        placed[first] = placed[second] = label
+        need[label] -= 2
+    return ["".join(placed[(i, j)] for i in range(columns)) for j in range(rows)]
+
+
 def _patterns(legs, pattern, rows):
-    """One pattern per mirror row, given or mirror-symmetric."""
+    """One pattern per mirror row, given, point-symmetric over all rows, or mirror-symmetric."""
+    if pattern == "symmetric":
+        return _symmetric(legs, rows)
     if pattern is None:
         # upper rows read right to left, so a pair of rows shares its centroid in x as well
         found = [_pattern(part, None) for part in _split(legs, rows)]

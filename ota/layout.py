@@ -30,6 +30,9 @@ TIE_CUTS = 2             # cuts at every step of a tie
 CLEAR = 0.25             # space kept from other metal by a tie's pads
 PIN_PITCH = 1.2
 LOAD_UNITS = 4           # per device, ABBA over BAAB
+SINK_ROWS = 2            # sink folded, rows r and n - 1 - r alike
+CC_INSET = 1.0           # Cc's right edge inside the sink's
+CC_EXIT = capacitor.BOTTOM_OVERHANG + capacitor.EXIT_LENGTH
 
 # supply net, its strap metal
 SUPPLY = {"vss": "metal4", "vdd": "metal5"}
@@ -121,10 +124,13 @@ def blocks(layout, devices):
     for bit in range(3):
         if units(d[f"M7T{bit}"], unit, "sink") != 2 ** bit:
             raise ValueError(f"M7T{bit}: {d[f'M7T{bit}'].fingers} fingers, the trim leg needs {2 ** bit} units")
+    # point-symmetric over both rows where the units fill them alike
+    sink_units = sum(units(d[name], unit, "sink") for name in ("M7A", "M7T0", "M7T1", "M7T2"))
     built["sink"] = mirror.mirror(layout, "sink_mirror", "nmos", w=w, l=l, fingers=unit, reference=0,
                                   ratios=(units(d["M7A"], unit, "sink"),), cascode=True,
                                   cascode_w=d["M7cT0"].finger, cascode_l=d["M7cT0"].um("l"),
-                                  trim_bits=3, switch_w=d["S7T0"].finger, switch_l=d["S7T0"].um("l"))
+                                  trim_bits=3, switch_w=d["S7T0"].finger, switch_l=d["S7T0"].um("l"),
+                                  rows=SINK_ROWS, pattern="symmetric" if sink_units % SINK_ROWS == 0 else None)
 
     # input pair, common centroid, one finger per unit
     pair_units = same("pair fingers", d["M1"].fingers, d["M2"].fingers)
@@ -185,11 +191,12 @@ class Top:
         self.component = Component(layout, "ota")
         self.frames = {}
 
-    def place(self, name, block, left, bottom):
-        """Place a block by its bounding box; ring and tracks move with it."""
+    def place(self, name, block, left, bottom, mirror=False):
+        """Place a block by its bounding box, upside down with mirror; ring and tracks move with it."""
         box = block.bbox()
-        x, y = round(left - box.left, 3), round(bottom - box.bottom, 3)
-        transform, ports = self.component.place(block, x, y)
+        x = round(left - box.left, 3)
+        y = round(bottom + box.top, 3) if mirror else round(bottom - box.bottom, 3)
+        transform, ports = self.component.place(block, x, y, mirror_x=mirror)
         self.frames[name] = (block, transform, ports)
         return block.bbox().transformed(transform)
 
@@ -327,26 +334,35 @@ def draw(layout, devices):
     top = Top(layout)
     c = top.component
 
-    # floorplan, bottom up
+    # row 1: sink, with Cc above it on Metal5 and up, mirrored so its exits point up
     sink = top.place("sink", built["sink"], 0.0, 0.0)
-    band = sink.top + BLOCK_GAP
-    biasn = top.place("biasn", built["biasn"], 0.0, band)
-    biasp = top.place("biasp", built["biasp"], biasn.right + BLOCK_GAP, band)
-    tail = top.place("tail", built["tail"], biasp.right + BLOCK_GAP, band)
-    band_top = max(biasn.top, biasp.top, tail.top)
-    centre = round(tail.center().x, 2)
-    pair_box = built["pair"].bbox()
-    pair = top.place("pair", built["pair"], centre - pair_box.width() / 2, band_top + CHANNEL)
+    cc_size = built["cc"].bbox()
+    cc = top.place("cc", built["cc"], grid(sink.right - CC_INSET - cc_size.width()),
+                   grid(sink.top + CC_EXIT - cc_size.height()), mirror=True)
+    cc_top, cc_bottom = top.port("cc", "top"), top.port("cc", "bottom")
+    exit_x = cc_top.center().x
+
+    # row 2: the first stage in a column on the left, its corridors mirrored about it
+    band = round(max(sink.top, cc.top) + BLOCK_GAP, 2)
+    width = built["pair"].bbox().width()
+    centre = round(3 * TRUNK_PITCH + 1.0 + width / 2, 2)
+    pair = top.place("pair", built["pair"], centre - width / 2, band)
     casc = top.place("cascode", built["cascode"], centre - built["cascode"].bbox().width() / 2, pair.top + BLOCK_GAP)
     load = top.place("load", built["load"], centre - built["load"].bbox().width() / 2, casc.top + BLOCK_GAP)
+    left = [round(pair.left - TRUNK_PITCH * (index + 1), 2) for index in range(3)]     # n1, x, vcn
+    right = [round(pair.right + TRUNK_PITCH * (index + 1), 2) for index in range(6)]   # n2, y, tail, inp, inn, out
+    out_x = right[5]
 
-    # corridors beside the core, mirrored about its centre line
-    left = [round(pair.left - TRUNK_PITCH * (index + 1), 2) for index in range(4)]     # n1, x, tail, vcn
-    right = [round(pair.right + TRUNK_PITCH * (index + 1), 2) for index in range(2)]   # n2, y
-    m6 = top.place("m6", built["m6"], right[-1] + 2 * TRUNK_PITCH + 0.5, load.bottom)
+    # beside it: tail mirror, then M6 over Rz, then the bias branches over each other
+    tail = top.place("tail", built["tail"], round(out_x + 1.5, 2), band)
+    m6 = top.place("m6", built["m6"], round(out_x + 1.7, 2), load.bottom)
     rz = top.place("rz", built["rz"], m6.left, m6.bottom - BLOCK_GAP - built["rz"].bbox().height())
-    out_x = round(m6.right + TRUNK_PITCH + 0.5, 2)
-    cc = top.place("cc", built["cc"], out_x + 2 * TRUNK_PITCH, pair.bottom)
+    gap = [round(m6.right + TRUNK_PITCH * (index + 1), 2) for index in range(4)]     # vbp, vcas7, vcn, tail
+    biasp = top.place("biasp", built["biasp"], round(gap[-1] + 1.5, 2), tail.top + BLOCK_GAP)
+    biasn = top.place("biasn", built["biasn"], biasp.left, biasp.top + BLOCK_GAP)
+    lanes = [round(pair.top + 0.6 + 0.9 * index, 2) for index in range(2)]        # tail, vcn, above the pair
+    if not (tail.top < lanes[0] and lanes[-1] < min(casc.bottom, rz.bottom, biasp.bottom) - 0.5):
+        raise ValueError(f"lanes at {lanes} um do not fit between the pair and the blocks above it")
 
     # first stage, mirrored: n1 and n2, x and y
     trunk(top, left[0], [top.port("pair", "da"), top.port("cascode", "n1")])
@@ -357,37 +373,26 @@ def draw(layout, devices):
     rz_track = route.hwire(c, "metal2", right[1], rz_a.center().x + 0.15, rz_a.center().y, 0.3)
     trunk(top, right[1], [top.port("cascode", "y"), top.port("load", "y"), top.port("m6", "y"), rz_track])
 
-    # tail node from the tail mirror and the cascode bias diode
-    trunk(top, left[2], [top.port("pair", "s"), top.port("tail", "out1")])
-    ibias_x = round(top.port("tail", "iref").left + 1.0 + 6 * TRUNK_PITCH, 2)
-    bits_x = [round(top.port("tail", "b0").left + 0.5 + TRUNK_PITCH * index, 2) for index in range(4)]
+    # tail node: tail mirror, pair sources and the cascode bias diode
+    trunk(top, right[2], [top.port("pair", "s"), top.port("tail", "out1")], ends=[lanes[0]])
+    route.via(c, right[2], lanes[0], "metal2", "metal3")
+    trunk(top, gap[3], [top.port("biasn", "tail")], ends=[lanes[0]])
+    route.via(c, gap[3], lanes[0], "metal2", "metal3")
+    route.hwire(c, "metal2", right[2] - TRUNK / 2, gap[3] + TRUNK / 2, lanes[0], 0.3)
 
-    # channel tracks between the bias band and the pair
-    channel = [round(band_top + 1.2 + 0.9 * index, 2) for index in range(4)]    # vcn, vbp, tail, nc
-    vcn_x = round(biasn.right + BLOCK_GAP / 2 + 0.6, 2)
-    v7_x = round(biasn.right + BLOCK_GAP / 2 - 0.6, 2)
-    trunk(top, vcn_x, [top.port("biasn", "vcn"), top.port("biasp", "vcn")], ends=[channel[0]])
-    route.hwire(c, "metal2", vcn_x - TRUNK / 2, left[3] + TRUNK / 2, channel[0], 0.3)
-    route.via(c, vcn_x, channel[0], "metal2", "metal3")
-    trunk(top, left[3], [top.port("cascode", "vcn")], ends=[channel[0]])
-    route.via(c, left[3], channel[0], "metal2", "metal3")
-    trunk(top, v7_x, [top.port("biasn", "vcas7"), top.port("biasp", "vcas7"), top.port("sink", "vcas")])
-    vbp_x = round(ibias_x + TRUNK_PITCH, 2)
-    vbp_drop = round(top.port("biasp", "vbp").left + 1.0, 2)
-    trunk(top, vbp_x, [top.port("tail", "out2")], ends=[channel[1]])
-    route.hwire(c, "metal2", vbp_drop - TRUNK / 2, vbp_x + TRUNK / 2, channel[1], 0.3)
-    route.via(c, vbp_x, channel[1], "metal2", "metal3")
-    trunk(top, vbp_drop, [top.port("biasp", "vbp")], ends=[channel[1]])
-    route.via(c, vbp_drop, channel[1], "metal2", "metal3")
-    tail_box = top.port("biasn", "tail")
-    tail_x = round(tail_box.right + 0.6, 2)
-    trunk(top, tail_x, [tail_box], ends=[channel[2]])
-    route.via(c, tail_x, channel[2], "metal2", "metal3")
-    route.hwire(c, "metal2", tail_x - TRUNK / 2, left[2] + TRUNK / 2, channel[2], 0.3)
-    route.via(c, left[2], channel[2], "metal2", "metal3")
+    # bias lines from the branches over the tail
+    trunk(top, gap[0], [top.port("tail", "out2"), top.port("biasp", "vbp")])
+    trunk(top, gap[1], [top.port("biasn", "vcas7"), top.port("biasp", "vcas7"), top.port("sink", "vcas")])
+    trunk(top, gap[2], [top.port("biasn", "vcn"), top.port("biasp", "vcn")], ends=[lanes[1]])
+    route.via(c, gap[2], lanes[1], "metal2", "metal3")
+    route.hwire(c, "metal2", left[2] - TRUNK / 2, gap[2] + TRUNK / 2, lanes[1], 0.3)
+    trunk(top, left[2], [top.port("cascode", "vcn")], ends=[lanes[1]])
+    route.via(c, left[2], lanes[1], "metal2", "metal3")
 
     # bias current and trim bits, down over the sink to the bottom edge
     bottom = round(sink.bottom - RAIL - 2 * PIN, 2)
+    ibias_x = round(top.port("tail", "iref").left + 1.0 + 6 * TRUNK_PITCH, 2)
+    bits_x = [round(top.port("tail", "b0").left + 0.5 + TRUNK_PITCH * index, 2) for index in range(4)]
     trunk(top, ibias_x, [top.port("tail", "iref"), top.port("sink", "iref")], ends=[bottom])
     c.label("ibias", "metal3", db.DBox(ibias_x - TRUNK / 2, bottom, ibias_x + TRUNK / 2, bottom + PIN))
     for bit in range(3):
@@ -398,55 +403,41 @@ def draw(layout, devices):
         c.label(f"trim_sink{bit}", "metal3", db.DBox(x - TRUNK / 2, bottom, x + TRUNK / 2, bottom + PIN))
     trunk(top, bits_x[3], [top.port("tail", "vdd"), top.port("sink", "vdd")])
 
-    # second stage output, Miller capacitor and zero resistor
-    cc_top, cc_bottom = top.port("cc", "top"), top.port("cc", "bottom")
-    exit_x = cc_top.center().x
-    stacked_via(c, exit_x, cc_bottom.bottom + 0.5, "metal2", "metal4")
-    out_track = route.hwire(c, "metal2", out_x, exit_x + 0.5, cc_bottom.bottom + 0.5, 0.5)
-    trunk(top, out_x, [top.port("sink", "out"), top.port("m6", "out"), out_track])
-    nc_y = round(cc_top.bottom - 2.5, 2)
-    route.vwire(c, "topmetal2", exit_x, nc_y - 1.0, cc_top.top, 2.0)
-    stacked_via(c, exit_x, nc_y, "metal2", "topmetal2")
+    # out: sink, Cc bottom plate and M6 on one trunk, on to the top edge
+    vdd_y = round(max(load.top, m6.top, biasn.top) + RAIL, 2)
+    edge_top = round(vdd_y + RAIL / 2 + 2 * PIN, 2)
+    exit_y = round(cc_bottom.top - 0.5, 2)
+    stacked_via(c, exit_x, exit_y, "metal2", "metal4")
+    out_track = route.hwire(c, "metal2", out_x - TRUNK / 2, exit_x + 0.5, exit_y, 0.5)
+    trunk(top, out_x, [top.port("sink", "out"), top.port("m6", "out"), out_track], ends=[edge_top])
+
+    # nc: Cc top plate up on TopMetal2 to the far end of Rz
     rz_b = top.port("rz", "b")
     nc_x = rz_b.center().x
+    nc_y = round(rz.bottom - 1.5, 2)
+    route.vwire(c, "topmetal2", exit_x, cc_top.bottom, nc_y + 1.0, 2.0)
+    route.hwire(c, "topmetal2", min(nc_x, exit_x) - 1.0, max(nc_x, exit_x) + 1.0, nc_y, 2.0)
+    stacked_via(c, nc_x, nc_y, "metal3", "topmetal2")
     stacked_via(c, nc_x, rz_b.center().y, "metal1", "metal3")
-    route.hwire(c, "metal2", nc_x - TRUNK / 2, exit_x + 0.5, nc_y, 0.5)
-    route.via(c, nc_x, nc_y, "metal2", "metal3")
     route.vwire(c, "metal3", nc_x, nc_y - TRUNK / 2, rz_b.center().y + TRUNK / 2, TRUNK)
 
-    ga, gb = top.port("pair", "ga"), top.port("pair", "gb")
-    inp_x = round(right[1] + TRUNK_PITCH, 2)
-
-    # supplies: vss rail on Metal4 below, vdd rail on Metal5 above
-    sink_ring, width = top.ring("sink")
-    vss_y = grid(sink_ring.bottom + width / 2)
-    vdd_y = round(max(load.top, m6.top, cc.top) + RAIL, 2)
-    vdd_left = -3.0
-
-    # pins of the signal path on the right edge, below Cc
-    edge = round(cc.right, 2)
-    # out below the nc track, inn and inp above it
-    nc_track = round(top.port("cc", "top").bottom - 2.5, 2)
-    pin_y = [round(nc_track - 1.0, 2), round(nc_track + 1.0, 2), round(nc_track + 1.0 + PIN_PITCH, 2)]
-    for x, gate, y in ((round(inp_x + TRUNK_PITCH, 2), ga, pin_y[1]), (inp_x, gb, pin_y[2])):
-        reach(top, gate, x)
-        route.via(c, x, gate.center().y, "metal2", "metal3")
-        route.vwire(c, "metal3", x, y - TRUNK / 2, gate.center().y + TRUNK / 2, TRUNK)
-        route.via(c, x, y, "metal2", "metal3")
-        route.hwire(c, "metal2", x - TRUNK / 2, edge, y, TRUNK)
-    route.via(c, out_x, pin_y[0], "metal2", "metal3")
-    route.hwire(c, "metal2", out_x - TRUNK / 2, edge, pin_y[0], TRUNK)
-    for name, y in zip(("out", "inn", "inp"), pin_y):
-        c.label(name, "metal2", db.DBox(edge - PIN, y - TRUNK / 2, edge, y + TRUNK / 2))
+    # inputs up beside the first stage to the top edge, inn (M1, gate a) next to out
+    for x, gate in ((right[3], top.port("pair", "gb")), (right[4], top.port("pair", "ga"))):
+        trunk(top, x, [gate], ends=[edge_top])
+    for name, x in (("inp", right[3]), ("inn", right[4]), ("out", out_x)):
+        c.label(name, "metal3", db.DBox(x - TRUNK / 2, edge_top - PIN, x + TRUNK / 2, edge_top))
 
     # always-on switch gates of the mirrors, up the left edge
-    sink_vdd = top.port("sink", "vdd")
-    trunk(top, vdd_left, [sink_vdd], ends=[vdd_y])
+    vdd_left = -3.0
+    edge = round(max(sink.right, tail.right, biasp.right) + 1.0, 2)
+    trunk(top, vdd_left, [top.port("sink", "vdd")], ends=[vdd_y])
     stacked = tie_stack(c, vdd_left, vdd_y, "metal3", "metal5", "y", {"metal4": db.Region()})
     if stacked is None:
         raise ValueError("vdd: the tie of the switch gates to the rail does not fit")
 
-    # rails reach both edges
+    # supplies: vss rail on Metal4 below, vdd rail on Metal5 above, both edge to edge
+    sink_ring, ring_width = top.ring("sink")
+    vss_y = grid(sink_ring.bottom + ring_width / 2)
     route.hwire(c, "metal4", vdd_left - 1.0, edge, vss_y, RAIL)
     route.hwire(c, "metal5", vdd_left - 1.0, edge, vdd_y, RAIL)
 

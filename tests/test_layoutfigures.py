@@ -338,6 +338,25 @@ def test_render_with_kit_colours(kit_ota, tmp_path, capsys):
     assert png.stat().st_size < 200_000
 
 
+def test_render_labels_each_block(kit_ota, tmp_path, capsys):
+    path, _, _ = kit_ota
+    plain, labelled = tmp_path / "plain.png", tmp_path / "labelled.png"
+    assert run(capsys, "render", path, plain)[0] == 0
+    assert run(capsys, "render", path, labelled, "--label", "pair=pair M1 M2", "--label", "cc_array=Cc")[0] == 0
+    assert png_size(labelled) == png_size(plain)
+    assert labelled.read_bytes() != plain.read_bytes()
+
+
+@pytest.mark.parametrize("label", ["nocell=text", "cc array=Cc"])
+def test_render_refuses_a_label_it_cannot_place(kit_ota, tmp_path, capsys, label):
+    path, _, _ = kit_ota
+    png = tmp_path / "ota.png"
+    code, _, error = run(capsys, "render", path, png, "--label", label)
+    assert code == 2
+    assert "layoutfigures ERROR" in error
+    assert not png.exists()
+
+
 def test_render_without_kit_colours(kit_ota, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     png = tmp_path / "plain.png"

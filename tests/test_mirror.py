@@ -202,6 +202,29 @@ def test_folded_even_legs_share_the_centroid(tmp_path):
     assert dx == pytest.approx(0, abs=1e-6) and dy == pytest.approx(0, abs=1e-6)
 
 
+def test_symmetric_rows_centre_every_even_leg(tmp_path):
+    # the OTA's sink: base leg of 3 units and trim legs of 1, 2 and 4 units in two rows
+    cell = build(tmp_path / "mirror.gds", reference=0, ratios=(3,), cascode=True, cascode_w=1.24, cascode_l=0.5,
+                 trim_bits=3, rows=2, pattern="symmetric")
+    patterns = cell.info["pattern"]
+    assert [len(text) for text in patterns] == [5, 5]
+    offsets = cell.info["centroid_offsets"]
+    for label in ("2", "4"):
+        assert offsets[label] == pytest.approx((0.0, 0.0), abs=1e-6), label
+    row = cell.info["rows"].count("mirror")
+    pitch = abs(offsets["1"][1]) * 2
+    # odd legs stand in x on the centre line and half a row pitch or less from it in y
+    for label in ("A", "1"):
+        assert offsets[label][0] == pytest.approx(0.0, abs=1e-6), label
+        assert abs(offsets[label][1]) <= pitch / 2 + 1e-6, label
+    assert row == 2 and abs(offsets["A"][1]) == pytest.approx(pitch / 6, abs=1e-3)
+
+
+def test_symmetric_rows_refuse_uneven_rows(tmp_path):
+    with pytest.raises(ValueError, match="pattern = 'symmetric'"):
+        build(tmp_path / "mirror.gds", reference=0, ratios=(2,), cascode=False, trim_bits=3, rows=2, pattern="symmetric")
+
+
 def test_given_row_patterns_are_kept(tmp_path):
     cell = build(tmp_path / "mirror.gds", reference=2, ratios=(1,), cascode=False, trim_bits=None, rows=2,
                  pattern=("RA", "AR"))

@@ -176,7 +176,7 @@ def test_committed_figures_follow_the_layout():
 # ----------------------------------------------------------------------------
 
 EDGE_LIMIT = 1.0     # um from the cell's box
-PIN_EDGES = {"inp": "right", "inn": "right", "out": "right", "vdd": "left", "vss": "left", "ibias": "bottom",
+PIN_EDGES = {"inp": "top", "inn": "top", "out": "top", "vdd": "left", "vss": "left", "ibias": "bottom",
              **{f"trim_{array}{bit}": "bottom" for array in ("tail", "sink") for bit in range(3)}}
 
 
@@ -220,14 +220,16 @@ def test_signal_pins_side_by_side(tmp_path, netlist):
     """inp beside inn, out beside inn, on one edge, so a buffer's feedback is short."""
     result, path = build(tmp_path, netlist)
     layout, top = kit.read_gds(path)
+    along_x = PIN_EDGES["inn"] in ("top", "bottom")
     found = {}
     for index in layout.layer_indexes():
         for shape in top.each_shape(index):
             if shape.is_text() and shape.text.string in ("inp", "inn", "out"):
-                found[shape.text.string] = shape.dtext.trans.disp.y
+                point = shape.dtext.trans.disp
+                found[shape.text.string] = point.x if along_x else point.y
     assert abs(found["inp"] - found["inn"]) <= 2.5
     assert abs(found["out"] - found["inn"]) <= 2.5
-    assert sorted(found, key=found.get) == ["out", "inn", "inp"]
+    assert sorted(found, key=found.get)[1] == "inn"
 
 
 def test_pin_just_inside_the_limit_and_just_past_it(tmp_path, netlist):
@@ -237,12 +239,12 @@ def test_pin_just_inside_the_limit_and_just_past_it(tmp_path, netlist):
     box = top.dbbox()
     for inset, fails in ((0.99, False), (1.01, True)):
         layout, top = kit.read_gds(path)
-        layer = layout.layer(*kit.LAYERS["metal2_pin"])
+        layer = layout.layer(*kit.LAYERS["metal3_pin"])
         for shape in list(top.each_shape(layer)):
             if shape.is_text() and shape.text.string == "inp":
-                y = shape.dtext.trans.disp.y
+                x = shape.dtext.trans.disp.x
                 shape.delete()
-                top.shapes(layer).insert(db.DText("inp", db.DTrans(box.right - inset, y)))
+                top.shapes(layer).insert(db.DText("inp", db.DTrans(x, box.top - inset)))
         moved = tmp_path / f"inset_{inset}.gds"
         layout.write(str(moved))
         assert ("inp" in pins_off_the_edge(moved)) is fails

@@ -138,7 +138,7 @@ ota/layout.py draws the whole OTA in one top cell, ota, from the primitives of t
 
 | Block | Devices | Primitive | Units |
 |---|---|---|---|
-| sink | M7A, M7T0 to M7T2, M7c, S7 | mirror without a reference leg, cascoded, 3-bit trim | 10 units of 5 fingers (1 / 2 um), cascode and switch rows of the same count |
+| sink | M7A, M7T0 to M7T2, M7c, S7 | mirror without a reference leg, cascoded, 3-bit trim, folded into two rows | 10 units of 5 fingers (1 / 2 um), point-symmetric in two rows of five (24AA4 over 4A142), cascode and switch rows of the same count |
 | tail | M8, M5A, M5T0 to M5T2, Mnb, switches | mirror with reference M8 (4 units), base leg 3 units, trim 1, 2, 4 units, untrimmed leg Mnb | 1 finger of 1 / 2 um per unit |
 | bias_n, bias_p | Mb7, Mb1 and Mp1 to Mp3 | stacked rows | one finger per unit |
 | input pair | M1, M2 | common centroid, ABBA over BAAB | 4 units of 5.5 / 3 um per device |
@@ -146,23 +146,29 @@ ota/layout.py draws the whole OTA in one top cell, ota, from the primitives of t
 | load | M3, M4 | mirror, RAAR | 3.5 / 0.7 um per unit |
 | second stage | M6 | stacked row, own ntap ring | 5 units of 2 fingers (5 / 0.5 um) |
 | Rz | Rz1 to Rz4 | rppd segment, ptap ring | 4 strips of 1 x 4.9 um |
-| Cc | Cc1 to Cc16 | cmim array with a dummy ring | 4 x 4 units of 5.5 um |
+| Cc | Cc1 to Cc16 | cmim array with a dummy ring, over the sink | 4 x 4 units of 5.5 um |
 
-The floorplan departs from section 6.4 of the architecture in one point. The sink holds 50 fingers of L = 2 um with their cascodes and switches, about 160 um in one row, so it takes the bottom band alone instead of sharing row 1 with the tail mirror. M8 is the tail mirror's reference leg, and the sink is drawn as a mirror without a reference leg whose gates join M8's at ibias. The tail mirror and the bias rows form the second band. The input pair, its cascodes and the load stand in one column above the tail mirror, M6 right of the load with Rz under it, and Cc right of them. The nets n1 and n2, and x and y, rise on Metal3 trunks placed at equal distances left and right of the column's centre line, so the first stage is wired mirror-symmetric. Metal2 runs horizontally and Metal3 vertically. The vss rail is a 2 um Metal4 strap along the bottom and the vdd rail a 2 um Metal5 strap along the top, and both reach the left and right edges. Every tap ring is tied along both of its vertical sides (the sink's along its bottom side too) by via stacks of two cuts at every step, one every 1.2 um wherever the side is free of crossing tracks, under a 1 um strap that runs on to its rail, Metal4 for the ptap rings and Metal5 for the ntap rings, so the two supplies cross without touching. The rail track of every mirror and stack (the sources of M6, of the load and of the sink's switches) is taken up to a strap of its own over its whole length the same way, and that strap joins the ring's side straps. camp.rules checks that every ring and supply strap reaches its pin by metal and cuts alone, with two cuts or more at every step (tie and tie_cuts). No nofill markers are drawn. With the kit's metal nofill layers (datatype 23) over the first-stage column, Cc and Rz, signoff's Magic extraction gave node x 2.0 fF of wiring instead of 15.9 fF, y 8.9 instead of 20.0 and nc 9.1 instead of 30.8 (signoff extract on this layout with and without the markers), which would sign off a phase margin that the silicon does not have. With Activ and GatPoly nofill as well, LVS lost the rppd and split the transistors. The item stays open in signoff/pending, and the markers must be added at chip level over the same regions.
+The floorplan departs from section 6.4 of the architecture in two points. The sink holds 50 fingers of L = 2 um with their cascodes and switches, so it is folded into two rows of five units and takes the bottom band alone, and Cc stands over the sink's right half instead of beside M6. The array is drawn on Metal5, MIM and the two top metals, while the sink is wired on Metal1 to Metal4 and has nothing but vss straps on Metal4 under the array. The array is mirrored, so both of its exits leave at its top edge, into the gap below the second band. Its bottom plate is out, the sink's own drain, and the Metal5 plates lie between nc and the sink's wiring. M8 is the tail mirror's reference leg, and the sink is drawn as a mirror without a reference leg whose gates join M8's at ibias.
 
-The cell is not smaller than the 19,211 um2 of the first layout, which the next floorplan must cut to at most 12,800 um2. The two-row load added 2.2 % to it. Measured on the present GDS, the area is set by the parts below, and a compact floorplan needs two things the library does not draw yet.
+The sink's units are placed in pairs of sites that are point-symmetric about the centre of the 5 x 2 grid (camp.mirror's pattern "symmetric"), so the legs of 4 and 2 units have no centroid offset. The two odd legs share the central pair. The 3-unit base leg then lies 3.65 um (a sixth of the row pitch) and the 1-unit leg 10.95 um (half the row pitch) from the centre in y, both on the centre line in x. The default fold had put the base leg 4.21 um and the 2-unit leg 6.31 um off the centre in x as well.
+
+The second band holds the first stage in a column at the left edge, with the input pair at the bottom, its cascodes above it and the load on top. The nets n1 and n2, and x and y, rise on Metal3 trunks placed at equal distances left and right of the column's centre line, so the first stage is wired mirror-symmetric. Right of the column's trunks stand the tail mirror, M6 above it level with the load, Rz under M6, and the two bias rows one above the other right of M6 and Rz. The out trunk rises between the first stage and the tail mirror from the sink past Cc's exit and M6 to its pin, nc leaves Cc on TopMetal2 straight up to the far end of Rz, and vbp, vcas7, vcn and the tail node from the bias rows run in a corridor between M6 and the bias rows. Metal2 runs horizontally and Metal3 vertically. The vss rail is a 2 um Metal4 strap along the bottom and the vdd rail a 2 um Metal5 strap along the top, and both reach the left and right edges. Every tap ring is tied along both of its vertical sides (the sink's along its bottom side too) by via stacks of two cuts at every step, one every 1.2 um wherever the side is free of crossing tracks, under a 1 um strap that runs on to its rail, Metal4 for the ptap rings and Metal5 for the ntap rings, so the two supplies cross without touching. The rail track of every mirror and stack (the sources of M6, of the load and of the sink's switches) is taken up to a strap of its own over its whole length the same way, and that strap joins the ring's side straps. camp.rules checks that every ring and supply strap reaches its pin by metal and cuts alone, with two cuts or more at every step (tie and tie_cuts). No nofill markers are drawn. With the kit's metal nofill layers (datatype 23) over the first-stage column, Cc and Rz, signoff's Magic extraction gave node x 2.0 fF of wiring instead of 15.9 fF, y 8.9 instead of 20.0 and nc 9.1 instead of 30.8 (signoff extract on this layout with and without the markers), which would sign off a phase margin that the silicon does not have. With Activ and GatPoly nofill as well, LVS lost the rppd and split the transistors. The item stays open in signoff/pending, and the markers must be added at chip level over the same regions.
+
+The cell measures 108.7 x 110.1 um, 11,970 um2, 39 % below the 19,641 um2 of the single-row sink layout (commit d56b48e) and 6.5 % under the 12,800 um2 that the floorplan had to reach. The aim of 10,000 um2 is missed by 20 %. The table below gives the parts that set the area, measured on the GDS.
 
 | Part | Size (um) | Area (um2) | Share of the cell |
 |---|---|---|---|
-| cell | 181.0 x 108.5 | 19,641 | 100 % |
-| sink, one row of 50 fingers of L = 2 um with its cascode and switch rows | 160.1 x 23.3 | 3,738 | 19.0 % |
-| region left of the pair above the bias band, trunks only | 73 x 66 | about 4,800 | 24 % |
-| Cc array, 16 active units of 5.5 um in a 6 x 6 grid with 20 dummies | 46.6 x 46.2 | 2,153 | 11.0 % |
-| bias band (bias_n, bias_p, tail mirror) | 114.6 x 19.4 | 2,223 | 11.3 % |
+| cell | 108.7 x 110.1 | 11,970 | 100 % |
+| sink, two rows of five units with their cascode and switch rows | 100.6 x 42.8 | 4,311 | 36.0 % |
+| Cc array, 16 active units of 5.5 um in a 6 x 6 grid, over the sink | 46.6 x 46.2 | (2,153) | (18.0 %, not added) |
+| tail mirror | 60.8 x 19.4 | 1,182 | 9.9 % |
+| input pair | 29.6 x 20.3 | 602 | 5.0 % |
+| M6, Rz, both bias rows, pair cascodes and load | | 1,243 | 10.4 % |
+| trunk corridors, gaps, rails and pin stubs | | 4,632 | 38.7 % |
 
-Larger Cc units do not shrink the array, because every site of the grid and of its ring must hold a unit of the active size (DR-21): for 484 um2 of active MIM the sites cover 1,918 um2 with 4 x 4 units of 5.5 um, 2,087 um2 with 3 x 3 units of 7.33 um and 2,621 um2 with 2 x 2 units of 11 um, counting the 1.8 um gap. The width is set by the sink's single row, which needs a mirror folded into two rows with every leg about one centroid, and the empty region can only be filled by moving M6, Rz and Cc into it, which the floorplan must do with nc and out kept short. Both stay open.
+The sink sets the width. Folded into two rows it is 100.6 um wide and 4,311 um2, 15 % more than in one row (3,738 um2), because each row has its own track blocks and the Metal3 risers stand at the right end of both. Its fingers are 1 um wide because the sizing keeps the width of M8's finger, so a row of L = 2 um fingers is long and low. The height is the sink with Cc's exits (46.4 um), one gap and the first-stage column (51.3 um with its gaps), plus the rails and pin stubs. Reaching 10,000 um2 needs either the first-stage column laid out as one row (which gives up the mirror-symmetric trunks of x and y) or wider sink fingers with M8's alike, which is a change of the sizing. Larger Cc units would not shrink the array, because every site of the grid and of its ring must hold a unit of the active size (DR-21). For 484 um2 of active MIM the sites cover 1,918 um2 with 4 x 4 units of 5.5 um, 2,087 um2 with 3 x 3 units of 7.33 um and 2,621 um2 with 2 x 2 units of 11 um, counting the 1.8 um gap, so the array keeps its 5.5 um units and is placed over the sink instead.
 
-The picture below is rendered from build/gds/ota.gds by `make layout-figures` (camp.layoutfigures render, with the kit's layer colours).
+The picture below is rendered from build/gds/ota.gds by `make layout-figures` (camp.layoutfigures render, with the kit's layer colours), and each block's name is written on it. Cc's label stands on the right half of the sink, over which the array lies.
 
 ![OTA layout](ota_layout.png)
 
@@ -170,46 +176,48 @@ The layout figures below come from doc/ota_layout_figures.txt, which `make layou
 
 | Figure | Value |
 |---|---|
-| cell size | 181.0 x 108.5 um, 19641 um2 |
-| Cc array (with its dummy ring) | 2153 um2, 11.0 % of the cell |
-| gate area, all transistors with dummies | 499 um2, 2.5 % of the cell |
-| gate area of the input pair with its 4 dummies | 198 um2, 39.7 % of all gate area |
-| gate area of the load M3, M4 with its dummies | 14.7 um2, 2.9 % of all gate area |
-| node x | 22.4 fF |
-| node y | 24.3 fF |
-| node nc | 30.8 fF |
-| node out | 101.9 fF |
-| x less y | -1.9 fF (-8 % of their mean) |
+| Figure | Now | Single-row sink (commit d56b48e) |
+|---|---|---|
+| cell size | 108.7 x 110.1 um, 11,970 um2 | 181.0 x 108.5 um, 19,641 um2 |
+| Cc array (with its dummy ring) | 2,153 um2, 18.0 % of the cell, over the sink | 2,153 um2, 11.0 % of the cell |
+| gate area, all transistors with dummies | 527 um2 (301 gates), 4.4 % of the cell | 499 um2 (271 gates), 2.5 % of the cell |
+| gate area of the input pair with its 4 dummies | 198 um2, 37.6 % of all gate area | 198 um2, 39.7 % of all gate area |
+| gate area of the load M3, M4 with its dummies | 14.7 um2, 2.8 % of all gate area | 14.7 um2, 2.9 % of all gate area |
+| node x | 22.4 fF | 22.4 fF |
+| node y | 25.0 fF | 24.3 fF |
+| node nc | 26.6 fF | 30.8 fF |
+| node out | 132.1 fF | 101.9 fF |
+| x less y | -2.6 fF (-11 % of their mean) | -1.9 fF (-8 %) |
 
-Between the cascodes and the load, x and y see equal wiring. Node y also reaches the gate of M6 and the end of Rz, which adds the 1.9 fF. The load is drawn as a two-row common centroid (ABBA over BAAB, four units of 1.75 / 0.7 um per device, with dummies), whose gate and drain tracks and risers added 6.5 fF to x and 4.3 fF to y against the one-row load (RAAR) of the layout before. The sizing's model puts about 0.65 deg of PM at ff_cold on each 10 fF of y. Node out runs from the sink at the bottom to M6, to the Cc array and to its pin on the right edge, 102 fF against the 2 pF load.
+Between the cascodes and the load, x and y see equal wiring. Node y also reaches the gate of M6 and the near end of Rz, which adds the 2.6 fF. The load is drawn as a two-row common centroid (ABBA over BAAB, four units of 1.75 / 0.7 um per device, with dummies). The sizing's model puts about 0.65 deg of PM at ff_cold on each 10 fF of y. Node out gains 30 fF over the sink, mostly from Cc's Metal5 plates over the sink's Metal4 vss straps, against the 2 pF load. Node nc loses 4 fF, because its TopMetal2 exit runs straight up to Rz.
 
-The pins are listed below, in the cell's own coordinates (the cell spans -4.00 to 177.01 um in x and -4.15 to 101.98 um in y). Every label sits within 1 um of its edge, which tests/test_ota_layout.py checks on the built GDS. inp, inn and out lie side by side on the right edge, so a buffer's feedback from out to inn is 2 um long outside the cell.
+The pins are listed below, in the cell's own coordinates (the cell spans -4.00 to 104.70 um in x and -4.15 to 105.97 um in y). Every label sits within 1 um of its edge, which tests/test_ota_layout.py checks on the built GDS. inp, inn and out end side by side on the top edge at a 1.2 um pitch, with inn next to out, so a buffer's feedback from out to inn is 1.2 um long outside the cell. They are Metal3 stubs that pass under the vdd rail (Metal5) and stand 2 um beyond it.
 
 | Pin | Edge | Layer | x (um) | y (um) |
 |---|---|---|---|---|
-| vdd | left, strap across the top to the right edge | Metal5 | -3.50 | 100.98 |
+| vdd | left, strap across the top to the right edge | Metal5 | -3.50 | 102.82 |
 | vss | left, strap across the bottom to the right edge | Metal4 | -3.50 | 0.42 |
-| inp | right | Metal2 | 176.51 | 49.68 |
-| inn | right | Metal2 | 176.51 | 48.48 |
-| out | right | Metal2 | 176.51 | 46.48 |
-| ibias | bottom | Metal3 | 67.92 | -3.50 |
-| trim_tail0 to trim_tail2 | bottom | Metal3 | 57.41, 58.62, 59.81 | -3.50 |
+| inp | top | Metal3 | 39.00 | 105.32 |
+| inn | top | Metal3 | 40.20 | 105.32 |
+| out | top | Metal3 | 41.40 | 105.32 |
+| ibias | bottom | Metal3 | 57.05 | -3.50 |
+| trim_tail0 to trim_tail2 | bottom | Metal3 | 46.55, 47.75, 48.95 | -3.50 |
 | trim_sink0 to trim_sink2 | bottom | Metal3 | 6.71, 7.91, 9.11 | -3.50 |
 
-The supply wiring was measured by `python3 ota/supplydrop.py build/extracted/ota.spice FOLDER`, an operating point of the extracted netlist at tt, 27 C, 1.2 V and code 5/5 with the inputs at vdd/2, which prints the drop from its pin to the source of every device of a group. The table below compares the layout before this wiring (commit 5d7a874, one single-cut stacked via and a 0.6 um Metal4 strap at one corner of each ring) with the layout now. The figures before agree with an earlier run on the same layout (4.25 to 4.41 mV at M6, 1.22 mV at the load, 1.6 to 2.05 mV at the sink's switches and 0.91 to 0.99 mV at its reference).
+The supply wiring was measured by `python3 ota/supplydrop.py build/extracted/ota.spice FOLDER`, an operating point of the extracted netlist at tt, 27 C, 1.2 V and code 5/5 with the inputs at vdd/2, which prints the drop from its pin to the source of every device of a group. The table below compares the layout before this wiring (commit 5d7a874, one single-cut stacked via and a 0.6 um Metal4 strap at one corner of each ring), the single-row sink layout with the whole-side ties (commit d56b48e) and the folded floorplan now. The figures before agree with an earlier run on the same layout (4.25 to 4.41 mV at M6, 1.22 mV at the load, 1.6 to 2.05 mV at the sink's switches and 0.91 to 0.99 mV at its reference).
 
-| Source drop (mV) | Before | Now |
-|---|---|---|
-| M6, from vdd | 4.31 to 4.41 | 0.79 to 0.80 |
-| load M3, M4, from vdd | 1.21 to 1.22 | 0.52 |
-| sink switches of the base and trim legs, from vss | 1.60 to 2.05 | 0.11 to 0.20 |
-| switch of the reference M8, from vss | 0.91 to 0.99 | 0.15 |
+| Source drop (mV) | Corner ties | Single-row sink | Now |
+|---|---|---|---|
+| M6, from vdd | 4.31 to 4.41 | 0.79 to 0.80 | 0.51 to 0.53 |
+| load M3, M4, from vdd | 1.21 to 1.22 | 0.52 | 0.16 |
+| sink switches of the base and trim legs, from vss | 1.60 to 2.05 | 0.11 to 0.20 | 0.09 to 0.19 |
+| switch of the reference M8, from vss | 0.91 to 0.99 | 0.15 | 0.15 |
 
 The ac bench gives the effect on the loop. Before the change (the .ci/run of commit 5d7a874) and after it (the .ci/run of commit 47557dd), at the same code pairs, GBW rose from 32.28 to 32.74 MHz (+1.4 %) and PM from 67.81 to 68.22 deg at tt (5/5), and GBW from 41.15 to 41.87 MHz (+1.7 %) and PM from 61.32 to 61.65 deg at ff_cold (4/5).
 
 The guard_ring fault (tests/faults/guard_ring.patch) removes the ptap ring of the input pair from the layout script. `python3 -m camp.rules build/gds/ota.gds` then reports the 12 gates of the pair, its dummies included, in no closed ptap ring, and signoff's fault check takes that as the catch. The kit's DRC deck passes the faulty layout, because the rings of the cascode row and the tail mirror hold every N+ of the pair within 20 um of a tie (LU.b), and LVS matches it, because the substrate stays on vss through those rings. The fault is therefore caught by the own check alone.
 
-By `make rules` (camp.rules, beside the kit's deck that signs them off), every N+ outside a well in the OTA lies within 8.660 um of a substrate tie, at most at (145.650, 13.870) um in the sink's band, which leaves 11.340 um to LU.b's 20 um. The least space beside a wide line is 0.400 um on Metal2, beside a 0.5 um line over a 28.05 um run, 0.160 um over the 0.24 um of M2.e, while Metal1's least is 1.210 um against 0.22 um and no wide line on Metal3 to Metal5 has a neighbour within 4.8 um.
+By `make rules` (camp.rules, beside the kit's deck that signs them off), every N+ outside a well in the OTA lies within 8.660 um of a substrate tie, at most at (89.730, 33.370) um in the sink, which leaves 11.340 um to LU.b's 20 um. The least space beside a wide line is 4.660 um on Metal2, beside Cc's 0.5 um out track over a 37.29 um run, against the 0.24 um of M2.e, while Metal1's least is 1.210 um against 0.22 um and no wide line on Metal3 to Metal5 has a neighbour within 4.8 um.
 
 ## 8. Figures after extraction
 
