@@ -24,6 +24,8 @@ NETLIST = ROOT / "build" / "netlist" / "ota.spice"
 TABLE = ROOT / "ota" / "trim"
 RUNS = ROOT / "build" / "calibrate"
 GENERATOR = "python3 -m ota.calibrate build"
+NODESETS = "\n".join(line for line in (ROOT / "ota" / "xschem" / "nodeset.inc").read_text().splitlines()
+                     if line.startswith(".nodeset"))
 
 MOS = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE = ("typ", "wcs", "bcs")
@@ -175,14 +177,36 @@ def fingerprint(netlist=NETLIST):
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 
+def _metres(text):
+    return float(text[:-1]) * 1e-6 if text.endswith("u") else float(text)
+
+
 def _subckt(netlist, rz_scale=1.0):
+    """The netlist with every rppd strip's length set for rz_scale times its resistance.
+
+    The schematic writes w before l in metres, Magic's extraction l before w in um.
+    """
     text = Path(netlist).read_text()
-    if rz_scale != 1.0:
-        def scale(match):
-            width, length = float(match.group(1)), float(match.group(2))
-            ohms = (260.0 * length / width + 70e-6 / width) * rz_scale
-            return f"rppd w={match.group(1)} l={(ohms - 70e-6 / width) * width / 260.0:.6g}"
-        text = re.sub(r"rppd w=(\S+) l=(\S+)", scale, text)
+    if rz_scale == 1.0:
+        return text
+    scaled = 0
+
+    def scale(line):
+        nonlocal scaled
+        words = line.split()
+        if "rppd" not in words:
+            return line
+        values = {word.split("=")[0]: word for word in words if word[:2] in ("w=", "l=")}
+        if set(values) != {"w", "l"}:
+            raise CalibrationError(f"{netlist}: rppd line without w and l: {line.strip()}")
+        width, length = _metres(values["w"][2:]), _metres(values["l"][2:])
+        ohms = (260.0 * length / width + 70e-6 / width) * rz_scale
+        scaled += 1
+        return line.replace(values["l"], f"l={(ohms - 70e-6 / width) * width / 260.0:.6g}", 1)
+
+    text = "\n".join(scale(line) for line in text.split("\n"))
+    if not scaled:
+        raise CalibrationError(f"{netlist}: no rppd strip to scale by {rz_scale}")
     return text
 
 
@@ -193,6 +217,7 @@ def deck(die, body, control):
 .lib cornerRES.lib res_{res}
 .lib cornerCAP.lib cap_{cap}
 {body}
+{NODESETS}
 .param vdd={TEST_VDD}
 Vdd vdd 0 {{vdd}}
 Ib vdd ibias {SPEC.ibias_a:.6g}
@@ -210,12 +235,14 @@ Bsink0 trim_sink0 0 V = v(vdd) * (floor(v(code_sink) + 0.5) - 2 * floor((v(code_
 Bsink1 trim_sink1 0 V = v(vdd) * (floor((v(code_sink) + 0.5) / 2) - 2 * floor((v(code_sink) + 0.5) / 4))
 Bsink2 trim_sink2 0 V = v(vdd) * floor((v(code_sink) + 0.5) / 4)
 X1 vdd 0 inp inn out ibias trim_tail0 trim_tail1 trim_tail2 trim_sink0 trim_sink1 trim_sink2 ota
-.nodeset v(out)=0.6
 .control
 set num_threads=1
 set numdgt=8
 * as in the benches, so the rppd nodes between the Rz strips cannot start singular
 option rshunt=1e12
+* KLU and a longer first Newton run, as in the trim procedure: on the extracted
+* netlist a pair's five points took 169 s of CPU with Sparse and gmin stepping, 9 s so
+option klu itl1=300
 {control}
 .endc
 .end

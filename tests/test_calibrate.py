@@ -187,3 +187,43 @@ def test_check_cannot_run(table, tmp_path, case):
 
 def test_committed_table_matches_the_netlist():
     assert calibrate.check()
+
+
+# ----------------------------------------------------------------------------
+# Rz move on either netlist
+# ----------------------------------------------------------------------------
+
+SCHEMATIC_STRIP = "XRz1 y nr1 vss rppd w=1e-06 l=4.9e-06 m=1 b=0\n"
+EXTRACTED_STRIP = "X11 net_51 net_49 vss rppd l=4.9u w=1u b=0 postsim=1\n"
+
+
+def strip_ohms(line):
+    words = dict(word.split("=") for word in line.split() if word[:2] in ("w=", "l="))
+    width, length = calibrate._metres(words["w"]), calibrate._metres(words["l"])
+    return 260.0 * length / width + 70e-6 / width
+
+
+@pytest.mark.parametrize("line", [SCHEMATIC_STRIP, EXTRACTED_STRIP])
+@pytest.mark.parametrize("scale", [0.97, 1.03])
+def test_rz_move_scales_either_netlist(tmp_path, line, scale):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(".subckt ota a b\n" + line + ".ends\n")
+    moved = next(text for text in calibrate._subckt(netlist, scale).splitlines() if "rppd" in text)
+    # hand value of the strip: 260 ohm/sq x 4.9 + 70 ohm = 1344 ohm
+    assert strip_ohms(line) == pytest.approx(1344.0)
+    assert strip_ohms(moved) == pytest.approx(1344.0 * scale, rel=1e-5)
+
+
+def test_rz_move_without_a_strip_fails(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(".subckt ota a b\nXM1 a b b b sg13_lv_nmos w=1u l=1u\n.ends\n")
+    assert calibrate._subckt(netlist) == netlist.read_text()
+    with pytest.raises(calibrate.CalibrationError, match="no rppd strip"):
+        calibrate._subckt(netlist, 1.03)
+
+
+def test_rz_strip_without_its_length_fails(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(".subckt ota a b\nX11 a b vss rppd w=1u b=0\n.ends\n")
+    with pytest.raises(calibrate.CalibrationError, match="without w and l"):
+        calibrate._subckt(netlist, 1.03)
