@@ -26,7 +26,7 @@ NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.s
             $(RELOSC_BENCHES:%=build/netlist/%.spice)
 XSCHEMRC := cells/xschem/xschemrc
 
-.PHONY: crossings crossings-offset cells cace cace-inputs cace-short cace-compare layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
+.PHONY: plots crossings crossings-offset cells cace cace-inputs cace-short cace-compare layout-figures all setup layouts netlists netlist-ota schematic sizing-check calibrate trim-check centroid rules pytest signoff test clean
 
 all: layouts signoff
 
@@ -130,6 +130,13 @@ build/netlist/relosc.spice: relosc/xschem/relosc.sch relosc/xschem/relosc.sym $(
 # The picture and the figures are committed; this target makes both again from
 # the GDS and the netlist that signoff extracts.
 FIGURES := $(PYTHON) -m camp.layoutfigures
+
+# Datasheet pictures from a finished signoff run of the OTA, outside CI
+PLOTS_RUN  ?= build/signoff/ota
+PLOTS_NOTE ?= signoff run signoff/ota.toml at commit $(shell git rev-parse --short HEAD)
+plots: $(VENV)/.done
+	$(PYTHON) -m ota.plots bode --run $(PLOTS_RUN) --note "$(PLOTS_NOTE)"
+	$(PYTHON) -m ota.plots offset --run $(PLOTS_RUN) --note "$(PLOTS_NOTE)"
 
 layout-figures: $(OTA_GDS) $(VENV)/.done
 	$(SIGNOFF) extract signoff/ota.toml ota
