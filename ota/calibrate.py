@@ -261,6 +261,8 @@ echo "test {name} $&lag"
 alter vinp acmag=0
 """
 
+# Loop gain by Tian on the benches' grid of 20 points a decade, up to 1 GHz,
+# which holds every die's unity frequency; an out-of-sweep crossing fails its measure.
 PAIR_POINT = """option temp={temp}
 alter vdd dc={vdd}
 alter vcode_tail dc={tail}
@@ -270,12 +272,12 @@ let idd = -i(vdd) * 1e6
 echo "idd {name} $&idd"
 alter vtian acmag=1
 alter itian acmag=0
-ac dec 20 10 10G
+ac dec 20 10 1G
 let vx1 = v(out)
 let ix1 = i(vtian)
 alter vtian acmag=0
 alter itian acmag=1
-ac dec 20 10 10G
+ac dec 20 10 1G
 let loop = -1 / (1 - 1 / (2 * ({first}.ix1 * v(out) - {first}.vx1 * i(vtian)) + {first}.vx1 + i(vtian)))
 let gain = db(loop)
 let phase = 180 / pi * cph(loop)
@@ -297,7 +299,7 @@ def _run(folder, text):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})
     (folder / "run.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error|meas.* failed", result.stdout, re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^\s*Error|meas.* failed", result.stdout + result.stderr, re.MULTILINE):
         raise CalibrationError(f"ngspice failed in {folder}, see run.out")
     return result.stdout
 
