@@ -19,7 +19,7 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 OTA_GDS := build/gds/ota.gds
 CONFIGS := camp ota relosc
 
-BENCHES  := tb_trim tb_trim6 tb_mirror tb_cap tb_res tb_logic
+BENCHES  := tb_trim tb_trim6 tb_mirror tb_cap tb_pair tb_res tb_logic
 OTA_BENCHES := tb_ac tb_step tb_psrr tb_noise tb_offset tb_cmrange
 RELOSC_BENCHES := tb_freq tb_range tb_start
 NETLISTS := $(BENCHES:%=build/netlist/%.spice) $(OTA_BENCHES:%=build/netlist/%.spice) \

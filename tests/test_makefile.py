@@ -56,6 +56,7 @@ def test_pairs_declare_their_pattern():
     assert declared == {
         "cmim_array_cc": "rules",
         "cmim_array_small": "rules",
+        "cmim_pair": "rules",
         "dp_centroid_n": "rules centroid DBAABD DABBAD",
         "dp_centroid_p": "rules centroid DBAABD DABBAD",
         "dp_interdigitated_n": "rules centroid DABBAABBAD",

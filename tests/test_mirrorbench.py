@@ -20,8 +20,7 @@ ROOT = Path(__file__).parents[1]
 LIMITS = tomllib.loads((ROOT / "signoff" / "camp.limits.toml").read_text())
 DNL_LIMIT = next(row["max"] for row in LIMITS["spec"] if row["name"] == "trim_dnl")
 CONFIG = tomllib.loads((ROOT / "signoff" / "camp.toml").read_text())
-# the 6-bit trim is held to the locked 3-bit row's limit
-DNL6_LIMIT = DNL_LIMIT
+DNL6_LIMIT = next(row["max"] for row in CONFIG["spec"] if row["name"] == "trim6_dnl")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
@@ -249,12 +248,15 @@ def test_missing_six_bit_code_fails(tmp_path, capsys):
 # Post commands of signoff/camp.toml
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench, figure", [("trim", "dnl_abs_lsb"), ("mirror", "ratio_error_pct")])
+@pytest.mark.parametrize("bench, figure", [("trim", "dnl_abs_lsb"), ("trim6", "inl_abs_lsb"),
+                                           ("mirror", "ratio_error_pct")])
 def test_post_command_of_config(tmp_path, bench, figure):
     # signoff runs the post with bash from the project's root, SIGNOFF_DIR naming the run folder.
     command = next(entry["post"] for entry in CONFIG["bench"] if entry["name"] == bench)
     if bench == "trim":
         trim_log(tmp_path, [1] * 7)
+    elif bench == "trim6":
+        trim_log(tmp_path, [1] * 63)
     else:
         ratio_log(tmp_path)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))

@@ -59,6 +59,61 @@ def test_cap_bad_parameter(changes, starts, legal):
     assert legal in str(error.value), str(error.value)
 
 
+PAIR_GOOD = {"unit": 6.2, "rows": 4, "columns": 4}
+
+PAIR_BAD = [
+    ({"unit": 6.202}, "unit = 6.202 um: ", "grid"),
+    ({"unit": 6.195}, "unit = 6.195 um: ", "6.2 um to 75.0 um"),
+    ({"unit": 75.005}, "unit = 75.005 um: ", "6.2 um to 75.0 um"),
+    ({"unit": "6.2"}, "unit = '6.2': ", "number"),
+    ({"rows": 1}, "rows = 1: ", "2 to 16"),
+    ({"rows": 17}, "rows = 17: ", "2 to 16"),
+    ({"columns": 1}, "columns = 1: ", "2 to 16"),
+    ({"columns": 17}, "columns = 17: ", "2 to 16"),
+    ({"rows": 4.0}, "rows = 4.0: ", "whole number"),
+    ({"pattern": ["AAAA"] * 4}, "pattern = ", "holds one capacitor"),
+    ({"pattern": ["ABCA", "BCAB", "CABC", "ABCA"]}, "pattern = ", "legal letters are A and B"),
+    ({"pattern": ["AABB", "AABB", "AABB", "AABB"]}, "pattern = ", "centroid of A lies (-1.000, +0.000) sites"),
+    ({"pattern": ["ABAB", "BABA", "ABAB"]}, "pattern = ", "4 rows of 4 letters"),
+    ({"pattern": ["ABAB", "BABA", "ABAB", "BAB"]}, "pattern = ", "4 rows of 4 letters"),
+    ({"pattern": "ABABBABAABABBABA"}, "pattern = ", "list of row strings"),
+    # checkerboards with an odd side have no common centroid
+    ({"rows": 3}, "pattern = ", "centroid of A lies"),
+    ({"columns": 5}, "pattern = ", "centroid of A lies"),
+]
+
+
+@pytest.mark.parametrize("changes, starts, legal", PAIR_BAD)
+def test_pair_bad_parameter(changes, starts, legal):
+    with pytest.raises(ValueError) as error:
+        capacitor.cmim_pair(kit.new_layout(), "pair", **{**PAIR_GOOD, **changes})
+    assert str(error.value).startswith(starts), str(error.value)
+    assert legal in str(error.value), str(error.value)
+
+
+def test_pair_smallest_unit_follows_the_topmetal2_rules():
+    # two 2 um tracks 2 um apart in every row, and a spine 2 um clear of the pads
+    assert capacitor.SMALLEST_PAIR_UNIT == 2 * (capacitor.TOP_STRAP + capacitor.TOP_SPACE) - capacitor.GAP == 6.2
+
+
+@pytest.mark.parametrize("rows, columns, pattern", [
+    (4, 4, None),
+    (2, 2, None),
+    (2, 6, None),
+    (4, 4, ["ABBA", "BAAB", "BAAB", "ABBA"]),
+    (2, 4, ["AABB", "BBAA"]),
+])
+def test_pair_units_and_centroid(rows, columns, pattern):
+    pair = capacitor.cmim_pair(kit.new_layout(), "pair", unit=6.2, rows=rows, columns=columns, pattern=pattern)
+    units = pair.info["units"]
+    assert len(units["A"]) == len(units["B"]) == rows * columns // 2
+    assert len(pair.info["dummies"]) == 2 * (rows + columns) + 4
+    for places in units.values():
+        assert sum(i for i, _ in places) / len(places) == (columns + 1) / 2
+        assert sum(j for _, j in places) / len(places) == (rows + 1) / 2
+    assert list(pair.ports) == ["top_a", "bottom_a", "top_b", "bottom_b", "vss"]
+
+
 RES_GOOD = {"w": 1.0, "l": 6.5, "segments": 4}
 
 RES_BAD = [

@@ -426,6 +426,33 @@ def test_real_cmim_missing_dummy_column_fails(tmp_path):
     ]
 
 
+# The pair's two exits cut the dummies' TopMetal2 into two arcs, each with
+# its own stack down to the Metal5 ring.
+@pytest.mark.parametrize("rows, columns", [(4, 4), (2, 2), (2, 6)])
+def test_real_pair_passes(tmp_path, capsys, rows, columns):
+    path, _ = cases.real_pair(tmp_path / "pair.gds", rows=rows, columns=columns)
+    code, lines = run(capsys, path)
+    assert code == 0, lines
+    sites, dummies = (rows + 2) * (columns + 2), 2 * (rows + columns) + 4
+    assert f"{sites} cmim sites checked ({dummies} dummies)" in lines[-1]
+
+
+def test_real_pair_missing_dummy_fails(tmp_path, capsys):
+    path, array = cases.real_pair(tmp_path / "pair_missing.gds", missing=[(2, 5)])
+    result = rules.check(path)
+    assert places(result) == [("site", *cases.site_centre(array, 2, 5))]
+    assert run(capsys, path)[0] == 1
+
+
+def test_real_pair_right_tie_removed_fails(tmp_path):
+    # the arc from the bottom row round the right column up to the upper right corner
+    path, array = cases.real_pair(tmp_path / "pair_tie.gds", tie="right")
+    result = rules.check(path)
+    arc = [(i, 0) for i in range(1, 6)] + [(5, j) for j in range(1, 6)]
+    assert sorted(places(result)) == sorted(("dummy", *cases.site_centre(array, *site)) for site in arc)
+    assert {violation.fault for violation in result.violations} == {"has its top plate off vss"}
+
+
 # Bare MIM boxes on a 6.8 um pitch, 4 x 4 sites. They have no plates, so
 # only the site faults are compared.
 def _mim_grid(skip=(), moved=None, sizes=None):

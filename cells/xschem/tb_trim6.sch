@@ -116,11 +116,6 @@ C {code_shown.sym} 300 -700 0 0 {name=CONTROL only_toplevel=true value="
 set num_threads=1
 set numdgt=10
 
-* A clear bit leaves its leg's inner node floating, and a code step that
-* changes several bits can then stall the operating point. 1 Tohm to ground
-* at every node (1 pA at 1 V, under 1e-4 of an LSB) holds them.
-option rshunt=1e12
-
 * code 63 down to 0 and back up to 63, code 0 printed in both sweeps
 set figure = iout_down_
 foreach code 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 41 40 39 38 37 36 35 34 33 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
@@ -130,6 +125,15 @@ foreach code 63 62 61 60 59 58 57 56 55 54 53 52 51 50 49 48 47 46 45 44 43 42 4
   let bit3 = floor($code / 8) - 2 * floor($code / 16)
   let bit4 = floor($code / 16) - 2 * floor($code / 32)
   let bit5 = floor($code / 32) - 2 * floor($code / 64)
+
+* An off leg's source node is held only by leakage, so an operating point
+* started from the previous code's solution can keep that node where the
+* leg was on. Every code is solved from a reset circuit instead, so its
+* current never depends on the order of the sweep. reset also drops the
+* options, so rshunt is set again: 1 Tohm to ground at every node (1 pA at
+* 1 V, under 1e-4 of an LSB) lets the solver start from the floating nodes.
+  reset
+  option rshunt=1e12
   alter vsel0 dc = $&bit0
   alter vsel1 dc = $&bit1
   alter vsel2 dc = $&bit2

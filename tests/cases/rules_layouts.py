@@ -362,6 +362,25 @@ def real_cmim(path, missing=(), cut=None, labels=True, wrapped=False, unit=5.0, 
     return path, array
 
 
+def real_pair(path, missing=(), tie=None, unit=6.2, rows=4, columns=4):
+    """An interleaved cmim pair; missing deletes units as real_cmim does, and
+    tie = "left" or "right" deletes that Metal5 to TopMetal2 stack of the dummies."""
+    layout = kit.new_layout()
+    array = capacitor.cmim_pair(layout, "cmim_pair", unit=unit, rows=rows, columns=columns)
+    for site in missing:
+        _at_site(array, site, lambda cell: cell.name.startswith("cmim")).delete()
+    if tie is not None:
+        stacks = sorted((instance for instance in array.cell.each_inst() if instance.cell.name.startswith("via_stack")
+                         and not instance.cell.dbbox_per_layer(kit.layer(layout, "metal5")).empty()
+                         and not instance.cell.dbbox_per_layer(kit.layer(layout, "topmetal2")).empty()
+                         and not instance.cell.dbbox_per_layer(kit.layer(layout, "topmetal1")).empty()),
+                        key=lambda instance: instance.dcplx_trans.disp.x)
+        stacks[0 if tie == "left" else -1].delete()
+    array.label_ports()
+    array.write(path)
+    return path, array
+
+
 def site_centre(array, column, row, at=(0.0, 0.0)):
     """The centre of a cmim site in um."""
     half, pitch = array.info["unit"] / 2, array.info["pitch"]
