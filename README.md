@@ -14,6 +14,7 @@ The primitives built so far are listed below. Each draws its own dummies and gua
 | common-centroid pair | camp.diffpair | ABBA over BAAB, one shared source and drain block, gate blocks joined on Metal3 |
 | mirror | camp.mirror | reference and output legs of one unit size, optional cascode on every leg, optional binary-weighted trim of 1 to 6 bits with a series switch per leg, rows folded into groups with tap bars between them, centroid offset of every leg |
 | cap_cmim array | camp.capacitor | cmim units filling a grid inside a ring of dummies on vss, active units in parallel about the centre, top plate out on TopMetal2 and bottom plate on Metal4 |
+| interleaved cap_cmim pair | camp.capacitor | two capacitors A and B interleaved in one grid about one centroid (ABAB over BABA by default) inside one dummy ring, each with its own top and bottom ports |
 | rppd segment | camp.resistor | rppd strips in series with a dummy strip at each side on vss, in a ptap ring |
 | inverter, NAND2 | camp.logic | kit nmos and pmos PCells, NMOS in a ptap ring below PMOS in an ntap ring, a, b and y on Metal2 |
 
@@ -42,12 +43,13 @@ The passive test cells are listed below, each beside its schematic.
 |---|---|---|---|
 | cmim_array_cc | cap_cmim | 4 x 4 active units of 5.5 x 5.5 um, about 0.74 pF | dummy units on vss |
 | cmim_array_small | cap_cmim | 2 x 2 active units of 5 x 5 um, about 155 fF | dummy units on vss |
+| cmim_pair | cap_cmim | 8 + 8 units of 6.2 x 6.2 um in ABAB over BABA, about 0.47 pF each | dummy units on vss |
 | rppd_segment_rz | rppd | 4 strips of 1 x 4.9 um in series, about 5.4 kohm | dummy strips and ptap on vss |
 | rppd_segment_small | rppd | 3 strips of 0.5 x 2 um in series, about 3.5 kohm | dummy strips and ptap on vss |
 
 dp_centroid_n is sized like the OTA input pair (22/3.0 um per device), mirror_trim like the OTA's trimmed second-stage sink, mirror_trim6 like the oscillator's 6-bit charging mirror, and mirror_load_p has the length of its first-stage load (0.7 um). cmim_array_cc and rppd_segment_rz are drawn as the OTA's Cc (0.740 pF) and Rz (5.376 kohm by hand), and own rows of signoff/camp.toml hold each within 15 % of that value at every corner. tests/test_sizing.py fails when these cells or rows no longer follow the sizing.
 
-Six testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb and inl_abs_lsb. The trim6 bench does the same for mirror_trim6 over all 64 codes (`dnl --bits 6`). It is not run by signoff yet, because its up sweep kept a state at the off legs' floating source nodes in one CI run (signoff/pending, unbuilt:cell:mirror_trim_bits). The logic bench gives the switching threshold of inv and nand2 and their delays into 20 fF. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. Both scripts run as signoff's post commands.
+Seven testbenches in cells/xschem are netlisted by xschem into build/netlist. The cap and res benches measure the passive cells, and doc/camp.md compares them with hand values. The pair bench measures each capacitor of cmim_pair with the other's top plate at ground, and `python3 -m camp.pairbench` gives their ratio error. The trim bench steps the code of mirror_trim from 7 down to 0 and back with out held at vdd/2, and `python3 -m camp.mirrorbench dnl` turns the printed currents into dnl_abs_lsb and inl_abs_lsb. The trim6 bench does the same for mirror_trim6 over all 64 codes (`dnl --bits 6`), solving every code from a reset circuit so that no code inherits the state of the off legs' floating source nodes from the one before. The logic bench gives the switching threshold of inv and nand2 and their delays into 20 fF. The mirror bench measures the 1:4 ratio of mirror_cascode, and `python3 -m camp.mirrorbench ratio` gives ratio_error_pct. The three scripts run as signoff's post commands.
 
 ## 3. OTA
 
@@ -86,7 +88,7 @@ The own checks are `python3 -m camp.centroid GDS`, which reads a built pair and 
 
 ## 6. Sign-off
 
-signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OTA. camp.toml includes the locked table signoff/camp.limits.toml and adds own rows on the Cc and Rz test cells and on the delay of the logic cells. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
+signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OTA. camp.toml includes the locked table signoff/camp.limits.toml and adds own rows on the Cc and Rz test cells, the ratio error of cmim_pair, the DNL of mirror_trim6 and the delay of the logic cells. Open items stand in signoff/pending, one row each, and `signoff run` prints the verdict on its last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed as pending, and no release is cut while the list holds a row.
 
 ## 7. Relaxation oscillator
 

@@ -160,6 +160,36 @@ The ports are given below, in the order of the schematic.
 
 Arrays of 3 x 4 sites with 2 active units, 4 x 6 with 8 and 5 x 5 with 9, built by tests/test_passives.py, pass `python3 -m camp.rules`, and the same arrays passed the kit's KLayout DRC deck (ihp-sg13g2.drc) run on them directly. No test cell with inner dummies is signed off yet.
 
+### 7.1 Interleaved pair
+
+camp.capacitor.cmim_pair draws two matched capacitors A and B whose units share one grid, for the oscillator's timing capacitors C1 and C2. Every inner site holds a unit of A or B, so the array has no inner dummies, and one ring of dummy units surrounds the grid as in cmim_array. The pattern is given row by row from the bottom and defaults to a checkerboard (ABAB over BABA). A and B must each have their centroid at the centre of the grid, which the checkerboard gives when rows and columns are both even.
+
+Every row carries a TopMetal2 track and a Metal4 track for each capacitor, those of A 2 um below the row's centre line and those of B 2 um above it. Each unit's top plate reaches its TopMetal2 track through a TopVia2 stack, and its bottom plate reaches its Metal4 track through a 2 x 2 Via4 stack under the MIM, so the units of one capacitor need not touch. A's tracks end on a spine in the gap left of the first column, which leaves through the bottom of the ring, and B's tracks end on a spine in the gap right of the last column, which leaves through the top. The routing of B is therefore that of A turned by 180 degrees. Each exit cuts the dummies' TopMetal2 ring, so the dummy top plates form two arcs, and each arc has its own Metal5 to TopMetal2 stack 3 um outside the ring, at the lower left and the upper right corner. The dummies' Metal5 straps run all round the ring and join both stacks to the vss port on the lower left one.
+
+Two tracks of 2 um at 2 um spacing in each row (TM2.a, TM2.b) and a spine that keeps 2 um from the pads beside it set the smallest unit at 2 x (2 + 2) - 1.8 = 6.2 um. Because the top plates can be joined on TopMetal2 alone (TopMetal1 must keep 0.6 um from a MIM, MIM.e), the tracks of a third capacitor would have to cross those of A or B, so the pair holds exactly two.
+
+The parameters are listed below.
+
+| Parameter | Unit | Legal range |
+|---|---|---|
+| unit | um | side of a unit, 6.2 to 75 on the 5 nm grid |
+| rows, columns | | inner grid, 2 to 16 each |
+| pattern | | rows of the letters A and B, bottom row first, both letters present and each centred on the grid; by default the checkerboard |
+
+A pattern of one letter, a third letter, a row of the wrong length and a pattern whose centroids are off the centre raise ValueError naming pattern, as an odd side does with the default checkerboard.
+
+The ports are given below, in the order of the schematic.
+
+| Port | Layer | Net |
+|---|---|---|
+| top_a | topmetal2 | top plates of A, below the ring |
+| bottom_a | metal4 | bottom plates of A, below the ring |
+| top_b | topmetal2 | top plates of B, above the ring |
+| bottom_b | metal4 | bottom plates of B, above the ring |
+| vss | topmetal2 | both plates of every dummy |
+
+camp.rules checks the pair by site as it checks cmim_array (section 9) and needs no rule of its own. Pairs of 4 x 4, 2 x 2 and 2 x 6 inner sites pass it in tests/test_rules.py, and a pair with one ring unit removed or with the upper right stack removed fails it.
+
 ## 8. Resistor segment
 
 camp.resistor.rppd_segment places rppd strips side by side, 1 um apart, and joins them in series with Metal1 straps across their end pads, alternately at the top and the bottom. A dummy strip stands at each side with both ends on vss. A ptap ring on vss surrounds the segment, so the resistors' substrate terminal is vss. The chain starts at a, on the bottom pad of the first strip, and ends at b, on the top pad of the last strip for an odd count and the bottom pad for an even one.
@@ -205,6 +235,7 @@ The margins of the built cells are given below, from `make rules` (`python3 -m c
 | nand2 | 3.040 at (2.460, 2.180) | 16.960 | M1.e 1.210 | 0.500 / 1.180 | 0.990 |
 | cmim_array_cc | - | - | M4.e, M5.e: none under 4.8 | - | over 4.56 |
 | cmim_array_small | - | - | M4.e, M5.e: none under 4.8 | - | over 4.56 |
+| cmim_pair | - | - | M4.e, M5.e: none under 4.8 | - | over 4.56 |
 | rppd_segment_rz | - | - | M1.e 1.270 | 0.600 / 2.960 | 1.050 |
 | rppd_segment_small | - | - | M1.e 1.270 | 0.600 / 1.960 | 1.050 |
 | ota | 8.660 at (145.650, 13.870) | 11.340 | M2.e 0.400 (M1.e 1.210; M3.e to M5.e none under 4.8) | 0.500 / 28.050 | 0.160 |
@@ -245,17 +276,31 @@ Mismatch is not part of the locked rows. It was run once at tt with 100 samples 
 
 mirror_trim6 is the oscillator's 6-bit charging mirror: a PMOS mirror with a reference leg of 2 units, a base leg of 98 units and trim legs of 1 to 32 units, each unit 2/5 um with a 2/0.13 um switch, in 4 groups of rows. It measures 277.0 x 86.6 um (23975 um2). The unit is sized for DR-28 (a 3-sigma DNL of at most 0.5 LSB at the MSB step, code 31 to 32), where 63 units change sides, so the unit's current mismatch must stay near 0.5 / (3 x sqrt(63)) = 2.1 %. A first unit of 2/4 um gave a 3-sigma of 0.466 LSB about a sample mean of +0.044 LSB (0.510 LSB in all) in the mismatch run described below, so the length was raised to 5 um. The 4 groups keep the cell at about 3:1 instead of one row over 800 um long, and the tap bars between them keep every PMOS within 20 um of an ntap (LU.a), which failed with no bars.
 
-The trim6 bench feeds 55 nA out of iref, about the unit current of the oscillator's charging mirror (3.6 uA over 130 units), holds out at vdd/2 and steps the code from 63 down to 0 and back. The figures below are from the extracted netlist of `signoff run signoff/camp.toml` (signoff 1.6c, run on commit d79e5aa). The up sweep gave the same currents at every code.
+The trim6 bench feeds 55 nA out of iref, about the unit current of the oscillator's charging mirror (3.6 uA over 130 units), holds out at vdd/2 and steps the code from 63 down to 0 and back. A clear bit leaves its leg's source node held by leakage alone, so an operating point that starts from the previous code's solution can keep that node where the leg was on. In the .ci/run of commit 69014b0 the up sweep read 16 nA above the down sweep at codes 34 to 37 and gave 0.588 LSB at ss_cold, against 0.020 LSB on the same layout in an earlier run. The bench therefore resets the circuit before every code and solves its operating point from the start, with rshunt of 1 Tohm set again after each reset (ngspice drops the option on reset, which a probe deck confirmed). The up and down sweeps then give exactly the same current at every code, and hysteresis_pct_lsb reads 0. A larger rshunt was no remedy, because 10 Gohm moved code 0 from 2.71 to 3.86 uA through the extracted gate net's leakage against 55 nA per unit.
+
+The figures below are from the extracted netlist of `signoff run signoff/camp.toml -j 2` (signoff 1.6c, on commit 2c3aeb5), where the own row trim6_dnl holds dnl_abs_lsb at 0.5 LSB, the limit of the locked 3-bit row. INL is taken from the line through codes 0 and 63.
 
 | Corner | Code 0 (uA) | Code 63 (uA) | LSB (nA) | dnl_abs_lsb | inl_abs_lsb | Worst step |
 |---|---|---|---|---|---|---|
-| tt | 2.7198 | 4.4644 | 27.69 | 0.017 | 0.024 | 31 to 32 |
-| ss_cold | 2.7075 | 4.4496 | 27.65 | 0.020 | 0.019 | 31 to 32 |
-| ff_hot | 3.2391 | 4.5065 | 20.12 | 0.018 | 0.037 | 31 to 32 |
+| tt | 2.7198 | 4.4644 | 27.69 | 0.0170 | 0.024 | 31 to 32 |
+| ss_cold | 2.7075 | 4.4496 | 27.65 | 0.0203 | 0.019 | 31 to 32 |
+| ff_hot | 3.2391 | 4.5065 | 20.12 | 0.0183 | 0.037 | 31 to 32 |
 
-The 6-bit DNL is not signed off yet. In the run of d79e5aa the bench gave at most 0.020 LSB, but in the .ci/run of commit 69014b0 it gave 0.588 LSB at ss_cold on the same layout, because its up sweep read 16 nA above the down sweep at codes 34 to 37. The operating point kept a state from the previous code at the off legs' floating source nodes, a run with reltol 1e-5 showed the same, and rshunt of 10 Gohm in place of 1 Tohm removed the difference but moved code 0 from 2.71 to 3.86 uA, because every node of the extracted gate net then leaks against a reference of 55 nA per unit, so the bench and its own row were taken out of signoff/camp.toml until the bench defines those nodes, and the row unbuilt:cell:mirror_trim_bits holds the item. The figures below are those of the run of d79e5aa. INL is taken from the line through codes 0 and 63. As a hand check, the tt currents give an LSB of (4.46439 - 2.71978) / 63 = 27.692 nA, and code 31 at 3.57889 uA lies (3.57889 - 2.71978) / 0.027692 - 31 = +0.024 LSB off that line, as the post script printed. At ff_hot code 0 carries 3.24 uA against 49 x 55 nA = 2.70 uA and the LSB falls by 27 %, because the 63 units of open switches (2/0.13 um each) leak about 0.54 uA at 125 C. The DNL stays small because every leg leaks in proportion to its width, but the oscillator's trim span at hot is that much smaller.
+The bench was run twice on that commit, first by `signoff sim signoff/camp.toml trim6 --corner tt,ss_cold,ff_hot` and then within the sign-off run. dnl_abs_lsb read 0.017038, 0.020334 and 0.018158 LSB in the first run and 0.016979, 0.020334 and 0.018266 LSB in the second. The currents differ by at most 4.3 pA (1.6e-4 LSB) between the runs, because each run extracts the cell again and the extraction connects the devices to other pieces of the out net's RC network from run to run, with the same resistor and capacitor values. The ngspice decks of the second run, run again alone at tt and ss_cold, printed exactly the same currents as in that run.
 
-Mismatch was run at tt with 30 fixed-seed samples on the schematic by `signoff sim signoff/camp.toml trim6 --schematic --corner tt --samples 30` on commit d79e5aa, which is not a sign-off. The DNL at the MSB step had a mean of +0.039 LSB and a sigma of 0.134 LSB, so its 3-sigma is 0.401 LSB (0.440 LSB with the mean), within the 0.5 LSB of DR-28. The samples ranged from -0.180 to +0.360 LSB. The largest DNL of any step in a sample was 0.360 LSB and the largest INL 0.199 LSB.
+As a hand check, the tt currents give an LSB of (4.46439 - 2.71978) / 63 = 27.692 nA, and code 31 at 3.57889 uA lies (3.57889 - 2.71978) / 0.027692 - 31 = +0.024 LSB off the line through codes 0 and 63, as the post script printed. At ff_hot code 0 carries 3.24 uA against 49 x 55 nA = 2.70 uA and the LSB falls by 27 %, because the 63 units of open switches (2/0.13 um each) leak about 0.54 uA at 125 C. The DNL stays small because every leg leaks in proportion to its width, but the oscillator's trim span at hot is that much smaller.
+
+Mismatch was run at tt with 30 fixed-seed samples on the schematic by `signoff sim signoff/camp.toml trim6 --schematic --corner tt --samples 30` on commit 2c3aeb5, which is not a sign-off. The DNL at the MSB step (code 31 to 32) is given below over the samples.
+
+| Figure | Value |
+|---|---|
+| mean | +0.039 LSB |
+| sigma | 0.134 LSB |
+| 3 sigma | 0.401 LSB |
+| mean plus 3 sigma | 0.440 LSB |
+| range over the samples | -0.180 to +0.360 LSB |
+
+The 3-sigma DNL is within the 0.5 LSB of DR-28. The largest DNL of any step in a sample was 0.360 LSB and the largest INL 0.199 LSB, and every sample gave the same current in both sweeps. The same run on commit d79e5aa, before the bench reset the circuit, gave the same figures, so the state that the old bench kept did not show on the schematic.
 
 ## 11. Passive test cells
 
@@ -271,6 +316,20 @@ The figures at tt are given below, from `signoff run signoff/camp.toml` (signoff
 | rppd_segment_small | 3 strips of 0.5 x 2 um | 3.54 kohm | 3.47 kohm | 3.50 kohm | 3.80 kohm | 3.22 kohm |
 
 Each cmim hand value is the area term 16 x 30.25 um2 x 1.5 fF/um2 = 0.726 pF (or 4 x 25 um2 x 1.5 fF/um2 = 150 fF) plus the perimeter term. Each rppd hand value is segments x (260 ohm x l / w + 2 x 35 ohm um / w). The schematic matches the hand value of the arrays to 0.1 %, and the extracted arrays read 1 to 2 % above it, from the wiring and straps over the plates. The rppd schematic reads 1 to 2 % under the hand value, which leaves out the model's width correction. The ss_cold and ff_hot columns hold the wcs and bcs passive corners with temperature. cmim_array_cc and rppd_segment_rz are drawn as the OTA's Cc and Rz, and the own rows of signoff/camp.toml hold each within 15 % of the sizing's hand value at every corner (0.629 to 0.851 pF and 4.57 to 6.18 kohm). All four cells pass drc, lvs and pex with parasitics = "rc", so none needed "c".
+
+### 11.1 Interleaved pair
+
+cmim_pair is drawn as the oscillator's timing capacitors C1 and C2 (0.466 pF each in its datasheet): 8 units of 6.2 x 6.2 um per capacitor, the smallest unit that the pair allows, in ABAB over BABA, inside one dummy ring. It measures 54.2 x 53.4 um (2894 um2) with its exits and ties. The hand value of each capacitor is 8 x (38.44 um2 x 1.5 fF/um2 + 24.8 um x 0.04 fF/um) = 0.469 pF.
+
+The pair bench (cells/xschem/tb_pair.sch) drives one top plate with 1 V AC at 1 MHz while the other top plate, vss and both bottom plates are at ground, each bottom plate through its own sense source. It reads each capacitor from its own bottom plate current in two AC runs, so the coupling between the two capacitors is left out of both, and `python3 -m camp.pairbench` gives the ratio error as the difference over the mean, 200 |C_A - C_B| / (C_A + C_B) in %. The figures below are from the extracted netlist (parasitics = "rc") of `signoff run signoff/camp.toml -j 2` (signoff 1.6c, on commit 2c3aeb5).
+
+| Corner | C_A (pF) | C_B (pF) | ratio_error_pct |
+|---|---|---|---|
+| tt | 0.47414 | 0.47407 | 0.014 |
+| ss_cold | 0.52015 | 0.52008 | 0.013 |
+| ff_hot | 0.42817 | 0.42810 | 0.016 |
+
+Each capacitor reads 1.0 % above the hand value at tt, from the tracks and straps over and under its plates. The own row pair_ratio_error holds the ratio error at 1 % at every corner. In the oscillator C1 and C2 each set one half period, so a ratio error e makes the two halves differ by e, and 1 % is the largest trim step that the sizing allows (architecture section 10.3). It moves the duty cycle by about 0.25 %, within the duty_cycle row's 45 to 55 %. Mismatch was run at tt with 30 fixed-seed samples on the extracted netlist by `signoff sim signoff/camp.toml pair --corner tt --samples 30` on commit 2c3aeb5, which is not a sign-off. The ratio C_A / C_B had a sigma of 0.078 %, so its 3 sigma is 0.23 %, and the largest ratio error of a sample was 0.155 %. Only the 4 x 4 test cell has been through the kit's DRC deck, while the 2 x 2 and 2 x 6 pairs of the tests have been through camp.rules alone.
 
 ## 12. Logic cells
 
