@@ -286,7 +286,7 @@ The figures below are from the extracted netlist of `signoff run signoff/camp.to
 | ss_cold | 2.7075 | 4.4496 | 27.65 | 0.0203 | 0.019 | 31 to 32 |
 | ff_hot | 3.2391 | 4.5065 | 20.12 | 0.0183 | 0.037 | 31 to 32 |
 
-The bench was run twice on that commit, first by `signoff sim signoff/camp.toml trim6 --corner tt,ss_cold,ff_hot` and then within the sign-off run. dnl_abs_lsb read 0.017038, 0.020334 and 0.018158 LSB in the first run and 0.016979, 0.020334 and 0.018266 LSB in the second. The currents differ by at most 4.3 pA (1.6e-4 LSB) between the runs, because each run extracts the cell again and the extraction connects the devices to other pieces of the out net's RC network from run to run, with the same resistor and capacitor values. The ngspice decks of the second run, run again alone at tt and ss_cold, printed exactly the same currents as in that run.
+The bench was run twice on that commit, first by `signoff sim signoff/camp.toml trim6 --corner tt,ss_cold,ff_hot` and then within the sign-off run. dnl_abs_lsb read 0.017038, 0.020334 and 0.018158 LSB in the first run and 0.016979, 0.020334 and 0.018266 LSB in the second. The currents differ by at most 4.3 pA (1.6e-4 LSB) between the runs, because each run extracts the cell again and the extraction connects the devices to other pieces of the out net's RC network from run to run, with the same resistor and capacitor values. The ngspice decks of the second run, run again alone at tt and ss_cold, printed exactly the same currents as in that run. A third run, `signoff run signoff/camp.toml -j 2` on commit e25e028 with the same bench, gave 0.017042, 0.020314 and 0.018208 LSB.
 
 As a hand check, the tt currents give an LSB of (4.46439 - 2.71978) / 63 = 27.692 nA, and code 31 at 3.57889 uA lies (3.57889 - 2.71978) / 0.027692 - 31 = +0.024 LSB off the line through codes 0 and 63, as the post script printed. At ff_hot code 0 carries 3.24 uA against 49 x 55 nA = 2.70 uA and the LSB falls by 27 %, because the 63 units of open switches (2/0.13 um each) leak about 0.54 uA at 125 C. The DNL stays small because every leg leaks in proportion to its width, but the oscillator's trim span at hot is that much smaller.
 
