@@ -221,25 +221,33 @@ By `make rules` (camp.rules, beside the kit's deck that signs them off), every N
 
 ## 8. Figures after extraction
 
-Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (about 2700 resistors of wiring, each transistor finger a device of its own). The figures below come from the `signoff run signoff/ota.toml` of one .ci/run on a clean clone of commit eea4d96 (signoff 1.6c, 8 cores shared with other runs, 26.6 min of wall time for the whole .ci/run), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Extraction lowers gbw_test by about 2.4 % at every die, so the ss die takes 7/4 and the ff die 4/5 where the schematic took 6/5 and 4/4.
+Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (each transistor finger a device of its own). The figures below come from the `signoff run signoff/ota.toml` of the .ci/run on a clean clone of commit 63fb7f6, the folded floorplan of section 7 (signoff 1.6c, 8 cores shared with other runs, 1189 s for the spec check, SIGNOFF PASS), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Beside each offset end stands the figure of the single-row sink layout in the .ci/run of commit eea4d96.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gbw_test_mhz (MHz) | | 26.54 | 24.01 | 24.01 | 29.86 | 29.86 | 26.16 | 26.93 |
+| gbw_test_mhz (MHz) | | 26.61 | 24.06 | 24.06 | 29.96 | 29.96 | 26.23 | 27.00 |
 | code tail / sink | | 5/5 | 7/4 | 7/4 | 4/5 | 4/5 | 6/4 | 5/5 |
-| gain_db (dB) | >= 60 | 78.5 | 76.0 | 73.3 | 80.7 | 77.4 | 78.0 | 78.6 |
-| gbw_mhz (MHz) | >= 20 | 32.7 | 43.5 | 23.3 | 41.7 | 23.8 | 33.9 | 33.1 |
-| pm_deg (deg) | >= 60 | 67.5 | 65.0 | 69.8 | 60.9 | 63.1 | 64.2 | 67.1 |
-| idd_ua (uA) | <= 150 | 128.4 | 114.6 | 123.0 | 124.8 | 133.2 | 118.1 | 129.2 |
-| offset, mean - 3 sigma (mV) | >= -5 | -3.82 | -3.66 | -3.92 | -3.62 | -4.24 | -3.79 | -3.79 |
-| offset, mean + 3 sigma (mV) | <= 5 | 3.67 | 3.94 | 4.38 | 3.29 | 3.58 | 3.73 | 3.57 |
-| offset_abs_mv (mV) | <= 1 | 0.157 | 0.120 | 0.246 | 0.192 | 0.381 | 0.050 | 0.146 |
-| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.120, 0.705 | 0.113, 0.701 | 0.226, 0.607 | 0.075, 0.782 | 0.190, 0.705 | 0.108, 0.745 | 0.129, 0.674 |
-| slew_vus (V/us), stretch | >= 10 | 16.8 | 17.9 | 12.4 | 18.7 | 14.0 | 16.3 | 17.0 |
+| gain_db (dB) | >= 60 | 78.5 | 75.9 | 73.2 | 80.7 | 77.4 | 78.0 | 78.5 |
+| gbw_mhz (MHz) | >= 20 | 32.8 | 44.0 | 23.3 | 42.0 | 23.8 | 34.0 | 33.2 |
+| pm_deg (deg) | >= 60 | 68.2 | 65.8 | 70.3 | 61.6 | 63.5 | 64.9 | 67.8 |
+| idd_ua (uA) | <= 150 | 130.5 | 116.8 | 124.6 | 127.2 | 135.0 | 120.1 | 131.3 |
+| offset, mean - 3 sigma (mV) | >= -5 | -3.68 | -3.57 | -3.81 | -3.44 | -4.06 | -3.66 | -3.66 |
+| the same, single-row sink (mV) | | -3.82 | -3.66 | -3.92 | -3.62 | -4.24 | -3.79 | -3.79 |
+| offset, mean + 3 sigma (mV) | <= 5 | 3.66 | 3.91 | 4.36 | 3.24 | 3.52 | 3.75 | 3.55 |
+| the same, single-row sink (mV) | | 3.67 | 3.94 | 4.38 | 3.29 | 3.58 | 3.73 | 3.57 |
+| offset_abs_mv (mV) | <= 1 | 0.175 | 0.096 | 0.217 | 0.209 | 0.403 | 0.029 | 0.164 |
+| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.119, 0.704 | 0.113, 0.699 | 0.224, 0.606 | 0.075, 0.781 | 0.189, 0.704 | 0.107, 0.744 | 0.128, 0.672 |
+| slew_vus (V/us), stretch | >= 10 | 17.1 | 18.2 | 12.5 | 19.0 | 14.2 | 16.5 | 17.3 |
 | vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.9 | 19.1 | 30.8 | 18.0 | 30.8 | 22.5 | 22.8 |
-| psrr_1khz_db (dB), stretch | >= 60 | 74.3 | 76.1 | 62.1 | 77.2 | 73.7 | 86.1 | 73.7 |
+| psrr_1khz_db (dB), stretch | >= 60 | 73.7 | 79.4 | 63.2 | 76.8 | 73.4 | 83.9 | 73.1 |
 
-The 28 points of the own rows over supply and temperature give at worst 72.0 dB (fs, 1.08 V, 125 C), 22.8 MHz (tt, 1.08 V, 125 C), 60.9 deg (ff, 1.32 V, -40 C) and 134.7 uA (fs, 1.32 V, 125 C). The worst phase margin falls from 63.2 deg on the schematic to 60.9 deg at ff_cold, 0.7 deg below the 61.6 deg of the one-row load (the .ci/run of commit 47557dd), because the two-row load added 6.5 fF to x and 4.3 fF to y. The 62 deg that the next floorplan must reach at ff_cold is therefore missed by 1.1 deg. The two-row load narrowed the offset from -4.30 to 4.47 mV to -4.24 to 4.38 mV. The systematic offset rises from 0.13 to 0.38 mV at ff_hot, where the die's pair 4/5 runs the sink one code above the tail. The stretch row on noise (30.8 nV/rtHz at both hot corners) is missed, and PSRR (62.1 dB at ss_hot) is now met, as the noise row was on the schematic. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
+The offset ends were also read back from signoff's 100 sample logs per corner by `make plots` (ota.plots), which gives the same -4.06 mV at ff_hot and 4.36 mV at ss_hot. The pictures below come from that run. The loop gain is drawn at tt and at the corners of least GBW (ss_hot) and least PM (ff_cold). Each curve is signoff's own ac deck of that corner run again with its loop gain written out, and its crossing agrees with the bench's measures to 0.02 % in GBW and 0.01 deg in PM. The histograms show the offset at tt and at ss_hot, the corner whose 3-sigma end lies furthest from zero, with the 3-sigma ends dashed and the limits in red.
+
+![Loop gain](ota_bode.png)
+
+![Offset](ota_offset.png)
+
+The 28 points of the own rows over supply and temperature give at worst 71.9 dB (fs, 1.08 V, 125 C), 22.8 MHz (tt, 1.08 V, 125 C), 61.6 deg (sf, 1.32 V, -40 C) and 136.5 uA (fs, 1.32 V, 125 C). The folded floorplan raised the worst phase margin at ff_cold from 60.9 deg (single-row sink, commit eea4d96) to 61.6 deg, which is still 0.4 deg short of the 62 deg that the floorplan had to reach (a row of signoff/pending). Node y gained 0.7 fF, but the shorter supply and out wiring raised GBW and PM at tt from 32.7 MHz and 67.5 deg to 32.8 MHz and 68.2 deg. The offset narrowed from -4.24 to 4.38 mV to -4.06 to 4.36 mV, so the 4.25 mV design margin of section 3.1 is missed at ss_hot only, by 0.11 mV (a row of signoff/pending). The stretch row on noise (30.8 nV/rtHz at both hot corners) is missed. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
 
 In the .ci/run of commit 47557dd the low end of the input range at ss_cold read 0.431 vdd, because one of the sweep's 52 points (0.4616 V) gave a loop gain of -37.5 dB between neighbours of 79.3 and 78.8 dB, an operating point that the bench found in another state, and ota.cmrange kept the part of the range that holds vdd/2. In the run above the same corner reads 0.113 vdd. The bench has no guard against such a point, so its robustness stays an open miss.
 
