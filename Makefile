@@ -215,12 +215,16 @@ crossings-offset: build/netlist/tb_offset.spice build/extracted/ota.spice $(VENV
 sizing-check: build/netlist/ota.spice $(VENV)/.done
 	$(PYTHON) -m ota.sizing check build/netlist/ota.spice
 
-# The trim table is built outside CI (minutes of ngspice on every core) and
-# committed; trim-check fails when the netlist has moved since.
-calibrate: build/netlist/ota.spice $(VENV)/.done
-	$(PYTHON) -m ota.calibrate build
+# The trim table is built on the extracted netlist outside CI (CPU-hours of
+# ngspice) and committed with its report and the sign-off corners of the dies
+# that miss a limit. trim-check fails when a source of the table differs or
+# when one of its three reference figures has moved on the extracted netlist.
+CALIBRATE_CORES ?= 8
 
-trim-check: build/netlist/ota.spice $(VENV)/.done
+calibrate: build/netlist/ota.spice build/extracted/ota.spice $(VENV)/.done
+	$(PYTHON) -m ota.calibrate build --workers $(CALIBRATE_CORES)
+
+trim-check: build/netlist/ota.spice build/extracted/ota.spice $(VENV)/.done
 	$(PYTHON) -m ota.calibrate check
 
 centroid: $(PAIRS:%=build/gds/%.gds)

@@ -2,10 +2,10 @@
 # calibrate.py    Trim table of the OTA from gbw_test over 45 dies
 # ============================================================================
 
+import argparse
+import ast
 import concurrent.futures
-import dataclasses
 import hashlib
-import itertools
 import json
 import math
 import os
@@ -14,6 +14,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import tomllib
 from pathlib import Path
 
 from . import spec as specification
@@ -21,14 +22,18 @@ from . import spec as specification
 ROOT = Path(__file__).parents[1]
 SPEC = specification.load()
 NETLIST = ROOT / "build" / "netlist" / "ota.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "ota.spice"
 TABLE = ROOT / "ota" / "trim"
+CORNERS = ROOT / "signoff" / "ota.dies.toml"
 RUNS = ROOT / "build" / "calibrate"
 GENERATOR = "python3 -m ota.calibrate build"
 
 MOS = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE = ("typ", "wcs", "bcs")
 DIES = [(mos, res, cap) for mos in MOS for res in PASSIVE for cap in PASSIVE]
-PAIRS = [(tail, sink) for tail in range(8) for sink in range(8) if tail - 3 <= sink <= tail + 1]
+ALL_PAIRS = [(tail, sink) for tail in range(8) for sink in range(8)]
+PAIRS = [(tail, sink) for tail, sink in ALL_PAIRS if tail - 3 <= sink <= tail + 1]
+SCANNED = [("ss", "wcs", "wcs"), ("ff", "bcs", "bcs")]
 POINTS = [(SPEC.vdd_low, -40.0), (SPEC.vdd_low, 125.0), (SPEC.vdd_high, -40.0), (SPEC.vdd_high, 125.0), (SPEC.vdd, 27.0)]
 
 TEST_FREQUENCY = 10e6        # lag between about 10 and 30 deg on every die
@@ -37,7 +42,21 @@ LAG_RANGE = (10.0, 30.0)
 
 # limits of the locked rows, each cleared by its calibration margin
 LIMITS = specification.calibration_limits()
+BARE_LIMITS = {name: (limit, 0.0) for name, (limit, margin) in LIMITS.items()}
 LEAST_GUARD = 0.05
+
+# stale-table check on the extracted netlist (DR-23)
+TYPICAL, FAST = ("tt", "typ", "typ"), ("ff", "bcs", "bcs")
+FAST_POINT = (SPEC.vdd_high, -40.0)
+GBW_TEST_MOVE = 0.005
+PM_MOVE_DEG = 0.3
+
+# sources of the table, kit files relative to $PDK_ROOT/ihp-sg13g2
+KIT = "ihp-sg13g2"
+KIT_FILES = ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models", "libs.tech/ngspice/osdi",
+             "libs.tech/magic")
+TOOLS = {"signoff": ["signoff", "--version"], "magic": ["magic", "--version"]}
+SOURCES = ("schematic", "layout", "extraction", "signoff", "magic", "kit")
 
 # test-error budget: a tester at 27 +/- 1 C, ibias within 0.5 %, lag read to 0.1 deg, load within 0.1 pF
 BUDGET = {"temperature_c": 1.0, "ibias": 0.005, "lag_deg": 0.1, "load_f": 0.1e-12}
@@ -46,6 +65,10 @@ MOVES = {"rz": 0.03, "cl_f": 0.2e-12, "temperature_c": 3.0, "ibias": 0.01}
 
 class CalibrationError(Exception):
     """The table cannot be built or checked (exit 2)."""
+
+
+def die_name(die):
+    return "/".join(die)
 
 
 # ----------------------------------------------------------------------------
@@ -163,8 +186,15 @@ def lookup(table, gbw_test):
 
 
 # ----------------------------------------------------------------------------
-# Simulation
+# Sources
 # ----------------------------------------------------------------------------
+
+def _sha(parts):
+    digest = hashlib.sha256()
+    for name, data in parts:
+        digest.update(name.encode() + b"\0" + data + b"\0")
+    return "sha256:" + digest.hexdigest()
+
 
 def fingerprint(netlist=NETLIST):
     """sha256 of the OTA netlist without its comment lines, which hold a machine path."""
@@ -175,14 +205,126 @@ def fingerprint(netlist=NETLIST):
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 
+def layout_files(root=ROOT):
+    """ota/layout.py and every camp module that it imports, directly or not."""
+    root = Path(root)
+    found, todo = set(), ["ota/layout.py", "camp/__init__.py"]
+    while todo:
+        name = todo.pop()
+        if name in found:
+            continue
+        path = root / name
+        if not path.is_file():
+            raise CalibrationError(f"{path}: missing, the layout imports it")
+        found.add(name)
+        package = name.startswith("camp/")
+        for node in ast.walk(ast.parse(path.read_text(), name)):
+            # the package holds no names of its own, so "from camp import x" names a module
+            modules = []
+            if isinstance(node, ast.Import):
+                modules = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom) and (node.level == 0 or package and node.level == 1):
+                base = node.module if node.level == 0 else ".".join(filter(None, ("camp", node.module)))
+                modules = [f"{base}.{alias.name}" for alias in node.names] if base == "camp" else [base]
+            for module in modules:
+                parts = module.split(".")
+                if parts[0] == "camp" and len(parts) > 1:
+                    todo.append("/".join(parts) + ".py")
+    return sorted(found)
+
+
+def extraction_settings(config):
+    """The ota cell's table in the sign-off configuration, which sets the extraction."""
+    path = Path(config)
+    if not path.is_file():
+        raise CalibrationError(f"{path}: no sign-off configuration")
+    try:
+        cells = [cell for cell in tomllib.loads(path.read_text()).get("cell", []) if cell.get("name") == "ota"]
+    except tomllib.TOMLDecodeError as error:
+        raise CalibrationError(f"{path}: {error}") from error
+    if len(cells) != 1:
+        raise CalibrationError(f"{path}: {len(cells)} [[cell]] tables named ota, not one")
+    return cells[0]
+
+
+def tool_version(command):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CalibrationError(f"{' '.join(command)}: {error}") from error
+    lines = (result.stdout + result.stderr).split("\n")
+    text = " ".join(line.strip() for line in lines if line.strip())
+    if result.returncode != 0 or not text:
+        raise CalibrationError(f"{' '.join(command)} exited {result.returncode} with {text!r}")
+    return text
+
+
+def kit_version(pdk_root=None):
+    """Content hash of the kit's models and Magic technology, which has no version number of its own."""
+    kit = Path(pdk_root or os.environ.get("PDK_ROOT", "")) / KIT
+    parts = []
+    for name in KIT_FILES:
+        path = kit / name
+        if not path.exists():
+            raise CalibrationError(f"$PDK_ROOT/{KIT}/{name} is missing")
+        files = [path] if path.is_file() else sorted(item for item in path.rglob("*") if item.is_file())
+        parts += [(str(item.relative_to(kit)), item.read_bytes()) for item in files]
+    return _sha(parts)
+
+
+def sources(root=ROOT, tools=None, pdk_root=None):
+    """Fingerprint of everything the extracted netlist is made from, by name."""
+    root = Path(root)
+    settings = json.dumps(extraction_settings(root / "signoff" / "ota.toml"), sort_keys=True)
+    found = {"schematic": "sha256:" + fingerprint(root / "build" / "netlist" / "ota.spice"),
+             "layout": _sha((name, (root / name).read_bytes()) for name in layout_files(root)),
+             "extraction": _sha([("ota", settings.encode())])}
+    for name, command in (tools or TOOLS).items():
+        found[name] = tool_version(command)
+    found["kit"] = kit_version(pdk_root)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnumk]?)", text.lower())
+    if not match:
+        raise CalibrationError(f"{text!r} is no number")
+    return float(match.group(1)) * SI[match.group(2)]
+
+
 def _subckt(netlist, rz_scale=1.0):
-    text = Path(netlist).read_text()
-    if rz_scale != 1.0:
-        def scale(match):
-            width, length = float(match.group(1)), float(match.group(2))
-            ohms = (260.0 * length / width + 70e-6 / width) * rz_scale
-            return f"rppd w={match.group(1)} l={(ohms - 70e-6 / width) * width / 260.0:.6g}"
-        text = re.sub(r"rppd w=(\S+) l=(\S+)", scale, text)
+    """The OTA's netlist, with every rppd lengthened by rz_scale in resistance.
+
+    The schematic writes w before l and the extracted netlist l before w, with
+    unit prefixes, so both orders are read.
+    """
+    path = Path(netlist)
+    if not path.is_file():
+        raise CalibrationError(f"{path}: no netlist")
+    text = path.read_text()
+    if rz_scale == 1.0:
+        return text
+
+    def scale(match):
+        line = match.group(0)
+        width = re.search(r"\bw=(\S+)", line)
+        length = re.search(r"\bl=(\S+)", line)
+        if not width or not length:
+            raise CalibrationError(f"{path}: rppd without w and l: {line}")
+        width, length = _number(width.group(1)), _number(length.group(1))
+        ohms = (260.0 * length / width + 70e-6 / width) * rz_scale
+        return re.sub(r"\bl=\S+", f"l={(ohms - 70e-6 / width) * width / 260.0:.6g}", line)
+
+    text, count = re.subn(r"^X\S*\s.*\srppd\s.*$", scale, text, flags=re.MULTILINE | re.IGNORECASE)
+    if not count:
+        raise CalibrationError(f"{path}: no rppd to move Rz with")
     return text
 
 
@@ -216,6 +358,8 @@ set num_threads=1
 set numdgt=8
 * as in the benches, so the rppd nodes between the Rz strips cannot start singular
 option rshunt=1e12
+* KLU, as in the trim procedure: the extracted netlist's op is many times slower with Sparse
+option klu itl1=300
 {control}
 .endc
 .end
@@ -262,20 +406,35 @@ alter itian acmag=0
 
 def _run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not kit.is_file():
         raise CalibrationError(f"{kit} is missing")
     shutil.copy(kit, folder / ".spiceinit")
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
+                            env={**os.environ, "PDK": KIT})
     (folder / "run.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error|meas.* failed", result.stdout, re.MULTILINE):
         raise CalibrationError(f"ngspice failed in {folder}, see run.out")
     return result.stdout
 
 
-def die_test(die, netlist=NETLIST, folder=RUNS):
+def _test_point(label, move=None):
+    move = move or {}
+    return TEST_POINT.format(name=label, temp=TEST_TEMP + move.get("temperature_c", 0.0), vdd=TEST_VDD,
+                             ibias=SPEC.ibias_a * (1 + move.get("ibias", 0.0)),
+                             cl=SPEC.cl_f + move.get("cl_f", 0.0), frequency=TEST_FREQUENCY)
+
+
+def _lags(out):
+    return {label: float(value) for label, value in re.findall(r"^test (\S+) (\S+)", out, re.MULTILINE)}
+
+
+def _gbw_test(lag_deg):
+    return TEST_FREQUENCY / math.tan(math.radians(lag_deg)) / 1e6
+
+
+def die_test(die, netlist=EXTRACTED, folder=RUNS):
     """gbw_test of one die at the test condition and under each small move."""
     name = "_".join(die)
     points = {"nominal": {}}
@@ -283,37 +442,39 @@ def die_test(die, netlist=NETLIST, folder=RUNS):
         if key != "rz":
             points[f"{key}+"] = {key: step}
             points[f"{key}-"] = {key: -step}
-    control = []
-    for label, move in points.items():
-        control.append(TEST_POINT.format(name=label, temp=TEST_TEMP + move.get("temperature_c", 0.0),
-                                         vdd=TEST_VDD, ibias=SPEC.ibias_a * (1 + move.get("ibias", 0.0)),
-                                         cl=SPEC.cl_f + move.get("cl_f", 0.0), frequency=TEST_FREQUENCY))
-    lags = {}
-    out = _run(Path(folder) / f"test_{name}", deck(die, _subckt(netlist), "\n".join(control)))
-    lags.update({label: float(value) for label, value in re.findall(r"^test (\S+) (\S+)", out, re.MULTILINE)})
+    control = "\n".join(_test_point(label, move) for label, move in points.items())
+    lags = _lags(_run(Path(folder) / f"test_{name}", deck(die, _subckt(netlist), control)))
     for sign, scale in (("+", 1 + MOVES["rz"]), ("-", 1 - MOVES["rz"])):
-        one = TEST_POINT.format(name=f"rz{sign}", temp=TEST_TEMP, vdd=TEST_VDD, ibias=SPEC.ibias_a, cl=SPEC.cl_f,
-                                frequency=TEST_FREQUENCY)
-        out = _run(Path(folder) / f"test_{name}_rz{sign}", deck(die, _subckt(netlist, scale), one))
-        lags.update({label: float(value) for label, value in re.findall(r"^test (\S+) (\S+)", out, re.MULTILINE)})
+        out = _run(Path(folder) / f"test_{name}_rz{sign}", deck(die, _subckt(netlist, scale), _test_point(f"rz{sign}")))
+        lags.update(_lags(out))
     if len(lags) != 1 + 2 * len(MOVES):
         raise CalibrationError(f"die {name}: {len(lags)} test points read")
-    gbw = {label: TEST_FREQUENCY / math.tan(math.radians(lag)) / 1e6 for label, lag in lags.items()}
+    gbw = {label: _gbw_test(lag) for label, lag in lags.items()}
     return {"gbw_test_mhz": gbw["nominal"], "lag_deg": lags["nominal"], "moves": gbw}
 
 
-def pair_figures(die, pair, netlist=NETLIST, folder=RUNS):
+def gbw_test(die, netlist=EXTRACTED, folder=RUNS):
+    """gbw_test of one die at the test condition alone, one short run."""
+    name = "_".join(die)
+    lags = _lags(_run(Path(folder) / f"gbw_test_{name}", deck(die, _subckt(netlist), _test_point("nominal"))))
+    if "nominal" not in lags:
+        raise CalibrationError(f"die {name}: no test lag read")
+    return _gbw_test(lags["nominal"])
+
+
+def pair_figures(die, pair, netlist=EXTRACTED, folder=RUNS, points=POINTS):
     """gain, GBW, PM and supply current of one die at one pair, at every point."""
-    name = "_".join(die) + f"_{pair[0]}{pair[1]}"
+    name = "_".join(die) + f"_{pair[0]}{pair[1]}" + ("" if list(points) == POINTS else "_" + "_".join(
+        f"{vdd:g}V{temp:g}C" for vdd, temp in points))
     control = []
-    for index, (vdd, temp) in enumerate(POINTS):
+    for index, (vdd, temp) in enumerate(points):
         control.append(PAIR_POINT.format(name=index, temp=temp, vdd=vdd, tail=pair[0], sink=pair[1],
                                          first=f"ac{2 * index + 1}"))
     out = _run(Path(folder) / f"pair_{name}", deck(die, _subckt(netlist), "\n".join(control)))
     idd = dict(re.findall(r"^idd (\d+) (\S+)", out, re.MULTILINE))
     loops = {index: values for index, *values in re.findall(r"^loop (\d+) (\S+) (\S+) (\S+)", out, re.MULTILINE)}
     figures = {}
-    for index, point in enumerate(POINTS):
+    for index, point in enumerate(points):
         key = str(index)
         if key not in idd or key not in loops:
             raise CalibrationError(f"{name}: point {point} printed no figures")
@@ -323,21 +484,90 @@ def pair_figures(die, pair, netlist=NETLIST, folder=RUNS):
 
 
 # ----------------------------------------------------------------------------
-# Build and check
+# Reference figures
+# ----------------------------------------------------------------------------
+
+def reference_keys(fast_pair):
+    """The three figures that the table records, as (figure, die, pair, point)."""
+    test_point = (TEST_VDD, TEST_TEMP)
+    return [("gbw_test_mhz", TYPICAL, TEST_CODE, test_point),
+            ("pm_deg", TYPICAL, TEST_CODE, test_point),
+            ("pm_deg", FAST, tuple(fast_pair), FAST_POINT)]
+
+
+def measure(keys, netlist=EXTRACTED, folder=RUNS / "check", workers=3):
+    """Each reference figure from its own short run, in the order of keys."""
+    def one(key):
+        figure, die, pair, point = key
+        if figure == "gbw_test_mhz":
+            return gbw_test(die, netlist, folder)
+        return pair_figures(die, pair, netlist, folder, [point])[point][figure]
+
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, len(keys)))) as pool:
+        return list(pool.map(one, keys))
+
+
+def compare(keys, recorded, found):
+    """Misses of the measured reference figures against those recorded (DR-23)."""
+    misses = []
+    for (figure, die, pair, point), old, new in zip(keys, recorded, found):
+        where = f"{die_name(die)} at {pair[0]}/{pair[1]}, {point[0]:g} V, {point[1]:g} C"
+        if figure == "gbw_test_mhz":
+            move = new / old - 1
+            if abs(move) > GBW_TEST_MOVE:
+                misses.append(f"gbw_test of {where} moved {move * 100:+.2f} % ({old:.4f} to {new:.4f} MHz), "
+                              f"more than {GBW_TEST_MOVE * 100:g} %")
+        elif abs(new - old) > PM_MOVE_DEG:
+            misses.append(f"phase margin of {where} moved {new - old:+.3f} deg ({old:.3f} to {new:.3f} deg), "
+                          f"more than {PM_MOVE_DEG:g} deg")
+    return misses
+
+
+# ----------------------------------------------------------------------------
+# Build
 # ----------------------------------------------------------------------------
 
 def _key(die, pair=None):
     return "_".join(die) + ("" if pair is None else f"_{pair[0]}{pair[1]}")
 
 
-def build(netlist=NETLIST, table=TABLE, workers=None, folder=RUNS, log=print):
+def worst_per_row(point_figures):
+    """Worst value of each row over the points, with its point: least, or greatest for the current."""
+    worst = {}
+    for point, figures in point_figures.items():
+        for name, value in figures.items():
+            greater = name == "idd_ua"
+            if name not in worst or (value > worst[name][0] if greater else value < worst[name][0]):
+                worst[name] = (value, point)
+    return worst
+
+
+def limit_misses(tests, table_bands, evaluate):
+    """Every die whose worst figure at its band's pair misses a limit, as dicts, slowest first."""
+    misses = []
+    for die in sorted(tests, key=lambda d: tests[d]):
+        pair, inside = lookup(table_bands, tests[die])
+        figures = evaluate(die, pair)
+        worst = worst_margin(figures, BARE_LIMITS)
+        if worst[0] < 0:
+            rows = sorted({name for point in figures for name, value in margins(figures[point], BARE_LIMITS).items()
+                           if value < 0})
+            misses.append({"die": die, "pair": pair, "rows": rows, "row": worst[1], "point": worst[2],
+                           "value": figures[worst[2]][worst[1]]})
+    return misses
+
+
+def build(netlist=EXTRACTED, table=TABLE, corners=CORNERS, workers=None, folder=RUNS, dies=DIES, log=print,
+          root=ROOT):
     workers = workers or max(1, min(8, os.cpu_count() or 1))
     folder = Path(folder)
+    if not Path(netlist).is_file():
+        raise CalibrationError(f"{netlist}: no extracted netlist, run make build/extracted/ota.spice")
+    stamp = sources(root)
     cache_path = folder / "results.json"
-    stamp = fingerprint(netlist)
     cache = json.loads(cache_path.read_text()) if cache_path.is_file() else {}
-    if cache.get("fingerprint") != stamp:
-        cache = {"fingerprint": stamp, "tests": {}, "pairs": {}}
+    if cache.get("sources") != stamp:
+        cache = {"sources": stamp, "tests": {}, "pairs": {}}
 
     lock = threading.Lock()
 
@@ -347,17 +577,17 @@ def build(netlist=NETLIST, table=TABLE, workers=None, folder=RUNS, log=print):
             text = json.dumps(cache)
         cache_path.write_text(text)
 
-    # 1. gbw_test of every die and its moves
+    # gbw_test of every die and its moves
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        todo = [die for die in DIES if _key(die) not in cache["tests"]]
+        todo = [die for die in dies if _key(die) not in cache["tests"]]
         for die, found in zip(todo, pool.map(lambda d: die_test(d, netlist, folder), todo)):
             cache["tests"][_key(die)] = found
     save()
-    tests = {die: cache["tests"][_key(die)]["gbw_test_mhz"] for die in DIES}
+    tests = {die: cache["tests"][_key(die)]["gbw_test_mhz"] for die in dies}
 
-    # 2. guard from the budget, and the moves against half of it
+    # guard from the budget, and the moves against half of it
     sensitivity = {"temperature_c": 0.0, "ibias": 0.0, "lag_deg": 0.0, "load_f": 0.0}
-    for die in DIES:
+    for die in dies:
         found = cache["tests"][_key(die)]
         nominal, moves = found["gbw_test_mhz"], found["moves"]
         spread = {name: max(abs(moves[f"{name}+"] / nominal - 1), abs(moves[f"{name}-"] / nominal - 1)) for name in MOVES}
@@ -369,7 +599,7 @@ def build(netlist=NETLIST, table=TABLE, workers=None, folder=RUNS, log=print):
         found["spread"] = spread
     guard = guard_from(sensitivity)
     problems = []
-    for die in DIES:
+    for die in dies:
         found = cache["tests"][_key(die)]
         for name, value in found["spread"].items():
             if value > guard / 2:
@@ -381,7 +611,7 @@ def build(netlist=NETLIST, table=TABLE, workers=None, folder=RUNS, log=print):
     if problems:
         raise CalibrationError("\n".join(problems))
 
-    # 3. bands, each pair run on demand and kept
+    # pair runs, each kept in the cache
     def evaluate(die, pair):
         key = _key(die, pair)
         if key not in cache["pairs"]:
@@ -393,18 +623,27 @@ def build(netlist=NETLIST, table=TABLE, workers=None, folder=RUNS, log=print):
                 save()
         return {tuple(json.loads(point)): figures for point, figures in cache["pairs"][key].items()}
 
-    def warm(pairs):
-        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-            list(pool.map(lambda job: evaluate(*job), pairs))
-
     # Every pair runs on every die side by side first, because the band search
-    # asks for them one at a time; the results are kept, so a rerun costs little.
-    warm([(die, pair) for die in DIES for pair in sorted(PAIRS, key=current_order)
-          if _key(die, pair) not in cache["pairs"]])
+    # asks for them one at a time.
+    scanned = [die for die in SCANNED if die in dies]
+    jobs = [(die, pair) for die in dies for pair in sorted(PAIRS, key=current_order)]
+    jobs += [(die, pair) for die in scanned for pair in ALL_PAIRS if pair not in PAIRS]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        list(pool.map(lambda job: evaluate(*job), [job for job in jobs if _key(*job) not in cache["pairs"]]))
     save()
+
     table_bands = bands(tests, evaluate, guard)
-    write(table_bands, tests, guard, stamp, table)
-    for die in sorted(DIES, key=lambda d: tests[d]):
+    fast_test = tests[FAST] if FAST in tests else gbw_test(FAST, netlist, folder)
+    keys = reference_keys(lookup(table_bands, fast_test)[0])
+    reference = list(zip(keys, measure(keys, netlist, folder / "reference", workers)))
+    misses = limit_misses(tests, table_bands, evaluate)
+    scans = {die: {pair: evaluate(die, pair) for pair in ALL_PAIRS} for die in scanned}
+
+    write(table_bands, tests, guard, stamp, reference, table)
+    write_report(table_bands, tests, evaluate, misses, scans, Path(table) / "trim_report.md")
+    write_corners(misses, corners)
+
+    for die in sorted(tests, key=lambda d: tests[d]):
         pair, inside = lookup(table_bands, tests[die])
         worst = worst_margin(evaluate(die, pair))
         log(f"die {_key(die):<14} gbw_test {tests[die]:7.2f} MHz  pair {pair[0]}/{pair[1]}  "
@@ -412,17 +651,41 @@ def build(netlist=NETLIST, table=TABLE, workers=None, folder=RUNS, log=print):
     for band in table_bands:
         log(f"band {band['low']:7.2f} to {band['high']:7.2f} MHz  pair {band['pair'][0]}/{band['pair'][1]}  "
             + ("passes" if band["passed"] else "FAILS") + f"  worst {band['worst'][1]} {band['worst'][0] * 100:+.1f} %")
+    for (figure, die, pair, point), value in reference:
+        log(f"reference {figure} {die_name(die)} {pair[0]}/{pair[1]} {point[0]:g} V {point[1]:g} C {value:.4f}")
+    log_misses(misses, log)
     log(f"guard {guard * 100:.2f} %, {len(cache['pairs'])} pair runs kept in {cache_path}")
-    return table_bands
+    return table_bands, misses
 
 
-def write(table_bands, tests, guard, stamp, folder=TABLE):
+def log_misses(misses, log=print):
+    for miss in misses:
+        vdd, temp = miss["point"]
+        log(f"LIMIT MISS die {die_name(miss['die'])} at pair {miss['pair'][0]}/{miss['pair'][1]}: "
+            f"{miss['row']} {miss['value']:.3f} at {vdd:g} V, {temp:g} C (rows missed: {', '.join(miss['rows'])}); "
+            f"written as corner {corner_name(miss['die'])}")
+    if not misses:
+        log("every die meets every limit at its band's pair")
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+def _head(sources_found, reference, guard):
+    head = [f"generated by {GENERATOR}; do not edit"]
+    head += [f"source {name} {sources_found[name]}" for name in SOURCES]
+    for (figure, die, pair, point), value in reference:
+        head.append(f"figure {figure} {die_name(die)} {pair[0]}/{pair[1]} {point[0]:g} V {point[1]:g} C {value:.4f}")
+    head.append(f"test at {TEST_FREQUENCY / 1e6:g} MHz, {TEST_VDD} V, {TEST_TEMP:g} C, "
+                f"code {TEST_CODE[0]}/{TEST_CODE[1]}, guard {guard * 100:.2f} %")
+    return head
+
+
+def write(table_bands, tests, guard, sources_found, reference, folder=TABLE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    head = [f"generated by {GENERATOR}; do not edit",
-            f"netlist sha256 {stamp}",
-            f"test at {TEST_FREQUENCY / 1e6:g} MHz, {TEST_VDD} V, {TEST_TEMP:g} C, code {TEST_CODE[0]}/{TEST_CODE[1]}, "
-            f"guard {guard * 100:.2f} %"]
+    head = _head(sources_found, reference, guard)
     rows = ["low_mhz,high_mhz,code_tail,code_sink,passes,worst_row,worst_margin_pct"]
     for band in table_bands:
         high = "inf" if math.isinf(band["high"]) else f"{band['high']:.4f}"
@@ -440,6 +703,83 @@ def write(table_bands, tests, guard, stamp, folder=TABLE):
     (folder / "trim_table.inc").write_text("\n".join(inc) + "\n")
 
 
+def corner_name(die):
+    return "die_" + "_".join(die)
+
+
+def write_corners(misses, path=CORNERS):
+    """Sign-off corners for the dies that miss a limit; the over_range rows take each to the four extremes."""
+    lines = ["# " + "=" * 76,
+             f"# {Path(path).name}    Dies that miss a limit at their trimmed pair",
+             "# " + "=" * 76,
+             f"# Generated by {GENERATOR} from the extracted netlist; do not edit.",
+             "# Each die is trimmed at 1.2 V and 27 C like any other corner, and the",
+             "# over_range rows of signoff/ota.toml run it at 1.08 and 1.32 V, -40 and 125 C."]
+    for miss in misses:
+        mos, res, cap = miss["die"]
+        lines += ["", f"# {', '.join(miss['rows'])} under the limit at pair {miss['pair'][0]}/{miss['pair'][1]}",
+                  "[[corner]]",
+                  f'name    = "{corner_name(miss["die"])}"',
+                  f'process = "{mos}"',
+                  f"vdd     = {TEST_VDD:g}",
+                  f"temp    = {TEST_TEMP:g}"]
+        lines += [f'{key:<7} = "{value}"' for key, value in (("res", res), ("cap", cap)) if value != "typ"]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+ROWS = [("gain_db", "Gain (dB)", "{:.1f}"), ("gbw_mhz", "GBW (MHz)", "{:.2f}"), ("pm_deg", "PM (deg)", "{:.2f}"),
+        ("idd_ua", "Current (uA)", "{:.1f}")]
+
+
+def _worst_cells(figures):
+    worst = worst_per_row(figures)
+    return [(form.format(worst[name][0]) + f" at {worst[name][1][0]:g} V, {worst[name][1][1]:g} C")
+            for name, label, form in ROWS]
+
+
+def write_report(table_bands, tests, evaluate, misses, scans, path):
+    missed = {miss["die"]: miss for miss in misses}
+    lines = ["# OTA trim table, per-die report", "",
+             f"Generated by `{GENERATOR}` from the extracted netlist, with the sources named in the header of "
+             "trim_table.csv; do not edit.", "",
+             "## 1. Dies at their band's pair", "",
+             "Each die is listed below, slowest first, with its gbw_test, the pair of the band that holds it, and the "
+             "worst figure of each row over the five supply and temperature points (1.08 and 1.32 V at -40 and 125 C, "
+             "and 1.2 V at 27 C). The last column names the rows that miss their limit.", "",
+             "| Die | gbw_test (MHz) | Pair | " + " | ".join(label for name, label, form in ROWS) + " | Limits |",
+             "|---|---|---|" + "---|" * len(ROWS) + "---|"]
+    for die in sorted(tests, key=lambda d: tests[d]):
+        pair, inside = lookup(table_bands, tests[die])
+        verdict = ("misses " + ", ".join(missed[die]["rows"])) if die in missed else "met"
+        lines.append(f"| {die_name(die)} | {tests[die]:.3f} | {pair[0]}/{pair[1]} | "
+                     + " | ".join(_worst_cells(evaluate(die, pair))) + f" | {verdict} |")
+    for index, (die, pairs) in enumerate(scans.items(), start=2):
+        lines += ["", f"## {index}. All 64 pairs on the {die_name(die)} die", "",
+                  f"Every code pair of the {die_name(die)} die is listed below with the worst figure of each row over "
+                  "the five points. A pair clears when every row clears its calibration margin, and meets when every "
+                  "row meets its limit.", "",
+                  "| Pair | In the 33-pair rule | " + " | ".join(label for name, label, form in ROWS)
+                  + " | Clears margins | Meets limits |",
+                  "|---|---|" + "---|" * len(ROWS) + "---|---|"]
+        left_out = []
+        for pair in sorted(pairs, key=current_order):
+            clears = worst_margin(pairs[pair])[0] >= 0
+            meets = worst_margin(pairs[pair], BARE_LIMITS)[0] >= 0
+            if clears and pair not in PAIRS:
+                left_out.append(pair)
+            lines.append(f"| {pair[0]}/{pair[1]} | {'yes' if pair in PAIRS else 'no'} | "
+                         + " | ".join(_worst_cells(pairs[pair]))
+                         + f" | {'yes' if clears else 'no'} | {'yes' if meets else 'no'} |")
+        if left_out:
+            lines += ["", "The 33-pair rule leaves out these pairs that clear every calibration margin: "
+                      + ", ".join(f"{tail}/{sink}" for tail, sink in left_out) + "."]
+        else:
+            lines += ["", "The 33-pair rule leaves out no pair that clears every calibration margin."]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def read_table(folder=TABLE):
     """The committed bands, as bands() returns them (pair, low, high)."""
     path = Path(folder) / "trim_table.csv"
@@ -450,37 +790,89 @@ def read_table(folder=TABLE):
             for row in rows[1:]]
 
 
-def check(netlist=NETLIST, table=TABLE):
-    """The table's fingerprint must be that of the netlist the benches use."""
-    path = Path(table) / "trim_table.csv"
+FIGURE_LINE = re.compile(r"^# figure (\S+) (\w+)/(\w+)/(\w+) (\d)/(\d) (\S+) V (\S+) C (\S+)$")
+
+
+def read_header(folder=TABLE):
+    """Sources and reference figures recorded in the table's header, as (sources, keys, values)."""
+    path = Path(folder) / "trim_table.csv"
     if not path.is_file():
         raise CalibrationError(f"{path}: no trim table, run make calibrate")
-    match = re.search(r"^# netlist sha256 ([0-9a-f]{64})$", path.read_text(), re.MULTILINE)
-    if not match:
-        raise CalibrationError(f"{path}: no netlist fingerprint in its header")
-    stamp = fingerprint(netlist)
-    if match.group(1) != stamp:
-        raise CalibrationError(f"{path} was built from another netlist ({match.group(1)[:12]} against "
-                               f"{stamp[:12]} of {netlist}); run make calibrate")
-    return stamp
+    found, keys, values = {}, [], []
+    for line in path.read_text().splitlines():
+        if line.startswith("# source "):
+            parts = line[len("# source "):].split(" ", 1)
+            if len(parts) != 2 or parts[0] not in SOURCES or parts[0] in found:
+                raise CalibrationError(f"{path}: unread source line {line!r}")
+            found[parts[0]] = parts[1]
+        elif line.startswith("# figure "):
+            match = FIGURE_LINE.match(line)
+            if not match:
+                raise CalibrationError(f"{path}: unread figure line {line!r}")
+            try:
+                figure, die = match.group(1), match.group(2, 3, 4)
+                pair = (int(match.group(5)), int(match.group(6)))
+                point = (float(match.group(7)), float(match.group(8)))
+                values.append(float(match.group(9)))
+            except ValueError as error:
+                raise CalibrationError(f"{path}: unread figure line {line!r}") from error
+            keys.append((figure, die, pair, point))
+    absent = [name for name in SOURCES if name not in found]
+    if absent:
+        raise CalibrationError(f"{path}: no source {', '.join(absent)} in its header; run make calibrate")
+    if len(keys) != 3 or keys != reference_keys(keys[2][2]) or keys[2][2] not in PAIRS:
+        raise CalibrationError(f"{path}: the figures of its header are not the three of the check")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise CalibrationError(f"{path}: a figure of its header is no positive number")
+    return found, keys, values
+
+
+def check(table=TABLE, netlist=EXTRACTED, root=ROOT, measured=None, tools=None, log=print):
+    """Misses of the table against its sources and reference figures; an empty list passes."""
+    recorded, keys, values = read_header(table)
+    current = sources(root, tools)
+    misses = [f"source {name} differs: {recorded[name]} in the table, {current[name]} now"
+              for name in SOURCES if recorded[name] != current[name]]
+    if misses:
+        return misses
+    if not Path(netlist).is_file():
+        raise CalibrationError(f"{netlist}: no extracted netlist, run make build/extracted/ota.spice")
+    found = measured(keys) if measured else measure(keys, netlist)
+    for (figure, die, pair, point), old, new in zip(keys, values, found):
+        log(f"{figure} {die_name(die)} {pair[0]}/{pair[1]} {point[0]:g} V {point[1]:g} C: "
+            f"{new:.4f} now, {old:.4f} in the table")
+    return compare(keys, values, found)
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    command = argv[0] if argv else ""
+    parser = argparse.ArgumentParser(prog="python3 -m ota.calibrate")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build", help="build the trim table from the extracted netlist")
+    build_command.add_argument("--workers", type=int, help="ngspice runs at once (default: cores, at most 8)")
+    build_command.add_argument("--mos", nargs="+", choices=MOS, help="only the dies of these MOS corners")
+    build_command.add_argument("--out", type=Path, help="folder for the table, report and corners "
+                                                        "(default: ota/trim and signoff/ota.dies.toml)")
+    commands.add_parser("check", help="check the committed table against its sources and figures")
+    options = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        if command == "build":
-            table_bands = build()
-            return 0 if all(band["passed"] for band in table_bands) else 1
-        if command == "check":
-            stamp = check()
-            print(f"trim table PASS: built from this netlist ({stamp[:12]})")
-            return 0
+        if options.command == "build":
+            dies = [die for die in DIES if not options.mos or die[0] in options.mos]
+            table, corners = TABLE, CORNERS
+            if options.out:
+                table, corners = options.out, options.out / CORNERS.name
+            table_bands, misses = build(table=table, corners=corners, workers=options.workers, dies=dies)
+            return 0 if all(band["passed"] for band in table_bands) and not misses else 1
+        misses = check()
+        for miss in misses:
+            print(f"trim table FAIL: {miss}")
+        if misses:
+            print("trim table FAIL: run make calibrate", file=sys.stderr)
+            return 1
+        print("trim table PASS: its sources and reference figures hold")
+        return 0
     except CalibrationError as error:
         print(f"trim table ERROR: {error}", file=sys.stderr)
         return 2
-    print("usage: python3 -m ota.calibrate build | check", file=sys.stderr)
-    return 2
 
 
 if __name__ == "__main__":
