@@ -495,7 +495,7 @@ def reference_keys(fast_pair):
             ("pm_deg", FAST, tuple(fast_pair), FAST_POINT)]
 
 
-def measure(keys, netlist=EXTRACTED, folder=RUNS / "check", workers=3):
+def measure(keys, netlist=EXTRACTED, folder=RUNS / "check", workers=2):
     """Each reference figure from its own short run, in the order of keys."""
     def one(key):
         figure, die, pair, point = key
@@ -849,14 +849,15 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="build the trim table from the extracted netlist")
     build_command.add_argument("--workers", type=int, help="ngspice runs at once (default: cores, at most 8)")
-    build_command.add_argument("--mos", nargs="+", choices=MOS, help="only the dies of these MOS corners")
+    build_command.add_argument("--dies", nargs="+", choices=[die_name(die) for die in DIES], metavar="MOS/RES/CAP",
+                               help="only these dies, for a trial of the flow")
     build_command.add_argument("--out", type=Path, help="folder for the table, report and corners "
                                                         "(default: ota/trim and signoff/ota.dies.toml)")
     commands.add_parser("check", help="check the committed table against its sources and figures")
     options = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         if options.command == "build":
-            dies = [die for die in DIES if not options.mos or die[0] in options.mos]
+            dies = [die for die in DIES if not options.dies or die_name(die) in options.dies]
             table, corners = TABLE, CORNERS
             if options.out:
                 table, corners = options.out, options.out / CORNERS.name

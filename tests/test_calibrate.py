@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import os
 import shutil
 import tomllib
 from pathlib import Path
@@ -185,6 +184,11 @@ def test_typical_passives_are_left_to_the_kit(tmp_path):
     calibrate.write_corners([miss], path)
     assert tomllib.loads(path.read_text())["corner"] == [
         {"name": "die_fs_typ_bcs", "process": "fs", "vdd": 1.2, "temp": 27, "cap": "bcs"}]
+
+
+def test_signoff_includes_the_die_corners():
+    config = tomllib.loads((ROOT / "signoff" / "ota.toml").read_text())
+    assert str(calibrate.CORNERS.relative_to(ROOT)) in config["include"]
 
 
 def test_no_miss_writes_no_corner(tmp_path):

@@ -51,7 +51,7 @@ Six testbenches in cells/xschem are netlisted by xschem into build/netlist. The 
 
 ## 3. OTA
 
-The OTA's own design code is the package ota/ beside its schematic (ota.spec, ota.sizing, ota.calibrate, ota.cmrange, ota/supplydrop.py), so camp/ holds the library, its checks and the gm/Id tables alone. The specification enters once: the limits come from the locked signoff/ota.limits.toml and the design inputs that it does not hold (load, bias current, supply range, design and calibration margins) from ota/spec.toml, which also gives the benches their load through the generated ota/xschem/spec.inc. A second OTA should be a new ota/spec.toml and limits table, not a code edit. doc/ota_second.md records a second specification (1 pF, 13 MHz, 60 uA) taken through the flow, which still needed four edits outside those two files (the Rz route in ota/layout.py, the limits that the own rows of signoff/ota.toml repeat, and the trim test frequency in ota/calibrate.py and ota/trim/procedure.ctl) and misses phase margin after extraction. The two-stage Miller OTA is sized by ota.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`) and those two files, and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt and the offset estimate at all seven corners. ota/layout.py draws the whole OTA in one top cell ota on the primitives (`make build/gds/ota.gds`). It reads every device size and count from the schematic's netlist, so a new sizing gives a new layout with no edit. Six testbenches in ota/xschem (ac, step, psrr, noise, offset, cmrange) measure it, and signoff/ota.toml signs off the layout in DRC and LVS and simulates the netlist that signoff extracts from it with parasitics "rc". doc/ota_datasheet.md gives the figures after trim on the schematic and after extraction, the offset at every corner, the input range per corner and the layout's area and node capacitances (`make layout-figures` renders doc/ota_layout.png and writes doc/ota_layout_figures.txt). `make calibrate` builds the trim table ota/trim/trim_table.csv (and an ngspice include) over 45 dies outside CI, and `make test` fails when the netlist differs from the one the table was built from. ota/cace/ota.yaml is the OTA's CACE datasheet, generated from the sign-off tables by ota/cace/make_datasheet.py and run on the same benches. Every bench runs the trim procedure ota/trim/procedure.ctl first, which xschem inlines at netlist time, so each die is trimmed once at 1.2 V and 27 C with inp at vdd/2 and keeps its pair at the corner.
+The OTA's own design code is the package ota/ beside its schematic (ota.spec, ota.sizing, ota.calibrate, ota.cmrange, ota/supplydrop.py), so camp/ holds the library, its checks and the gm/Id tables alone. The specification enters once: the limits come from the locked signoff/ota.limits.toml and the design inputs that it does not hold (load, bias current, supply range, design and calibration margins) from ota/spec.toml, which also gives the benches their load through the generated ota/xschem/spec.inc. A second OTA should be a new ota/spec.toml and limits table, not a code edit. doc/ota_second.md records a second specification (1 pF, 13 MHz, 60 uA) taken through the flow, which still needed four edits outside those two files (the Rz route in ota/layout.py, the limits that the own rows of signoff/ota.toml repeat, and the trim test frequency in ota/calibrate.py and ota/trim/procedure.ctl) and misses phase margin after extraction. The two-stage Miller OTA is sized by ota.sizing from the gm/Id tables in camp/gmid (made by `python3 -m camp.gmid.sweep`) and those two files, and its schematic ota/xschem/ota.sch is typed out from the sizing by ota/xschem/make_ota.py (`make schematic`). Both the schematic and the sizing report doc/ota_sizing.md are generated and committed, and a test checks that they match their generators. `make sizing-check` netlists the schematic and checks the sizing rules on it, with the operating point from one ngspice run at tt and the offset estimate at all seven corners. ota/layout.py draws the whole OTA in one top cell ota on the primitives (`make build/gds/ota.gds`). It reads every device size and count from the schematic's netlist, so a new sizing gives a new layout with no edit. Six testbenches in ota/xschem (ac, step, psrr, noise, offset, cmrange) measure it, and signoff/ota.toml signs off the layout in DRC and LVS and simulates the netlist that signoff extracts from it with parasitics "rc". doc/ota_datasheet.md gives the figures after trim on the schematic and after extraction, the offset at every corner, the input range per corner and the layout's area and node capacitances (`make layout-figures` renders doc/ota_layout.png and writes doc/ota_layout_figures.txt). `make calibrate` builds the trim table ota/trim/trim_table.csv (and an ngspice include) over 45 dies on the extracted netlist outside CI, with a per-die report beside it and a sign-off corner in signoff/ota.dies.toml for every die that misses a limit. `make test` fails when a source of the table (schematic netlist, layout script and library, extraction settings, signoff, Magic or kit) differs from the one it was built from, or when one of its three reference figures has moved on the extracted netlist. ota/cace/ota.yaml is the OTA's CACE datasheet, generated from the sign-off tables by ota/cace/make_datasheet.py and run on the same benches. Every bench runs the trim procedure ota/trim/procedure.ctl first, which xschem inlines at netlist time, so each die is trimmed once at 1.2 V and 27 C with inp at vdd/2 and keeps its pair at the corner.
 
 ## 4. Use
 
@@ -62,6 +62,7 @@ Two commands serve a fresh machine, run from the top of a clone.
 | `make` | installs the Python packages into .venv, builds every layout from source and runs `signoff run` on every configuration |
 | `make test` | builds from source, runs the pytest suite, the own checks, the sizing check and the short CACE run, and runs `signoff run` whole on every configuration (camp, ota and relosc); it fails on SIGNOFF FAIL or SIGNOFF ERROR, and when CACE and signoff disagree at tt |
 | `make cace` | runs the whole CACE datasheet of the OTA on the schematic and on the extracted netlist (outside CI), with CACE's summary and plots in build/cace |
+| `make calibrate` | builds the trim table on the extracted netlist over 45 dies (outside CI, about 1000 CPU-minutes, `CALIBRATE_CORES=N` ngspice runs at once, default 8) and writes ota/trim/trim_table.csv, trim_table.inc, trim_report.md and signoff/ota.dies.toml; the runs are kept in build/calibrate, so a stopped build goes on where it stopped |
 | `make crossings` | runs the ac bench with its trim on the extracted netlist at all 270 crossings of MOS, rppd and cmim corner, supply and temperature (outside CI, `CROSSING_CORES=N` ngspice runs at once, default 2) and writes doc/crossings.csv and doc/crossings.md, and `make crossings-offset` then runs the offset over mismatch at its two crossings of least margin |
 
 CI runs `.ci/run`, which calls `make test` and then prints signoff/pending.

@@ -114,7 +114,7 @@ The sizing check's phase margin model solves the two stages on nodes y, nc and o
 
 A die is trimmed once, at test, from gbw_test, the closed buffer's phase lag read at ft = 10 MHz as gbw_test = ft / tan(lag). The test condition is code 4/4, 1.2 V, 27 C, 10 uA into ibias, inp at vdd/2 and the 2 pF load. Well below the crossing the closed buffer behaves as one pole at gm1/Cc, so the lag follows the quantity that the tail trim corrects. ft = 10 MHz puts the lag between 17.7 and 22.6 deg on all 45 dies of the table (the builder fails outside 10 to 30 deg), where one tenth of a degree of phase reading is 0.6 % of gbw_test.
 
-`make calibrate` (`python3 -m ota.calibrate build`, outside CI, 4.6 min on 8 cores) built the table below on the schematic netlist whose fingerprint its header holds. The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and moved at most 0.6 %, 0.8 %, 1.0 % and 0.8 %, under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C, 1485 runs. A pair passes a die when gain, GBW, PM and supply current clear their limits by 3 dB, 10 %, 3 deg and 5 % at all five points.
+`make calibrate` (`python3 -m ota.calibrate build`, outside CI, 4.6 min on 8 cores) built the committed table below on the schematic netlist, whose sha256 its header holds, before the builder was moved to the extracted netlist (section 6.1). The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and moved at most 0.6 %, 0.8 %, 1.0 % and 0.8 %, under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C, 1485 runs. A pair passes a die when gain, GBW, PM and supply current clear their limits by 3 dB, 10 %, 3 deg and 5 % at all five points.
 
 The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of load) adds to 1.7 % of gbw_test, so the guard stays at its least value of 5 %. Each band takes the least-current pair that passes every die within the band or within 5 % of it, and a higher gbw_test never takes a higher tail code. The bands are given below from the committed ota/trim/trim_table.csv.
 
@@ -131,6 +131,58 @@ The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of 
 | 30.23 and over | 4 | 4 | yes | PM +0.3 % |
 
 The margins are fractions of the limit beyond the calibration margin. The two failing bands miss a calibration margin, not a limit, and only on a neighbouring die within the guard: the tt/wcs/bcs die holds PM at 62.1 deg at 1.32 V, -40 C, under 5/5, and the fs/typ/typ die holds GBW at 21.7 MHz at 1.08 V, 125 C, under 4/5. At its own band's pair every one of the 45 dies clears every calibration margin. The gbw_test of the 45 dies spans 24.0 to 31.3 MHz, because gm1 of the weak-inversion input pair depends little on the MOS corner, so the cmim corner sets most of the spread. The trim procedure in ota/trim/procedure.ctl reads this table in every bench.
+
+### 6.1 Sources of the table and the stale-table check
+
+`make calibrate` builds the table on the netlist that `signoff extract signoff/ota.toml ota` writes (build/extracted/ota.spice), because extraction moves gbw_test and the figures of every pair. That netlist is not hashed, because Magic has been seen to write it differently from one run to the next. The header of trim_table.csv and trim_table.inc records instead the sources of the extracted netlist, listed below.
+
+| Source | Recorded as |
+|---|---|
+| schematic | sha256 of build/netlist/ota.spice without its comment lines |
+| layout | sha256 of ota/layout.py and of every camp module that it imports, directly or through another module |
+| extraction | sha256 of the ota cell's table in signoff/ota.toml (layout, schematic, parasitics) |
+| signoff | the output of `signoff --version` |
+| magic | the output of `magic --version` |
+| kit | sha256 of the kit's .spiceinit, ngspice and OSDI models and Magic technology files under $PDK_ROOT/ihp-sg13g2, since the kit carries no version number |
+
+The header also records three reference figures measured on the extracted netlist, each in a short run of its own with the builder's decks. They are given below with the move that fails the check.
+
+| Figure | Die | Pair | Point | Fails when it moves more than |
+|---|---|---|---|---|
+| gbw_test | tt/typ/typ | 4/4 | 1.2 V, 27 C | 0.5 % |
+| phase margin | tt/typ/typ | 4/4 | 1.2 V, 27 C | 0.3 deg |
+| phase margin | ff/bcs/bcs | the pair of its band | 1.32 V, -40 C | 0.3 deg |
+
+The phase margins are held as well as gbw_test because wiring capacitance on node y costs phase margin long before it moves gbw_test (about 2 deg against 0.1 % for 30 fF). `make trim-check`, part of `make test`, compares the sources first and fails on any that differs, without simulating. It then runs the three figures on the extracted netlist and fails on a move past its limit. A missing or unreadable table, header line, netlist, layout module, tool or kit file stops it with an error. The three runs took 6.0, 9.9 and 10.2 s of CPU on the extracted netlist of commit 9fb2c89, and gave 26.535 MHz, 67.32 deg and 60.81 deg (ff/bcs/bcs at 4/5, the pair that the committed table gives its gbw_test of 29.86 MHz). Two extractions of that layout in a row gave byte-identical netlists and the same three figures.
+
+The builder prints every die whose worst figure at its band's pair misses a limit, not only a calibration margin, and writes it as a corner of signoff/ota.dies.toml, which signoff/ota.toml includes. Such a die is trimmed at 1.2 V and 27 C like every corner, and the over_range rows take it to 1.08 and 1.32 V at -40 and 125 C. Its miss then stands in signoff/pending under the row that it misses. The same run writes ota/trim/trim_report.md, which gives each of the 45 dies with its gbw_test, its pair and the worst figure of each row over the five points, and all 64 pairs of the ss/wcs/wcs and ff/bcs/bcs dies, so it shows whether the 33-pair rule leaves out a pair that passes.
+
+The committed table was built on the schematic and records no sources, so `make trim-check` stops on it with an error until `make calibrate` has run on the extracted netlist of the final floorplan. signoff/ota.dies.toml holds no corner until then, and the report is not committed yet.
+
+### 6.2 Cost of the build
+
+The CPU time of one die's runs is given below, measured with the builder's decks on the tt/typ/typ die (commit 9fb2c89, one thread per ngspice run). The test runs are the three runs that give gbw_test and its moves, and the pair run is one pair at the five supply and temperature points.
+
+| Run | Schematic | Extracted |
+|---|---|---|
+| gbw_test and its moves (3 runs) | 0.8 to 1.1 s | 39.3 s |
+| one pair at five points | 1.2 s | 37.6 s |
+| a run of one operating point | 0.3 s | 3.2 s |
+| a run of one operating point and the two AC sweeps of a point | 0.5 s | 10.4 s |
+
+The extracted netlist has about 2700 wiring resistors and one device per finger, so each operating point and each AC sweep costs about 20 times more than on the schematic. The decks use KLU, as the trim procedure does, because with the Sparse solver the first of the three test runs alone took about 2 minutes. The two AC sweeps (181 points each, 10 Hz to 10 GHz) take about two thirds of a pair run.
+
+The whole build on the extracted netlist is estimated below from these figures.
+
+| Part | Runs | CPU-minutes |
+|---|---|---|
+| gbw_test of 45 dies | 45 x 3 | 29 |
+| 33 pairs on 45 dies | 1485 | 931 |
+| the other 31 pairs on ss/wcs/wcs and ff/bcs/bcs | 62 | 39 |
+| reference figures | 3 | 0.5 |
+| total | | about 1000 (2.1 h on 8 cores) |
+
+On the schematic the same build costs about 33 CPU-minutes.
 
 ## 7. Layout
 
