@@ -527,6 +527,12 @@ def compare(keys, recorded, found):
 # Build
 # ----------------------------------------------------------------------------
 
+def deck_stamp():
+    """sha256 of what the runs are made of besides the netlist, so kept runs of other decks are not read."""
+    conditions = json.dumps([POINTS, MOVES, TEST_FREQUENCY, TEST_VDD, TEST_TEMP, TEST_CODE])
+    return _sha([("deck", deck(TYPICAL, "", TEST_POINT + PAIR_POINT).encode()), ("conditions", conditions.encode())])
+
+
 def _key(die, pair=None):
     return "_".join(die) + ("" if pair is None else f"_{pair[0]}{pair[1]}")
 
@@ -566,8 +572,8 @@ def build(netlist=EXTRACTED, table=TABLE, corners=CORNERS, workers=None, folder=
     stamp = sources(root)
     cache_path = folder / "results.json"
     cache = json.loads(cache_path.read_text()) if cache_path.is_file() else {}
-    if cache.get("sources") != stamp:
-        cache = {"sources": stamp, "tests": {}, "pairs": {}}
+    if cache.get("sources") != stamp or cache.get("decks") != deck_stamp():
+        cache = {"sources": stamp, "decks": deck_stamp(), "tests": {}, "pairs": {}}
 
     lock = threading.Lock()
 
@@ -762,20 +768,25 @@ def write_report(table_bands, tests, evaluate, misses, scans, path):
                   "| Pair | In the 33-pair rule | " + " | ".join(label for name, label, form in ROWS)
                   + " | Clears margins | Meets limits |",
                   "|---|---|" + "---|" * len(ROWS) + "---|---|"]
-        left_out = []
+        clearing, meeting = [], []
         for pair in sorted(pairs, key=current_order):
             clears = worst_margin(pairs[pair])[0] >= 0
             meets = worst_margin(pairs[pair], BARE_LIMITS)[0] >= 0
-            if clears and pair not in PAIRS:
-                left_out.append(pair)
+            if pair not in PAIRS:
+                clearing += [pair] if clears else []
+                meeting += [pair] if meets else []
             lines.append(f"| {pair[0]}/{pair[1]} | {'yes' if pair in PAIRS else 'no'} | "
                          + " | ".join(_worst_cells(pairs[pair]))
                          + f" | {'yes' if clears else 'no'} | {'yes' if meets else 'no'} |")
-        if left_out:
-            lines += ["", "The 33-pair rule leaves out these pairs that clear every calibration margin: "
-                      + ", ".join(f"{tail}/{sink}" for tail, sink in left_out) + "."]
-        else:
-            lines += ["", "The 33-pair rule leaves out no pair that clears every calibration margin."]
+        lines.append("")
+        for found, what in ((clearing, "clear every calibration margin"), (meeting, "meet every limit")):
+            names = ", ".join(f"{tail}/{sink}" for tail, sink in found) or "none"
+            lines.append(f"Pairs left out by the 33-pair rule that {what}: {names}.")
+        for label, group in (("within", PAIRS), ("outside", [pair for pair in pairs if pair not in PAIRS])):
+            best = max(group, key=lambda pair: worst_margin(pairs[pair])[0])
+            value, row, point = worst_margin(pairs[best])
+            lines.append(f"The largest worst margin {label} the rule is {value * 100:+.1f} % ({row} at "
+                         f"{point[0]:g} V, {point[1]:g} C) at {best[0]}/{best[1]}.")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 

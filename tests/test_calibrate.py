@@ -222,7 +222,27 @@ def test_report_lists_every_die_and_the_pairs_left_out(tmp_path):
     assert len(rows) == 64
     # 3/7 draws more sink current than the rule allows and still clears every margin in the model
     assert "| 3/7 | no |" in text
-    assert "leaves out these pairs that clear every calibration margin" in text
+    left_out = [line for line in text.splitlines() if line.startswith("Pairs left out by the 33-pair rule")]
+    assert left_out[0].startswith("Pairs left out by the 33-pair rule that clear every calibration margin: ")
+    assert "3/7" in left_out[0]
+    assert "The largest worst margin within the rule is " in text
+
+
+def test_report_says_when_the_rule_leaves_out_no_passing_pair(tmp_path):
+    die = ("ff", "bcs", "bcs")
+    evaluate, table = built({die: flat(30.0)}, {die: 30.0})
+
+    def strict(die, pair):
+        figures = evaluate(die, pair)
+        if pair in calibrate.PAIRS:
+            return figures
+        return {point: {**values, "pm_deg": 50.0} for point, values in figures.items()}
+    scans = {die: {pair: strict(die, pair) for pair in calibrate.ALL_PAIRS}}
+    path = tmp_path / "trim_report.md"
+    calibrate.write_report(table, {die: 30.0}, strict, [], scans, path)
+    text = path.read_text()
+    assert "Pairs left out by the 33-pair rule that clear every calibration margin: none." in text
+    assert "Pairs left out by the 33-pair rule that meet every limit: none." in text
 
 
 # ----------------------------------------------------------------------------

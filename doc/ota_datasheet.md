@@ -172,17 +172,29 @@ The CPU time of one die's runs is given below, measured with the builder's decks
 
 The extracted netlist has about 2700 wiring resistors and one device per finger, so each operating point and each AC sweep costs about 20 times more than on the schematic. The decks use KLU, as the trim procedure does, because with the Sparse solver the first of the three test runs alone took about 2 minutes. The two AC sweeps (181 points each, 10 Hz to 10 GHz) take about two thirds of a pair run.
 
-The whole build on the extracted netlist is estimated below from these figures.
+The trial of section 6.3 ran 161 pair runs and the test runs of three dies in 5820 s of CPU (`/usr/bin/time -v`), 35.3 s for each pair run on average. The whole build on the extracted netlist is estimated below from that average and the test runs above.
 
 | Part | Runs | CPU-minutes |
 |---|---|---|
 | gbw_test of 45 dies | 45 x 3 | 29 |
-| 33 pairs on 45 dies | 1485 | 931 |
-| the other 31 pairs on ss/wcs/wcs and ff/bcs/bcs | 62 | 39 |
+| 33 pairs on 45 dies | 1485 | 874 |
+| the other 31 pairs on ss/wcs/wcs and ff/bcs/bcs | 62 | 36 |
 | reference figures | 3 | 0.5 |
-| total | | about 1000 (2.1 h on 8 cores) |
+| total | | about 940 (2 h on 8 free cores) |
 
-On the schematic the same build costs about 33 CPU-minutes.
+On the schematic the same build costs about 33 CPU-minutes. The runs are kept in build/calibrate under a key of the table's sources and the decks, so a stopped build goes on where it stopped. The builder exits 1 when a band misses a calibration margin or a die misses a limit, after it has written every file.
+
+### 6.3 Trial on three dies
+
+The builder was run on the extracted netlist of the present floorplan for three dies only, with `python3 -m ota.calibrate build --workers 3 --dies tt/typ/typ ss/wcs/wcs ff/bcs/bcs --out build/subset/trim` (commit bbe2f33, 38.7 min of wall time on a machine shared with other runs). Its table is not a product, since a band is set by its neighbours, but it takes every step of the build. The three dies are given below at the pair of their band, with the worst figure of each row over the five points.
+
+| Die | gbw_test (MHz) | Pair | Gain (dB) | GBW (MHz) | PM (deg) | Current (uA) |
+|---|---|---|---|---|---|---|
+| ss/wcs/wcs | 24.010 | 6/4 | 74.0 | 22.06 | 64.82 | 122.4 |
+| tt/typ/typ | 26.535 | 5/5 | 73.8 | 22.78 | 64.36 | 134.0 |
+| ff/bcs/bcs | 29.862 | 4/5 | 74.1 | 22.79 | 60.81 | 133.2 |
+
+Every die meets every limit, so no corner was written. The ff/bcs/bcs die clears no calibration margin at any of the 64 pairs. Within the rule its best pair is 4/5, whose PM of 60.81 deg at 1.32 V, -40 C misses the 63 deg margin by 3.6 % of the limit, and outside it 4/6 misses the current margin by 2.1 % (145.7 uA), where 3/5, 3/6 and 4/6 meet every limit. On the ss/wcs/wcs die 6/4 and 6/5 clear every margin, and no pair outside the rule does. The 33-pair rule therefore leaves out no pair that passes on either die. The ac bench at tt, run by `signoff sim signoff/ota.toml ac --corner tt` with this trial table in place of the committed one, read gbw_test as 26.541 MHz, took 5/5 and gave 73.80 dB, 22.77 MHz, 64.36 deg and 134.0 uA at the worst of the four extremes, the builder's figures within 0.1 %.
 
 ## 7. Layout
 
