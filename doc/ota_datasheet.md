@@ -153,7 +153,7 @@ The header also records three reference figures measured on the extracted netlis
 | phase margin | tt/typ/typ | 4/4 | 1.2 V, 27 C | 0.3 deg |
 | phase margin | ff/bcs/bcs | the pair of its band | 1.32 V, -40 C | 0.3 deg |
 
-The phase margins are held as well as gbw_test because wiring capacitance on node y costs phase margin long before it moves gbw_test (about 2 deg against 0.1 % for 30 fF). `make trim-check`, part of `make test`, compares the sources first and fails on any that differs, without simulating. It then runs the three figures on the extracted netlist and fails on a move past its limit. A missing or unreadable table, header line, netlist, layout module, tool or kit file stops it with an error. The three runs took 6.0, 9.9 and 10.2 s of CPU on the extracted netlist of commit 9fb2c89, and gave 26.535 MHz, 67.32 deg and 60.81 deg (ff/bcs/bcs at 4/5, the pair that the committed table gives its gbw_test of 29.86 MHz). Two extractions of that layout in a row gave byte-identical netlists and the same three figures.
+The phase margins are held as well as gbw_test because wiring capacitance on node y costs phase margin long before it moves gbw_test (about 2 deg against 0.1 % for 30 fF). `make trim-check`, part of `make test`, compares the sources first and fails on any that differs, without simulating. It then runs the three figures on the extracted netlist and fails on a move past its limit. A missing or unreadable table, header line, netlist, layout module, tool or kit file stops it with an error. The three runs took 6.0, 9.9 and 10.2 s of CPU on the extracted netlist of commit 9fb2c89, and gave 26.535 MHz, 67.32 deg and 60.81 deg (ff/bcs/bcs at 4/5, the pair that the committed table gives its gbw_test of 29.86 MHz). Two extractions of that layout in a row gave byte-identical netlists and the same three figures. The whole check of the trial table of section 6.3 (commit 93cd76f, sources and three runs on two workers) took 22 s of CPU and 15 s of wall time and passed.
 
 The builder prints every die whose worst figure at its band's pair misses a limit, not only a calibration margin, and writes it as a corner of signoff/ota.dies.toml, which signoff/ota.toml includes. Such a die is trimmed at 1.2 V and 27 C like every corner, and the over_range rows take it to 1.08 and 1.32 V at -40 and 125 C. Its miss then stands in signoff/pending under the row that it misses. The same run writes ota/trim/trim_report.md, which gives each of the 45 dies with its gbw_test, its pair and the worst figure of each row over the five points, and all 64 pairs of the ss/wcs/wcs and ff/bcs/bcs dies, so it shows whether the 33-pair rule leaves out a pair that passes.
 
