@@ -170,7 +170,7 @@ The CPU time of one die's runs is given below, measured with the builder's decks
 | a run of one operating point | 0.3 s | 3.2 s |
 | a run of one operating point and the two AC sweeps of a point | 0.5 s | 10.4 s |
 
-The extracted netlist has about 2700 wiring resistors and one device per finger, so each operating point and each AC sweep costs about 20 times more than on the schematic. The decks use KLU, as the trim procedure does, because with the Sparse solver the first of the three test runs alone took about 2 minutes. The two AC sweeps (181 points each, 10 Hz to 10 GHz) take about two thirds of a pair run.
+The extracted netlist has about 2700 wiring resistors and one device per finger, so an operating point costs about 10 times and an AC sweep about 30 times more than on the schematic. The decks use KLU, as the trim procedure does, because with the Sparse solver the first of the three test runs alone took about 2 minutes. The two AC sweeps (181 points each, 10 Hz to 10 GHz) take about two thirds of a pair run.
 
 The trial of section 6.3 ran 161 pair runs and the test runs of three dies in 5820 s of CPU (`/usr/bin/time -v`), 35.3 s for each pair run on average. The whole build on the extracted netlist is estimated below from that average and the test runs above.
 
