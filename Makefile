@@ -212,8 +212,9 @@ crossings-offset: build/netlist/tb_offset.spice build/extracted/ota.spice $(VENV
 # Own checks and tests
 # ----------------------------------------------------------------------------
 
-sizing-check: build/netlist/ota.spice $(VENV)/.done
+sizing-check: build/netlist/ota.spice build/netlist/relosc.spice $(VENV)/.done
 	$(PYTHON) -m ota.sizing check build/netlist/ota.spice
+	$(PYTHON) -m relosc.sizing check build/netlist/relosc.spice
 
 # The trim table is built outside CI (minutes of ngspice on every core) and
 # committed; trim-check fails when the netlist has moved since.

@@ -7,6 +7,8 @@ import math
 import sys
 from pathlib import Path
 
+from camp import gmid
+from ota.sizing import AVT
 from ota.spec import SpecError, quantity, read_toml
 from relosc.comparator import CHOSEN, RPPD_TC1
 
@@ -23,7 +25,7 @@ KEYS = {
     "supply": {"nominal": "V", "low": "V", "high": "V"},
     "design": {"threshold": "V", "reference_units": "", "base_units": "", "centre_code": "", "trim_bits": "", "unit_w": "m",
                "unit_l": "m", "reference_gain": "", "node_cap": "F", "latch_delay": "s", "latch_time": "s", "logic_cap": "F", "clm_high": ""},
-    "margin": {"step": "%", "delay_change": "s", "range": "%", "extraction": "%"},
+    "margin": {"step": "%", "delay_change": "s", "range": "%", "extraction": "%", "dnl": ""},
 }
 
 # kit values: rppd sheet and head resistance, its first-order TC, cmim density
@@ -33,6 +35,7 @@ RPPD_W = 0.5e-6
 CMIM_DENSITY = 1.5e-3
 CMIM_PERIMETER = 40e-12
 PASSIVE_SPREAD = {"tt": 1.0, "wcs": 1.1, "bcs": 0.9}
+BETA_MISMATCH = 3.3e-3    # lv PMOS mobility, per square root of W L in um^2
 DIES = {"tt": "tt", "ss": "wcs", "ff": "bcs"}
 
 TRIM_TEMP = 27.0
@@ -181,6 +184,37 @@ def frequency(d, code, die="tt", vdd=1.2, temp=TRIM_TEMP):
     return 1 / (2 * (ramp + delay(d, code, die, vdd, temp) + d.inputs["design.latch_delay"]))
 
 
+def unit_gm_id(d):
+    """gm/Id of one charging unit at its current per square, from the tt table's longest length.
+
+    The unit is longer than any table length, and at these lengths gm/Id follows the
+    current per square alone.
+    """
+    i = d.inputs
+    per_square = reference_current(d) / i["design.reference_units"] * i["design.unit_l"] / i["design.unit_w"]
+    longest = max(gmid.LENGTHS)
+    rows = sorted((row for row in gmid.load("pmos", "tt") if row["l_um"] == longest), key=lambda row: row["id_sq_a"])
+    if not rows or not rows[0]["id_sq_a"] <= per_square <= rows[-1]["id_sq_a"]:
+        raise SizingError(f"a unit current of {per_square * 1e9:.3g} nA per square is outside the PMOS table")
+    for lower, upper in zip(rows, rows[1:]):
+        if upper["id_sq_a"] >= per_square:
+            share = math.log(per_square / lower["id_sq_a"]) / math.log(upper["id_sq_a"] / lower["id_sq_a"])
+            return lower["gm_id"] + share * (upper["gm_id"] - lower["gm_id"])
+    return rows[-1]["gm_id"]
+
+
+def unit_sigma(d):
+    """Relative current sigma of one charging unit from the kit's Vth and mobility mismatch."""
+    i = d.inputs
+    root_area = math.sqrt(i["design.unit_w"] * i["design.unit_l"] * 1e12)
+    return math.hypot(unit_gm_id(d) * AVT["pmos"], BETA_MISMATCH) / root_area
+
+
+def msb_dnl_3sigma(d):
+    """3 sigma of the DNL in LSB where the MSB leg replaces all the others (code 31 to 32)."""
+    return 3 * unit_sigma(d) * math.sqrt(top(d))
+
+
 def mid(d):
     return 2 ** int(d.inputs["design.trim_bits"]) // 2
 
@@ -262,6 +296,8 @@ def check(d):
     rule("trim_low_ff", low, low_limit, low <= low_limit, "MHz", 1e-6)
     rule("trim_high_ss", high, high_limit, high >= high_limit, "MHz", 1e-6)
     rule("threshold", i["design.threshold"], 0.4, i["design.threshold"] <= 0.4, "V")
+    dnl = msb_dnl_3sigma(d)
+    rule("dnl_msb_3sigma", dnl, i["margin.dnl"], dnl <= i["margin.dnl"], "LSB")
 
     # error budget per row, from the worst die (DR-24)
     allowed = min(lim["frequency.max"] * 1e6 / target - 1, 1 - lim["frequency.min"] * 1e6 / target)
@@ -298,6 +334,73 @@ def sized(design=DESIGN, limits=LIMITS, table=COMPARATOR):
 
 
 # ----------------------------------------------------------------------------
+# Netlist check
+# ----------------------------------------------------------------------------
+
+class CheckError(Exception):
+    """The netlist cannot be checked (exit 2)."""
+
+
+def read_netlist(path, cell="relosc"):
+    """Instances of the cell's subcircuit: name to (nodes, model, sizes in SI)."""
+    from ota.sizing import CheckError as NumberError, value
+
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no netlist, run make netlists")
+    found, inside = {}, False
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            if words[0][0] not in "xX" or len(words) < 3:
+                raise CheckError(f"{path}:{number}: {line.strip()!r} is no device instance")
+            nodes = [word for word in words[1:] if "=" not in word]
+            sizes = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, text = word.split("=", 1)
+                    try:
+                        sizes[key.lower()] = value(text, f"{path}:{number} {words[0]} {key}")
+                    except NumberError as error:
+                        raise CheckError(str(error)) from None
+            found[words[0]] = (nodes[:-1], nodes[-1], sizes)
+    if not found:
+        raise CheckError(f"{path}: no subcircuit {cell} with devices")
+    return found
+
+
+def check_netlist(path, d):
+    """Differences between the netlist's devices and those the sizing draws."""
+    sys.path.insert(0, str(ROOT / "relosc" / "xschem"))
+    import make_relosc
+
+    wanted, found = make_relosc.devices(d), read_netlist(path)
+    failures = [f"{name}: missing" for name in wanted if name not in found]
+    failures += [f"{name}: not drawn by the sizing" for name in found if name not in wanted]
+    for name in (name for name in wanted if name in found):
+        nodes, model, sizes = wanted[name]
+        got_nodes, got_model, got_sizes = found[name]
+        if got_model != model:
+            failures.append(f"{name}: model {got_model}, the sizing draws {model}")
+        if got_nodes != nodes:
+            failures.append(f"{name}: nodes {' '.join(got_nodes)}, the sizing draws {' '.join(nodes)}")
+        for key, size in sizes.items():
+            got = got_sizes.get(key)
+            if got is None or abs(got - size) > 1e-6 * abs(size):
+                failures.append(f"{name}: {key} = {got:.6g}, the sizing draws {size:.6g}" if got is not None
+                                else f"{name}: no {key}")
+        if got_sizes.get("m", 1) != 1:
+            failures.append(f"{name}: m = {got_sizes['m']:g}, the sizing draws 1")
+    return failures
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -309,6 +412,8 @@ def report(d):
              f"  I_c mid       {charge_current(d, mid(d)) * 1e6:8.3f} uA    base {i['design.base_units']:g}"
              f" + code, reference {int(i['design.reference_units'])} units, typical die at code"
              f" {int(i['design.centre_code'])}",
+             f"  unit          {i['design.unit_w'] * 1e6:g} x {i['design.unit_l'] * 1e6:g} um, gm/Id {unit_gm_id(d):.1f},"
+             f" sigma {100 * unit_sigma(d):.2f} %, MSB step 3-sigma DNL {msb_dnl_3sigma(d):.3f} LSB",
              "", "  die  f_mid MHz  code  f MHz    step %  t_d ns  change ns  f(0) MHz  f(top) MHz"]
     for name, die in d.dies.items():
         lines.append(f"  {name:3}  {die['f_mid'] / 1e6:9.3f}  {die['code']:4d}  {die['f_code'] / 1e6:7.3f}"
@@ -329,6 +434,21 @@ def report(d):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["check"]:
+        if len(argv) != 2:
+            print("usage: python3 -m relosc.sizing check NETLIST", file=sys.stderr)
+            return 2
+        try:
+            d, failed = sized()
+            failures = check_netlist(argv[1], d)
+        except (SpecError, SizingError, CheckError) as error:
+            print(f"sizing check ERROR: {error}", file=sys.stderr)
+            return 2
+        failures = [f"rule {name}" for name, *_ in failed] + failures
+        for failure in failures:
+            print(f"FAIL {failure}")
+        print("sizing check " + ("PASS" if not failures else f"FAIL: {len(failures)} differences"))
+        return 1 if failures else 0
     try:
         d, failed = sized(*argv)
     except (SpecError, SizingError) as error:

@@ -8,7 +8,10 @@ from pathlib import Path
 
 TOLERANCE = 0.03
 SETTLED_PERIODS = 4
+ENABLE_POINT = 0.5
 SUPPLY_POINT = 0.9
+ENABLE_FILE = "start_enable.txt"
+SUPPLY_FILE = "start_supply.txt"
 
 
 class StartError(ValueError):
@@ -20,7 +23,7 @@ class StartError(ValueError):
 # ----------------------------------------------------------------------------
 
 def read(path):
-    """Columns of wrdata v(en) v(clk) v(vdd2) v(clk2): time, en, clk, vdd2, clk2."""
+    """Columns of wrdata v(SIGNAL) v(clk): time, the signal that starts the clock, clk."""
     path = Path(path)
     if not path.is_file():
         raise StartError(f"{path}: missing")
@@ -33,9 +36,9 @@ def read(path):
             values = [float(field) for field in fields]
         except ValueError:
             raise StartError(f"{path}:{number}: not a number") from None
-        if len(values) != 8:
-            raise StartError(f"{path}:{number}: {len(values)} columns, not 8")
-        rows.append((values[0], values[1], values[3], values[5], values[7]))
+        if len(values) != 4:
+            raise StartError(f"{path}:{number}: {len(values)} columns, not 4")
+        rows.append((values[0], values[1], values[3]))
     if len(rows) < 2:
         raise StartError(f"{path}: no waveform")
     return [list(column) for column in zip(*rows)]
@@ -75,32 +78,30 @@ def settled_end(edges, start):
     return edges[first + 1]
 
 
-def startup(columns):
-    times, enable, clock, supply, clock_supplied = columns
-    enable_high, supply_high = max(enable), max(supply)
-    if not enable_high > 0 or not supply_high > 0:
-        raise StartError("en or vdd2 never rises")
-    enable_edges = rising(times, enable, enable_high / 2)
-    supply_edges = rising(times, supply, SUPPLY_POINT * supply_high)
-    if not enable_edges or not supply_edges:
-        raise StartError("en or vdd2 has no rising edge")
-    enable_at, supply_at = enable_edges[0], supply_edges[0]
-    enable_ns = settled_end(rising(times, clock, enable_high / 2), enable_at) - enable_at
-    supply_ns = settled_end(rising(times, clock_supplied, supply_high / 2), supply_at) - supply_at
-    return enable_ns * 1e9, supply_ns * 1e9
+def startup(columns, point):
+    """Time from the starting signal crossing point times its high level to the settled clock."""
+    times, signal, clock = columns
+    high = max(signal)
+    if not high > 0:
+        raise StartError("the starting signal never rises")
+    starts = rising(times, signal, point * high)
+    if not starts:
+        raise StartError("the starting signal has no rising edge")
+    return (settled_end(rising(times, clock, high / 2), starts[0]) - starts[0]) * 1e9
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
-        path = Path(argv[0])
+        folder = Path(argv[0])
     elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "start.txt"
+        folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        print("start FAIL no waveform file given and SIGNOFF_DIR unset", file=sys.stderr)
+        print("start FAIL no run folder given and SIGNOFF_DIR unset", file=sys.stderr)
         return 1
     try:
-        enable_ns, supply_ns = startup(read(path))
+        enable_ns = startup(read(folder / ENABLE_FILE), ENABLE_POINT)
+        supply_ns = startup(read(folder / SUPPLY_FILE), SUPPLY_POINT)
     except StartError as error:
         print(f"start FAIL {error}", file=sys.stderr)
         return 1

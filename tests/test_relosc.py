@@ -19,6 +19,7 @@ from ota.spec import SpecError  # noqa: E402
 from relosc import sizing, start  # noqa: E402
 
 TRIM = ROOT / "relosc" / "trim"
+BASE = sizing.design_inputs()["design.base_units"]
 NETLIST = ROOT / "build" / "netlist" / "relosc.spice"
 MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 
@@ -123,6 +124,37 @@ def test_supply_current_just_past(parts):
     assert "supply_current_ff_hot" in failures(inputs, limits, table)
 
 
+def test_dnl_just_past(parts):
+    inputs, limits, table = copy.deepcopy(parts)
+    dnl = value(inputs, limits, table, "dnl_msb_3sigma")
+    inputs["margin.dnl"] = dnl * 1.001
+    assert "dnl_msb_3sigma" not in failures(inputs, limits, table)
+    inputs["margin.dnl"] = dnl * 0.999
+    assert "dnl_msb_3sigma" in failures(inputs, limits, table)
+
+
+def test_dnl_of_the_former_unit_fails(parts):
+    inputs, limits, table = copy.deepcopy(parts)
+    inputs["design.unit_w"], inputs["design.unit_l"] = 1e-6, 4e-6
+    assert value(inputs, limits, table, "dnl_msb_3sigma") == pytest.approx(0.591, abs=0.005)
+    assert "dnl_msb_3sigma" in failures(inputs, limits, table)
+
+
+def test_dnl_grows_with_the_bits(parts):
+    inputs, limits, table = copy.deepcopy(parts)
+    six = value(inputs, limits, table, "dnl_msb_3sigma")
+    inputs["design.trim_bits"] = 5
+    five = sizing.msb_dnl_3sigma(sizing.size(inputs, limits, table))
+    assert five == pytest.approx(six * (31 / 63) ** 0.5)
+
+
+def test_unit_current_outside_the_table_fails(parts):
+    inputs, limits, table = copy.deepcopy(parts)
+    inputs["design.unit_w"] = 1e-3
+    with pytest.raises(sizing.SizingError, match="outside the PMOS table"):
+        sizing.msb_dnl_3sigma(sizing.size(inputs, limits, table))
+
+
 def test_missing_specification_fails(tmp_path):
     with pytest.raises(SpecError, match="missing"):
         sizing.design_inputs(tmp_path / "spec.toml")
@@ -174,6 +206,83 @@ def test_committed_views_follow_the_sizing():
 
 
 # ----------------------------------------------------------------------------
+# Netlist against the sizing
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def design():
+    d, failed = sizing.sized()
+    assert not failed
+    return d
+
+
+def netlist(tmp_path, edit=None):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing, run make netlists")
+    text = NETLIST.read_text()
+    if edit:
+        old, new = edit
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "relosc.spice"
+    path.write_text(text)
+    return path
+
+
+def test_netlist_matches_the_sizing(tmp_path, design):
+    assert sizing.check_netlist(netlist(tmp_path), design) == []
+
+
+def test_netlist_with_the_msb_leg_open_fails(tmp_path, design):
+    path = netlist(tmp_path, ("XMc5 cm ", "XMc5 msb_open "))
+    assert [failure for failure in sizing.check_netlist(path, design) if failure.startswith("XMc5: nodes")]
+
+
+def test_netlist_with_a_wider_leg_fails(tmp_path, design):
+    line = next(line for line in NETLIST.read_text().splitlines() if line.startswith("XMc5 "))
+    width = re.search(r" w=(\S+)", line).group(1)
+    path = netlist(tmp_path, (line, line.replace(f" w={width}", " w=49u")))
+    assert any(failure.startswith("XMc5: w =") for failure in sizing.check_netlist(path, design))
+
+
+def test_netlist_with_a_multiplier_fails(tmp_path, design):
+    line = next(line for line in NETLIST.read_text().splitlines() if line.startswith("XMc0 "))
+    path = netlist(tmp_path, (line, line.replace(" m=1", " m=2")))
+    assert "XMc0: m = 2, the sizing draws 1" in sizing.check_netlist(path, design)
+
+
+def test_netlist_missing_and_extra_devices_fail(tmp_path, design):
+    line = next(line for line in NETLIST.read_text().splitlines() if line.startswith("XCf "))
+    path = netlist(tmp_path, (line, line.replace("XCf ", "XCg ")))
+    found = sizing.check_netlist(path, design)
+    assert "XCf: missing" in found and "XCg: not drawn by the sizing" in found
+
+
+def test_netlist_missing_file_fails(tmp_path, design):
+    with pytest.raises(sizing.CheckError, match="no netlist"):
+        sizing.check_netlist(tmp_path / "relosc.spice", design)
+
+
+def test_netlist_garbled_size_fails(tmp_path, design):
+    path = netlist(tmp_path, (" l=6u ", " l=6q "))
+    with pytest.raises(sizing.CheckError, match="cannot be read"):
+        sizing.check_netlist(path, design)
+
+
+def test_netlist_without_the_subcircuit_fails(tmp_path, design):
+    path = netlist(tmp_path, (".subckt relosc ", ".subckt other "))
+    with pytest.raises(sizing.CheckError, match="no subcircuit relosc"):
+        sizing.check_netlist(path, design)
+
+
+def test_check_command_passes_and_fails(tmp_path, capsys):
+    assert sizing.main(["check", str(netlist(tmp_path))]) == 0
+    assert sizing.main(["check", str(netlist(tmp_path, ("XMc5 cm ", "XMc5 msb_open ")))]) == 1
+    assert "FAIL XMc5: nodes" in capsys.readouterr().out
+    assert sizing.main(["check", str(tmp_path / "none.spice")]) == 2
+
+
+# ----------------------------------------------------------------------------
 # Trim arithmetic through pick.ctl and closer.ctl
 # ----------------------------------------------------------------------------
 
@@ -190,21 +299,21 @@ def control(tmp_path, lets, block):
 
 def test_pick_below_code_zero_clips(tmp_path):
     f_mid = 20e6
-    assert (89.5 + 32) * 10e6 / f_mid - 89.5 < 0
+    assert (BASE + 32) * 10e6 / f_mid - BASE < 0
     assert control(tmp_path, {"freq_mid": f_mid}, "pick") == 0
-    assert sizing.pick_code(f_mid, 10e6, 89.5, 32, 63) == 0
+    assert sizing.pick_code(f_mid, 10e6, BASE, 32, 63) == 0
 
 
 def test_pick_above_the_top_clips(tmp_path):
     f_mid = 7e6
-    assert (89.5 + 32) * 10e6 / f_mid - 89.5 > 63
+    assert (BASE + 32) * 10e6 / f_mid - BASE > 63
     assert control(tmp_path, {"freq_mid": f_mid}, "pick") == 63
-    assert sizing.pick_code(f_mid, 10e6, 89.5, 32, 63) == 63
+    assert sizing.pick_code(f_mid, 10e6, BASE, 32, 63) == 63
 
 
 def test_pick_inside_the_range(tmp_path):
     f_mid = 9.5e6
-    expected = sizing.pick_code(f_mid, 10e6, 89.5, 32, 63)
+    expected = sizing.pick_code(f_mid, 10e6, BASE, 32, 63)
     assert 0 < expected < 63
     assert control(tmp_path, {"freq_mid": f_mid}, "pick") == expected
 
@@ -227,26 +336,29 @@ def test_closer_keeps_the_nearer_measured_code(tmp_path, freq_a, freq_b, keep):
 # Start-up times
 # ----------------------------------------------------------------------------
 
-def waveform(path, en_at, enable_edges, supply_at, supply_edges, vdd=1.2, stop=None):
-    """Square clocks with rising edges at the given times, in wrdata's eight columns."""
-    stop = stop or max(enable_edges[-1], supply_edges[-1]) + 20e-9
+def waveform(path, at, edges, kind="enable", vdd=1.2):
+    """A square clock with rising edges at the given times and its starting signal, in wrdata's four columns."""
+    stop = edges[-1] + 20e-9
     lines, time, step = [], 0.0, 1e-9
 
-    def clock(edges, at):
-        previous = [edge for edge in edges if edge <= at]
+    def clock(moment):
+        previous = [edge for edge in edges if edge <= moment]
         if not previous:
             return 0.0
         index = len(previous) - 1
         later = edges[index + 1] if index + 1 < len(edges) else previous[-1] + 100e-9
-        return vdd if at < previous[-1] + (later - previous[-1]) / 2 else 0.0
+        return vdd if moment < previous[-1] + (later - previous[-1]) / 2 else 0.0
 
     while time <= stop:
-        en = vdd if time >= en_at else 0.0
-        supply = min(vdd, max(0.0, (time - supply_at + 0.9e-6) / 1e-6 * vdd))
-        row = [time, en, time, clock(enable_edges, time), time, supply, time, clock(supply_edges, time)]
+        if kind == "enable":
+            signal = vdd if time >= at else 0.0
+        else:
+            signal = min(vdd, max(0.0, (time - at + 0.9e-6) / 1e-6 * vdd))
+        row = [time, signal, time, clock(time)]
         lines.append(" ".join(f"{number:.9e}" for number in row))
         time += step
     path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def edges(first, periods):
@@ -257,49 +369,58 @@ def edges(first, periods):
 
 
 def test_start_settles_on_the_third_period(tmp_path):
-    path = tmp_path / "start.txt"
     enable = edges(150e-9, [150e-9, 120e-9] + [100e-9] * 8)
     supply = edges(1100e-9, [130e-9, 110e-9] + [100e-9] * 8)
-    waveform(path, 100e-9, enable, 1000e-9, supply)
-    enable_ns, supply_ns = start.startup(start.read(path))
-    assert enable_ns == pytest.approx(enable[3] * 1e9 - 100, abs=1.0)
-    assert supply_ns == pytest.approx(supply[3] * 1e9 - 1000, abs=1.0)
+    enable_path = waveform(tmp_path / start.ENABLE_FILE, 100e-9, enable)
+    supply_path = waveform(tmp_path / start.SUPPLY_FILE, 1000e-9, supply, "supply")
+    assert start.startup(start.read(enable_path), start.ENABLE_POINT) == pytest.approx(enable[3] * 1e9 - 100, abs=1.0)
+    assert start.startup(start.read(supply_path), start.SUPPLY_POINT) == pytest.approx(supply[3] * 1e9 - 1000, abs=1.0)
 
 
 def test_start_period_just_past_three_percent(tmp_path):
-    path = tmp_path / "start.txt"
     enable = edges(150e-9, [103.5e-9, 102.5e-9] + [100e-9] * 8)
-    supply = edges(1100e-9, [100e-9] * 10)
-    waveform(path, 100e-9, enable, 1000e-9, supply)
-    enable_ns, _ = start.startup(start.read(path))
-    assert enable_ns == pytest.approx(enable[2] * 1e9 - 100, abs=1.0)
+    path = waveform(tmp_path / start.ENABLE_FILE, 100e-9, enable)
+    assert start.startup(start.read(path), start.ENABLE_POINT) == pytest.approx(enable[2] * 1e9 - 100, abs=1.0)
 
 
 def test_start_that_never_settles_fails(tmp_path):
-    path = tmp_path / "start.txt"
-    enable = edges(150e-9, [100e-9 * 1.04 ** index for index in range(10)])
-    supply = edges(1100e-9, [100e-9] * 10)
-    waveform(path, 100e-9, enable, 1000e-9, supply)
+    path = waveform(tmp_path / start.ENABLE_FILE, 100e-9, edges(150e-9, [100e-9 * 1.04 ** index for index in range(10)]))
     with pytest.raises(start.StartError, match="never settles"):
-        start.startup(start.read(path))
+        start.startup(start.read(path), start.ENABLE_POINT)
 
 
 def test_start_without_enough_periods_fails(tmp_path):
-    path = tmp_path / "start.txt"
-    waveform(path, 100e-9, edges(150e-9, [100e-9] * 3), 1000e-9, edges(1100e-9, [100e-9] * 10))
+    path = waveform(tmp_path / start.ENABLE_FILE, 100e-9, edges(150e-9, [100e-9] * 3))
     with pytest.raises(start.StartError, match="too few"):
-        start.startup(start.read(path))
+        start.startup(start.read(path), start.ENABLE_POINT)
+
+
+def test_start_command_prints_both_times(tmp_path, capsys):
+    waveform(tmp_path / start.ENABLE_FILE, 100e-9, edges(150e-9, [100e-9] * 10))
+    waveform(tmp_path / start.SUPPLY_FILE, 1000e-9, edges(1100e-9, [100e-9] * 10), "supply")
+    assert start.main([str(tmp_path)]) == 0
+    found = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert float(found["enable_ns"]) == pytest.approx(150, abs=1.0)
+    assert float(found["supply_ns"]) == pytest.approx(200, abs=1.0)
 
 
 def test_start_missing_file_fails(tmp_path, capsys):
-    assert start.main([str(tmp_path / "start.txt")]) == 1
-    assert "missing" in capsys.readouterr().err
+    waveform(tmp_path / start.ENABLE_FILE, 100e-9, edges(150e-9, [100e-9] * 10))
+    assert start.main([str(tmp_path)]) == 1
+    assert "start_supply.txt: missing" in capsys.readouterr().err
 
 
 def test_start_garbled_file_fails(tmp_path):
-    path = tmp_path / "start.txt"
-    path.write_text("0 0 0 0 0 0 0 0\n1e-9 0 1e-9 x 1e-9 0 1e-9 0\n")
+    path = tmp_path / start.ENABLE_FILE
+    path.write_text("0 0 0 0\n1e-9 0 1e-9 x\n")
     with pytest.raises(start.StartError, match="not a number"):
+        start.read(path)
+
+
+def test_start_file_of_the_former_layout_fails(tmp_path):
+    path = tmp_path / start.ENABLE_FILE
+    path.write_text("0 0 0 0 0 0 0 0\n")
+    with pytest.raises(start.StartError, match="8 columns, not 4"):
         start.read(path)
 
 

@@ -34,6 +34,35 @@ DRIVER_P = (2.0, 0.13)
 BIAS_N = (4.0, 2.0)
 
 
+class Recorder(Sheet):
+    """A sheet that also keeps every device as the netlist must hold it."""
+
+    def __init__(self):
+        super().__init__()
+        self.devices = {}
+
+    def mos(self, x, y, kind, name, d, g, s, w, l, ng):
+        super().mos(x, y, kind, name, d, g, s, w, l, ng)
+        body = "vss" if kind == "nmos" else "vdd"
+        self.devices[f"X{name}"] = ([d, g, s, body], f"sg13_lv_{kind}",
+                                    {"w": float(um(w)[:-1]) * 1e-6, "l": float(um(l)[:-1]) * 1e-6, "ng": ng})
+
+    def cap(self, x, y, name, top, bottom, w, l):
+        super().cap(x, y, name, top, bottom, w, l)
+        self.devices[f"X{name}"] = ([top, bottom], "cap_cmim", {"w": float(f"{w * 1e-6:.4g}"), "l": float(f"{l * 1e-6:.4g}")})
+
+    def res(self, x, y, name, plus, minus, w, l):
+        super().res(x, y, name, plus, minus, w, l)
+        self.devices[f"X{name}"] = ([plus, minus, "vss"], "rppd", {"w": float(f"{w * 1e-6:.4g}"), "l": float(f"{l * 1e-6:.4g}")})
+
+
+def devices(design):
+    """Every device of the schematic: name to (nodes, model, sizes in SI)."""
+    sheet = Recorder()
+    schematic(design, sheet)
+    return sheet.devices
+
+
 def comparator(sheet, x, y, index, plus, out):
     sheet.text(x - 100, y - 120, f"Comparator A{index} ({CHOSEN}): PMOS pair, NMOS mirror, trip stage on the mirror level")
     nets = {"tail": f"tail{index}", "d": f"d{index}", "o": f"o{index}", "inp": plus, "outb": out}
@@ -58,13 +87,13 @@ def nand2(sheet, x, y, name, a, b, out):
     sheet.mos(x, y + 300, "nmos", f"{name}nb", f"{name}m", b, "vss", *GATE_N, 1)
 
 
-def schematic(design):
+def schematic(design, sheet=None):
     i = design.inputs
     unit_w, unit_l = i["design.unit_w"] * 1e6, i["design.unit_l"] * 1e6
     reference = int(i["design.reference_units"])
     base = i["design.base_units"]
     bits = int(i["design.trim_bits"])
-    sheet = Sheet()
+    sheet = Sheet() if sheet is None else sheet
 
     for index, pin in enumerate(PINS):
         sheet.lines.append(f"C {{iopin.sym}} -400 {-600 + 40 * index} 0 0 {{name=p{index + 1} lab={pin}}}")
@@ -152,7 +181,8 @@ def control(design):
             "setplot const\n"
             f"let trim_base = {i['design.base_units']:g}\nlet trim_mid = {2 ** (bits - 1)}\n"
             f"let trim_top = {2 ** bits - 1}\nlet trim_target = {i['target.frequency']:.6g}\n"
-            f"let trim_vdd = {i['supply.nominal']:.6g}\nlet ibias_a = {i['bias.current']:.6g}\n")
+            f"let trim_vdd = {i['supply.nominal']:.6g}\nlet trim_temp = {sizing.TRIM_TEMP:g}\n"
+            f"let ibias_a = {i['bias.current']:.6g}\n")
 
 
 def expand():

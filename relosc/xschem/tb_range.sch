@@ -61,6 +61,7 @@ set numdgt=8
 option rshunt=1e12
 * en follows vdd and rises 1 ns into every transient, so each operating point
 * is found with the latch held; with en high it failed at ss, -40 C, 1.08 V.
+let trim_ends = 0
 "}
 C {code_shown.sym} 700 -750 0 0 {name=TRIM only_toplevel=true value="tcleval([read_data_nonewline [file join [file dirname [xschem get schname]] .. trim trim.ctl]])"}
 C {bsource.sym} -360 -600 0 0 {name=Ben VAR=V FUNC="v(vdd) * u(time - 1n)"}
@@ -68,9 +69,8 @@ C {lab_pin.sym} -360 -630 0 0 {name=l50 sig_type=std_logic lab=en}
 C {gnd.sym} -360 -570 0 0 {name=l51 lab=0}
 C {code_shown.sym} 700 -700 0 0 {name=CONTROL only_toplevel=true value="
 * the four supply and temperature extremes after one trim, eight periods each
-let step = 1e-3 / trim_target
-set step = $&step
-let stop = 10.6 / (0.8 * freq_trim_mhz * 1e6)
+set step = $&trim_step
+let stop = 8.8 / (0.9 * freq_trim_mhz * 1e6)
 set stop = $&stop
 
 * -40 C, 1.08 V
@@ -79,17 +79,17 @@ alter vdd dc=1.08
 let half = 1.08 / 2
 set half = $&half
 tran $step $stop
-meas tran r2 when v(clk)=$half rise=2
-meas tran r10 when v(clk)=$half rise=10
-set r2 = $&r2
-set r10 = $&r10
-meas tran f2 when v(clk)=$half fall=1 td=$r2
-meas tran supply avg i(vdd) from=$r2 to=$r10
-meas tran cross when v(x1.c1)=v(x1.vth) rise=3
+meas tran r1 when v(clk)=$half rise=1
+meas tran r9 when v(clk)=$half rise=9
+set r1 = $&r1
+set r9 = $&r9
+meas tran f1 when v(clk)=$half fall=1 td=$r1
+meas tran supply avg i(vdd) from=$r1 to=$r9
+meas tran cross when v(x1.c1)=v(x1.vth) rise=2
 set cross = $&cross
 meas tran flip when v(x1.q)=$half rise=1 td=$cross
-let freq_range_mhz = 8 / (r10 - r2) / 1e6
-let duty_range_pct = 100 * (f2 - r2) * 8 / (r10 - r2)
+let freq_range_mhz = 8 / (r9 - r1) / 1e6
+let duty_range_pct = 100 * (f1 - r1) * 8 / (r9 - r1)
 let idd_range_ua = -supply * 1e6
 let delay_range_ns = (flip - cross) * 1e9
 print freq_range_mhz duty_range_pct idd_range_ua delay_range_ns
@@ -100,17 +100,17 @@ alter vdd dc=1.32
 let half = 1.32 / 2
 set half = $&half
 tran $step $stop
-meas tran r2 when v(clk)=$half rise=2
-meas tran r10 when v(clk)=$half rise=10
-set r2 = $&r2
-set r10 = $&r10
-meas tran f2 when v(clk)=$half fall=1 td=$r2
-meas tran supply avg i(vdd) from=$r2 to=$r10
-meas tran cross when v(x1.c1)=v(x1.vth) rise=3
+meas tran r1 when v(clk)=$half rise=1
+meas tran r9 when v(clk)=$half rise=9
+set r1 = $&r1
+set r9 = $&r9
+meas tran f1 when v(clk)=$half fall=1 td=$r1
+meas tran supply avg i(vdd) from=$r1 to=$r9
+meas tran cross when v(x1.c1)=v(x1.vth) rise=2
 set cross = $&cross
 meas tran flip when v(x1.q)=$half rise=1 td=$cross
-let freq_range_mhz = 8 / (r10 - r2) / 1e6
-let duty_range_pct = 100 * (f2 - r2) * 8 / (r10 - r2)
+let freq_range_mhz = 8 / (r9 - r1) / 1e6
+let duty_range_pct = 100 * (f1 - r1) * 8 / (r9 - r1)
 let idd_range_ua = -supply * 1e6
 let delay_range_ns = (flip - cross) * 1e9
 print freq_range_mhz duty_range_pct idd_range_ua delay_range_ns
@@ -121,17 +121,17 @@ alter vdd dc=1.08
 let half = 1.08 / 2
 set half = $&half
 tran $step $stop
-meas tran r2 when v(clk)=$half rise=2
-meas tran r10 when v(clk)=$half rise=10
-set r2 = $&r2
-set r10 = $&r10
-meas tran f2 when v(clk)=$half fall=1 td=$r2
-meas tran supply avg i(vdd) from=$r2 to=$r10
-meas tran cross when v(x1.c1)=v(x1.vth) rise=3
+meas tran r1 when v(clk)=$half rise=1
+meas tran r9 when v(clk)=$half rise=9
+set r1 = $&r1
+set r9 = $&r9
+meas tran f1 when v(clk)=$half fall=1 td=$r1
+meas tran supply avg i(vdd) from=$r1 to=$r9
+meas tran cross when v(x1.c1)=v(x1.vth) rise=2
 set cross = $&cross
 meas tran flip when v(x1.q)=$half rise=1 td=$cross
-let freq_range_mhz = 8 / (r10 - r2) / 1e6
-let duty_range_pct = 100 * (f2 - r2) * 8 / (r10 - r2)
+let freq_range_mhz = 8 / (r9 - r1) / 1e6
+let duty_range_pct = 100 * (f1 - r1) * 8 / (r9 - r1)
 let idd_range_ua = -supply * 1e6
 let delay_range_ns = (flip - cross) * 1e9
 print freq_range_mhz duty_range_pct idd_range_ua delay_range_ns
@@ -142,17 +142,17 @@ alter vdd dc=1.32
 let half = 1.32 / 2
 set half = $&half
 tran $step $stop
-meas tran r2 when v(clk)=$half rise=2
-meas tran r10 when v(clk)=$half rise=10
-set r2 = $&r2
-set r10 = $&r10
-meas tran f2 when v(clk)=$half fall=1 td=$r2
-meas tran supply avg i(vdd) from=$r2 to=$r10
-meas tran cross when v(x1.c1)=v(x1.vth) rise=3
+meas tran r1 when v(clk)=$half rise=1
+meas tran r9 when v(clk)=$half rise=9
+set r1 = $&r1
+set r9 = $&r9
+meas tran f1 when v(clk)=$half fall=1 td=$r1
+meas tran supply avg i(vdd) from=$r1 to=$r9
+meas tran cross when v(x1.c1)=v(x1.vth) rise=2
 set cross = $&cross
 meas tran flip when v(x1.q)=$half rise=1 td=$cross
-let freq_range_mhz = 8 / (r10 - r2) / 1e6
-let duty_range_pct = 100 * (f2 - r2) * 8 / (r10 - r2)
+let freq_range_mhz = 8 / (r9 - r1) / 1e6
+let duty_range_pct = 100 * (f1 - r1) * 8 / (r9 - r1)
 let idd_range_ua = -supply * 1e6
 let delay_range_ns = (flip - cross) * 1e9
 print freq_range_mhz duty_range_pct idd_range_ua delay_range_ns
