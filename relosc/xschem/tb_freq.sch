@@ -78,7 +78,7 @@ C {bsource.sym} -360 -600 0 0 {name=Ben VAR=V FUNC="v(vdd) * u(time - 1n)"}
 C {lab_pin.sym} -360 -630 0 0 {name=l50 sig_type=std_logic lab=en}
 C {gnd.sym} -360 -570 0 0 {name=l51 lab=0}
 C {isource.sym} -600 -1000 0 0 {name=Ip1 value=1u}
-C {lab_pin.sym} -600 -1030 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {gnd.sym} -600 -1030 0 0 {name=l74 lab=0}
 C {lab_pin.sym} -600 -970 0 0 {name=l75 sig_type=std_logic lab=probe1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -900 0 0 {name=Mx1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -930 0 0 {name=l76 sig_type=std_logic lab=probe1}
@@ -86,7 +86,7 @@ C {lab_pin.sym} -620 -900 0 0 {name=l77 sig_type=std_logic lab=probe1}
 C {gnd.sym} -580 -870 0 0 {name=l92 lab=0}
 C {gnd.sym} -580 -900 0 0 {name=l93 lab=0}
 C {isource.sym} -480 -1000 0 0 {name=Ip2 value=1u}
-C {lab_pin.sym} -480 -1030 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {gnd.sym} -480 -1030 0 0 {name=l78 lab=0}
 C {lab_pin.sym} -480 -970 0 0 {name=l79 sig_type=std_logic lab=probe2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 -900 0 0 {name=Mx2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -460 -930 0 0 {name=l80 sig_type=std_logic lab=probe2}
