@@ -9,6 +9,8 @@ from pathlib import Path
 
 from camp import gmid
 from ota.sizing import AVT
+from ota.sizing import CheckError as NumberError
+from ota.sizing import value as si_value
 from ota.spec import SpecError, quantity, read_toml
 from relosc.comparator import CHOSEN, RPPD_TC1
 
@@ -187,8 +189,8 @@ def frequency(d, code, die="tt", vdd=1.2, temp=TRIM_TEMP):
 def unit_gm_id(d):
     """gm/Id of one charging unit at its current per square, from the tt table's longest length.
 
-    The unit is longer than any table length, and at these lengths gm/Id follows the
-    current per square alone.
+    From that length on, gm/Id follows the current per square alone, so a longer unit
+    is read there too.
     """
     i = d.inputs
     per_square = reference_current(d) / i["design.reference_units"] * i["design.unit_l"] / i["design.unit_w"]
@@ -343,8 +345,6 @@ class CheckError(Exception):
 
 def read_netlist(path, cell="relosc"):
     """Instances of the cell's subcircuit: name to (nodes, model, sizes in SI)."""
-    from ota.sizing import CheckError as NumberError, value
-
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no netlist, run make netlists")
@@ -366,7 +366,7 @@ def read_netlist(path, cell="relosc"):
                 if "=" in word:
                     key, text = word.split("=", 1)
                     try:
-                        sizes[key.lower()] = value(text, f"{path}:{number} {words[0]} {key}")
+                        sizes[key.lower()] = si_value(text, f"{path}:{number} {words[0]} {key}")
                     except NumberError as error:
                         raise CheckError(str(error)) from None
             found[words[0]] = (nodes[:-1], nodes[-1], sizes)

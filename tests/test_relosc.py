@@ -425,6 +425,33 @@ def test_start_file_of_the_former_layout_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Mismatch probe of the freq bench
+# ----------------------------------------------------------------------------
+
+def probe_deck(library):
+    """The freq bench's probe pair and the control lines that read it, on one MOS library."""
+    deck = ROOT / "build" / "netlist" / "tb_freq.spice"
+    if not deck.is_file():
+        pytest.fail(f"{deck} is missing, run make netlists")
+    lines = deck.read_text().splitlines()
+    devices = [line for line in lines if line.split()[:1] in (["Ip1"], ["Ip2"], ["XMx1"], ["XMx2"])]
+    first = next(index for index, line in enumerate(lines) if line.startswith("* Mx1 and Mx2"))
+    last = next(index for index, line in enumerate(lines) if line.startswith("let trim_ends"))
+    assert len(devices) == 4
+    return "\n".join([f"* probe on {library}", f".lib {MODELS}/cornerMOSlv.lib {library}", ".option seed=2",
+                      *devices, ".control", *lines[first:last + 1], 'echo "trim_ends = $&trim_ends"',
+                      ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("library, ends", [("mos_tt", 1), ("mos_tt_mismatch", 0)])
+def test_probe_tells_a_sample_from_a_corner(tmp_path, library, ends):
+    status, log = cases.run(probe_deck(library), tmp_path)
+    found = dict(re.findall(r"^(trim_ends) = (\S+)$", log.read_text(), re.M))
+    assert status == 0 and found, log.read_text()
+    assert float(found["trim_ends"]) == ends
+
+
+# ----------------------------------------------------------------------------
 # Sizing against one transient at tt
 # ----------------------------------------------------------------------------
 

@@ -29,9 +29,11 @@ option temp=$&trim_temp
 alter vdd dc=$&trim_vdd
 let trim_half = trim_vdd / 2
 
-* mid code, then the computed code and its neighbour towards the target; the
-* run lengths follow the law from the mid code, which gives no more than the
-* measured frequency at either side of a healthy trim
+* mid code, then the computed code and its neighbour towards the target. A run
+* lasts until the fourth rising edge at 0.9 of the frequency that the law gives
+* through the mid code; the delay's compression keeps the law within a few
+* percent of the measured frequency. The mid code's run is sized for 0.6 of the
+* target, so the ss die with its MSB leg open still gives a frequency.
 let trim_code = trim_mid
 let trim_expect = 0.6 * trim_target
 codeblock_measure

@@ -59,7 +59,7 @@ C {code_shown.sym} 700 -900 0 0 {name=HEAD only_toplevel=true value="
 set num_threads=1
 set numdgt=8
 option rshunt=1e12
-* en follows vdd and rises 1 ns into every transient, so each operating point
+* en follows vdd and rises 1 ns into every trim run, so each operating point
 * is found with the latch held; with en high it failed at ss, -40 C, 1.08 V.
 let trim_ends = 0
 "}
