@@ -84,25 +84,31 @@ def read_toml(path):
         raise SpecError(f"{path}: not TOML ({error})") from None
 
 
-def design_inputs(path=DESIGN):
-    """Every key of spec.toml in SI units, as table.key."""
+def read_tables(path, keys, convert=None, may_be_zero=()):
+    """Every key of the given tables in SI units, as table.key; unknown tables and keys fail."""
     found = read_toml(path)
     out = {}
-    for table, keys in KEYS.items():
+    for table in sorted(set(found) - set(keys)):
+        raise SpecError(f"{path}: unknown table [{table}]")
+    for table, names in keys.items():
         entries = found.get(table)
         if not isinstance(entries, dict):
             raise SpecError(f"{path}: no table [{table}]")
-        for key in sorted(set(entries) - set(keys)):
+        for key in sorted(set(entries) - set(names)):
             raise SpecError(f"{path}: unknown key {table}.{key}")
-        for key, unit in keys.items():
+        for key, unit in names.items():
             if key not in entries:
                 raise SpecError(f"{path}: no key {table}.{key}")
-            value = quantity(entries[key], unit, f"{path}: {table}.{key}")
-            if not (value >= 0 if table == "calibration" else value > 0):
+            value = (convert or quantity)(entries[key], unit, f"{path}: {table}.{key}")
+            if not (value >= 0 if table in may_be_zero else value > 0):
                 raise SpecError(f"{path}: {table}.{key} = {entries[key]!r} is out of range")
             out[f"{table}.{key}"] = value
-    for table in sorted(set(found) - set(KEYS)):
-        raise SpecError(f"{path}: unknown table [{table}]")
+    return out
+
+
+def design_inputs(path=DESIGN):
+    """Every key of spec.toml in SI units, as table.key."""
+    out = read_tables(path, KEYS, may_be_zero=("calibration",))
     if not out["supply.low"] <= out["supply.nominal"] <= out["supply.high"]:
         raise SpecError(f"{path}: supply.nominal must lie between supply.low and supply.high")
     return out

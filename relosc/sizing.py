@@ -11,7 +11,7 @@ from camp import gmid
 from ota.sizing import AVT
 from ota.sizing import CheckError as NumberError
 from ota.sizing import value as si_value
-from ota.spec import SpecError, quantity, read_toml
+from ota.spec import SpecError, quantity, read_tables, read_toml
 from relosc.comparator import CHOSEN, RPPD_TC1
 
 ROOT = Path(__file__).parents[1]
@@ -53,24 +53,7 @@ class SizingError(ValueError):
 # ----------------------------------------------------------------------------
 
 def design_inputs(path=DESIGN):
-    found = read_toml(path)
-    out = {}
-    for table in sorted(set(found) - set(KEYS)):
-        raise SpecError(f"{path}: unknown table [{table}]")
-    for table, keys in KEYS.items():
-        entries = found.get(table)
-        if not isinstance(entries, dict):
-            raise SpecError(f"{path}: no table [{table}]")
-        for key in sorted(set(entries) - set(keys)):
-            raise SpecError(f"{path}: unknown key {table}.{key}")
-        for key, unit in keys.items():
-            if key not in entries:
-                raise SpecError(f"{path}: no key {table}.{key}")
-            value = quantity(entries[key], unit, f"{path}: {table}.{key}") if unit not in ("Hz", "s") \
-                else _time_or_frequency(entries[key], unit, f"{path}: {table}.{key}")
-            if not value > 0:
-                raise SpecError(f"{path}: {table}.{key} = {entries[key]!r} is out of range")
-            out[f"{table}.{key}"] = value
+    out = read_tables(path, KEYS, convert=_quantity)
     for key in ("design.reference_units", "design.centre_code", "design.trim_bits"):
         if out[key] != int(out[key]):
             raise SpecError(f"{path}: {key} must be a whole number")
@@ -79,6 +62,10 @@ def design_inputs(path=DESIGN):
     if not out["supply.low"] <= out["supply.nominal"] <= out["supply.high"]:
         raise SpecError(f"{path}: supply.nominal must lie between supply.low and supply.high")
     return out
+
+
+def _quantity(text, unit, where):
+    return _time_or_frequency(text, unit, where) if unit in ("Hz", "s") else quantity(text, unit, where)
 
 
 def _time_or_frequency(text, unit, where):
