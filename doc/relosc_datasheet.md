@@ -111,7 +111,7 @@ The step on the ff die (0.994 %) and trim_low on the ff die (9.356 against 9.405
 
 ## 4. Trim at test
 
-Every bench trims its die once at 1.2 V and 27 C as a tester would. It measures clk at code 32, computes the code from f proportional to 89 + code, measures that code and its neighbour on the target's side, and keeps whichever measured code is closer (DR-28). Each trim measurement spans three periods from the first rising edge. Every trim and corner transient starts with en rising 1 ns in, so its operating point is found with the latch held and its first period has its full length. The bench then returns to its corner and reads the temperature and supply back. Only the freq bench measures the end codes, and only at the corners.
+Every bench trims its die once at 1.2 V and 27 C as a tester would. It measures clk at code 32, computes the code from f proportional to 89 + code, measures that code and its neighbour on the target's side, and keeps whichever measured code is closer (DR-28). Each trim measurement spans three periods from the first rising edge. Every trim and corner transient starts with en rising 1 ns in, so its operating point is found with the latch held and its first period has its full length. The bench then returns to its corner and reads the temperature and supply back. Only the freq bench measures the end codes, and only at the corners. Both points depart from the architecture. Section 10.4 has every bench print the end codes, and section 10.7 measures after the third period. No row judges the end codes on a sample or on the other benches, and the first period already has its full length (99.846 ns against 99.843 to 99.846 ns later at tt), so the two changes cut the run's cost without leaving out any figure that a row reads.
 
 Each transient ends shortly after the edge that it needs. The mid code's run is sized for 0.6 of the target, so it still ends after its fourth edge with the MSB leg open on the ss die. Every later run is sized for 0.9 of the frequency that the law gives from the measured mid code. The delay's compression of the span keeps the law within a few percent of the measured frequency (1.5 % high at code 63 on the ff die), and with the MSB leg open the law gives less than the measured frequency at every code. The transients run at reltol 3e-5 with steps of at most 1 ns. On the freq deck of commit d56b48e at tt, code 30, a 1.5 us transient held every period within 0.04 % of a run at 25 ps, where the former 100 ps step with the default reltol moved single periods by up to 0.1 %.
 
