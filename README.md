@@ -95,16 +95,17 @@ signoff/camp.toml signs off the primitive test cells and signoff/ota.toml the OT
 
 The trimmed relaxation oscillator relosc is designed on the schematic, and its layout is not drawn yet. relosc.sizing sizes it from relosc/spec.toml, the locked table and the comparator's simulated delay table relosc/comparator.toml (`python3 -m relosc.sizing`). `make schematic-relosc` types the schematic, its symbol and the trim procedure's constants out again from the sizing and writes nothing when a rule fails. `python3 -m relosc.comparator VARIANT` measures a comparator variant on its own at every die and supply and temperature extreme, and `--write` rewrites the table for the drawn variant. `python3 -m relosc.sizing check build/netlist/relosc.spice`, run by `make sizing-check`, fails when a device of the netlist differs from the one the sizing draws. Three testbenches in relosc/xschem are netlisted into build/netlist. Each trims its die with relosc/trim/trim.ctl first, and the start bench then writes its waveforms from en and from the supply for relosc/start.py, which prints enable_ns and supply_ns. doc/relosc_datasheet.md gives the design, the comparator's attempts and the figures.
 
-The CPU time of the sign-off runs is given below. Each figure is the user and system time that `/usr/bin/time -v` reports for the whole `signoff run`, which holds every ngspice run and script that signoff waits for. The OTA's figure is the one measured for the Architecture, section 8.
+The CPU time of the sign-off runs is given below. Each figure is the user and system time that `/usr/bin/time -v` (or the shell's `time`) reports for the whole `signoff run`, which holds every ngspice run and script that signoff waits for. The OTA's run on 2 cores was pinned with `taskset -c 6,7` while the trim table's build ran on the other six cores.
 
 | Run | Netlist | Commit | Cores | CPU-minutes | Wall time |
 |---|---|---|---|---|---|
-| `signoff run signoff/ota.toml` | extracted | | 8, nothing else running | 53 | about 7 min |
+| `signoff run signoff/ota.toml` | extracted | 63fb7f6 | 8, shared with other runs | 54.7 | 17 min 15 s |
+| `signoff run signoff/ota.toml` | extracted | fd7171b | 2 | 45.8 | 24 min 17 s |
 | `signoff run signoff/relosc.toml`, before | schematic | 40ccc42 | 8, shared with other runs | 56.6 | 19 min |
 | `signoff run signoff/relosc.toml -j 2`, before, on a copy of the commit | schematic | d56b48e | 2 | 51.9 | 26 min 41 s |
 | `signoff run signoff/relosc.toml -j 2` | schematic | 8fb7b1d | 2 | 14.0 | 7 min 41 s |
 
-Every relosc run holds the freq bench at 7 corners and 90 samples and the range and start benches at 7 corners. The run of 8fb7b1d also holds the two faults (60 s of its wall time), which the earlier runs did not have. It is under the 17 CPU-minutes allowed on the schematic and about a quarter of the same run at d56b48e. The benches were made cheaper in the ways listed below, and no sample, corner or row was left out.
+The OTA's run holds every bench at 7 corners, the offset bench with 100 samples at each, the own rows at 28 supply and temperature points and four faults, on the netlist extracted with parasitics "rc". On 2 cores it takes 24 minutes, well under 60, so its benches were not made cheaper. Every relosc run holds the freq bench at 7 corners and 90 samples and the range and start benches at 7 corners. The run of 8fb7b1d also holds the two faults (60 s of its wall time), which the earlier runs did not have. It is under the 17 CPU-minutes allowed on the schematic and about a quarter of the same run at d56b48e. The benches were made cheaper in the ways listed below, and no sample, corner or row was left out.
 
 - Every transient runs at reltol 3e-5 with steps of at most 1 ns in place of the default reltol at 100 ps. On the freq deck of commit d56b48e at tt, code 30, a 1.5 us transient took 3.8 s of CPU against 8.2 s and held every period within 0.04 % of a run at 25 ps, where the 100 ps run moved single periods by up to 0.1 %.
 - The measurements start at the first rising edge, because each transient starts from a held latch and its first period already has its full length (99.846 ns against 99.843 to 99.846 ns for the later periods at 25 ps).
