@@ -99,7 +99,7 @@ The CPU time of the sign-off runs is given below. Each figure is the user and sy
 
 | Run | Netlist | Commit | Cores | CPU-minutes | Wall time |
 |---|---|---|---|---|---|
-| `signoff run signoff/ota.toml` | extracted | 63fb7f6 | 8, shared with other runs | 54.7 | 17 min 15 s |
+| `signoff run signoff/ota.toml` | extracted | 63fb7f6 without its point-symmetric sink | 8, shared with other runs | 54.7 | 17 min 15 s |
 | `signoff run signoff/ota.toml` | extracted | fd7171b | 2 | 45.8 | 24 min 17 s |
 | `signoff run signoff/relosc.toml`, before | schematic | 40ccc42 | 8, shared with other runs | 56.6 | 19 min |
 | `signoff run signoff/relosc.toml -j 2`, before, on a copy of the commit | schematic | d56b48e | 2 | 51.9 | 26 min 41 s |
