@@ -117,11 +117,12 @@ def guard_from(sensitivity):
     return max(LEAST_GUARD, sum(terms))
 
 
-def pick(judge, highest_tail=7, order=current_order):
+def pick(judge, highest_tail=7, order=current_order, fallback=None):
     """Least-current pair whose worst margin judge(pair) clears every row, as (pair, worst, passed).
 
     judge returns the worst margin as worst_margin does, value first. When no
-    pair passes, the pair with the largest worst margin is returned.
+    pair passes, the pair with the largest fallback(pair) is returned, or
+    with the largest worst margin where no fallback is given.
     """
     best = None
     for pair in sorted(PAIRS, key=order):
@@ -130,8 +131,9 @@ def pick(judge, highest_tail=7, order=current_order):
         worst = judge(pair)
         if worst[0] >= 0:
             return pair, worst, True
-        if best is None or worst[0] > best[1][0]:
-            best = (pair, worst)
+        rank = fallback(pair) if fallback else (worst[0],)
+        if best is None or rank > best[2]:
+            best = (pair, worst, rank)
     return best[0], best[1], False
 
 
@@ -142,7 +144,9 @@ def bands(tests, evaluate, guard):
     of that die at every point. Each band takes the least-current pair that
     passes every die whose gbw_test lies in the band or within the guard of
     it, with a tail code no higher than the band below. A band where no pair
-    passes takes the pair with the largest worst margin and is marked failing.
+    passes is marked failing and takes, in this order of weight, the pair
+    under which its own die misses the bare limits least, then its
+    neighbours within the guard, then the largest worst margin.
     """
     order = sorted(tests, key=lambda die: tests[die])
     values = [tests[die] for die in order]
@@ -162,7 +166,12 @@ def bands(tests, evaluate, guard):
                     worst = (*found, other)
             return worst
 
-        pair, worst, passed = pick(judge, highest_tail)
+        def fallback(pair, own=die):
+            bare = [worst_margin(evaluate(other, pair), BARE_LIMITS)[0] for other in covered]
+            mine = worst_margin(evaluate(own, pair), BARE_LIMITS)[0]
+            return min(mine, 0.0), min(min(bare), 0.0), judge(pair)[0]
+
+        pair, worst, passed = pick(judge, highest_tail, fallback=fallback)
         highest_tail = min(highest_tail, pair[0])
         result.append({"low": low, "high": high, "pair": pair, "passed": passed, "worst": worst,
                        "dies": [d for d in order if low <= tests[d] < high]})

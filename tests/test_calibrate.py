@@ -128,6 +128,22 @@ def test_band_with_no_passing_pair_is_marked_failing():
     assert table[0]["pair"][0] == 7    # the largest worst margin is at the most tail current
 
 
+def test_failing_band_keeps_its_own_die_within_the_limits():
+    # No pair clears the 3 deg PM margin. Pair 2/1 keeps PM at 61 deg on the die
+    # but sits under the GBW margin; 5/5 has the larger worst margin and misses the current limit.
+    def evaluate(die, pair):
+        tail, sink = pair
+        values = {(2, 1): (61.0, 20.5, 120.0), (5, 5): (62.0, 40.0, 151.0)}.get(pair, (50.0, 40.0, 120.0))
+        return {point: {"gain_db": 75.0, "gbw_mhz": values[1], "pm_deg": values[0], "idd_ua": values[2]}
+                for point in calibrate.POINTS}
+
+    assert calibrate.worst_margin(evaluate("die", (5, 5)))[0] > calibrate.worst_margin(evaluate("die", (2, 1)))[0]
+    table = calibrate.bands({"die": 25.0}, evaluate, 0.05)
+    assert not table[0]["passed"]
+    assert table[0]["pair"] == (2, 1)
+    assert calibrate.worst_margin(evaluate("die", (2, 1)), calibrate.BARE_LIMITS)[0] >= 0
+
+
 def test_lookup_outside_the_table_takes_the_end_band():
     evaluate, _ = model({"slow": flat(16.0), "fast": flat(40.0)})
     table = calibrate.bands({"slow": 20.0, "fast": 30.0}, evaluate, 0.05)
@@ -453,8 +469,6 @@ def test_machine_tools_and_kit_are_read():
     assert found["kit"].startswith("sha256:")
 
 
-@pytest.mark.xfail(strict=True, reason="the committed table was built on the schematic netlist and records no "
-                                       "sources; make calibrate on the extracted netlist writes them")
 def test_committed_table_records_its_sources():
     recorded, keys, values = calibrate.read_header()
     assert recorded == calibrate.sources()
