@@ -64,7 +64,7 @@ Two commands serve a fresh machine, run from the top of a clone.
 | `make` | installs the Python packages into .venv, builds every layout from source and runs `signoff run` on every configuration |
 | `make test` | builds from source, runs the pytest suite, the own checks, the sizing check and the short CACE run, and runs `signoff run` whole on every configuration (camp, ota and relosc); it fails on SIGNOFF FAIL or SIGNOFF ERROR, and when CACE and signoff disagree at tt |
 | `make cace` | runs the whole CACE datasheet of the OTA on the schematic and on the extracted netlist (outside CI), with CACE's summary and plots in build/cace |
-| `make calibrate` | builds the trim table on the extracted netlist over 45 dies (outside CI, about 940 CPU-minutes, `CALIBRATE_CORES=N` ngspice runs at once, default 8) and writes ota/trim/trim_table.csv, trim_table.inc, trim_report.md and signoff/ota.dies.toml; the runs are kept in build/calibrate, so a stopped build goes on where it stopped |
+| `make calibrate` | builds the trim table on the extracted netlist over 45 dies (outside CI, 64 min with 6 runs at once on a shared machine, `CALIBRATE_CORES=N` ngspice runs at once, default 8) and writes ota/trim/trim_table.csv, trim_table.inc, trim_report.md and signoff/ota.dies.toml; the runs are kept in build/calibrate, so a stopped build goes on where it stopped |
 | `make crossings` | runs the ac bench with its trim on the extracted netlist at all 270 crossings of MOS, rppd and cmim corner, supply and temperature (outside CI, `CROSSING_CORES=N` ngspice runs at once, default 2) and writes doc/crossings.csv and doc/crossings.md, and `make crossings-offset` then runs the offset over mismatch at its two crossings of least margin |
 
 CI runs `.ci/run`, which calls `make test` and then prints signoff/pending.

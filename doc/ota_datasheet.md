@@ -31,7 +31,7 @@ The pins are listed below in the order of the subcircuit.
 
 ## 2. Figures on the schematic after trim
 
-Every figure in sections 2 to 4 comes from one `signoff run signoff/ota.toml` (signoff 1.6c, in `make test`) on the xschem netlist of the schematic, with the trim table of section 6 (netlist fingerprint 6199769932747c34). The load is 2 pF, the input sits at vdd/2 and 10 uA flow into ibias. Section 8 gives the same figures on the netlist extracted from the layout. Every bench first trims its die as a tester would (section 6): it measures gbw_test at 1.2 V and 27 C at code 4/4 with inp at vdd/2, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner. The stretch row on noise is missed at both hot corners, and the other stretch rows are met.
+Every figure in sections 2 to 4 comes from one `signoff run signoff/ota.toml` (signoff 1.6c, in `make test`) on the xschem netlist of the schematic, with the trim table that was then built on the schematic netlist (fingerprint 6199769932747c34, commit 27f72ef). The committed table of section 6 is built on the extracted netlist, so these schematic figures are a record of the design before extraction and are not made again with it. The load is 2 pF, the input sits at vdd/2 and 10 uA flow into ibias. Section 8 gives the same figures on the netlist extracted from the layout. Every bench first trims its die as a tester would (section 6): it measures gbw_test at 1.2 V and 27 C at code 4/4 with inp at vdd/2, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner. The stretch row on noise is missed at both hot corners, and the other stretch rows are met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -114,23 +114,20 @@ The sizing check's phase margin model solves the two stages on nodes y, nc and o
 
 A die is trimmed once, at test, from gbw_test, the closed buffer's phase lag read at ft = 10 MHz as gbw_test = ft / tan(lag). The test condition is code 4/4, 1.2 V, 27 C, 10 uA into ibias, inp at vdd/2 and the 2 pF load. Well below the crossing the closed buffer behaves as one pole at gm1/Cc, so the lag follows the quantity that the tail trim corrects. ft = 10 MHz puts the lag between 17.7 and 22.6 deg on all 45 dies of the table (the builder fails outside 10 to 30 deg), where one tenth of a degree of phase reading is 0.6 % of gbw_test.
 
-`make calibrate` (`python3 -m ota.calibrate build`, outside CI, 4.6 min on 8 cores) built the committed table below on the schematic netlist, whose sha256 its header holds, before the builder was moved to the extracted netlist (section 6.1). The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and moved at most 0.6 %, 0.8 %, 1.0 % and 0.8 %, under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C, 1485 runs. A pair passes a die when gain, GBW, PM and supply current clear their limits by 3 dB, 10 %, 3 deg and 5 % at all five points.
+`make calibrate` (`python3 -m ota.calibrate build`, outside CI) built the committed table on the netlist that `signoff extract signoff/ota.toml ota` writes from the folded floorplan of section 7 (commit fd7171b, the pick rule of commit 075eddd, 1547 pair runs kept in build/calibrate). The dies are the 45 combinations of the MOS corners tt, ss, ff, sf and fs with the rppd and cmim corners typ, wcs and bcs. Each die's gbw_test was also taken with Rz moved 3 %, CL 0.2 pF, the temperature 3 C and ibias 1 % each way, and every move stayed under half the guard. Every one of the 33 allowed pairs (sink code from three below to one above the tail code) was run on every die at 1.08 and 1.32 V crossed with -40 and 125 C and at 1.2 V, 27 C. A pair clears a die when gain, GBW, PM and supply current clear their limits by the calibration margins of ota/spec.toml (3 dB, 10 %, 3 deg and 5 %) at all five points.
 
-The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of load) adds to 1.7 % of gbw_test, so the guard stays at its least value of 5 %. Each band takes the least-current pair that passes every die within the band or within 5 % of it, and a higher gbw_test never takes a higher tail code. The bands are given below from the committed ota/trim/trim_table.csv.
+The test-error budget (27 +/- 1 C, ibias +/- 0.5 %, 0.1 deg of phase, 0.1 pF of load) adds to less than 5 % of gbw_test, so the guard stays at its least value of 5 %. Each band takes the least-current pair that clears every die within the band or within 5 % of it, and a higher gbw_test never takes a higher tail code. Where no pair clears them, the band is marked failing and takes the pair under which its own die misses the bare limits least, then its neighbours within the guard, then the pair of the largest worst margin. The bands are given below from the committed ota/trim/trim_table.csv.
 
 | gbw_test (MHz) | Tail code | Sink code | All covered dies clear the margins | Worst margin |
 |---|---|---|---|---|
-| under 24.55 | 7 | 4 | yes | PM +0.7 % |
-| 24.55 to 25.34 | 6 | 5 | yes | GBW +0.3 % |
-| 25.34 to 26.24 | 6 | 4 | yes | PM +0.7 % |
-| 26.24 to 26.50 | 6 | 5 | yes | PM +0.1 % |
-| 26.50 to 28.37 | 5 | 5 | yes | GBW +0.5 % |
-| 28.37 to 28.90 | 5 | 5 | no | PM -1.5 % |
-| 28.90 to 29.41 | 4 | 5 | no | GBW -1.4 % |
-| 29.41 to 30.23 | 4 | 5 | yes | GBW +0.3 % |
-| 30.23 and over | 4 | 4 | yes | PM +0.3 % |
+| under 23.52 | 7 | 4 | no | PM -3.5 % |
+| 23.52 to 24.53 | 6 | 5 | no | GBW -3.5 % |
+| 24.53 to 25.13 | 6 | 4 | no | PM -3.2 % |
+| 25.13 to 25.58 | 6 | 5 | no | PM -4.8 % |
+| 25.58 to 27.44 | 5 | 5 | no | GBW -5.6 % |
+| 27.44 and over | 4 | 5 | no | GBW -8.3 % |
 
-The margins are fractions of the limit beyond the calibration margin. The two failing bands miss a calibration margin, not a limit, and only on a neighbouring die within the guard: the tt/wcs/bcs die holds PM at 62.1 deg at 1.32 V, -40 C, under 5/5, and the fs/typ/typ die holds GBW at 21.7 MHz at 1.08 V, 125 C, under 4/5. At its own band's pair every one of the 45 dies clears every calibration margin. The gbw_test of the 45 dies spans 24.0 to 31.3 MHz, because gm1 of the weak-inversion input pair depends little on the MOS corner, so the cmim corner sets most of the spread. The trim procedure in ota/trim/procedure.ctl reads this table in every bench.
+The margins are fractions of the limit beyond the calibration margin, over every die that the band covers with its guard. Every one of the 45 dies meets every limit at its own band's pair (ota/trim/trim_report.md, section 1), so signoff/ota.dies.toml holds no corner. The least figures over the 45 dies at their pairs are 71.7 dB (the fs dies at 1.08 V, 125 C), 21.29 MHz (ss/bcs/bcs at 1.08 V, 125 C), 60.61 deg (ff/wcs/bcs at 1.32 V, -40 C) and at most 140.0 uA (ff/typ/wcs at 1.32 V, 125 C). No band clears the calibration margins. The fast dies at -40 C hold 60.6 to 62.4 deg where the margin asks for 63, and the slow dies at 1.08 V and 125 C hold 21.3 to 22.9 MHz where it asks for 22. On the schematic the table had cleared seven of its nine bands (commit 27f72ef). The scan of all 64 pairs (report, sections 2 and 3) shows that no pair clears the margins on the ff/bcs/bcs die, and that the 33-pair rule leaves out 3/5, 3/6 and 4/6 there, which meet every limit. Pair 4/6 would hold 63.1 deg but draws 147.7 uA against the current margin of 142.5 uA, so the rule of the architecture is kept. The gbw_test of the 45 dies spans 23.4 to 30.5 MHz. The trim procedure in ota/trim/procedure.ctl reads this table in every bench.
 
 ### 6.1 Sources of the table and the stale-table check
 
@@ -153,48 +150,15 @@ The header also records three reference figures measured on the extracted netlis
 | phase margin | tt/typ/typ | 4/4 | 1.2 V, 27 C | 0.3 deg |
 | phase margin | ff/bcs/bcs | the pair of its band | 1.32 V, -40 C | 0.3 deg |
 
-The phase margins are held as well as gbw_test because wiring capacitance on node y costs phase margin long before it moves gbw_test (about 2 deg against 0.1 % for 30 fF). `make trim-check`, part of `make test`, compares the sources first and fails on any that differs, without simulating. It then runs the three figures on the extracted netlist and fails on a move past its limit. A missing or unreadable table, header line, netlist, layout module, tool or kit file stops it with an error. The three runs took 6.0, 9.9 and 10.2 s of CPU on the extracted netlist of commit 9fb2c89, and gave 26.535 MHz, 67.32 deg and 60.81 deg (ff/bcs/bcs at 4/5, the pair that the committed table gives its gbw_test of 29.86 MHz). Two extractions of that layout in a row gave byte-identical netlists and the same three figures. The whole check of the trial table of section 6.3 (commit 93cd76f, sources and three runs on two workers) took 22 s of CPU and 15 s of wall time and passed.
+The phase margins are held as well as gbw_test because wiring capacitance on node y costs phase margin long before it moves gbw_test (about 2 deg against 0.1 % for 30 fF). `make trim-check`, part of `make test`, compares the sources first and fails on any that differs, without simulating. It then runs the three figures on the extracted netlist and fails on a move past its limit. A missing or unreadable table, header line, netlist, layout module, tool or kit file stops it with an error. The three runs took 6.0, 9.9 and 10.2 s of CPU on the extracted netlist of commit 9fb2c89, and gave 26.535 MHz, 67.32 deg and 60.81 deg (ff/bcs/bcs at 4/5, the pair that the committed table gives its gbw_test of 29.86 MHz). Two extractions of that layout in a row gave byte-identical netlists and the same three figures. On that netlist a whole check (sources and three runs on two workers) took 22 s of CPU and 15 s of wall time, before the decks took the nodesets of section 6.2.
 
 The builder prints every die whose worst figure at its band's pair misses a limit, not only a calibration margin, and writes it as a corner of signoff/ota.dies.toml, which signoff/ota.toml includes. Such a die is trimmed at 1.2 V and 27 C like every corner, and the over_range rows take it to 1.08 and 1.32 V at -40 and 125 C. Its miss then stands in signoff/pending under the row that it misses. The same run writes ota/trim/trim_report.md, which gives each of the 45 dies with its gbw_test, its pair and the worst figure of each row over the five points, and all 64 pairs of the ss/wcs/wcs and ff/bcs/bcs dies, so it shows whether the 33-pair rule leaves out a pair that passes.
 
-The committed table was built on the schematic and records no sources, so `make trim-check` stops on it with an error until `make calibrate` has run on the extracted netlist of the final floorplan. signoff/ota.dies.toml holds no corner until then, and the report is not committed yet.
+The three reference figures of the committed table are 26.613 MHz, 67.97 deg and 61.57 deg (ff/bcs/bcs at 4/5, its band's pair).
 
 ### 6.2 Cost of the build
 
-The CPU time of one die's runs is given below, measured with the builder's decks on the tt/typ/typ die (commit 9fb2c89, one thread per ngspice run). The test runs are the three runs that give gbw_test and its moves, and the pair run is one pair at the five supply and temperature points.
-
-| Run | Schematic | Extracted |
-|---|---|---|
-| gbw_test and its moves (3 runs) | 0.8 to 1.1 s | 39.3 s |
-| one pair at five points | 1.2 s | 37.6 s |
-| a run of one operating point | 0.3 s | 3.2 s |
-| a run of one operating point and the two AC sweeps of a point | 0.5 s | 10.4 s |
-
-The extracted netlist has about 2700 wiring resistors and one device per finger, so an operating point costs about 10 times and an AC sweep about 30 times more than on the schematic. The decks use KLU, as the trim procedure does, because with the Sparse solver the first of the three test runs alone took about 2 minutes. The two AC sweeps (181 points each, 10 Hz to 10 GHz) take about two thirds of a pair run.
-
-The trial of section 6.3 ran 161 pair runs and the test runs of three dies in 5820 s of CPU (`/usr/bin/time -v`), 35.3 s for each pair run on average. The whole build on the extracted netlist is estimated below from that average and the test runs above.
-
-| Part | Runs | CPU-minutes |
-|---|---|---|
-| gbw_test of 45 dies | 45 x 3 | 29 |
-| 33 pairs on 45 dies | 1485 | 874 |
-| the other 31 pairs on ss/wcs/wcs and ff/bcs/bcs | 62 | 36 |
-| reference figures | 3 | 0.5 |
-| total | | about 940 (2 h on 8 free cores) |
-
-On the schematic the same build costs about 33 CPU-minutes. The runs are kept in build/calibrate under a key of the table's sources and the decks, so a stopped build goes on where it stopped. The builder exits 1 when a band misses a calibration margin or a die misses a limit, after it has written every file.
-
-### 6.3 Trial on three dies
-
-The builder was run on the extracted netlist of the present floorplan for three dies only, with `python3 -m ota.calibrate build --workers 3 --dies tt/typ/typ ss/wcs/wcs ff/bcs/bcs --out build/subset/trim` (commit bbe2f33, 38.7 min of wall time on a machine shared with other runs). Its table is not a product, since a band is set by its neighbours, but it takes every step of the build. The three dies are given below at the pair of their band, with the worst figure of each row over the five points.
-
-| Die | gbw_test (MHz) | Pair | Gain (dB) | GBW (MHz) | PM (deg) | Current (uA) |
-|---|---|---|---|---|---|---|
-| ss/wcs/wcs | 24.010 | 6/4 | 74.0 | 22.06 | 64.82 | 122.4 |
-| tt/typ/typ | 26.535 | 5/5 | 73.8 | 22.78 | 64.36 | 134.0 |
-| ff/bcs/bcs | 29.862 | 4/5 | 74.1 | 22.79 | 60.81 | 133.2 |
-
-Every die meets every limit, so no corner was written. The ff/bcs/bcs die clears no calibration margin at any of the 64 pairs. Within the rule its best pair is 4/5, whose PM of 60.81 deg at 1.32 V, -40 C misses the 63 deg margin by 3.6 % of the limit, and outside it 4/6 misses the current margin by 2.1 % (145.7 uA), where 3/5, 3/6 and 4/6 meet every limit. On the ss/wcs/wcs die 6/4 and 6/5 clear every margin, and no pair outside the rule does. The 33-pair rule therefore leaves out no pair that passes on either die. The ac bench at tt, run by `signoff sim signoff/ota.toml ac --corner tt` with this trial table in place of the committed one, read gbw_test as 26.541 MHz, took 5/5 and gave 73.80 dB, 22.77 MHz, 64.36 deg and 134.0 uA at the worst of the four extremes, the builder's figures within 0.1 %.
+The builder's decks start from the benches' nodesets (ota/xschem/nodeset.inc) with KLU and sweep the loop gain up to 1 GHz. On the extracted netlist one pair at the five points then took 8.2 s of CPU (ff/bcs/bcs at 4/5, run alone), against 37.6 s with KLU but without the nodesets and 169 s with neither, with the same figures within 0.01 dB, 0.02 % and 0.005 deg. The committed build ran 45 x 3 test runs and 1547 pair runs (the 33 pairs on every die and the other 31 pairs on the two scanned dies) in 64 min of wall time with 6 runs at once, on a machine shared with other runs. On the schematic the same build costs about 33 CPU-minutes. The runs are kept in build/calibrate under a key of the table's sources and the decks, so a stopped build goes on where it stopped and a change of the pick rule costs seconds. The builder exits 1 when a band misses a calibration margin or a die misses a limit, after it has written every file.
 
 ## 7. Layout
 
