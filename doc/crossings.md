@@ -20,15 +20,15 @@ This gives 270 cases. Each deck is written as signoff writes its run decks (the 
 
 ## 2. Run
 
-The figures below come from `python3 -m ota.crossings run --workers 3` at commit 2e834d8, one thread per ngspice run.
+The figures below come from `python3 -m ota.crossings run --workers 3` at commit 075eddd, one thread per ngspice run.
 
 | Item | Value |
 |---|---|
 | cases run | 270 of 270 |
-| passed | 263 |
-| missed a row or a trim check | 7 |
+| passed | 270 |
+| missed a row or a trim check | 0 |
 | no figures | 0 |
-| ngspice CPU time | 28.6 min |
+| ngspice CPU time | 29.1 min |
 
 ## 3. Worst figures
 
@@ -36,30 +36,20 @@ The worst value of every row over the cases that printed figures is given below 
 
 | Row | Limit | Worst | Case |
 |---|---|---|---|
-| gain_db | >= 60 dB | 71.80 | fs_typ_wcs_1.08V_125C |
-| gbw_mhz | >= 20 MHz | 21.89 | ss_bcs_wcs_1.08V_125C |
-| pm_deg | >= 60 deg | 58.99 | ff_wcs_bcs_1.32V_-40C |
-| idd_ua | <= 150 uA | 138.26 | ff_typ_wcs_1.32V_125C |
+| gain_db | >= 60 dB | 71.69 | fs_wcs_wcs_1.08V_125C |
+| gbw_mhz | >= 20 MHz | 21.26 | ss_bcs_bcs_1.08V_125C |
+| pm_deg | >= 60 deg | 60.68 | ff_wcs_bcs_1.32V_-40C |
+| idd_ua | <= 150 uA | 140.02 | ff_typ_wcs_1.32V_125C |
 
 ## 4. Failing cases
 
-Every case that missed a row, left the trim table or printed no figures is listed below. None of them has been mended in the design. They miss pm_deg, at -40 C and 1.08 V and 1.32 V.
-
-| Case | Status | gbw_test (MHz) | Pair | Reason |
-|---|---|---|---|---|
-| tt_bcs_bcs_1.08V_-40C | miss | 28.86 | 5/5 | pm_deg 59.93 < 60 |
-| tt_bcs_bcs_1.32V_-40C | miss | 28.86 | 5/5 | pm_deg 59.29 < 60 |
-| ss_wcs_bcs_1.32V_-40C | miss | 28.45 | 5/5 | pm_deg 59.46 < 60 |
-| ff_wcs_bcs_1.32V_-40C | miss | 30.43 | 4/4 | pm_deg 58.99 < 60 |
-| sf_typ_bcs_1.32V_-40C | miss | 28.70 | 5/5 | pm_deg 59.7 < 60 |
-| sf_wcs_typ_1.32V_-40C | miss | 26.49 | 6/5 | pm_deg 59.67 < 60 |
-| sf_bcs_bcs_1.32V_-40C | miss | 28.44 | 5/5 | pm_deg 59.77 < 60 |
+Every case that was run passed.
 
 ## 5. Offset over mismatch
 
-The offset bench (build/netlist/tb_offset.spice) was run over mismatch at the two crossings with the least margin over the ac rows, with the kit's mismatch libraries and seeds 1 to 100, by `python3 -m ota.crossings offset --workers 3` at commit 2e834d8. Every sample is trimmed at test with its own mismatch. The row offset_3sigma holds mean -/+ 3 sigma (sample sigma) within -5 and 5 mV, and a sample without figures fails it. The 200 samples took 4.1 min of ngspice CPU time.
+The offset bench (build/netlist/tb_offset.spice) was run over mismatch at the two crossings with the least margin over the ac rows, with the kit's mismatch libraries and seeds 1 to 100, by `python3 -m ota.crossings offset --workers 6` at commit 2865509 with uncommitted edits. Every sample is trimmed at test with its own mismatch. The row offset_3sigma holds mean -/+ 3 sigma (sample sigma) within -5 and 5 mV, and a sample without figures fails it. The 200 samples took 5.0 min of ngspice CPU time.
 
 | Case | Samples read | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Pairs used | Holds |
 |---|---|---|---|---|---|---|---|
-| ff_wcs_bcs_1.32V_-40C | 100 of 100 | -0.128 | 1.151 | -3.58 | 3.32 | 4/4, 4/5 | yes |
-| tt_bcs_bcs_1.32V_-40C | 100 of 100 | -0.132 | 1.175 | -3.66 | 3.39 | 4/5, 5/5 | yes |
+| ff_wcs_bcs_1.32V_-40C | 100 of 100 | -0.118 | 1.122 | -3.48 | 3.25 | 4/5 | yes |
+| ff_bcs_bcs_1.32V_-40C | 100 of 100 | -0.118 | 1.122 | -3.48 | 3.25 | 4/5 | yes |
