@@ -47,7 +47,7 @@ Every case that was run passed.
 
 ## 5. Offset over mismatch
 
-The offset bench (build/netlist/tb_offset.spice) was run over mismatch at the two crossings with the least margin over the ac rows, with the kit's mismatch libraries and seeds 1 to 100, by `python3 -m ota.crossings offset --workers 6` at commit 2865509 with uncommitted edits. Every sample is trimmed at test with its own mismatch. The row offset_3sigma holds mean -/+ 3 sigma (sample sigma) within -5 and 5 mV, and a sample without figures fails it. The 200 samples took 5.0 min of ngspice CPU time.
+The offset bench (build/netlist/tb_offset.spice) was run over mismatch at the two crossings with the least margin over the ac rows, with the kit's mismatch libraries and seeds 1 to 100, by `python3 -m ota.crossings offset --workers 6` at commit b225530. Every sample is trimmed at test with its own mismatch. The row offset_3sigma holds mean -/+ 3 sigma (sample sigma) within -5 and 5 mV, and a sample without figures fails it. The 200 samples took 5.0 min of ngspice CPU time.
 
 | Case | Samples read | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Pairs used | Holds |
 |---|---|---|---|---|---|---|---|
