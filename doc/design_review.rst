@@ -540,16 +540,18 @@ design and what in this repository covers it today.
        printed by the builder and becomes a corner of signoff/ota.toml with
        the four supply and temperature extremes. CI then runs it, and the
        miss stands in signoff/pending under the row it misses.
-     - Not built yet. ``make calibrate`` prints every die with its pair and
-       worst calibration margin, marks each band that misses a margin and
-       exits 1 when one does, but it names no die under a limit. The OTA is
-       signed off only at the seven corners of its locked table.
-       test_band_with_no_passing_pair_is_marked_failing in
-       tests/test_calibrate.py covers the failing mark, not a die under a
-       limit (passing in the ``make test`` run of section 5). The failing bands stand in signoff/pending as
-       ``unbuilt:method:calibration:margins``, which speaks of margins only.
-       The OTA is laid out, and the table on the extracted netlist is open as
-       ``unbuilt:method:calibration:extracted``.
+     - Built. ``make calibrate`` (commit 075eddd, on the extracted netlist)
+       prints every die that misses a limit at its band's pair, writes it
+       as a corner of signoff/ota.dies.toml, which signoff/ota.toml
+       includes, and names it in ota/trim/trim_report.md. A builder test
+       with one die under a limit must name it (tests/test_calibrate.py).
+       The first build on the extracted netlist named three ff dies at
+       150.2 uA under pair 5/6. A failing band now takes the pair under
+       which its own die misses the bare limits least, and with that rule
+       every one of the 45 dies meets every limit (worst 60.61 deg,
+       ff/wcs/bcs at 1.32 V, -40 C), so the file holds no corner. All six
+       bands miss a calibration margin, which stands in signoff/pending as
+       ``unbuilt:method:calibration:margins`` with its figures.
    * - DR-23
      - medium
      - The stale-table check held gbw_test of one die within 0.5 %. In the
@@ -560,19 +562,16 @@ design and what in this repository covers it today.
      - The fingerprint holds the extraction settings and the tool and kit
        versions, and the check also holds the PM of the tt die at 4/4 and of
        the ff/bcs/bcs die at its pair within 0.3 deg.
-     - The check here is not the gbw_test tolerance that the review faults.
-       ota.calibrate.check (``make trim-check`` in ``make test``) compares
-       the sha256 of the netlist, without its comment lines, with the one in
-       the header of ota/trim/trim_table.csv, so any change of the netlist
-       text fails it. Its tests are those of DR-17, and
-       test_check_cannot_run covers a missing table, fingerprint or netlist
-       (passing in the ``make test`` run of section 5). The extraction settings and the tool and kit versions
-       in the fingerprint, the PM hold of the two dies and the three
-       stale-table cases of the design review are not built yet, so a new
-       kit model under an unchanged netlist is not seen. No open item in
-       signoff/pending stands for them beyond
-       ``unbuilt:method:calibration:extracted``, the table on the extracted
-       netlist that the layout now gives.
+     - Built. The table's header records the schematic netlist, the
+       layout script and the camp modules it imports, the extraction
+       settings, the signoff, Magic and kit versions, the gbw_test of the
+       tt/typ/typ die and the PM of that die at 4/4 and of the ff/bcs/bcs
+       die at its pair. ``make trim-check`` in ``make test`` fails on any
+       changed source, on gbw_test moved more than 0.5 % or on either PM
+       moved more than 0.3 deg, and tests/test_calibrate.py holds a table
+       one source change old, a changed extraction setting, gbw_test 0.6 %
+       off, a PM 0.4 deg off and a missing or garbled table, each with a
+       case just inside. The extracted netlist itself is not hashed.
 
 5. Runs Behind This Table
 =========================

@@ -75,7 +75,7 @@ The next sizing must hold the row's estimate within 4.25 mV at every corner, 15 
 | 2, pair widened at L4 = 0.7 um | 26.5 / 3 | 7 / 0.7 | 4.24 | 5, four miss | PM -5.8 % at 4/5 (28.35 to 32.27 MHz) |
 | 3, pair kept, load lengthened | 22 / 3 | 10 / 1 | 3.51 | 4, all miss | PM -5.6 % at 5/5 (25.93 to 28.01 MHz) |
 
-A shorter pair loses gm at the slow and hot dies, which the sizing's gm/Id estimate at tt does not see, a wider pair adds its gate capacitance to node x and to the first stage's output, and a longer load moves the mirror pole down, so every attempt that reaches 4.25 mV gives up phase margin or GBW that the trim cannot restore. The committed design therefore keeps the margin of 0.9 (4.5 mV) in ota/spec.toml, and the 4.25 mV margin stays open until the floorplan and the phase margin budget change (for example a lower Rz corner spread or a smaller C1).
+A shorter pair loses gm at the slow and hot dies, which the sizing's gm/Id estimate at tt does not see, a wider pair adds its gate capacitance to node x and to the first stage's output, and a longer load moves the mirror pole down, so every attempt that reaches 4.25 mV gives up phase margin or GBW that the trim cannot restore. The committed design therefore keeps the margin of 0.9 (4.5 mV) in ota/spec.toml for the sizing's estimate, which still reads 4.48 mV at ss_hot. The simulated offset is another matter. After extraction, with the folded floorplan and the table built on the extracted netlist, both ends of mean plus and minus 3 sigma lie within -4.15 and 3.97 mV at every corner over 100 samples (section 8), inside 4.25 mV, because that table trims the ss die to 6/5 instead of 7/4.
 
 ## 4. Input common-mode range
 
@@ -249,33 +249,35 @@ By `make rules` (camp.rules, beside the kit's deck that signs them off), every N
 
 ## 8. Figures after extraction
 
-Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (each transistor finger a device of its own). The figures below come from the `signoff run signoff/ota.toml` of the .ci/run on a clean clone of commit 63fb7f6, the folded floorplan of section 7 (signoff 1.6c, 8 cores shared with other runs, 1189 s for the spec check, SIGNOFF PASS), with the trim table of section 6, which is still built on the schematic. Every binding and own row is met at every corner. Beside each offset end stands the figure of the single-row sink layout in the .ci/run of commit eea4d96.
+Signoff simulates the netlist that it extracts from build/gds/ota.gds with parasitics "rc" (each transistor finger a device of its own). The figures below come from `signoff run signoff/ota.toml` at commit 075eddd, the folded floorplan of section 7 with the trim table of section 6 built on the extracted netlist (signoff 1.6c, 8 cores shared with other runs, 9 min 3 s of wall time and 49.1 CPU-minutes, SIGNOFF PASS). Every binding and own row is met at every corner, and every one of the 700 mismatch samples set the codes that the committed table gives its own gbw_test (row trim_lookup). Beside each offset end stands the figure of the same layout with the table built on the schematic (the .ci/run of commit 63fb7f6) and of the single-row sink layout (the .ci/run of commit eea4d96).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | gbw_test_mhz (MHz) | | 26.61 | 24.06 | 24.06 | 29.96 | 29.96 | 26.23 | 27.00 |
-| code tail / sink | | 5/5 | 7/4 | 7/4 | 4/5 | 4/5 | 6/4 | 5/5 |
-| gain_db (dB) | >= 60 | 78.5 | 75.9 | 73.2 | 80.7 | 77.4 | 78.0 | 78.5 |
-| gbw_mhz (MHz) | >= 20 | 32.8 | 44.0 | 23.3 | 42.0 | 23.8 | 34.0 | 33.2 |
-| pm_deg (deg) | >= 60 | 68.2 | 65.8 | 70.3 | 61.6 | 63.5 | 64.9 | 67.8 |
-| idd_ua (uA) | <= 150 | 130.5 | 116.8 | 124.6 | 127.2 | 135.0 | 120.1 | 131.3 |
-| offset, mean - 3 sigma (mV) | >= -5 | -3.68 | -3.57 | -3.81 | -3.44 | -4.06 | -3.66 | -3.66 |
+| code tail / sink | | 5/5 | 6/5 | 6/5 | 4/5 | 4/5 | 5/5 | 5/5 |
+| gain_db (dB) | >= 60 | 78.5 | 76.8 | 73.1 | 80.7 | 77.4 | 78.4 | 78.5 |
+| gbw_mhz (MHz) | >= 20 | 32.8 | 44.0 | 22.6 | 42.0 | 23.8 | 32.3 | 33.2 |
+| pm_deg (deg) | >= 60 | 68.2 | 69.0 | 73.4 | 61.6 | 63.5 | 68.6 | 67.8 |
+| idd_ua (uA) | <= 150 | 130.5 | 126.0 | 134.7 | 127.2 | 135.0 | 129.7 | 131.3 |
+| offset, mean - 3 sigma (mV) | >= -5 | -3.67 | -3.61 | -3.99 | -3.48 | -4.15 | -3.71 | -3.68 |
+| the same, schematic table (mV) | | -3.68 | -3.57 | -3.81 | -3.44 | -4.06 | -3.66 | -3.66 |
 | the same, single-row sink (mV) | | -3.82 | -3.66 | -3.92 | -3.62 | -4.24 | -3.79 | -3.79 |
-| offset, mean + 3 sigma (mV) | <= 5 | 3.66 | 3.91 | 4.36 | 3.24 | 3.52 | 3.75 | 3.55 |
+| offset, mean + 3 sigma (mV) | <= 5 | 3.50 | 3.64 | 3.97 | 3.25 | 3.53 | 3.53 | 3.51 |
+| the same, schematic table (mV) | | 3.66 | 3.91 | 4.36 | 3.24 | 3.52 | 3.75 | 3.55 |
 | the same, single-row sink (mV) | | 3.67 | 3.94 | 4.38 | 3.29 | 3.58 | 3.73 | 3.57 |
-| offset_abs_mv (mV) | <= 1 | 0.175 | 0.096 | 0.217 | 0.209 | 0.403 | 0.029 | 0.164 |
-| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.119, 0.704 | 0.113, 0.699 | 0.224, 0.606 | 0.075, 0.781 | 0.189, 0.704 | 0.107, 0.744 | 0.128, 0.672 |
-| slew_vus (V/us), stretch | >= 10 | 17.1 | 18.2 | 12.5 | 19.0 | 14.2 | 16.5 | 17.3 |
-| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.9 | 19.1 | 30.8 | 18.0 | 30.8 | 22.5 | 22.8 |
-| psrr_1khz_db (dB), stretch | >= 60 | 73.7 | 79.4 | 63.2 | 76.8 | 73.4 | 83.9 | 73.1 |
+| offset_abs_mv (mV) | <= 1 | 0.175 | 0.106 | 0.157 | 0.209 | 0.403 | 0.191 | 0.164 |
+| cm range (fraction of vdd) | <= 0.45, >= 0.55 | 0.119, 0.704 | 0.114, 0.692 | 0.226, 0.593 | 0.075, 0.781 | 0.189, 0.704 | 0.110, 0.735 | 0.128, 0.672 |
+| slew_vus (V/us), stretch | >= 10 | 17.1 | 19.3 | 13.0 | 19.0 | 14.2 | 16.9 | 17.3 |
+| vn_1mhz_nv (nV/rtHz), stretch | <= 30 | 22.9 | 19.0 | 31.1 | 18.0 | 30.8 | 23.0 | 22.8 |
+| psrr_1khz_db (dB), stretch | >= 60 | 73.7 | 70.7 | 62.0 | 76.8 | 73.4 | 74.1 | 73.1 |
 
-The offset ends were also read back from signoff's 100 sample logs per corner by `make plots` (ota.plots), which gives the same -4.06 mV at ff_hot and 4.36 mV at ss_hot. The pictures below come from that run. The loop gain is drawn at tt and at the corners of least GBW (ss_hot) and least PM (ff_cold). Each curve is signoff's own ac deck of that corner run again with its loop gain written out, and its crossing agrees with the bench's measures to 0.02 % in GBW and 0.01 deg in PM. The histograms show the offset at tt and at ss_hot, the corner whose 3-sigma end lies furthest from zero, with the 3-sigma ends dashed and the limits in red.
+The offset ends were also read back from signoff's 100 sample logs per corner by `make plots` (ota.plots), which gives the same -4.15 mV at ff_hot and 3.97 mV at ss_hot. The pictures below come from that run. The loop gain is drawn at tt and at the corners of least GBW (ss_hot) and least PM (ff_cold). Each curve is signoff's own ac deck of that corner run again with its loop gain written out, and its crossing agrees with the bench's measures to 0.02 % in GBW and 0.01 deg in PM. The histograms show the offset at tt and at ff_hot, the corner whose 3-sigma end lies furthest from zero, with the 3-sigma ends dashed and the limits in red.
 
 ![Loop gain](ota_bode.png)
 
 ![Offset](ota_offset.png)
 
-The 28 points of the own rows over supply and temperature give at worst 71.9 dB (fs, 1.08 V, 125 C), 22.8 MHz (tt, 1.08 V, 125 C), 61.6 deg (sf, 1.32 V, -40 C) and 136.5 uA (fs, 1.32 V, 125 C). The folded floorplan raised the worst phase margin at ff_cold from 60.9 deg (single-row sink, commit eea4d96) to 61.6 deg, which is still 0.4 deg short of the 62 deg that the floorplan had to reach (a row of signoff/pending). Node y gained 0.7 fF, but the shorter supply and out wiring raised GBW and PM at tt from 32.7 MHz and 67.5 deg to 32.8 MHz and 68.2 deg. The offset narrowed from -4.24 to 4.38 mV to -4.06 to 4.36 mV, so the 4.25 mV design margin of section 3.1 is missed at ss_hot only, by 0.11 mV (a row of signoff/pending). The stretch row on noise (30.8 nV/rtHz at both hot corners) is missed. The trim table on the extracted netlist, which section 6.5 of the architecture asks for, is open in signoff/pending as unbuilt:method:calibration:extracted.
+The 28 points of the own rows over supply and temperature give at worst 71.9 dB (fs, 1.08 V, 125 C), 22.5 MHz (sf, 1.08 V, 125 C), 61.6 deg (ff_cold) and 136.5 uA (fs, 1.32 V, 125 C). The table built on the extracted netlist gives the ss die 6/5 where the schematic's gave 7/4, which narrows the offset to -4.15 to 3.97 mV, within the 4.25 mV design margin of section 3.1 at every corner, and lowers the least GBW from 23.3 to 22.6 MHz. The ff die keeps 4/5, so the phase margin at ff_cold stays 61.6 deg (60.9 deg with the single-row sink), 0.4 deg short of the 62 deg that the floorplan had to reach, a row of signoff/pending. Within the 33-pair rule 4/5 is that die's best pair (section 6). The stretch row on noise (31.1 and 30.8 nV/rtHz at the hot corners) is missed. The crossing study (doc/crossings.md, commit 075eddd) passes all 270 cases, with at worst 21.26 MHz (ss/bcs/bcs, 1.08 V, 125 C) and 60.68 deg (ff/wcs/bcs, 1.32 V, -40 C).
 
 In the .ci/run of commit 47557dd the low end of the input range at ss_cold read 0.431 vdd, because one of the sweep's 52 points (0.4616 V) gave a loop gain of -37.5 dB between neighbours of 79.3 and 78.8 dB, an operating point that the bench found in another state, and ota.cmrange kept the part of the range that holds vdd/2. In the run above the same corner reads 0.113 vdd. The bench has no guard against such a point, so its robustness stays an open miss.
 
