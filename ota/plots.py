@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import re
 import shutil
 import statistics
 import subprocess
@@ -23,7 +22,6 @@ GENERATOR = "python3 -m ota.plots"
 
 KIT = "ihp-sg13g2"
 WRDATA = "wrdata bode.txt gain phase\n"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 LEAST_POINTS = 20
 AGREEMENT = {"gbw": 0.01, "pm_deg": 0.5}     # curve against the bench's own measures
 
@@ -49,21 +47,11 @@ def printed(path, names):
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: missing")
-    found = {}
-    for name, value in FIGURE.findall(path.read_text(errors="replace")):
-        if name not in names:
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise PlotError(f"{path}: {name} printed as {value!r}") from None
-        if not math.isfinite(number) or (name in found and found[name] != number):
-            raise PlotError(f"{path}: {name} printed as {value!r}")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        found = specification.printed(path.read_text(errors="replace"), names, path)
+    except specification.SpecError as error:
+        raise PlotError(str(error)) from None
+    return {name: number for name, (_, number) in found.items()}
 
 
 def ac_figures(run=SIGNOFF_RUN, names=None):

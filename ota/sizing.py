@@ -762,11 +762,11 @@ def value(text, where):
         raise CheckError(f"{where}: size {text!r} cannot be read") from None
 
 
-def read_netlist(path, cell="ota"):
-    """Instances of the cell's subcircuit: name to (nodes, model, parameters in SI)."""
+def read_instances(path, cell, hint="make netlists"):
+    """Instances of one subcircuit: name to (nodes, model, parameters in SI); any other line inside fails."""
     path = Path(path)
     if not path.is_file():
-        raise CheckError(f"{path}: no netlist, run make netlist-ota")
+        raise CheckError(f"{path}: no netlist, run {hint}")
     devices, inside = {}, False
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
@@ -776,7 +776,9 @@ def read_netlist(path, cell="ota"):
             inside = len(words) > 1 and words[1] == cell
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "xX":
+        elif inside:
+            if words[0][0] not in "xX" or len(words) < 3:
+                raise CheckError(f"{path}:{number}: {line.strip()!r} is no device instance")
             nodes = [word for word in words[1:] if "=" not in word]
             parameters = {}
             for word in words[1:]:
@@ -786,6 +788,12 @@ def read_netlist(path, cell="ota"):
             devices[words[0]] = (nodes[:-1], nodes[-1], parameters)
     if not devices:
         raise CheckError(f"{path}: no subcircuit {cell} with devices")
+    return devices
+
+
+def read_netlist(path, cell="ota"):
+    """The OTA's instances, each device that the rules read present with its w and l."""
+    devices = read_instances(path, cell, "make netlist-ota")
     missing = [name for name in NEEDED if name not in devices]
     if missing:
         raise CheckError(f"{path}: devices missing from {cell}: {', '.join(missing)}")

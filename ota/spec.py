@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -82,6 +83,25 @@ def read_toml(path):
             return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not TOML ({error})") from None
+
+
+def printed(text, names, where):
+    """The figures a run printed as name = value, as (text, number): each finite, and twice only alike."""
+    found = {}
+    for name, word in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        if name not in names:
+            continue
+        try:
+            number = float(word)
+        except ValueError:
+            raise SpecError(f"{where}: {name} printed as {word!r}") from None
+        if not math.isfinite(number) or (name in found and found[name][1] != number):
+            raise SpecError(f"{where}: {name} printed as {word!r}")
+        found[name] = (word, number)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpecError(f"{where}: no {', '.join(missing)}")
+    return found
 
 
 def read_tables(path, keys, convert=None, may_be_zero=()):

@@ -3,15 +3,13 @@
 # ============================================================================
 
 import decimal
-import math
-import re
 import sys
 from pathlib import Path
 
 from . import calibrate
+from . import spec as specification
 
 NAMES = ("gbw_test_mhz", "code_tail", "code_sink")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class TableCheckError(Exception):
@@ -19,25 +17,14 @@ class TableCheckError(Exception):
 
 
 def read(path):
-    """gbw_test as printed (its text and value) and the two codes, each printed once."""
+    """gbw_test as printed (its text and value) and the two codes."""
     path = Path(path)
     if not path.is_file():
         raise TableCheckError(f"{path}: missing")
-    found = {}
-    for name, text in FIGURE.findall(path.read_text(errors="replace")):
-        if name not in NAMES:
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableCheckError(f"{path}: {name} printed as {text!r}") from None
-        if not math.isfinite(value) or name in found:
-            raise TableCheckError(f"{path}: {name} printed as {text!r} or twice")
-        found[name] = (text, value)
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise TableCheckError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        return specification.printed(path.read_text(errors="replace"), NAMES, path)
+    except specification.SpecError as error:
+        raise TableCheckError(str(error)) from None
 
 
 def resolution(text):

@@ -10,6 +10,7 @@ from pathlib import Path
 from camp import gmid
 from ota.sizing import AVT
 from ota.sizing import CheckError as NumberError
+from ota.sizing import read_instances
 from ota.sizing import value as si_value
 from ota.spec import SpecError, quantity, read_tables, read_toml
 from relosc.comparator import CHOSEN, RPPD_TC1
@@ -332,34 +333,10 @@ class CheckError(Exception):
 
 def read_netlist(path, cell="relosc"):
     """Instances of the cell's subcircuit: name to (nodes, model, sizes in SI)."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no netlist, run make netlists")
-    found, inside = {}, False
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            if words[0][0] not in "xX" or len(words) < 3:
-                raise CheckError(f"{path}:{number}: {line.strip()!r} is no device instance")
-            nodes = [word for word in words[1:] if "=" not in word]
-            sizes = {}
-            for word in words[1:]:
-                if "=" in word:
-                    key, text = word.split("=", 1)
-                    try:
-                        sizes[key.lower()] = si_value(text, f"{path}:{number} {words[0]} {key}")
-                    except NumberError as error:
-                        raise CheckError(str(error)) from None
-            found[words[0]] = (nodes[:-1], nodes[-1], sizes)
-    if not found:
-        raise CheckError(f"{path}: no subcircuit {cell} with devices")
-    return found
+    try:
+        return read_instances(path, cell)
+    except NumberError as error:
+        raise CheckError(str(error)) from None
 
 
 def check_netlist(path, d):
