@@ -23,6 +23,13 @@ def test_datasheet_matches_its_generator():
     assert make_datasheet.main(["--check"]) == 0
 
 
+def test_row_held_by_every_sample_stays_with_signoff():
+    # trim_lookup reads code_error, which only the offset bench's post script prints
+    sheet = make_datasheet.build(LIMITS, CONFIG)
+    assert "code_error" not in yaml.safe_dump(sheet)
+    assert "offset_abs_mv" in sheet["parameters"]["offset_tt"]["spec"]
+
+
 def test_datasheet_limits_follow_the_locked_table(tmp_path):
     moved = tmp_path / "limits.toml"
     moved.write_text(LIMITS.read_text().replace("min    = 20\n", "min    = 21\n", 1))

@@ -138,10 +138,12 @@ def build(limits_path=LIMITS, config_path=CONFIG):
 
     parameters = {}
 
-    # one parameter per bench and corner
+    # One parameter per bench and corner. A row that every mismatch sample must
+    # hold (samples without a statistic, trim_lookup) reads a figure that the
+    # bench's post script prints in signoff, so it is left to signoff.
     for bench in BENCHES:
         rows = [(name, row) for rows_bench, name, row in locked + own
-                if rows_bench == bench and "at" not in row and "statistic" not in row]
+                if rows_bench == bench and "at" not in row and "statistic" not in row and "samples" not in row]
         if not rows:
             continue
         for corner_name, corner in table.items():
