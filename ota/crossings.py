@@ -160,23 +160,11 @@ def read_output(text, names=PRINTED):
     error = re.search(r"^\s*Error\b.*$", text, re.MULTILINE)
     if error:
         return None, error[0].strip()
-    found = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
-        if name not in names:
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            return None, f"{name} printed as {value!r}"
-        if not math.isfinite(number):
-            return None, f"{name} printed as {value!r}"
-        if name in found and found[name] != number:
-            return None, f"{name} printed twice"
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        return None, "no " + ", ".join(missing)
-    return found, ""
+    try:
+        found = specification.printed(text, names, "run")
+    except specification.SpecError as problem:
+        return None, str(problem).removeprefix("run: ")
+    return {name: number for name, (_, number) in found.items()}, ""
 
 
 def judge(case, figures, reason, limits, restore):
