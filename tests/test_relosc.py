@@ -115,22 +115,16 @@ def test_budget_just_past(parts, row):
     assert f"budget_{row}" in failures(inputs, limits, table)
 
 
-def test_supply_current_just_past(parts):
-    inputs, limits, table = copy.deepcopy(parts)
-    total = value(inputs, limits, table, "supply_current_ff_hot")
-    limits["supply_current.max"] = total * 1.001
-    assert "supply_current_ff_hot" not in failures(inputs, limits, table)
-    limits["supply_current.max"] = total * 0.999
-    assert "supply_current_ff_hot" in failures(inputs, limits, table)
-
-
-def test_dnl_just_past(parts):
-    inputs, limits, table = copy.deepcopy(parts)
-    dnl = value(inputs, limits, table, "dnl_msb_3sigma")
-    inputs["margin.dnl"] = dnl * 1.001
-    assert "dnl_msb_3sigma" not in failures(inputs, limits, table)
-    inputs["margin.dnl"] = dnl * 0.999
-    assert "dnl_msb_3sigma" in failures(inputs, limits, table)
+@pytest.mark.parametrize("row, store, key", [("supply_current_ff_hot", 1, "supply_current.max"),
+                                             ("dnl_msb_3sigma", 0, "margin.dnl")])
+def test_bound_just_past(parts, row, store, key):
+    # store 0 is the design inputs, 1 the locked limits
+    found = copy.deepcopy(parts)
+    estimate = value(*found, row)
+    found[store][key] = estimate * 1.001
+    assert row not in failures(*found)
+    found[store][key] = estimate * 0.999
+    assert row in failures(*found)
 
 
 def test_dnl_of_the_former_unit_fails(parts):
