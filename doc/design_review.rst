@@ -572,6 +572,13 @@ design and what in this repository covers it today.
        one source change old, a changed extraction setting, gbw_test 0.6 %
        off, a PM 0.4 deg off and a missing or garbled table, each with a
        case just inside. The extracted netlist itself is not hashed.
+   * - Issue 35
+     - low
+     - The datasheet did not name the ideal source at inp behind the loop
+       figures.
+     - The OTA datasheet, sections 1, 2 and 5, names it and warns of source
+       impedance.
+     - Documents only, no bench.
 
 5. Runs Behind This Table
 =========================

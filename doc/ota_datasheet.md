@@ -23,7 +23,7 @@ The pins are listed below in the order of the subcircuit.
 | Pin | Function |
 |---|---|
 | vdd, vss | supply, 1.08 V to 1.32 V |
-| inp, inn | non-inverting and inverting input |
+| inp, inn | non-inverting and inverting input, inp driven from a low-impedance source (section 5) |
 | out | output, 2 pF load |
 | ibias | bias input, 10 uA sunk |
 | trim_tail0 to trim_tail2 | tail trim code, bit 0 first, logic levels at vdd and vss |
@@ -31,7 +31,7 @@ The pins are listed below in the order of the subcircuit.
 
 ## 2. Figures on the schematic after trim
 
-Every figure in sections 2 to 4 comes from one `signoff run signoff/ota.toml` (signoff 1.6c, in `make test`) on the xschem netlist of the schematic, with the trim table that was then built on the schematic netlist (fingerprint 6199769932747c34, commit 27f72ef). The committed table of section 6 is built on the extracted netlist, so these schematic figures are a record of the design before extraction and are not made again with it. The load is 2 pF, the input sits at vdd/2 and 10 uA flow into ibias. Section 8 gives the same figures on the netlist extracted from the layout. Every bench first trims its die as a tester would (section 6): it measures gbw_test at 1.2 V and 27 C at code 4/4 with inp at vdd/2, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner. The stretch row on noise is missed at both hot corners, and the other stretch rows are met.
+Every figure in sections 2 to 4 comes from one `signoff run signoff/ota.toml` (signoff 1.6c, in `make test`) on the xschem netlist of the schematic, with the trim table that was then built on the schematic netlist (fingerprint 6199769932747c34, commit 27f72ef). The committed table of section 6 is built on the extracted netlist, so these schematic figures are a record of the design before extraction and are not made again with it. The load is 2 pF, inp sits at vdd/2, driven from an ideal voltage source, and 10 uA flow into ibias. Section 8 gives the same figures on the netlist extracted from the layout. Every bench first trims its die as a tester would (section 6): it measures gbw_test at 1.2 V and 27 C at code 4/4 with inp at vdd/2, sets the pair of the trim table and returns to the corner's supply and temperature, which it reads back exactly (temp_restore_c and vdd_restore_mv are 0 at every corner). Every binding row is met at every corner. The stretch row on noise is missed at both hot corners, and the other stretch rows are met.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Note that the loop gain holds 63 dB below the point where the tail source leaves
 
 ## 5. Benches
 
-The benches are xschem testbenches in ota/xschem, netlisted into build/netlist. Every bench drives the OTA from {vdd}, loads it with 2 pF, feeds 10 uA into ibias and sets the trim bits from two code sources (Vcode_tail, Vcode_sink) through B sources that follow the vdd node, so a control script can change the code with alter. Every bench sets `option rshunt=1e12`, because the nodes between the Rz strips (nr1 to nr3) started some operating points with a singular matrix (4 of 101 offset runs at tt before the option, none after). The benches and their methods are listed below.
+The benches are xschem testbenches in ota/xschem, netlisted into build/netlist. Every bench drives the OTA from {vdd}, loads it with 2 pF, feeds 10 uA into ibias and sets the trim bits from two code sources (Vcode_tail, Vcode_sink) through B sources that follow the vdd node, so a control script can change the code with alter. The loop figures hold for inp driven from a source of negligible impedance. A source impedance at inp lowers the phase margin, because the gate capacitance of the input pair couples the tail node into it, and through 1 kohm the margin falls below 60 deg at ff_cold. Every bench sets `option rshunt=1e12`, because the nodes between the Rz strips (nr1 to nr3) started some operating points with a singular matrix (4 of 101 offset runs at tt before the option, none after). The benches and their methods are listed below.
 
 | Bench | Circuit and method | Figures |
 |---|---|---|
