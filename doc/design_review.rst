@@ -26,8 +26,8 @@ of each in this repository. The figures in the failing cases are estimates
 until the test or run in the last column confirms them. The primitive test
 cells and the OTA's schematic, benches and trim table are built, and the OTA
 is laid out whole, clean in DRC and LVS, with its pins on the cell's edge and
-every ring tied to its rail by metal. The trim table is still built on the
-schematic netlist. A figure of the OTA below comes from the schematic unless
+every ring tied to its rail by metal. The trim table is built on the
+extracted netlist (``make calibrate``, commit 075eddd). A figure of the OTA below comes from the schematic unless
 its row names a run on the extracted netlist. The findings DR-24 to DR-28 on
 the relaxation oscillator are not entered yet, because it is not built.
 
@@ -629,7 +629,7 @@ The runs recorded for this table so far are listed below.
 
 These runs cover DR-6 through the lvs check, DR-7 through the trim bench,
 and DR-1, DR-4, DR-8, DR-9, DR-12, DR-13 and DR-19 on the schematic as the
-rows above say. The extracted run of the OTA below covers DR-19 on the
+rows above say. The extracted run of the OTA above covers DR-19 on the
 extracted netlist and the PM cost of node y that DR-22 estimates, with the
 trim table still built on the schematic.
 
