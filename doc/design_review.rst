@@ -27,9 +27,10 @@ until the test or run in the last column confirms them. The primitive test
 cells and the OTA's schematic, benches and trim table are built, and the OTA
 is laid out whole, clean in DRC and LVS, with its pins on the cell's edge and
 every ring tied to its rail by metal. The trim table is built on the
-extracted netlist (``make calibrate``, commit 075eddd). A figure of the OTA below comes from the schematic unless
-its row names a run on the extracted netlist. The findings DR-24 to DR-28 on
-the relaxation oscillator are not entered yet, because it is not built.
+extracted netlist (``make calibrate``, commit 075eddd). A figure of the OTA
+below comes from the schematic unless its row names a run on the extracted
+netlist. The findings DR-24 to DR-28 on the relaxation oscillator are not
+entered yet, because it is not built.
 
 2. Findings DR-1 to DR-12
 =========================
